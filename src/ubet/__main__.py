@@ -1,0 +1,5 @@
+import sys
+
+from ubet.cli import main
+
+sys.exit(main())

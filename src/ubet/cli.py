@@ -1,0 +1,176 @@
+"""ubet command line."""
+
+import argparse
+import datetime
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from ubet import kit as kit_module
+from ubet import ngspice
+from ubet.devices import acm, measure, vth
+from ubet.views import device_page, device_table
+
+CELLS = Path("config/cells.toml")
+CORNERS = Path("config/corners.toml")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ubet")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    device = commands.add_parser("device", help="device page: thresholds of the chosen cells' transistors")
+    device.add_argument("--corners", default="", help="comma-separated corner names (default: all)")
+    device.add_argument("--build", default="build")
+    device.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    device.add_argument("--page", help="also write the device page here (doc/device_page.md)")
+
+    bench = commands.add_parser("bench", help="signoff bench: prints figures as name = value")
+    bench.add_argument("kind", choices=("cell", "process-control"))
+    bench.add_argument("--cell", required=True)
+
+    commands.add_parser("cells", help="print the chosen cells and their device sizes")
+
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "device":
+            return run_device(arguments)
+        if arguments.command == "bench":
+            return signoff_bench(arguments)
+        if arguments.command == "cells":
+            return list_cells()
+    except (kit_module.KitError, ngspice.RunError, vth.ExtractionError, device_page.PageError) as error:
+        print(f"ubet: error: {error}", file=sys.stderr)
+        return 1
+    return 2
+
+
+def chosen_cells(kit):
+    return kit.select(kit_module.load_cells(CELLS))
+
+
+def list_cells():
+    kit = kit_module.Kit()
+    cells = chosen_cells(kit)
+    for cell in cells:
+        print(cell, " ".join(d.label.replace(" ", "") for d in kit_module.devices_of(kit.subcircuits[cell])))
+    return 0
+
+
+def run_device(arguments):
+    kit = kit_module.Kit()
+    names = [n for n in arguments.corners.split(",") if n]
+    corners = kit_module.load_corners(CORNERS, names)
+    cells = chosen_cells(kit)
+    factor, recomputed = acm.recomputed()
+    print(f"ubet: gm/Id factor recomputed from the ACM model: {factor:.4f}"
+          + ("" if recomputed else " (does not round to 0.531: gm/Id not recomputed)"))
+    print(f"ubet: {len(cells)} cells at {len(corners)} corners, "
+          f"{len(corners) * (len(cells) + 1)} runs on {arguments.workers} workers", file=sys.stderr)
+    run = run_name(arguments)
+    tables, sweeps = measure.measure_page(kit, corners, cells, arguments.build, arguments.workers)
+    failed = False
+    for corner in corners:
+        table = tables[corner.name]
+        print()
+        print(device_table.render(table), end="")
+        failed |= any(e["errors"] for cell in table["cells"].values() for e in cell.values())
+
+    folder = Path(arguments.build) / "device"
+    tables = device_page.read_tables(folder, [c.name for c in corners])
+    pages = [device_page.write(folder / "device_page.md", tables, run)]
+    if arguments.page:
+        pages.append(device_page.write(arguments.page, tables, run))
+    pdf = write_pdf(folder, tables, sweeps, corners, run)
+    print()
+    for path in pages + [pdf]:
+        print(f"ubet: wrote {path}")
+    return 1 if failed else 0
+
+
+def run_name(arguments):
+    """Names the run on the page: command, date, sources and simulator."""
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    corners = arguments.corners or "all five corners"
+    return (f"run of {stamp}, corners {corners}, sources at {source_version()}, "
+            f"{ngspice.version()}, kit {kit_module.KIT} from $PDK_ROOT")
+
+
+def source_version():
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no git commit"
+    return f"commit {commit}"
+
+
+def write_pdf(folder, tables, sweeps, corners, run):
+    """The page's tables and one plot per method and corner, in one PDF."""
+    from matplotlib.backends.backend_pdf import PdfPages
+
+    from ubet.views import plots
+
+    path = folder / "device_page.pdf"
+    figures = folder / "plots"
+    with PdfPages(path, metadata={"CreationDate": None, "ModDate": None}) as pdf:
+        plots.text_page(pdf, "Ubet device page", [run])
+        for corner in corners:
+            plots.text_page(pdf, f"corner {corner.name}", device_table.render(tables[corner.name]).splitlines())
+            curves = []
+            for geometry in measure.PCM_GEOMETRIES:
+                if not geometry.name.endswith("10x013"):
+                    continue
+                entry = tables[corner.name]["process_control"]["devices"][geometry.device.key]
+                methods = {m.key for m in vth.METHODS}
+                values = {k: abs(v) for k, v in entry["threshold_v"].items() if k in methods}
+                curves.append(plots.PlotCurve(f"{geometry.name}, {entry['label']}", geometry.kind,
+                                              geometry.width, geometry.length,
+                                              sweeps[corner.name][geometry.name], values))
+            plots.draw(corner.name, corner.temperature, curves, figures, pdf)
+    return path
+
+
+def signoff_bench(arguments):
+    """Bench under signoff: models from $SIGNOFF_HEADER, the cell from $SIGNOFF_NETLIST."""
+    environment = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP",
+                 "SIGNOFF_VDD", "SIGNOFF_PROCESS"):
+        if not os.environ.get(name):
+            raise kit_module.KitError(f"{name} is not set: the bench runs under signoff")
+        environment[name] = os.environ[name]
+    corner = kit_module.Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"],
+                               float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]), ())
+    netlist = Path(environment["SIGNOFF_NETLIST"])
+    circuits = kit_module.read_subcircuits(netlist.read_text(), str(netlist))
+    if arguments.cell not in circuits:
+        raise kit_module.KitError(f"{netlist} holds no subcircuit {arguments.cell}")
+    spiceinit = kit_module.Kit().spiceinit_path
+    folder = Path(environment["SIGNOFF_DIR"]) / "run"
+    header = environment["SIGNOFF_HEADER"]
+    factor, recomputed = acm.recomputed()
+
+    if arguments.kind == "cell":
+        devices = kit_module.devices_of(circuits[arguments.cell])
+        results = measure.measure_cell(folder, arguments.cell, devices, corner, header, netlist, spiceinit)
+        errors = []
+        for key, entry in results.items():
+            for method, value in entry["threshold_v"].items():
+                if method == "gmid" and not recomputed:
+                    continue
+                print(f"vt_{method}_{key} = {value:.6f}")
+            errors += [f"{key} {method}: {text}" for method, text in entry["errors"].items()]
+        for text in errors:
+            print(f"ubet: extraction error: {text}", file=sys.stderr)
+        print(f"extraction_errors = {len(errors)}")
+        return 0
+
+    results = measure.measure_pcm(folder, corner, header, netlist, spiceinit)
+    for name, value in results["figures"].items():
+        print(f"{name} = {value:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
