@@ -115,3 +115,22 @@ def test_limits_follow_the_specification_signs():
     for limit in process_control.LIMITS:
         ordered = [v for v in (limit.minimum, limit.target, limit.maximum) if v is not None]
         assert ordered == sorted(ordered), limit.name
+
+
+def test_subthreshold_slope_reads_the_kind_currents():
+    # a slope that changes with current tells the two kinds' current pairs apart
+    vg = grid()
+    current = 1e-9 * 10.0 ** ((vg - 0.2) / 0.07) + 1e-9 * 10.0 ** ((vg - 0.25) / 0.09)
+    sweep = Sweep(vg, 0.1, current, np.zeros_like(vg))
+    nmos = process_control.subthreshold_slope(sweep, "nmos", WIDTH, LENGTH)
+    pmos = process_control.subthreshold_slope(sweep, "pmos", WIDTH, LENGTH)
+
+    def gate(level):
+        fine = np.linspace(-0.3, 1.2, 1_500_001)
+        values = 1e-9 * 10.0 ** ((fine - 0.2) / 0.07) + 1e-9 * 10.0 ** ((fine - 0.25) / 0.09)
+        return np.interp(np.log(level), np.log(values), fine)
+
+    ratio = WIDTH / LENGTH
+    assert nmos == pytest.approx((gate(5e-9 * ratio) - gate(0.5e-9 * ratio)) * 1e3, abs=0.01)
+    assert pmos == pytest.approx((gate(1e-9 * ratio) - gate(0.1e-9 * ratio)) * 1e3, abs=0.01)
+    assert abs(nmos - pmos) > 0.5

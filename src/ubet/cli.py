@@ -117,7 +117,11 @@ def write_pdf(folder, tables, sweeps, corners, run):
     with PdfPages(path, metadata={"CreationDate": None, "ModDate": None}) as pdf:
         plots.text_page(pdf, "Ubet device page", [run])
         for corner in corners:
-            plots.text_page(pdf, f"corner {corner.name}", device_table.render(tables[corner.name]).splitlines())
+            for kind in ("nmos", "pmos"):
+                table = dict(tables[corner.name])
+                table["cells"] = {cell: {key: entry for key, entry in entries.items() if entry["kind"] == kind}
+                                  for cell, entries in table["cells"].items()}
+                plots.text_page(pdf, f"corner {corner.name}, {kind}", device_table.render(table).splitlines())
             curves = []
             for geometry in measure.PCM_GEOMETRIES:
                 if not geometry.name.endswith("10x013"):

@@ -68,7 +68,9 @@ def render(tables, run):
         "Each chosen cell's transistors are swept in ngspice (Id against Vg from -0.3 to 1.2 V in 1 mV steps, "
         "Vbs = 0, pMOS mirrored) and the threshold voltage is extracted by six methods at the drain voltages "
         "below. Values are in volts, pMOS in the sign of the SG13G2 Process Specification. The PSP rows give "
-        "the model's own operating-point vth at the CC gate voltage, as a reference kept out of the spreads. "
+        "the model's own operating-point vth at the CC gate voltage, as a reference kept out of the spreads; "
+        "note that the nMOS model vth moves only a few millivolts between Vds = 0.05 V and 1.2 V, so its "
+        "saturation row is no saturation threshold. "
         "The process-control table gives the figures of the Process Specification, section 2, measured as "
         "attachment A describes, beside its minimum, target and maximum. Signoff holds the window at tt only; "
         "the other corners are printed against the same window.",
