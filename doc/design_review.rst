@@ -131,3 +131,24 @@ Second review
      - Release 0.2: rise and fall are each compared with the AC integral at each A level before any
        mean or maximum; the bound stays under half the smallest Z capacitance.
      - Release 0.2; pending row ``ubet:arc:z_capacitance``
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - ngspice evaluates the OSDI models on two OpenMP threads unless ``num_threads`` is set, and
+       ignores ``OMP_NUM_THREADS``. With eight runs in parallel the spinning threads made a run take
+       up to 25 s instead of 0.5 s, so the device page took 165 s instead of 9 s.
+     - medium
+     - The runner appends ``set num_threads=1`` to each run folder's copy of the kit's
+       ``.spiceinit``.
+     - ``tests/test_ngspice.py::test_prepared_run_evaluates_models_on_one_thread``

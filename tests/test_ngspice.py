@@ -79,6 +79,13 @@ def test_environment_sets_the_kit_and_one_thread(monkeypatch):
     assert env["PDK_ROOT"]
 
 
+def test_prepared_run_evaluates_models_on_one_thread(tmp_path, real_kit):
+    """ngspice sets its OpenMP threads from num_threads (two when unset), not from OMP_NUM_THREADS."""
+    deck = "* threads\nr1 a 0 1k\nv1 a 0 dc 1\n.control\nop\necho threads = $num_threads\nquit\n.endc\n.end\n"
+    folder = ngspice.prepare(tmp_path / "run", real_kit.spiceinit_path, {"deck.sp": deck})
+    assert ngspice.echoed(ngspice.execute(folder), "threads") == [1.0]
+
+
 @pytest.mark.parametrize("value", [None, ""], ids=["unset", "empty"])
 def test_environment_without_pdk_root_raises(monkeypatch, value):
     if value is None:

@@ -16,6 +16,7 @@ from ubet.kit import KIT
 SIGNIFICANT_DIGITS = 13
 ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
 ECHO_TOLERANCE = 1e-9
+THREADS = 1
 
 
 class RunError(RuntimeError):
@@ -27,7 +28,7 @@ def environment():
         raise RunError("PDK_ROOT is not set")
     env = dict(os.environ)
     env["PDK"] = KIT
-    env["OMP_NUM_THREADS"] = "1"
+    env["OMP_NUM_THREADS"] = str(THREADS)
     return env
 
 
@@ -44,12 +45,15 @@ def version():
 
 
 def prepare(folder, spiceinit, files):
-    """Fresh run folder with the kit's .spiceinit and the given files."""
+    """Fresh run folder with the kit's .spiceinit, set to one thread, and the given files."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    # ngspice evaluates the OSDI models on two OpenMP threads unless num_threads says otherwise, and
+    # ignores OMP_NUM_THREADS; two spinning threads per run slowed parallel runs up to thirtyfold.
+    text = Path(spiceinit).read_text()
+    (folder / ".spiceinit").write_text(text + ("" if text.endswith("\n") else "\n") + f"set num_threads={THREADS}\n")
     for name, text in files.items():
         (folder / name).write_text(text)
     return folder
