@@ -507,7 +507,7 @@ def test_ioff_comparison_rejects_a_planted_error(bench, device, planting):
 
 # --- 6. DIBL ----------------------------------------------------------------------------------
 
-def dibl_by_hand(low, high):
+def dibl_recomputed(low, high):
     return (low - high) / (VDD - DIBL_LOW) * 1e3
 
 
@@ -519,19 +519,19 @@ def dibl_currents_agree(device, low_point, high_point):
 @EACH_DEVICE
 def test_dibl_gate_voltages_give_the_dibl_current(bench, device):
     """Ops at Vd 0.1 V and 1.2 V, each at the Vg where the sweep crosses JSS x W/L (0.5 nA nMOS, 0.1 nA pMOS),
-    give that current within 1 %; DIBL from those two gate voltages by hand equals the figure within
+    give that current within 1 %; DIBL from those two gate voltages recomputed equals the figure within
     0.1 mV/V and is positive."""
     extracted, points = of(bench, device)
     low, high = extracted.dibl_gates
     low_point, high_point = points["dibl low"], points["dibl high"]
     level = DIBL_PER_SQUARE[device.kind] * squares(device)
     figure = extracted.figures["DIBL"]
-    by_hand = dibl_by_hand(low, high)
+    recomputed_dibl = dibl_recomputed(low, high)
     report = (f"{device.label} DIBL: op Id {current(device, low_point):.4e} A at {low:.5f} V (0.1 V), "
               f"{current(device, high_point):.4e} A at {high:.5f} V (1.2 V) vs {level:.4e} A; "
-              f"by hand {by_hand:.4f} vs {figure:.4f} mV/V")
+              f"recomputed {recomputed_dibl:.4f} vs {figure:.4f} mV/V")
     assert dibl_currents_agree(device, low_point, high_point), report
-    assert near(by_hand, figure, DIBL_FIGURE_TOLERANCE), report
+    assert near(recomputed_dibl, figure, DIBL_FIGURE_TOLERANCE), report
     assert figure > 0, report
 
 
@@ -540,15 +540,15 @@ def test_dibl_gate_voltages_give_the_dibl_current(bench, device):
 def test_dibl_comparison_rejects_a_planted_error(bench, device, planting):
     """The DIBL comparison fails for the figure doubled or negated, and with the two drain voltages swapped."""
     extracted, points = of(bench, device)
-    by_hand = dibl_by_hand(*extracted.dibl_gates)
+    recomputed_dibl = dibl_recomputed(*extracted.dibl_gates)
     figure = extracted.figures["DIBL"]
     if planting == "drains swapped":
         low_point, high_point = points["dibl low other drain"], points["dibl high other drain"]
         assert not dibl_currents_agree(device, low_point, high_point)
-        assert not near(dibl_by_hand(*reversed(extracted.dibl_gates)), figure, DIBL_FIGURE_TOLERANCE)
+        assert not near(dibl_recomputed(*reversed(extracted.dibl_gates)), figure, DIBL_FIGURE_TOLERANCE)
     else:
         figure = 2.0 * figure if planting == "doubled" else -figure
-        assert not near(by_hand, figure, DIBL_FIGURE_TOLERANCE)
+        assert not near(recomputed_dibl, figure, DIBL_FIGURE_TOLERANCE)
 
 
 def missed(device, reason):
@@ -557,16 +557,16 @@ def missed(device, reason):
 
 @pytest.mark.parametrize("device", [
     pytest.param(NMOS_WIDE, id=NMOS_WIDE.key),
-    missed(PMOS_WIDE, "DIBL at the nMOS level (0.5 nA x W/L) is 39.256 mV/V against 39.223 by hand at 0.1 nA: "
+    missed(PMOS_WIDE, "DIBL at the nMOS level (0.5 nA x W/L) is 39.256 mV/V against 39.223 recomputed at 0.1 nA: "
                       "0.033 mV/V, inside the 0.1 mV/V tolerance"),
     pytest.param(NMOS_NARROW, id=NMOS_NARROW.key),
 ])
 def test_dibl_comparison_rejects_the_other_kinds_current(bench, device):
     """The DIBL comparison fails for a figure taken at the other device kind's JSS."""
     extracted, _ = of(bench, device)
-    by_hand = dibl_by_hand(*extracted.dibl_gates)
+    recomputed_dibl = dibl_recomputed(*extracted.dibl_gates)
     figure = extracted.other_kind["DIBL"]
-    assert not near(by_hand, figure, DIBL_FIGURE_TOLERANCE), f"{device.label}: {figure:.4f} vs {by_hand:.4f} mV/V"
+    assert not near(recomputed_dibl, figure, DIBL_FIGURE_TOLERANCE), f"{device.label}: {figure:.4f} vs {recomputed_dibl:.4f} mV/V"
 
 
 # --- 7. SS ------------------------------------------------------------------------------------

@@ -68,7 +68,7 @@ def run_device(arguments):
           + ("" if recomputed else " (does not round to 0.531: gm/Id not recomputed)"))
     print(f"ubet: {len(cells)} cells at {len(corners)} corners, "
           f"{len(corners) * (len(cells) + 1)} runs on {arguments.workers} workers", file=sys.stderr)
-    run = run_name(arguments)
+    run = run_name(corners)
     tables, sweeps = measure.measure_page(kit, corners, cells, arguments.build, arguments.workers)
     failed = False
     for corner in corners:
@@ -89,10 +89,10 @@ def run_device(arguments):
     return 1 if failed else 0
 
 
-def run_name(arguments):
-    """Names the run on the page: command, date, sources and simulator."""
+def run_name(corners):
+    """Names the run on the page: date, corners, sources and simulator."""
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    corners = arguments.corners or "all five corners"
+    corners = ", ".join(corner.name for corner in corners)
     return (f"run of {stamp}, corners {corners}, sources at {source_version()}, "
             f"{ngspice.version()}, kit {kit_module.KIT} from $PDK_ROOT")
 
