@@ -52,8 +52,8 @@ def prepare(folder, spiceinit, files):
     folder.mkdir(parents=True)
     # ngspice evaluates the OSDI models on two OpenMP threads unless num_threads says otherwise, and
     # ignores OMP_NUM_THREADS; two spinning threads per run slowed parallel runs up to thirtyfold.
-    text = Path(spiceinit).read_text()
-    (folder / ".spiceinit").write_text(text + ("" if text.endswith("\n") else "\n") + f"set num_threads={THREADS}\n")
+    settings = Path(spiceinit).read_text().rstrip("\n")
+    (folder / ".spiceinit").write_text(f"{settings}\nset num_threads={THREADS}\n")
     for name, text in files.items():
         (folder / name).write_text(text)
     return folder
