@@ -67,8 +67,9 @@ def write_kit(root, cells, skip=None):
         "spice": library / "spice" / f"{kit.LIBRARY}.spice",
         "verilog": library / "verilog" / f"{kit.LIBRARY}.v",
         "spiceinit": root / "libs.tech" / "ngspice" / ".spiceinit",
+        "lef": library / "lef" / f"{kit.LIBRARY}.lef",
     }
-    spice, verilog = [], []
+    spice, verilog, lef = [], [], []
     for name, devices in cells.items():
         spice.append(f".subckt {name} Z A VDD VSS")
         for i, (model, width) in enumerate(devices):
@@ -76,8 +77,9 @@ def write_kit(root, cells, skip=None):
             spice.append(f"X{i} Z A {rail} {rail} {model} w={width} l=0.13u ng=1 m=1")
         spice.append(".ends")
         verilog += [f"module {name} (Z, A);", "  output Z;", "  input A;", "  not (Z, A);", "endmodule"]
+        lef += [f"MACRO {name}", "  SIZE 0.96 BY 3.78 ;", f"END {name}"]
     texts = {"celllist": "\n".join(cells) + "\n", "spice": "\n".join(spice) + "\n",
-             "verilog": "\n".join(verilog) + "\n", "spiceinit": "* empty\n"}
+             "verilog": "\n".join(verilog) + "\n", "spiceinit": "* empty\n", "lef": "\n".join(lef) + "\n"}
     for key, path in files.items():
         if key == skip:
             continue
@@ -91,7 +93,7 @@ def test_empty_folder_is_no_kit(tmp_path):
         kit.Kit(root=tmp_path)
 
 
-@pytest.mark.parametrize("missing", ["celllist", "spice", "verilog", "spiceinit"])
+@pytest.mark.parametrize("missing", ["celllist", "spice", "verilog", "spiceinit", "lef"])
 def test_missing_kit_file_raises_naming_it(tmp_path, missing):
     files = write_kit(tmp_path, {"nokit_inv_1": [("sg13_lv_nmos", "1u")]}, skip=missing)
     with pytest.raises(kit.KitError, match=re.escape(str(files[missing]))):
@@ -217,3 +219,57 @@ def test_models_path_with_unset_variable_raises(tmp_path, monkeypatch):
                     'vdd = 1.2\ntemp = 27\nlibraries = [["cornerMOSlv.lib", "mos_tt"]]\n')
     with pytest.raises(kit.KitError, match="unset variable"):
         kit.load_corners(path)
+
+
+# --- LEF sizes and drive ---------------------------------------------------------------------
+
+LEF = """PROPERTYDEFINITIONS
+  MACRO CatenaDesignType STRING ;
+END PROPERTYDEFINITIONS
+
+SITE CoreSite
+  SIZE 0.48 BY 3.78 ;
+END CoreSite
+
+MACRO nokit_inv_1
+  CLASS CORE ;
+  SIZE 0.96 BY 3.78 ;
+  PIN A
+  END A
+END nokit_inv_1
+
+MACRO nokit_ebufn_2
+  SIZE 4.8 BY 3.78 ;
+END nokit_ebufn_2
+"""
+
+
+def test_lef_sizes_skip_property_definitions_and_sites():
+    assert kit.read_lef_sizes(LEF) == {"nokit_inv_1": (0.96, 3.78), "nokit_ebufn_2": (4.8, 3.78)}
+
+
+@pytest.mark.parametrize("text, complaint", [
+    (LEF.replace("SIZE 4.8 BY 3.78 ;", "SIZE 4.8 3.78 ;"), "is not 'SIZE w BY h ;'"),
+    (LEF.replace("SIZE 4.8 BY 3.78 ;", "SIZE 4.8 BY x ;"), "is not a number pair"),
+    (LEF.replace("  SIZE 4.8 BY 3.78 ;\n", ""), "MACRO nokit_ebufn_2 has no SIZE"),
+    (LEF.replace("END nokit_ebufn_2\n", ""), "MACRO nokit_ebufn_2 has no END"),
+    (LEF.replace("END PROPERTYDEFINITIONS\n", ""), "PROPERTYDEFINITIONS has no END"),
+    (LEF.replace("  SIZE 4.8 BY 3.78 ;\n", "  SIZE 4.8 BY 3.78 ;\n  SIZE 4.8 BY 3.78 ;\n"), "second SIZE"),
+], ids=["no BY", "not a number", "no SIZE", "no END", "open definitions", "two sizes"])
+def test_garbled_lef_fails(text, complaint):
+    with pytest.raises(kit.KitError, match=re.escape(complaint)):
+        kit.read_lef_sizes(text, "nokit.lef")
+
+
+def test_area_of_ebufn_2_is_its_lef_size(real_kit):
+    # 4.8 um by 3.78 um in the kit's LEF
+    assert real_kit.area("sg13g2_ebufn_2") == pytest.approx(18.144, rel=1e-12)
+
+
+def test_drive_comes_from_the_name(real_kit):
+    assert [real_kit.drive(c) for c in ("sg13g2_ebufn_2", "sg13g2_einvn_8", "sg13g2_mux2_1")] == [2, 8, 1]
+
+
+def test_area_of_a_made_up_cell_fails(real_kit):
+    with pytest.raises(kit.KitError, match="nokit_ebufn_2 is not a cell"):
+        real_kit.area("nokit_ebufn_2")

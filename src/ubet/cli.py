@@ -10,6 +10,7 @@ from pathlib import Path
 from ubet import kit as kit_module
 from ubet import ngspice
 from ubet.devices import acm, measure, vth
+from ubet.timing import header, library
 from ubet.views import device_page, device_table
 
 CELLS = Path("config/cells.toml")
@@ -32,6 +33,20 @@ def main(argv=None):
 
     commands.add_parser("cells", help="print the chosen cells and their device sizes")
 
+    library_parser = commands.add_parser("library", help="Liberty of the tri-state cells at one timing corner")
+    library_parser.add_argument("--corner", required=True)
+    library_parser.add_argument("--build", default="build")
+    library_parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    library_parser.add_argument("--write-only", action="store_true",
+                                help="rewrite the views from the records of the last characterisation")
+    library_parser.add_argument("--report", help="also write the timing report here (doc/timing_report.md)")
+
+    check = commands.add_parser("check", help="one of our own checks, with fresh runs")
+    check.add_argument("kind", choices=("z-capacitance",))
+    check.add_argument("--corner", required=True)
+    check.add_argument("--build", default="build/check")
+    check.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "device":
@@ -40,7 +55,12 @@ def main(argv=None):
             return signoff_bench(arguments)
         if arguments.command == "cells":
             return list_cells()
-    except (kit_module.KitError, ngspice.RunError, vth.ExtractionError, device_page.PageError) as error:
+        if arguments.command == "library":
+            return run_library(arguments)
+        if arguments.command == "check":
+            return run_check(arguments)
+    except (kit_module.KitError, ngspice.RunError, vth.ExtractionError, device_page.PageError,
+            library.LibraryError, header.HeaderError, ValueError) as error:
         print(f"ubet: error: {error}", file=sys.stderr)
         return 1
     return 2
@@ -87,6 +107,67 @@ def run_device(arguments):
     for path in pages + [pdf]:
         print(f"ubet: wrote {path}")
     return 1 if failed else 0
+
+
+def tristate_cells(kit):
+    return [cell for cell in chosen_cells(kit) if kit.is_tristate(cell)]
+
+
+def run_library(arguments):
+    kit = kit_module.Kit()
+    corner = library.corner_of(arguments.corner)
+    build = library.Build(kit, corner, library.load_config(), arguments.build, arguments.workers)
+    facts = build.header
+    print(f"ubet: header of {facts.library}: thresholds {facts.thresholds['input_threshold_pct_rise']:g}% "
+          f"in and out, slews {facts.thresholds['slew_lower_threshold_pct_rise']:g}-"
+          f"{facts.thresholds['slew_upper_threshold_pct_rise']:g}%, derate {facts.slew_derate:g}, "
+          f"template {build.template.name}; disable convention: "
+          + ("none stated" if not facts.disable_convention else "; ".join(facts.disable_convention)))
+    names = tristate_cells(kit)
+    if arguments.write_only:
+        path, summary = library.write_views(build)
+    else:
+        print(f"ubet: {len(names)} cells at corner {corner.name} on {arguments.workers} workers", file=sys.stderr)
+        run = run_name([corner])
+        summary = library.characterise(build, names, run)
+        path, _ = library.write_views(build, run)
+    for stage in summary["stages"]:
+        print(f"ubet: stage {stage['name']}: {stage['runs']} runs, {stage['points']} points, "
+              f"{stage['seconds']:.1f} s")
+    print(f"ubet: wrote {path} with {len(summary['written'])} cells")
+
+    listed = library.pending_keys()
+    unlisted = []
+    for cell, reasons in sorted(summary["left_out"].items()):
+        key = library.absent_key(cell, corner.name)
+        print(f"ubet: left out {cell}: " + "; ".join(reasons))
+        if key not in listed:
+            unlisted.append(key)
+    if unlisted:
+        print("ubet: error: cells left out and not listed in signoff/pending: " + ", ".join(unlisted),
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+def run_check(arguments):
+    from ubet.timing import capacitance
+
+    kit = kit_module.Kit()
+    corner = library.corner_of(arguments.corner)
+    build = library.Build(kit, corner, library.load_config(), arguments.build, arguments.workers)
+    names = tristate_cells(kit)
+    z = ngspice.run_all(capacitance.z_jobs(kit, corner, names, build.folder), arguments.workers, "Z capacitance")
+    check = library.z_check(build, z)
+    print(f"{'cell':16} {'A':>2} {'edge':5} {'transient fF':>13} {'AC fF':>8} {'difference':>11}  result")
+    for row in check["rows"]:
+        print(f"{row['cell']:16} {row['a_level']:>2} {row['edge']:5} {row['transient_ff']:13.3f} "
+              f"{row['ac_ff']:8.3f} {row['difference_ff']:+11.3f}  {'pass' if row['passed'] else 'MISS'}")
+    if not check["passed"]:
+        print(f"ubet: Z capacitance check failed: a difference passes the {check['bound_ff']} fF bound")
+        return 1
+    print(f"ubet: Z capacitance check passed: every difference within {check['bound_ff']} fF")
+    return 0
 
 
 def run_name(corners):

@@ -154,6 +154,47 @@ def devices_of(subcircuit):
     return sorted(found)
 
 
+def read_lef_sizes(text, source="lef"):
+    """Width and height in um of every MACRO of a LEF file, from its SIZE statement."""
+    sizes = {}
+    current = None
+    definitions = False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.replace(";", " ; ").split()
+        if not words:
+            continue
+
+        # property definitions name MACRO as an object type, not a cell
+        if words[0] == "PROPERTYDEFINITIONS":
+            definitions = True
+        elif definitions:
+            definitions = words[:2] != ["END", "PROPERTYDEFINITIONS"]
+        elif words[0] == "MACRO":
+            if current is not None:
+                raise KitError(f"{source}:{number}: MACRO inside {current}")
+            if len(words) < 2:
+                raise KitError(f"{source}:{number}: MACRO without a name")
+            current = words[1]
+        elif words[0] == "SIZE" and current is not None:
+            if len(words) < 5 or words[2] != "BY" or words[4] != ";":
+                raise KitError(f"{source}:{number}: SIZE of {current} is not 'SIZE w BY h ;'")
+            if current in sizes:
+                raise KitError(f"{source}:{number}: second SIZE of {current}")
+            try:
+                sizes[current] = (float(words[1]), float(words[3]))
+            except ValueError:
+                raise KitError(f"{source}:{number}: SIZE of {current} is not a number pair") from None
+        elif words[0] == "END" and len(words) > 1 and words[1] == current:
+            if current not in sizes:
+                raise KitError(f"{source}:{number}: MACRO {current} has no SIZE")
+            current = None
+    if current is not None:
+        raise KitError(f"{source}: MACRO {current} has no END")
+    if definitions:
+        raise KitError(f"{source}: PROPERTYDEFINITIONS has no END")
+    return sizes
+
+
 @dataclass(frozen=True)
 class VerilogModule:
     name: str
@@ -200,9 +241,11 @@ class Kit:
         self.cell_list_path = library / "doc" / f"{LIBRARY}.celllist"
         self.spice_path = library / "spice" / f"{LIBRARY}.spice"
         self.verilog_path = library / "verilog" / f"{LIBRARY}.v"
+        self.lef_path = library / "lef" / f"{LIBRARY}.lef"
+        self.liberty_folder = library / "lib"
         self.spiceinit_path = self.root / "libs.tech" / "ngspice" / ".spiceinit"
         self.models_path = self.root / "libs.tech" / "ngspice" / "models"
-        for path in (self.cell_list_path, self.spice_path, self.verilog_path, self.spiceinit_path):
+        for path in (self.cell_list_path, self.spice_path, self.verilog_path, self.spiceinit_path, self.lef_path):
             if not path.is_file():
                 raise KitError(f"kit file missing: {path}")
         self.cells = [line.strip() for line in self.cell_list_path.read_text().splitlines() if line.strip()]
@@ -217,6 +260,22 @@ class Kit:
         if name not in self.primitives:
             raise KitError(f"{name} has no Verilog model in {self.verilog_path}")
         return name
+
+    def area(self, name):
+        """Cell area in um2 from the LEF SIZE, the kit's own abstract of the layout."""
+        if not hasattr(self, "_sizes"):
+            self._sizes = read_lef_sizes(self.lef_path.read_text(), str(self.lef_path))
+        if self.check_cell(name) not in self._sizes:
+            raise KitError(f"{name} has no MACRO in {self.lef_path}")
+        width, height = self._sizes[name]
+        return width * height
+
+    def drive(self, name):
+        """Drive number of a cell, from the kit's name suffix (_1, _2, _4, _8)."""
+        match = re.fullmatch(r".*_(\d+)", self.check_cell(name))
+        if not match:
+            raise KitError(f"{name} has no drive suffix")
+        return int(match.group(1))
 
     def is_tristate(self, name):
         self.check_cell(name)

@@ -14,7 +14,8 @@ import numpy as np
 from ubet.kit import KIT
 
 SIGNIFICANT_DIGITS = 13
-ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
+# ngspice reports an aborted transient ("Timestep too small") without the word error and still exits 0.
+ERROR_LINE = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted|singular matrix", re.IGNORECASE)
 ECHO_TOLERANCE = 1e-9
 THREADS = 1
 
@@ -89,6 +90,24 @@ def echoed(stdout, name):
     return values
 
 
+def echoed_vectors(stdout, name):
+    """Vectors that the deck printed as 'name = ( v1 v2 ... )', possibly over several lines, in order."""
+    pattern = re.compile(r"^\s*" + re.escape(name) + r"\s*=\s*\((.*?)\)", re.M | re.S)
+    return [[number(field, f"echo of {name}") for field in match.group(1).split()]
+            for match in pattern.finditer(stdout)]
+
+
+def compare_vector_echo(stdout, name, planned, where):
+    """The vectors ngspice held for an altered source, one per plan entry, must equal the plan."""
+    vectors = echoed_vectors(stdout, name)
+    if len(vectors) != len(planned):
+        raise RunError(f"{where}: {len(vectors)} echoes of {name}, the plan has {len(planned)}")
+    for count, (held, wanted) in enumerate(zip(vectors, planned)):
+        if len(held) != len(wanted) or any(abs(h - w) > ECHO_TOLERANCE * max(1.0, abs(w))
+                                           for h, w in zip(held, wanted)):
+            raise RunError(f"{where}: echo {count} of {name} holds {held}, the plan has {list(wanted)}")
+
+
 def compare_echo(stdout, name, planned, where):
     """The values ngspice held for a swept element must equal the plan."""
     values = echoed(stdout, name)
@@ -109,8 +128,8 @@ def number(text, where):
     return value
 
 
-def read_wrdata(path, columns, rows):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+def read_wrdata(path, columns, rows=None):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale; rows=None takes any count of two or more."""
     path = Path(path)
     if not path.is_file():
         raise RunError(f"{path}: sweep file missing")
@@ -126,8 +145,10 @@ def read_wrdata(path, columns, rows):
         if len(fields) != len(names):
             raise RunError(f"{path}:{number_}: {len(fields)} fields, expected {len(names)}")
         data.append([number(field, f"{path}:{number_}") for field in fields])
-    if len(data) != rows:
+    if rows is not None and len(data) != rows:
         raise RunError(f"{path}: {len(data)} rows, the plan has {rows}")
+    if rows is None and len(data) < 2:
+        raise RunError(f"{path}: {len(data)} rows, a waveform needs two or more")
     table = np.array(data)
     return {name: table[:, i] for i, name in enumerate(names)}
 

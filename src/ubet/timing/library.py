@@ -1,0 +1,338 @@
+"""The library build of one corner: header, step study, capacitances, arc tables, records and Liberty."""
+
+import json
+import os
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from ubet import kit as kit_module
+from ubet import ngspice
+from ubet.timing import arcs, cells, grid, header, step_study, tables
+
+CONFIG = Path("config/timing.toml")
+
+
+class LibraryError(RuntimeError):
+    pass
+
+
+@dataclass
+class Stage:
+    """Run count, points and time of one stage, printed as it ends (design review R9)."""
+    name: str
+    runs: int = 0
+    points: int = 0
+    seconds: float = 0.0
+
+    def line(self):
+        return f"ubet: stage {self.name}: {self.runs} runs, {self.points} points, {self.seconds:.1f} s"
+
+
+def load_config(path=CONFIG):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def corner_entry(config, name):
+    entries = [entry for entry in config["corner"] if entry["name"] == name]
+    if len(entries) != 1:
+        raise LibraryError(f"{CONFIG}: {len(entries)} timing corners named {name}")
+    return entries[0]
+
+
+def read_header(kit, config, corner_name):
+    entry = corner_entry(config, corner_name)
+    return header.read(kit.liberty_folder / entry["kit_liberty"])
+
+
+class Build:
+    """Paths and shared inputs of one corner's build."""
+
+    def __init__(self, kit, corner, config, folder, workers):
+        self.kit = kit
+        self.corner = corner
+        self.config = config
+        self.folder = Path(folder).resolve()
+        self.workers = workers
+        self.header = read_header(kit, config, corner.name)
+        self.thresholds = arcs.Thresholds.of(self.header)
+        self.bench = arcs.Bench(**config["bench"])
+        self.template = self.header.template(config["grid"]["template"])
+        self.results = self.folder / "timing" / corner.name
+        self.inputs = self.folder / "runs" / corner.name / "inputs"
+
+    def runs(self, *parts):
+        return self.folder.joinpath("runs", self.corner.name, *parts)
+
+    def write_inputs(self, names):
+        """Header and subcircuit files of the corner under runs/<corner>/inputs, before any run starts."""
+        self.inputs.mkdir(parents=True, exist_ok=True)
+        (self.inputs / "header.spice").write_text(self.corner.header())
+        for name in names:
+            (self.inputs / f"{name}.spice").write_text(self.kit.subcircuits[self.kit.check_cell(name)].text)
+
+    def netlist(self, cell):
+        header_file = self.inputs / "header.spice"
+        netlist = self.inputs / f"{cell}.spice"
+        for path in (header_file, netlist):
+            if not path.is_file():
+                raise LibraryError(f"{path}: run input missing")
+        return header_file, netlist
+
+    def grid(self, cell):
+        return grid.initial_slews(self.template.index_1), grid.initial_loads(self.template.index_2, cell.drive)
+
+    def write_json(self, name, data):
+        path = self.results / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+        return path
+
+
+def bind(function, *arguments):
+    return lambda: function(*arguments)
+
+
+def run_stage(stage, jobs, workers, count):
+    """Run jobs in the pool; count(result) gives (runs, points) of one job's result."""
+    started = time.monotonic()
+    results = ngspice.run_all(jobs, workers, label=f"{stage.name} runs")
+    for result in results.values():
+        runs, points = count(result)
+        stage.runs += runs
+        stage.points += points
+    stage.seconds = time.monotonic() - started
+    print(stage.line(), file=sys.stderr, flush=True)
+    return results
+
+
+# step study
+
+def study_job(build, cell, group, step):
+    slews, loads = build.grid(cell)
+    chosen = step_study.points(slews, loads)
+    header_file, netlist = build.netlist(cell.name)
+    keys = sorted(chosen)
+    folder = build.runs(cell.name, "study", f"{group.timing_type}-{step.name}")
+    started = time.monotonic()
+    results = arcs.run(folder, group, [chosen[k] for k in keys], step, build.corner, build.thresholds,
+                       build.bench, header_file, netlist, build.kit.spiceinit_path)
+    return {"results": dict(zip(keys, results)), "seconds": time.monotonic() - started}
+
+
+def study(build):
+    reference, candidates = step_study.steps(build.config)
+    names = build.config["study"]["cells"]
+    jobs = {}
+    for name in names:
+        cell = cells.tristate_cell(build.kit, name)
+        for timing_type in arcs.GROUPS:
+            group = arcs.Group(cell, timing_type)
+            for step in [reference] + candidates:
+                jobs[(name, timing_type, step.name)] = bind(study_job, build, cell, group, step)
+    stage = Stage("step study")
+    results = run_stage(stage, jobs, build.workers, lambda r: (1, len(r["results"])))
+
+    rows, costs, seconds = [], {}, {}
+    for (name, timing_type, setting), result in sorted(results.items()):
+        costs[setting] = costs.get(setting, 0) + sum(r["iterations"] for r in result["results"].values())
+        seconds[setting] = seconds.get(setting, 0.0) + result["seconds"]
+        if setting != reference.name:
+            rows += step_study.compare(results[(name, timing_type, reference.name)]["results"],
+                                       result["results"], setting, name, timing_type)
+    limits = build.config["study"]
+    chosen, summary = step_study.choose(rows, costs, candidates, limits["error_ps"], limits["error_pct"])
+    data = {
+        "reference": reference.__dict__, "chosen": chosen, "cells": names,
+        "error_ps": limits["error_ps"], "error_pct": limits["error_pct"],
+        "reference_iterations": costs[reference.name], "reference_seconds": seconds[reference.name],
+        "candidates": [{**c.__dict__, "passed": summary[c.name][0], "iterations": summary[c.name][2],
+                        "seconds": seconds[c.name], "worst": summary[c.name][1].__dict__} for c in candidates],
+        "rows": [{**row.__dict__, "error_ps": row.error_ps, "error_pct": row.error_pct} for row in rows],
+        "runs": stage.runs, "points": stage.points, "wall_seconds": stage.seconds,
+    }
+    build.write_json("study.json", data)
+    print(f"ubet: time step: {chosen} (cheapest within {limits['error_ps']} ps and {limits['error_pct']}% "
+          f"of {reference.name})", file=sys.stderr, flush=True)
+    return next(c for c in candidates if c.name == chosen), data
+
+
+# arc tables
+
+def arc_job(build, cell, group, step):
+    slews, loads = build.grid(cell)
+    header_file, netlist = build.netlist(cell.name)
+
+    def run_points(index, points):
+        folder = build.runs(cell.name, group.timing_type, f"pass{index}")
+        return arcs.run(folder, group, points, step, build.corner, build.thresholds, build.bench, header_file,
+                        netlist, build.kit.spiceinit_path)
+
+    try:
+        result, refinement = tables.characterise(group.name, slews, loads, run_points)
+    except tables.RefinementError as error:
+        return {"cell": cell.name, "timing_type": group.timing_type, "missed": str(error)}
+    return {"cell": cell.name, "related_pin": group.related_pin, "pin": cell.output,
+            "timing_type": group.timing_type, "timing_sense": group.timing_sense, **result,
+            "refinement": refinement_record(refinement)}
+
+
+def refinement_record(refinement):
+    return {"passes": refinement.passes, "runs": refinement.runs, "points": refinement.points,
+            "iterations": refinement.iterations,
+            "misses": {edge: len(found) for edge, found in refinement.misses.items()},
+            "worst": {edge: None if worst is None else {"ratio": worst[0], "name": worst[1], "i": worst[2],
+                                                        "j": worst[3], "error_ns": worst[4]}
+                      for edge, worst in refinement.worst.items()}}
+
+
+def arc_tables(build, names, step):
+    jobs = {}
+    for name in names:
+        cell = cells.tristate_cell(build.kit, name)
+        for timing_type in arcs.GROUPS:
+            jobs[(name, timing_type)] = bind(arc_job, build, cell, arcs.Group(cell, timing_type), step)
+    stage = Stage("arc tables")
+    results = run_stage(stage, jobs, build.workers,
+                        lambda r: (r["refinement"]["runs"], r["refinement"]["points"]) if "refinement" in r else (0, 0))
+    for (name, timing_type), result in results.items():
+        build.write_json(f"arcs/{name}.{timing_type}.json", result)
+    return results, stage
+
+
+def workers_default():
+    return os.cpu_count() or 1
+
+
+def corner_of(name):
+    return kit_module.load_corners(CONFIG, [name])[0]
+
+
+# capacitances
+
+def capacitances(build, names):
+    from ubet.timing import capacitance
+
+    stage = Stage("capacitance")
+    jobs = {("pins", name): job for name, job in capacitance.pin_jobs(build.kit, build.corner, names,
+                                                                         build.folder).items()}
+    jobs.update({("z", name): job for name, job in capacitance.z_jobs(build.kit, build.corner, names,
+                                                                         build.folder).items()})
+    results = run_stage(stage, jobs, build.workers, lambda r: (1, points_of(r)))
+    pins = {name: results[("pins", name)] for name in names}
+    z = {name: results[("z", name)] for name in names}
+    return pins, z, stage
+
+
+def points_of(result):
+    if "edges" in result:
+        return len(result["edges"]) + len(result.get("sweeps", []))
+    return 2 * len(result["a_levels"])
+
+
+def z_check(build, z):
+    from ubet.checks import z_capacitance
+
+    bound = build.config["checks"]["z_capacitance_bound_ff"]
+    rows, passed = z_capacitance.check(z, bound)
+    return {"bound_ff": bound, "passed": passed, "rows": [row._asdict() for row in rows]}
+
+
+# records
+
+def record(build, name, pins, z, groups):
+    from ubet.timing import capacitance
+
+    cell = cells.tristate_cell(build.kit, name)
+    arcs_of_cell = []
+    for timing_type in arcs.GROUPS:
+        result = groups[(name, timing_type)]
+        arcs_of_cell.append({key: result[key] for key in ("related_pin", "pin", "timing_type", "timing_sense",
+                                                           "rise", "fall")})
+    return {"cell": name, "corner": build.corner.name, "area_um2": round(build.kit.area(name), 6),
+            "function": cell.function, "three_state": cell.three_state, "output": cell.output,
+            "pins": {**capacitance.pin_record(pins), cell.output: capacitance.z_record(z)},
+            "arcs": arcs_of_cell}
+
+
+def write_liberty(build, records, run):
+    from ubet.views import liberty
+
+    path = build.folder / "lib" / build.corner.name / f"ubet_{build.corner.name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    liberty.write(path, build.header, build.corner, records, run, template=build.config["grid"]["template"])
+    return path
+
+
+# the whole corner
+
+PENDING = Path("signoff/pending")
+SIGNOFF_NAME = "tristate"
+
+
+def pending_keys(path=PENDING):
+    keys = set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and not words[0].startswith("#"):
+            keys.add(words[0])
+    return keys
+
+
+def absent_key(cell, corner):
+    """The signoff/pending key under which a cell left out of the library is listed."""
+    return f"{SIGNOFF_NAME}:liberty:{cell}/{corner}/present"
+
+
+def characterise(build, names, run):
+    """Every stage of one corner; writes the records, the Liberty of the cells that passed, and a summary."""
+    build.write_inputs(sorted(set(names) | set(build.config["study"]["cells"])))
+    step, study_data = study(build)
+    pins, z, capacitance_stage = capacitances(build, names)
+    check = z_check(build, z)
+    build.write_json("capacitance.json", {"pins": pins, "z": z, "z_check": check})
+    groups, arc_stage = arc_tables(build, names, step)
+
+    left_out = {}
+    for row in check["rows"]:
+        if not row["passed"]:
+            left_out.setdefault(row["cell"], []).append(
+                f"Z capacitance A={row['a_level']} {row['edge']}: {row['transient_ff']:.3f} fF against "
+                f"{row['ac_ff']:.3f} fF by AC, {row['difference_ff']:+.3f} fF (bound {row['bound_ff']} fF)")
+    for (name, timing_type), result in sorted(groups.items()):
+        if "missed" in result:
+            left_out.setdefault(name, []).append(result["missed"])
+
+    records = {}
+    for name in names:
+        if name in left_out:
+            continue
+        records[name] = record(build, name, pins[name], z[name], groups)
+        build.write_json(f"records/{name}.json", records[name])
+    stages = [{"name": s.name, "runs": s.runs, "points": s.points, "seconds": s.seconds}
+              for s in (Stage("step study", study_data["runs"], study_data["points"], study_data["wall_seconds"]),
+                        capacitance_stage, arc_stage)]
+    summary = {"run": run, "corner": build.corner.name, "cells": names, "written": list(records),
+               "left_out": left_out, "step": step.__dict__, "stages": stages}
+    build.write_json("summary.json", summary)
+    return summary
+
+
+def write_views(build, run=None):
+    """Liberty (and later views) from the records and summary of an earlier characterisation."""
+    summary_path = build.results / "summary.json"
+    if not summary_path.is_file():
+        raise LibraryError(f"{summary_path}: no summary; run `ubet library` without --write-only first")
+    summary = json.loads(summary_path.read_text())
+    records = []
+    for name in summary["written"]:
+        path = build.results / "records" / f"{name}.json"
+        if not path.is_file():
+            raise LibraryError(f"{path}: record missing")
+        records.append(json.loads(path.read_text()))
+    if not records:
+        raise LibraryError(f"{summary_path}: no cell passed, so no Liberty is written")
+    return write_liberty(build, records, run or summary["run"]), summary
