@@ -1,10 +1,10 @@
-# Ubet: `make` builds the device page and its PDF at all five corners, `make test` runs the tests.
+# Ubet: `make` builds the device page and the tt library, `make test` runs the tests.
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 WORKERS ?= $(shell nproc)
 
-all: device
+all: device library
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,10 +18,16 @@ device: $(VENV)/installed
 page: $(VENV)/installed
 	$(BIN)/python -m ubet device --workers $(WORKERS) --page doc/device_page.md
 
+library: $(VENV)/installed
+	$(BIN)/python -m ubet library --corner tt --workers $(WORKERS)
+
+report: $(VENV)/installed
+	$(BIN)/python -m ubet library --corner tt --workers $(WORKERS) --report doc/timing_report.md
+
 test: $(VENV)/installed
 	$(BIN)/python -m pytest -q
 
 clean:
 	rm -rf build
 
-.PHONY: all device page test clean
+.PHONY: all device page library report test clean

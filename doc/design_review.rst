@@ -41,14 +41,19 @@ First review
      - OpenSTA adds the driver's own Z capacitance to the net and overstates a tri-state driver's
        delay by 20-29%.
      - high
-     - Release 0.2 and 0.3; the fix was revised by the second review, case S1 below.
-     - Release 0.3; pending rows ``ubet:sdf:bus`` and ``ubet:paths:timed``
+     - Release 0.2 and 0.3; the fix was revised by the second review, case S1 below. Release 0.2
+       indexes every table by the external capacitor on Z, as signoff simulates a point.
+     - ``tran_arc.sp.j2`` puts the index value on Z as ``cload``, judged by signoff ``arcs`` in
+       ``signoff/tristate.toml``; release 0.3 for the rest, pending rows ``ubet:sdf:bus`` and
+       ``ubet:paths:timed``
    * - R4
      - A 1 fF bound between one AC integral and both ramp figures fails on correct ``_8`` cells.
      - medium
-     - Release 0.2: bound stated and justified from measured runs, under half the smallest Z
-       capacitance; the comparison was revised by the second review, case S3 below.
-     - Release 0.2; pending rows ``ubet:arc:z_capacitance`` and ``ubet:fault:z_capacitance_driver_on``
+     - Bound of 1.5 fF in ``config/timing.toml``, justified in ``doc/timing_report.md`` from the
+       runs of all six cells (largest difference 0.99 fF, smallest AC figure 4.69 fF); the
+       comparison was revised by the second review, case S3 below.
+     - ``ubet check z-capacitance``; ``tests/test_z_capacitance_check.py``; the ``[[fault]]``
+       ``z_capacitance_driver_on`` of ``signoff/tristate.toml``
    * - R5
      - Swapping only the ``timing_type`` labels fails signoff's ``liberty`` check, not ``arcs``.
      - medium
@@ -77,9 +82,12 @@ First review
    * - R9
      - The transient count was underestimated; CI could pass 60 minutes on two cores.
      - medium
-     - Release 0.2: fixed 2 ps step, stages print run counts and times. Release 0.1 prints runs done
-       of total and ``.ci/run`` prints its time.
-     - Release 0.2; pending row ``ubet:budget:stage-counts``
+     - Release 0.2: stages print run counts and times. The fixed 2 ps step was replaced by a
+       time-step study against a 0.25 ps reference: the cheapest setting within 0.5 ps and 0.5%
+       (``trap-lte-50ps``, 15,480 Newton iterations on the study points against 223,164 at 2 ps) is
+       used. Release 0.1 prints runs done of total and ``.ci/run`` prints its time.
+     - The stage lines of ``ubet library``; the time-step table of ``doc/timing_report.md``;
+       pending row ``ubet:budget:bench``
    * - R10
      - gm/Id peaks at the first sample on the 10 x 10 um devices; sweeping lower alone puts the
        peak on the leakage floor at 73 V^-1.
@@ -94,8 +102,9 @@ First review
        exits 0.
      - medium
      - The runner reads stdout and stderr and fails a run on any line with ``error``; echoed
-       values are compared with the plan.
-     - ``tests/test_ngspice.py::test_wrong_alter_fails_the_run_although_ngspice_exits_0``
+       values are compared with the plan, the PWL vectors of ``tran_arc.sp.j2`` included.
+     - ``tests/test_ngspice.py::test_wrong_alter_fails_the_run_although_ngspice_exits_0``;
+       ``tests/test_arcs.py`` (a wrong ``alter`` in a rendered arc deck)
 
 Second review
 -------------
@@ -128,9 +137,10 @@ Second review
      - A driver left on adds a charge of one sign to the rising ramp and the other to the falling
        one, so the mean of rise and fall, and the AC integral, both stay near the true C.
      - high
-     - Release 0.2: rise and fall are each compared with the AC integral at each A level before any
-       mean or maximum; the bound stays under half the smallest Z capacitance.
-     - Release 0.2; pending row ``ubet:arc:z_capacitance``
+     - Rise and fall are each compared with the AC integral at each A level before any mean or
+       maximum; the bound must stay under half the smallest AC figure, or the check fails.
+     - ``tests/test_z_capacitance_check.py``; the ``[[fault]]`` ``z_capacitance_driver_on`` of
+       ``signoff/tristate.toml`` (every row misses by more than 150 fF)
 
 Found while building
 --------------------
@@ -152,3 +162,31 @@ Found while building
      - The runner appends ``set num_threads=1`` to each run folder's copy of the kit's
        ``.spiceinit``.
      - ``tests/test_ngspice.py::test_prepared_run_evaluates_models_on_one_thread``
+   * - B2
+     - An enabled output started from the operating point with Z held at the other rail gave an
+       ``sg13g2_ebufn_2`` enable rise of 133.8 ps at 0.796 ns and 7.6 fF, where signoff's run gave
+       126.9 ps (+5.4%). The inner node of the off output stage discharges through the conducting
+       output transistor while Z is held, so the delay depends on how long Z was held: 123.9, 127.1
+       and 128.5 ps after holds of 0.2, 1.5 and 5 ns (0.25 ps step).
+     - high
+     - The bench starts from the operating point with Z floating, holds Z at the other rail for 1.5 ns,
+       releases it and starts the enable edge 0.1 ns later, as signoff's decks do.
+     - signoff ``arcs`` on the TE_B-Z items of ``signoff/tristate.toml``; the comment of
+       ``[bench]`` in ``config/timing.toml``
+   * - B3
+     - ngspice 45 aborts a transient with "Timestep too small" and "tran simulation(s) aborted",
+       without the word error, and exits 0, so the runner took a cut-off run as good. It happened
+       where the stop time or a breakpoint lay a whole number of half steps after the breakpoint
+       before it (for example a stop at 18.3 ns past the ramp's end at a 2 ps step).
+     - high
+     - The runner also fails on those lines. The stop time is put 0.3 of a step past a whole number
+       of steps after the last breakpoint, and the bench's fixed times are odd numbers of ps.
+     - ``tests/test_ngspice.py`` (the aborted-run lines); ``tests/test_arcs.py`` (stop time)
+   * - B4
+     - Refinement that split both axes of every missed cell passed 16 points per axis on 9 of the
+       12 arc groups, because the enable delay at light loads bends in slew and in load.
+     - medium
+     - A missed cell's four edge midpoints are simulated and only the axis whose linear
+       interpolation misses by more than half the tolerance is split (both when neither does); the
+       limit is 32 points per axis. The largest table is now 19 x 17.
+     - ``tests/test_grid.py`` (``axes_to_split``); ``tests/test_tables.py``

@@ -102,14 +102,21 @@ def echoes(*values):
     return "".join(f"held = {value!r}\n" for value in values)
 
 
-# tolerance is 1e-9 of max(1, |wanted|): absolute below 1, relative above
-@pytest.mark.parametrize("wanted, allowed", [(0.05, 1e-9), (-0.3, 1e-9), (2.5, 2.5e-9), (-1.2, 1.2e-9)])
+# tolerance is 1e-9 of |wanted|, so farads and seconds are compared as closely as volts
+@pytest.mark.parametrize("wanted, allowed", [(0.05, 5e-11), (-0.3, 3e-10), (2.5, 2.5e-9), (-1.2, 1.2e-9),
+                                             (2.44e-14, 2.44e-23), (6.031e-10, 6.031e-19)])
 @pytest.mark.parametrize("sign", [1.0, -1.0], ids=["above", "below"])
 def test_compare_echo_tolerance(wanted, allowed, sign):
     planned = [0.1, wanted]
     ngspice.compare_echo(echoes(0.1, wanted + sign * 0.5 * allowed), "held", planned, "here")
     with pytest.raises(ngspice.RunError, match=r"here: ngspice held held"):
         ngspice.compare_echo(echoes(0.1, wanted + sign * 1.5 * allowed), "held", planned, "here")
+
+
+def test_compare_echo_of_zero_is_exact():
+    ngspice.compare_echo(echoes(0.0), "held", [0.0], "here")
+    with pytest.raises(ngspice.RunError, match=r"here: ngspice held held = 1e-15, the plan has 0.0"):
+        ngspice.compare_echo(echoes(1e-15), "held", [0.0], "here")
 
 
 @pytest.mark.parametrize("count", [2, 4])
@@ -238,3 +245,114 @@ def test_run_all_names_the_failed_job_and_returns_nothing(tmp_path, real_kit):
     # the good jobs did run; their results were not handed back as a pass
     for name in ("good_a", "good_b"):
         assert (tmp_path / name / "stdout.txt").is_file()
+
+
+# --- echoed_vectors and compare_vector_echo ------------------------------------------------------
+
+# as ngspice 45 prints an altered pwl source: tab-separated, wrapped, the closing bracket on the last line
+PWL_ECHO = ("@vte_b[pwl] = (  0.000000000000e+00\t1.200000000000e+00\t2.116300000000e-09\n"
+            "\t1.200000000000e+00\t2.147300000000e-09\t0.000000000000e+00\n"
+            "\t1.000000000000e+00\t0.000000000000e+00\t)\n")
+PWL = [0.0, 1.2, 2.1163e-09, 1.2, 2.1473e-09, 0.0, 1.0, 0.0]
+PWL_LATER = [0.0, 1.2, 2.2163e-09, 1.2, 2.2473e-09, 0.0, 1.0, 0.0]
+
+
+def vector_echoes(*vectors):
+    text = ""
+    for vector in vectors:
+        text += "@cload[capacitance] = 2.000000000000e-15\n"
+        text += PWL_ECHO.replace("2.116300000000e-09", f"{vector[2]:.12e}").replace(
+            "2.147300000000e-09", f"{vector[4]:.12e}")
+    return text
+
+
+def test_echoed_vectors_read_a_vector_over_several_lines():
+    assert ngspice.echoed_vectors(vector_echoes(PWL, PWL_LATER), "@vte_b[pwl]") == [PWL, PWL_LATER]
+    assert ngspice.echoed_vectors(vector_echoes(PWL), "@va[pwl]") == []
+
+
+def test_compare_vector_echo_passes_the_plan():
+    ngspice.compare_vector_echo(vector_echoes(PWL, PWL_LATER), "@vte_b[pwl]", [PWL, PWL_LATER], "here")
+
+
+@pytest.mark.parametrize("index, value", [(1, 0.6), (3, 0.0), (7, 1.2), (2, 2 * 2.1163e-09)],
+                         ids=["start-level", "held-level", "final-level", "edge-time-doubled"])
+def test_compare_vector_echo_fails_on_a_changed_element(index, value):
+    changed = list(PWL_LATER)
+    changed[index] = value
+    with pytest.raises(ngspice.RunError, match=r"here: echo 1 of @vte_b\[pwl\] holds"):
+        ngspice.compare_vector_echo(vector_echoes(PWL, PWL_LATER), "@vte_b[pwl]", [PWL, changed], "here")
+
+
+@pytest.mark.parametrize("echoed, planned", [((PWL,), (PWL, PWL_LATER)), ((PWL, PWL_LATER, PWL), (PWL, PWL_LATER))],
+                         ids=["missing", "extra"])
+def test_compare_vector_echo_fails_on_a_missing_or_extra_echo(echoed, planned):
+    with pytest.raises(ngspice.RunError, match=f"here: {len(echoed)} echoes of @vte_b\\[pwl\\], the plan has 2"):
+        ngspice.compare_vector_echo(vector_echoes(*echoed), "@vte_b[pwl]", list(planned), "here")
+
+
+def test_compare_vector_echo_fails_on_a_shorter_vector():
+    with pytest.raises(ngspice.RunError, match=r"here: echo 0 of @vte_b\[pwl\] holds"):
+        ngspice.compare_vector_echo(vector_echoes(PWL), "@vte_b[pwl]", [PWL + [2.0, 0.0]], "here")
+
+
+def test_garbled_vector_echo_fails():
+    with pytest.raises(ngspice.RunError, match=r"echo of @vte_b\[pwl\]: '1.2.3'"):
+        ngspice.echoed_vectors(PWL_ECHO.replace("1.200000000000e+00", "1.2.3", 1), "@vte_b[pwl]")
+
+
+def test_compare_vector_echo_fails_on_an_edge_moved_by_100_ps():
+    with pytest.raises(ngspice.RunError, match=r"here: echo 0 of @vte_b\[pwl\] holds"):
+        ngspice.compare_vector_echo(vector_echoes(PWL), "@vte_b[pwl]", [PWL_LATER], "here")
+
+
+def test_compare_echo_fails_on_a_doubled_capacitance():
+    with pytest.raises(ngspice.RunError, match=r"here: ngspice held @cload\[capacitance\] = 2e-15"):
+        ngspice.compare_echo(vector_echoes(PWL), "@cload[capacitance]", [4e-15], "here")
+
+
+# --- read_wrdata of a waveform ----------------------------------------------------------------
+
+WAVE_COLUMNS = ["time", "v(a)", "v(z)"]
+WAVE_HEADER = " time                v(a)                v(z)                \n"
+WAVE_ROW = " {:.12e}  {:.12e}  {:.12e} \n"
+
+
+def wave(rows):
+    return WAVE_HEADER + "".join(WAVE_ROW.format(k * 1e-12, 0.1 * k, 1.2 - 0.1 * k) for k in range(rows))
+
+
+@pytest.mark.parametrize("rows", [2, 3, 11])
+def test_read_wrdata_without_a_row_count_reads_any_count_of_two_or_more(tmp_path, rows):
+    path = tmp_path / "point0.txt"
+    path.write_text(wave(rows))
+    data = ngspice.read_wrdata(path, WAVE_COLUMNS)
+    assert data["time"].tolist() == [k * 1e-12 for k in range(rows)]
+    assert data["v(z)"][-1] == pytest.approx(1.2 - 0.1 * (rows - 1), rel=1e-12)
+
+
+@pytest.mark.parametrize("rows", [0, 1])
+def test_read_wrdata_without_a_row_count_fails_on_fewer_than_two(tmp_path, rows):
+    path = tmp_path / "point0.txt"
+    path.write_text(wave(rows))
+    with pytest.raises(ngspice.RunError, match=re.escape(f"{path}: {rows} rows, a waveform needs two or more")):
+        ngspice.read_wrdata(path, WAVE_COLUMNS)
+
+
+# --- ERROR_LINE -------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("line", [
+    'doAnalyses: TRAN:  Timestep too small; time = 2.4489e-08, timestep = 2.5e-24: trouble with node "vvss#branch"',
+    "tran simulation(s) aborted",
+    "Error: &loads[0]: no such variable.",
+])
+def test_error_line_matches_an_aborted_transient(line):
+    assert ngspice.ERROR_LINE.search(line)
+
+
+@pytest.mark.parametrize("line", [
+    "Transient iterations = 655", "No. of Data Rows : 122", "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+    "@cload[capacitance] = 2.000000000000e-15", "ngspice-45 done",
+])
+def test_error_line_leaves_ordinary_lines(line):
+    assert not ngspice.ERROR_LINE.search(line)

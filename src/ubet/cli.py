@@ -11,7 +11,7 @@ from ubet import kit as kit_module
 from ubet import ngspice
 from ubet.devices import acm, measure, vth
 from ubet.timing import header, library
-from ubet.views import device_page, device_table
+from ubet.views import device_page, device_table, timing_report
 
 CELLS = Path("config/cells.toml")
 CORNERS = Path("config/corners.toml")
@@ -135,6 +135,12 @@ def run_library(arguments):
         print(f"ubet: stage {stage['name']}: {stage['runs']} runs, {stage['points']} points, "
               f"{stage['seconds']:.1f} s")
     print(f"ubet: wrote {path} with {len(summary['written'])} cells")
+    data = timing_report.load(build.results)
+    reports = [timing_report.write(build.results / "report.md", data, build.header)]
+    if arguments.report:
+        reports.append(timing_report.write(arguments.report, data, build.header))
+    for report in reports:
+        print(f"ubet: wrote {report}")
 
     listed = library.pending_keys()
     unlisted = []
@@ -163,6 +169,10 @@ def run_check(arguments):
     for row in check["rows"]:
         print(f"{row['cell']:16} {row['a_level']:>2} {row['edge']:5} {row['transient_ff']:13.3f} "
               f"{row['ac_ff']:8.3f} {row['difference_ff']:+11.3f}  {'pass' if row['passed'] else 'MISS'}")
+    if not check["bound_holds"]:
+        print(f"ubet: Z capacitance check failed: the {check['bound_ff']} fF bound is not under half the "
+              f"smallest AC figure, {check['smallest_ac_ff']:.3f} fF")
+        return 1
     if not check["passed"]:
         print(f"ubet: Z capacitance check failed: a difference passes the {check['bound_ff']} fF bound")
         return 1

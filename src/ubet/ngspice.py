@@ -16,6 +16,7 @@ from ubet.kit import KIT
 SIGNIFICANT_DIGITS = 13
 # ngspice reports an aborted transient ("Timestep too small") without the word error and still exits 0.
 ERROR_LINE = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted|singular matrix", re.IGNORECASE)
+# relative: loads in farads and edge times in seconds are far below 1
 ECHO_TOLERANCE = 1e-9
 THREADS = 1
 
@@ -97,14 +98,17 @@ def echoed_vectors(stdout, name):
             for match in pattern.finditer(stdout)]
 
 
+def same(held, wanted):
+    return abs(held - wanted) <= ECHO_TOLERANCE * abs(wanted)
+
+
 def compare_vector_echo(stdout, name, planned, where):
     """The vectors ngspice held for an altered source, one per plan entry, must equal the plan."""
     vectors = echoed_vectors(stdout, name)
     if len(vectors) != len(planned):
         raise RunError(f"{where}: {len(vectors)} echoes of {name}, the plan has {len(planned)}")
     for count, (held, wanted) in enumerate(zip(vectors, planned)):
-        if len(held) != len(wanted) or any(abs(h - w) > ECHO_TOLERANCE * max(1.0, abs(w))
-                                           for h, w in zip(held, wanted)):
+        if len(held) != len(wanted) or not all(same(h, w) for h, w in zip(held, wanted)):
             raise RunError(f"{where}: echo {count} of {name} holds {held}, the plan has {list(wanted)}")
 
 
@@ -114,7 +118,7 @@ def compare_echo(stdout, name, planned, where):
     if len(values) != len(planned):
         raise RunError(f"{where}: {len(values)} echoes of {name}, the plan has {len(planned)}")
     for held, wanted in zip(values, planned):
-        if abs(held - wanted) > ECHO_TOLERANCE * max(1.0, abs(wanted)):
+        if not same(held, wanted):
             raise RunError(f"{where}: ngspice held {name} = {held!r}, the plan has {wanted!r}")
 
 

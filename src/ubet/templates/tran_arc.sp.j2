@@ -11,10 +11,11 @@ vvss vss 0 0
 {% for source in sources -%}
 v{{ source }} {{ source }} 0 pwl(0 0 1 0)
 {% endfor %}
-* external load, and the hold that starts an enabled output at the other rail
-cload {{ output }} 0 {{ points[0].load_farad }}
+* external load, and the hold that starts an enabled output at the other rail; the initial values are
+* no planned value, so an alter that ngspice refuses on the first point still shows in the echo
+cload {{ output }} 0 1e-18
 {% if hold -%}
-vrail rail 0 dc 0
+vrail rail 0 dc -1
 vhold hold 0 pwl(0 0 1 0)
 bhold {{ output }} 0 i=v(hold)*(v({{ output }})-v(rail))
 {% endif %}

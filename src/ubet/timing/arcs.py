@@ -295,4 +295,8 @@ def run(folder, group, points, step, corner, thresholds, bench, header_file, net
                                     thresholds, bench)
         results.append({"edge": stimulus.edge, "slew_ns": stimulus.slew, "load_pf": stimulus.load,
                         "delay_ns": delay, "transition_ns": transition, "iterations": count})
+
+    # waveforms of a measured run are bulk; a failed run keeps them for reading
+    for index in range(len(stimuli)):
+        (folder / f"point{index}.txt").unlink()
     return results

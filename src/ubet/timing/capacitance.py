@@ -333,13 +333,19 @@ def inputs(kit, corner, name, build):
     return header, netlist
 
 
+def second_states(cell):
+    """The second simulation's state per pin: the data pin with the driver on, the enable pin at data 0."""
+    return ((cell.data, cell.enable_on), (cell.enable, 0))
+
+
 def pin_jobs(kit, corner, cells, build):
     jobs = {}
     for name in cells:
         cell = tristate_cell(kit, name)
         header, netlist = inputs(kit, corner, name, build)
         folder = Path(build) / "runs" / corner.name / name / "pincap"
-        jobs[name] = partial(measure_pins, folder, cell, corner, header, netlist, kit.spiceinit_path)
+        jobs[name] = partial(measure_pins, folder, cell, corner, header, netlist, kit.spiceinit_path,
+                             second_states(cell))
     return jobs
 
 

@@ -139,7 +139,8 @@ def read(path):
             raise HeaderError(f"{source}: {name} is {value}, Ubet writes {wanted}")
         units[name] = value
     load = _attribute(library, "capacitive_load_unit", source)
-    if not isinstance(load, list) or len(load) != 2 or (float(load[0]), str(load[1]).lower()) != CAPACITIVE_LOAD_UNIT:
+    if (not isinstance(load, list) or len(load) != 2
+            or (_number(load[0], "capacitive_load_unit", source), str(load[1]).lower()) != CAPACITIVE_LOAD_UNIT):
         raise HeaderError(f"{source}: capacitive_load_unit is {load}, Ubet writes (1,pf)")
 
     thresholds = {}

@@ -238,7 +238,13 @@ def z_check(build, z):
 
     bound = build.config["checks"]["z_capacitance_bound_ff"]
     rows, passed = z_capacitance.check(z, bound)
-    return {"bound_ff": bound, "passed": passed, "rows": [row._asdict() for row in rows]}
+
+    # the bound must stay under half the smallest Z capacitance, taken by AC so that a driver left on
+    # cannot lower it
+    smallest = min(row.ac_ff for row in rows)
+    bound_holds = bound < 0.5 * smallest
+    return {"bound_ff": bound, "smallest_ac_ff": smallest, "bound_holds": bound_holds,
+            "passed": passed and bound_holds, "rows": [row._asdict() for row in rows]}
 
 
 # records
@@ -316,9 +322,17 @@ def characterise(build, names, run):
               for s in (Stage("step study", study_data["runs"], study_data["points"], study_data["wall_seconds"]),
                         capacitance_stage, arc_stage)]
     summary = {"run": run, "corner": build.corner.name, "cells": names, "written": list(records),
-               "left_out": left_out, "step": step.__dict__, "stages": stages}
+               "left_out": left_out, "step": step.__dict__, "bench": build.config["bench"], "workers": build.workers,
+               "stages": stages}
     build.write_json("summary.json", summary)
     return summary
+
+
+def read_json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise LibraryError(f"{path}: not JSON: {error}") from None
 
 
 def write_views(build, run=None):
@@ -326,13 +340,13 @@ def write_views(build, run=None):
     summary_path = build.results / "summary.json"
     if not summary_path.is_file():
         raise LibraryError(f"{summary_path}: no summary; run `ubet library` without --write-only first")
-    summary = json.loads(summary_path.read_text())
+    summary = read_json(summary_path)
     records = []
     for name in summary["written"]:
         path = build.results / "records" / f"{name}.json"
         if not path.is_file():
             raise LibraryError(f"{path}: record missing")
-        records.append(json.loads(path.read_text()))
+        records.append(read_json(path))
     if not records:
         raise LibraryError(f"{summary_path}: no cell passed, so no Liberty is written")
     return write_liberty(build, records, run or summary["run"]), summary

@@ -139,6 +139,6 @@ def settled(time, output, vdd, output_rising, tolerance):
     rail = vdd if output_rising else 0.0
     final = float(output[-1])
     if abs(final - rail) > tolerance * vdd:
-        raise WaveformError(f"output ends at {final!r} V at {time[-1]!r} s, more than {tolerance * vdd!r} V "
+        raise WaveformError(f"output ends at {final!r} V at {float(time[-1])!r} s, more than {tolerance * vdd!r} V "
                             f"from the {'VDD' if output_rising else 'ground'} rail at {rail!r} V")
     return final

@@ -1,0 +1,125 @@
+"""The timing report writer on small results written here."""
+
+import copy
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+from ubet.timing import header as header_module
+from ubet.views import timing_report
+from ubet.views.timing_report import ReportError
+
+KIT_LIBERTY = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+CELL = "nokit_ebufn_2"
+
+
+@pytest.fixture(scope="module")
+def header():
+    return header_module.read(KIT_LIBERTY)
+
+
+def arc(group):
+    grid = {"slews_ns": [0.1, 0.2, 0.4], "loads_pf": [0.01, 0.02], "delay_ns": [[1, 2], [3, 4], [5, 6]],
+            "transition_ns": [[1, 2], [3, 4], [5, 6]]}
+    worst = {"ratio": 0.75, "name": "delay", "i": 0, "j": 0, "error_ns": 0.001}
+    return {"cell": CELL, "timing_type": group, "rise": grid, "fall": grid,
+            "refinement": {"passes": 2, "runs": 3, "points": 40, "iterations": 1000, "misses": {},
+                           "worst": {"rise": worst, "fall": worst}}}
+
+
+def results():
+    worst = {"setting": "cheap", "cell": CELL, "group": "combinational", "edge": "rise", "corner_point": "fastest",
+             "figure": "transition", "reference_ps": 100.0, "value_ps": 100.4}
+    z_rows = [{"cell": CELL, "a_level": level, "edge": edge, "transient_ff": t, "ac_ff": ac,
+               "difference_ff": t - ac, "bound_ff": 1.5, "passed": True}
+              for level, edge, t, ac in (("0", "rise", 4.5, 4.7), ("0", "fall", 4.9, 4.7),
+                                         ("1", "rise", 5.7, 5.6), ("1", "fall", 5.3, 5.6))]
+    edges = [{"pin": pin, "edge": edge, "other_pin": other, "other_level": 0, "capacitance_pf": value}
+             for pin, other, edge, value in (("A", "TE_B", "rise", 0.0033), ("A", "TE_B", "fall", 0.0034),
+                                             ("TE_B", "A", "rise", 0.0061), ("TE_B", "A", "fall", 0.0063))]
+    second = [{"pin": "A", "other_pin": "TE_B", "other_level": 0, "ac_capacitance_pf": 0.0033},
+              {"pin": "TE_B", "other_pin": "A", "other_level": 0, "ac_capacitance_pf": 0.0062}]
+    return {
+        "summary": {"run": "run of a test", "corner": "tt", "cells": [CELL], "written": [CELL], "left_out": {},
+                    "step": {"name": "cheap"}, "bench": {"hold_ns": 1.5, "gap_ns": 0.1}, "workers": 2,
+                    "stages": [{"name": "arc tables", "runs": 3, "points": 40, "seconds": 1.25}]},
+        "study": {"reference": {"name": "fine", "options": "method=trap", "max_step_ps": 0.25},
+                  "reference_iterations": 5000, "cells": [CELL], "error_ps": 0.5, "error_pct": 0.5,
+                  "chosen": "cheap",
+                  "candidates": [{"name": "cheap", "options": "method=trap", "max_step_ps": 50.0, "passed": True,
+                                  "iterations": 100, "seconds": 1.0, "worst": worst}]},
+        "capacitance": {"pins": {CELL: {"edges": edges, "second": second}},
+                        "z_check": {"bound_ff": 1.5, "passed": True, "rows": z_rows}},
+    }
+
+
+def write_folder(folder, data):
+    for name in ("summary", "study", "capacitance"):
+        (folder / f"{name}.json").write_text(json.dumps(data[name]))
+    (folder / "arcs").mkdir()
+    for group in timing_report.GROUPS:
+        (folder / "arcs" / f"{CELL}.{group}.json").write_text(json.dumps(arc(group)))
+
+
+@pytest.fixture
+def folder(tmp_path):
+    write_folder(tmp_path, results())
+    return tmp_path
+
+
+def test_report_states_the_header_has_no_disable_convention(folder, header):
+    text = timing_report.render(timing_report.load(folder), header)
+    assert "The shipped header states no convention for three-state disable delays" in text
+    assert "| slew_derate_from_library | 1 |" in text
+    assert "| TIMING_DELAY_7x7ds1 index_2 | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |" in text
+
+
+def test_step_study_error_is_computed_by_hand(folder, header):
+    # 100.4 ps against a 100 ps reference: +0.4 ps and +0.4%
+    text = timing_report.render(timing_report.load(folder), header)
+    assert "| cheap | `method=trap` | 50 | +0.400 ps, +0.400% |" in text
+    assert "Chosen: `cheap`." in text
+
+
+def test_z_bound_paragraph_uses_the_largest_difference_and_the_smallest_ac(folder, header):
+    # differences 0.2, 0.2, 0.1, 0.3 fF; smallest AC 4.7 fF, half of it 2.35 fF
+    text = timing_report.render(timing_report.load(folder), header)
+    assert "The largest difference in this run is 0.300 fF, 1.200 fF under the bound" in text
+    assert "the smallest AC figure is 4.700 fF, so the bound is under half of it (2.350 fF)" in text
+
+
+def test_pin_second_simulation_percentages_by_hand(folder, header):
+    # TE_B: rise 6.1 and fall 6.3 fF against 6.2 fF by AC
+    text = timing_report.render(timing_report.load(folder), header)
+    assert "| nokit_ebufn_2 | TE_B | A=0 | 6.100 | 6.300 | 6.200 | -1.61 | +1.61 |" in text
+
+
+@pytest.mark.parametrize("missing", ["summary.json", "study.json", "capacitance.json",
+                                     f"arcs/{CELL}.three_state_enable.json"])
+def test_a_missing_result_fails_naming_it(folder, missing):
+    (folder / missing).unlink()
+    with pytest.raises(ReportError, match=f"{missing}: missing"):
+        timing_report.load(folder)
+
+
+def test_garbled_json_fails_naming_the_file(folder):
+    (folder / "study.json").write_text("{ not json")
+    with pytest.raises(ReportError, match="study.json: not JSON"):
+        timing_report.load(folder)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d["capacitance"]["pins"][CELL].__setitem__("second", []), "no pin has a second simulation"),
+    (lambda d: d["capacitance"]["z_check"].__setitem__("rows", []), "z_check: no rows"),
+    (lambda d: d["summary"].pop("bench"), "summary: no bench"),
+    (lambda d: d["study"]["candidates"][0]["worst"].__setitem__("value_ps", "100.4"), "is not a number"),
+    (lambda d: d["capacitance"]["z_check"]["rows"][0].__setitem__("ac_ff", None), "is not a number"),
+], ids=["no second simulation", "no Z rows", "no bench", "text figure", "missing AC figure"])
+def test_incomplete_or_garbled_results_fail(tmp_path, header, change, message):
+    data = copy.deepcopy(results())
+    change(data)
+    write_folder(tmp_path, data)
+    with pytest.raises(ReportError, match=message):
+        timing_report.render(timing_report.load(tmp_path), header)
