@@ -22,7 +22,7 @@ library: $(VENV)/installed
 	$(BIN)/python -m ubet library --corner tt --workers $(WORKERS)
 
 report: $(VENV)/installed
-	$(BIN)/python -m ubet library --corner tt --workers $(WORKERS) --report doc/timing_report.md
+	$(BIN)/python -m ubet library --corner tt --workers $(WORKERS) --docs doc
 
 test: $(VENV)/installed
 	$(BIN)/python -m pytest -q

@@ -34,9 +34,12 @@ First review
    * - R2
      - A disable bench with only a capacitor on Z has no crossing for the second view of disable time.
      - high
-     - Release 0.2: every disable bench carries a pull resistor sized per cell; a point that starts
-       below ten times the threshold current fails.
-     - Release 0.2; pending row ``ubet:arc:three_state_disable``
+     - Every disable bench carries a pull resistor to the rail opposite the driven level, sized per
+       cell so that each transistor of the conducting output stage carries twice ten times its
+       threshold current (W/L x 1e-7 A); a point that starts below ten times fails, and a bench
+       without a resistor is refused. The least ratio in the runs of ``ubet library`` was 19.0.
+     - ``tests/test_disable.py`` (a point per edge of each tri-state cell, and the refusals);
+       ``doc/timing_report.md``, section "Disable arcs"
    * - R3
      - OpenSTA adds the driver's own Z capacitance to the net and overstates a tri-state driver's
        delay by 20-29%.
@@ -57,8 +60,10 @@ First review
    * - R5
      - Swapping only the ``timing_type`` labels fails signoff's ``liberty`` check, not ``arcs``.
      - medium
-     - Release 0.2: the planted fault exchanges the tables and keeps labels and senses.
-     - Release 0.2; pending row ``ubet:fault:enable_disable_swapped``
+     - The planted fault exchanges the tables and keeps labels and senses.
+     - The ``[[fault]]`` entries ``enable_disable_swapped_arcs`` (signoff ``arcs`` on
+       ``sg13g2_ebufn_2/tt/delay/TE_B-Z~neg/rise``) and ``enable_disable_swapped_check`` (``ubet
+       check disable``) of ``signoff/tristate.toml``
    * - R6
      - A device bench that reads only ``$SIGNOFF_HEADER`` is refused by signoff.
      - medium
@@ -190,3 +195,19 @@ Found while building
        interpolation misses by more than half the tolerance is split (both when neither does); the
        limit is 32 points per axis. The largest table is now 19 x 17.
      - ``tests/test_grid.py`` (``axes_to_split``); ``tests/test_tables.py``
+   * - B5
+     - The kit ships no falling disable or enable table for ``sg13g2_einvn_2``, ``_4`` and ``_8``:
+       their timing groups are ``three_state_disable_rise`` and ``three_state_enable_rise``, with
+       rise tables only.
+     - low
+     - The Liberty reader takes a one-edge timing type as that edge alone; the kit median of disable
+       delays compares the einvn cells on their rise tables only, and the convention study says so.
+     - ``tests/test_liberty_tables.py``; ``tests/test_disable_checks.py``
+   * - B6
+     - No disable convention matches every cell within 25%: with the chosen one (a 10% output move
+       at a fixed load) the written ``sg13g2_ebufn_2`` disable delays lie 55.9% from the shipped
+       tables in median, while the library's median is 20.5%.
+     - medium
+     - The kit median gates over the whole library, as signoff's reference check takes one median
+       per corner; each cell's median is reported beside it.
+     - ``tests/test_disable_checks.py`` (``library_median``); ``doc/timing_report.md``

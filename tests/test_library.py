@@ -69,7 +69,15 @@ def build_folder(tmp_path, summary=None, records=()):
 
 def summary(written):
     return {"run": RUN, "corner": "tt", "cells": ["case_ebufn_2", "case_einvn_2"], "written": written,
-            "left_out": {}}
+            "left_out": {}, "liberty_notes": ["three_state_disable: a note of the test"]}
+
+
+def test_write_views_of_a_summary_without_notes_fails_naming_it(tmp_path):
+    found = summary(["case_ebufn_2"])
+    del found["liberty_notes"]
+    build = build_folder(tmp_path, found, records=["case_ebufn_2"])
+    with pytest.raises(LibraryError, match=re.escape(str(build.results / "summary.json")) + ": no liberty_notes"):
+        library.write_views(build)
 
 
 def test_write_views_without_a_summary_fails_naming_it(tmp_path):

@@ -29,6 +29,22 @@ def arc(group):
                            "worst": {"rise": worst, "fall": worst}}}
 
 
+def disable_summary():
+    worst = {"cell": CELL, "edge": "rise", "slew_ns": 2.2, "load_pf": 0.5, "figure": "delay", "direct_ps": 100.0,
+             "table_ps": 101.5, "error_ps": 1.5, "error_pct": 1.5, "allowed_ps": 5.0, "passed": True}
+    candidates = [{"name": "output-fixed", "describe": "the output has moved", "median_pct": 15.25, "entries": 42,
+                   "per_cell": {CELL: 36.1}},
+                  {"name": "current-half", "describe": "the current has fallen", "median_pct": 21.6, "entries": 42,
+                   "per_cell": {CELL: 25.0}}]
+    return {"convention": {"name": "output-fixed", "describe": "the output has moved 10% of VDD"},
+            "candidates": candidates, "current_margin": 2.0, "least_pre_edge_ratio": 19.03,
+            "kit_flatness": {CELL: 0.5422},
+            "unseen": {"passed": True, "points": 18, "bound_pct": 5.0, "bound_ps": 2.0, "slews_ns": [0.05, 2.2],
+                       "loads_pf_per_drive": [0.0035, 0.25], "per_cell": {CELL: worst}, "misses": []},
+            "kit_median": {"passed": True, "overall_pct": 20.49, "entries": 608, "clamped": 76, "bound_pct": 25.0,
+                           "per_cell": {CELL: 55.9}}}
+
+
 def results():
     worst = {"setting": "cheap", "cell": CELL, "group": "combinational", "edge": "rise", "corner_point": "fastest",
              "figure": "transition", "reference_ps": 100.0, "value_ps": 100.4}
@@ -44,7 +60,8 @@ def results():
     return {
         "summary": {"run": "run of a test", "corner": "tt", "cells": [CELL], "written": [CELL], "left_out": {},
                     "step": {"name": "cheap"}, "bench": {"hold_ns": 1.5, "gap_ns": 0.1}, "workers": 2,
-                    "stages": [{"name": "arc tables", "runs": 3, "points": 40, "seconds": 1.25}]},
+                    "stages": [{"name": "arc tables", "runs": 3, "points": 40, "seconds": 1.25}],
+                    "disable": disable_summary()},
         "study": {"reference": {"name": "fine", "options": "method=trap", "max_step_ps": 0.25},
                   "reference_iterations": 5000, "cells": [CELL], "error_ps": 0.5, "error_pct": 0.5,
                   "chosen": "cheap",
@@ -59,7 +76,7 @@ def write_folder(folder, data):
     for name in ("summary", "study", "capacitance"):
         (folder / f"{name}.json").write_text(json.dumps(data[name]))
     (folder / "arcs").mkdir()
-    for group in timing_report.GROUPS:
+    for group in timing_report.GROUPS + ("three_state_disable",):
         (folder / "arcs" / f"{CELL}.{group}.json").write_text(json.dumps(arc(group)))
 
 
@@ -118,6 +135,34 @@ def test_garbled_json_fails_naming_the_file(folder):
     (lambda d: d["capacitance"]["z_check"]["rows"][0].__setitem__("ac_ff", None), "is not a number"),
 ], ids=["no second simulation", "no Z rows", "no bench", "text figure", "missing AC figure"])
 def test_incomplete_or_garbled_results_fail(tmp_path, header, change, message):
+    data = copy.deepcopy(results())
+    change(data)
+    write_folder(tmp_path, data)
+    with pytest.raises(ReportError, match=message):
+        timing_report.render(timing_report.load(tmp_path), header)
+
+
+def test_disable_section_gives_the_worst_unseen_point_and_both_medians(folder, header):
+    text = timing_report.render(timing_report.load(folder), header)
+    assert "| nokit_ebufn_2 | +1.50 ps (+1.50%) | 5.00 ps | rise delay at 2.2 ns, 500 fF | 55.9% | 36.1% |" in text
+    assert "Kit median: 20.5% over 608 delay entries (76 read at the end of the kit's load index)" in text
+    assert "the least ratio seen in this run was 19.0" in text
+
+
+def test_convention_study_lists_every_candidate_and_the_choice(folder, header):
+    text = timing_report.convention_report(timing_report.load(folder)["summary"], header)
+    assert "| output-fixed | the output has moved | 15.2% | 36% |" in text
+    assert "| current-half | the current has fallen | 21.6% | 25% |" in text
+    assert "Chosen: `output-fixed`." in text
+    assert "changes by at most 0.5422% of its value" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d["summary"]["disable"].pop("unseen"), "summary disable: no unseen"),
+    (lambda d: d["summary"]["disable"]["convention"].__setitem__("name", "nokit"), "is not a candidate"),
+    (lambda d: d["summary"]["disable"]["kit_median"]["per_cell"].clear(), "no nokit_ebufn_2"),
+], ids=["no unseen points", "chosen not a candidate", "no kit median of the cell"])
+def test_incomplete_disable_results_fail(tmp_path, header, change, message):
     data = copy.deepcopy(results())
     change(data)
     write_folder(tmp_path, data)

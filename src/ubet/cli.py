@@ -39,12 +39,14 @@ def main(argv=None):
     library_parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     library_parser.add_argument("--write-only", action="store_true",
                                 help="rewrite the views from the records of the last characterisation")
-    library_parser.add_argument("--report", help="also write the timing report here (doc/timing_report.md)")
+    library_parser.add_argument("--docs", help="also write the timing report and the disable convention study "
+                                               "into this folder (doc)")
 
     check = commands.add_parser("check", help="one of our own checks, with fresh runs")
-    check.add_argument("kind", choices=("z-capacitance",))
+    check.add_argument("kind", choices=("z-capacitance", "disable"))
     check.add_argument("--corner", required=True)
-    check.add_argument("--build", default="build/check")
+    check.add_argument("--build", default="build/check", help="run folders of the check's own runs")
+    check.add_argument("--library", default="build", help="build folder of the library under check")
     check.add_argument("--workers", type=int, default=os.cpu_count() or 1)
 
     arguments = parser.parse_args(argv)
@@ -130,17 +132,26 @@ def run_library(arguments):
         print(f"ubet: {len(names)} cells at corner {corner.name} on {arguments.workers} workers", file=sys.stderr)
         run = run_name([corner])
         summary = library.characterise(build, names, run)
-        path, _ = library.write_views(build, run)
+        path = build.folder / "lib" / corner.name / f"ubet_{corner.name}.lib"
     for stage in summary["stages"]:
         print(f"ubet: stage {stage['name']}: {stage['runs']} runs, {stage['points']} points, "
               f"{stage['seconds']:.1f} s")
     print(f"ubet: wrote {path} with {len(summary['written'])} cells")
     data = timing_report.load(build.results)
-    reports = [timing_report.write(build.results / "report.md", data, build.header)]
-    if arguments.report:
-        reports.append(timing_report.write(arguments.report, data, build.header))
+    reports = [timing_report.write(build.results / "report.md", data, build.header),
+               timing_report.write_convention(build.results / "disable_convention.md", data, build.header)]
+    if arguments.docs:
+        reports.append(timing_report.write(Path(arguments.docs) / "timing_report.md", data, build.header))
+        reports.append(timing_report.write_convention(Path(arguments.docs) / "disable_convention.md", data,
+                                                      build.header))
     for report in reports:
         print(f"ubet: wrote {report}")
+
+    disable = summary.get("disable", {})
+    if "kit_median" in disable and not disable["kit_median"]["passed"]:
+        print(f"ubet: error: the disable delays miss the kit median: {disable['kit_median']['overall_pct']:.1f}% "
+              f"over the library, bound {disable['kit_median']['bound_pct']:g}%", file=sys.stderr)
+        return 1
 
     listed = library.pending_keys()
     unlisted = []
@@ -163,6 +174,8 @@ def run_check(arguments):
     corner = library.corner_of(arguments.corner)
     build = library.Build(kit, corner, library.load_config(), arguments.build, arguments.workers)
     names = tristate_cells(kit)
+    if arguments.kind == "disable":
+        return run_disable_check(arguments, kit, corner, build)
     z = ngspice.run_all(capacitance.z_jobs(kit, corner, names, build.folder), arguments.workers, "Z capacitance")
     check = library.z_check(build, z)
     print(f"{'cell':16} {'A':>2} {'edge':5} {'transient fF':>13} {'AC fF':>8} {'difference':>11}  result")
@@ -177,6 +190,39 @@ def run_check(arguments):
         print(f"ubet: Z capacitance check failed: a difference passes the {check['bound_ff']} fF bound")
         return 1
     print(f"ubet: Z capacitance check passed: every difference within {check['bound_ff']} fF")
+    return 0
+
+
+def run_disable_check(arguments, kit, corner, build):
+    """Our disable checks on the written library, with fresh direct runs at the unseen points."""
+    from ubet.timing import arcs, disable
+
+    written = library.Build(kit, corner, build.config, arguments.library, arguments.workers)
+    summary = library.read_json(written.results / "summary.json")
+    names = summary["written"]
+    convention = disable.Convention(**{key: value for key, value in summary["disable"]["convention"].items()
+                                       if key != "describe"})
+    step = arcs.Step(**summary["step"])
+    build.write_inputs(names)
+    direct, _ = library.disable_direct(build, names, step, convention)
+    path = written.folder / "lib" / corner.name / f"ubet_{corner.name}.lib"
+    checked = library.disable_checks_of(build, names, direct, path)
+
+    unseen, kit_median = checked["unseen"], checked["kit_median"]
+    print(f"{'cell':16} {'worst unseen point':>22} {'allowed':>9}  kit median")
+    for cell in names:
+        worst = unseen["per_cell"][cell]
+        print(f"{cell:16} {worst['error_ps']:+10.2f} ps {worst['error_pct']:+7.1f}% {worst['allowed_ps']:7.2f} ps "
+              f"{kit_median['per_cell'][cell]:9.1f}%")
+    print(f"ubet: kit median over the library {kit_median['overall_pct']:.1f}% "
+          f"(bound {kit_median['bound_pct']:g}%)")
+    for row in unseen["misses"]:
+        print(f"ubet: miss {row['cell']} {row['edge']} {row['figure']} at {row['slew_ns']:g} ns, "
+              f"{row['load_pf']:g} pF: {row['table_ps']:.2f} ps written, {row['direct_ps']:.2f} ps direct")
+    if not (unseen["passed"] and kit_median["passed"]):
+        print("ubet: disable check failed")
+        return 1
+    print("ubet: disable check passed")
     return 0
 
 

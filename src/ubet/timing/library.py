@@ -1,6 +1,7 @@
 """The library build of one corner: header, step study, capacitances, arc tables, records and Liberty."""
 
 import json
+import math
 import os
 import sys
 import time
@@ -249,13 +250,12 @@ def z_check(build, z):
 
 # records
 
-def record(build, name, pins, z, groups):
+def record(build, name, pins, z, groups, disables):
     from ubet.timing import capacitance
 
     cell = cells.tristate_cell(build.kit, name)
     arcs_of_cell = []
-    for timing_type in arcs.GROUPS:
-        result = groups[(name, timing_type)]
+    for result in [groups[(name, timing_type)] for timing_type in arcs.GROUPS] + [disables[name]]:
         arcs_of_cell.append({key: result[key] for key in ("related_pin", "pin", "timing_type", "timing_sense",
                                                            "rise", "fall")})
     return {"cell": name, "corner": build.corner.name, "area_um2": round(build.kit.area(name), 6),
@@ -264,12 +264,13 @@ def record(build, name, pins, z, groups):
             "arcs": arcs_of_cell}
 
 
-def write_liberty(build, records, run):
+def write_liberty(build, records, run, notes):
     from ubet.views import liberty
 
     path = build.folder / "lib" / build.corner.name / f"ubet_{build.corner.name}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
-    liberty.write(path, build.header, build.corner, records, run, template=build.config["grid"]["template"])
+    liberty.write(path, build.header, build.corner, records, run, template=build.config["grid"]["template"],
+                  notes=notes)
     return path
 
 
@@ -294,7 +295,8 @@ def absent_key(cell, corner):
 
 
 def characterise(build, names, run):
-    """Every stage of one corner; writes the records, the Liberty of the cells that passed, and a summary."""
+    """Every stage of one corner: measures, writes the records, the Liberty of the cells that passed, our checks
+    on that Liberty, and a summary."""
     build.write_inputs(sorted(set(names) | set(build.config["study"]["cells"])))
     step, study_data = study(build)
     pins, z, capacitance_stage = capacitances(build, names)
@@ -302,29 +304,54 @@ def characterise(build, names, run):
     build.write_json("capacitance.json", {"pins": pins, "z": z, "z_check": check})
     groups, arc_stage = arc_tables(build, names, step)
 
+    study_tables, candidates, disable_info = disable_study(build, names, step)
+    kit = kit_disable(build, names)
+    convention, candidate_rows = choose_convention(study_tables, candidates, kit)
+    print(f"ubet: disable convention: {convention.name}", file=sys.stderr, flush=True)
+    disables, disable_stage = disable_tables(build, names, step, convention)
+    direct, direct_stage = disable_direct(build, names, step, convention)
+    build.write_json("disable_direct.json", direct)
+
     left_out = {}
     for row in check["rows"]:
         if not row["passed"]:
             left_out.setdefault(row["cell"], []).append(
                 f"Z capacitance A={row['a_level']} {row['edge']}: {row['transient_ff']:.3f} fF against "
                 f"{row['ac_ff']:.3f} fF by AC, {row['difference_ff']:+.3f} fF (bound {row['bound_ff']} fF)")
-    for (name, timing_type), result in sorted(groups.items()):
+    for result in list(groups.values()) + list(disables.values()):
         if "missed" in result:
-            left_out.setdefault(name, []).append(result["missed"])
+            left_out.setdefault(result["cell"], []).append(result["missed"])
 
-    records = {}
     for name in names:
-        if name in left_out:
-            continue
-        records[name] = record(build, name, pins[name], z[name], groups)
-        build.write_json(f"records/{name}.json", records[name])
+        if name not in left_out:
+            build.write_json(f"records/{name}.json", record(build, name, pins[name], z[name], groups, disables))
     stages = [{"name": s.name, "runs": s.runs, "points": s.points, "seconds": s.seconds}
               for s in (Stage("step study", study_data["runs"], study_data["points"], study_data["wall_seconds"]),
-                        capacitance_stage, arc_stage)]
-    summary = {"run": run, "corner": build.corner.name, "cells": names, "written": list(records),
-               "left_out": left_out, "step": step.__dict__, "bench": build.config["bench"], "workers": build.workers,
-               "stages": stages}
+                        capacitance_stage, arc_stage, disable_info["stage"], disable_stage, direct_stage)]
+    summary = {"run": run, "corner": build.corner.name, "cells": names,
+               "written": [name for name in names if name not in left_out], "left_out": left_out,
+               "step": step.__dict__, "bench": build.config["bench"], "workers": build.workers, "stages": stages,
+               "liberty_notes": [f"three_state_disable: the delay runs from the enable pin's 50% point until "
+                                 f"{convention.describe()}; pull-resistor bench, study {convention.name}"],
+               "disable": {"convention": {**convention.__dict__, "describe": convention.describe()},
+                           "candidates": candidate_rows, "current_margin": build.config["disable"]["current_margin"],
+                           "least_pre_edge_ratio": disable_info["least_pre_edge_ratio"],
+                           "resistances_ohm": disable_info["resistances"], "kit_flatness": load_flatness(kit)}}
     build.write_json("summary.json", summary)
+
+    # our disable checks judge the library as written; a cell that misses is left out and the library rewritten
+    path, _ = write_views(build, run)
+    checked = disable_checks_of(build, summary["written"], {n: direct[n] for n in summary["written"]}, path)
+    summary["disable"].update(checked)
+    for row in checked["unseen"]["misses"]:
+        left_out.setdefault(row["cell"], []).append(
+            f"disable unseen point {row['edge']} {row['figure']} at {row['slew_ns']:g} ns, {row['load_pf']:g} pF: "
+            f"{row['table_ps']:.2f} ps in the table against {row['direct_ps']:.2f} ps direct "
+            f"({row['error_pct']:+.1f}%, allowed {row['allowed_ps']:.2f} ps)")
+    summary["written"] = [name for name in names if name not in left_out]
+    build.write_json("summary.json", summary)
+    if set(summary["written"]) != set(checked["unseen"]["per_cell"]):
+        write_views(build, run)
     return summary
 
 
@@ -341,6 +368,9 @@ def write_views(build, run=None):
     if not summary_path.is_file():
         raise LibraryError(f"{summary_path}: no summary; run `ubet library` without --write-only first")
     summary = read_json(summary_path)
+    for key in ("written", "run", "liberty_notes"):
+        if key not in summary:
+            raise LibraryError(f"{summary_path}: no {key}")
     records = []
     for name in summary["written"]:
         path = build.results / "records" / f"{name}.json"
@@ -349,4 +379,208 @@ def write_views(build, run=None):
         records.append(read_json(path))
     if not records:
         raise LibraryError(f"{summary_path}: no cell passed, so no Liberty is written")
-    return write_liberty(build, records, run or summary["run"]), summary
+    return write_liberty(build, records, run or summary["run"], summary["liberty_notes"]), summary
+
+
+# disable arcs
+
+def disable_setup(build):
+    from ubet.timing import disable
+
+    bench = disable.Bench(**build.config["disable"])
+    return bench, disable.conventions(build.config)
+
+
+def disable_group(build, name, bench):
+    from ubet.timing import disable
+
+    cell = cells.tristate_cell(build.kit, name)
+    return disable.DisableGroup(cell, build.kit.subcircuits[name], bench, build.corner.vdd)
+
+
+def disable_job(build, group, points, step, chosen, folder, fixed_load=None):
+    """Disable runs of the points; with a fixed load each (edge, slew) is run once at that load, and its result
+    stands for every table load of the point list."""
+    from ubet.timing import disable
+
+    header_file, netlist = build.netlist(group.cell.name)
+    simulated = points
+    if fixed_load is not None:
+        simulated = sorted({arcs.Point(p.edge, p.slew, fixed_load) for p in points})
+    results = disable.run(build.runs(group.cell.name, "three_state_disable", folder), group, simulated, step,
+                          build.corner, build.thresholds, header_file, netlist, build.kit.spiceinit_path, chosen)
+    if fixed_load is None:
+        return results
+    by_point = {(r["edge"], r["slew_ns"]): r for r in results}
+    return [{**by_point[(p.edge, p.slew)], "load_pf": p.load, "simulated_load_pf": fixed_load} for p in points]
+
+
+def fixed_load(build, convention, cell):
+    if convention.load != "fixed":
+        return None
+    return build.config["disable_study"]["fixed_load_pf_per_drive"] * cell.drive
+
+
+def disable_study(build, names, step):
+    """Every candidate convention on every tri-state cell at the study points; tables in the reader's form."""
+    bench, candidates = disable_setup(build)
+    study = build.config["disable_study"]
+    slews = list(build.template.index_1)
+    jobs, groups = {}, {}
+    for name in names:
+        group = groups[name] = disable_group(build, name, bench)
+        drive = group.cell.drive
+        loads = [build.template.index_2[k] * drive for k in study["loads"]]
+        table_points = [arcs.Point(e, s, l) for e in arcs.EDGES for s in slews for l in loads]
+        fixed = study["fixed_load_pf_per_drive"] * drive
+        on_table = [c for c in candidates if c.load == "table"]
+        on_fixed = [c for c in candidates if c.load == "fixed"]
+        jobs[(name, "table")] = bind(disable_job, build, group, table_points, step, on_table, "study-table")
+        jobs[(name, "fixed")] = bind(disable_job, build, group, table_points, step, on_fixed, "study-fixed", fixed)
+    stage = Stage("disable study")
+    results = run_stage(stage, jobs, build.workers, lambda r: (1, len(r)))
+
+    tables = {c.name: {} for c in candidates}
+    for name in names:
+        drive = groups[name].cell.drive
+        loads = [build.template.index_2[k] * drive for k in study["loads"]]
+        for convention in candidates:
+            found = results[(name, convention.load)]
+            entry = {"related_pin": groups[name].related_pin, "timing_sense": groups[name].timing_sense}
+            for edge in arcs.EDGES:
+                rows = {(r["slew_ns"], r["load_pf"]): r["conventions"][convention.name] for r in found
+                        if r["edge"] == edge}
+                entry[edge] = {"slews_ns": slews, "loads_pf": loads,
+                               "delay_ns": [[rows[(s, l)]["delay_ns"] for l in loads] for s in slews],
+                               "transition_ns": [[rows[(s, l)]["transition_ns"] for l in loads] for s in slews]}
+            tables[convention.name][name] = entry
+    ratios = [ratio for found in results.values() for r in found for ratio in r["pre_edge_ratio"]]
+    resistances = {name: group.resistance for name, group in groups.items()}
+    return tables, candidates, {"stage": stage, "least_pre_edge_ratio": min(ratios), "resistances": resistances}
+
+
+def disable_tables(build, names, step, convention):
+    bench, _ = disable_setup(build)
+    jobs = {}
+    for name in names:
+        group = disable_group(build, name, bench)
+        jobs[name] = bind(disable_table_job, build, group, step, convention)
+    stage = Stage("disable tables")
+    results = run_stage(stage, jobs, build.workers,
+                        lambda r: (r["refinement"]["runs"], r["refinement"]["points"]) if "refinement" in r else (0, 0))
+    for name, result in results.items():
+        build.write_json(f"arcs/{name}.three_state_disable.json", result)
+    return results, stage
+
+
+def disable_table_job(build, group, step, convention):
+    cell = group.cell
+    slews, loads = build.grid(cell)
+
+    def run_points(index, points):
+        found = disable_job(build, group, points, step, [convention], f"pass{index}",
+                            fixed_load(build, convention, cell))
+        return [{**r, **r["conventions"][convention.name]} for r in found]
+
+    try:
+        result, refinement = tables.characterise(group.name, slews, loads, run_points)
+    except tables.RefinementError as error:
+        return {"cell": cell.name, "timing_type": group.timing_type, "missed": str(error)}
+    return {"cell": cell.name, "related_pin": group.related_pin, "pin": cell.output,
+            "timing_type": group.timing_type, "timing_sense": group.timing_sense, "convention": convention.name,
+            "resistance_ohm": group.resistance, **result, "refinement": refinement_record(refinement)}
+
+
+def unseen_points(build, cell):
+    checks = build.config["checks"]
+    return [arcs.Point(edge, slew, load * cell.drive) for edge in arcs.EDGES
+            for slew in checks["disable_unseen_slews_ns"] for load in checks["disable_unseen_loads_pf_per_drive"]]
+
+
+def disable_direct(build, names, step, convention, stage_name="disable unseen points"):
+    bench, _ = disable_setup(build)
+    jobs = {}
+    for name in names:
+        group = disable_group(build, name, bench)
+        jobs[name] = bind(disable_job, build, group, unseen_points(build, group.cell), step, [convention], "unseen",
+                          fixed_load(build, convention, group.cell))
+    stage = Stage(stage_name)
+    results = run_stage(stage, jobs, build.workers, lambda r: (1, len(r)))
+    direct = {name: [{**r, **r["conventions"][convention.name]} for r in found] for name, found in results.items()}
+    return direct, stage
+
+
+def kit_disable(build, names):
+    """The shipped disable tables of the named cells; the kit gives einvn cells three_state_disable_rise only."""
+    from ubet.timing import liberty_tables
+
+    path = build.kit.liberty_folder / corner_entry(build.config, build.corner.name)["kit_liberty"]
+    found = {}
+    for timing_type in ("three_state_disable", "three_state_disable_rise", "three_state_disable_fall"):
+        groups = liberty_tables.read_present(path, names, timing_type)
+        for name, group in groups.items():
+            merged = found.setdefault(name, {"related_pin": group["related_pin"],
+                                             "timing_sense": group["timing_sense"]})
+            for edge in arcs.EDGES:
+                if edge in group:
+                    if edge in merged:
+                        raise LibraryError(f"{path}: {name} ships two {edge} disable tables")
+                    merged[edge] = group[edge]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise LibraryError(f"{path}: no disable tables for {', '.join(missing)}")
+    return found
+
+
+def load_flatness(kit):
+    """Largest change across the load index of each shipped disable delay table, as a percentage of its mean."""
+    spread = {}
+    for name, group in kit.items():
+        rows = [row for edge in arcs.EDGES for row in group.get(edge, {}).get("delay_ns", [])]
+        if not rows:
+            raise LibraryError(f"kit disable tables of {name}: no delay rows")
+        worst = 0.0
+        for row in rows:
+            if not row or not all(math.isfinite(value) for value in row):
+                raise LibraryError(f"kit disable tables of {name}: a row {row} is empty or not finite")
+            worst = max(worst, 100.0 * (max(row) - min(row)) / (sum(row) / len(row)))
+        spread[name] = worst
+    return spread
+
+
+def choose_convention(study_tables, candidates, kit):
+    from ubet.checks import disable as disable_checks
+
+    rows = []
+    for convention in candidates:
+        per_cell, _ = disable_checks.kit_median(study_tables[convention.name], kit)
+        pooled = disable_checks.library_median(study_tables[convention.name], kit)
+        rows.append({"name": convention.name, "describe": convention.describe(), "median_pct": pooled.median_pct,
+                     "entries": pooled.entries, "per_cell": {r.cell: r.median_pct for r in per_cell}})
+    best = min(rows, key=lambda row: (row["median_pct"], row["name"]))
+    return next(c for c in candidates if c.name == best["name"]), rows
+
+
+def disable_checks_of(build, names, direct, library_path):
+    """Our two disable checks on the written library: unseen points per cell, and the kit median."""
+    from ubet.checks import disable as disable_checks
+    from ubet.timing import liberty_tables
+
+    checks = build.config["checks"]
+    ours = liberty_tables.read(library_path, names, "three_state_disable")
+    rows, worst, unseen_passed = disable_checks.unseen(ours, direct, checks["disable_unseen_bound_pct"],
+                                                       checks["disable_unseen_bound_ps"])
+    kit = kit_disable(build, names)
+    per_cell, _ = disable_checks.kit_median(ours, kit, checks["disable_kit_median_bound_pct"])
+    pooled = disable_checks.library_median(ours, kit, checks["disable_kit_median_bound_pct"])
+    return {
+        "unseen": {"passed": unseen_passed, "points": sum(len(points) for points in direct.values()),
+                   "bound_pct": checks["disable_unseen_bound_pct"], "bound_ps": checks["disable_unseen_bound_ps"],
+                   "slews_ns": checks["disable_unseen_slews_ns"],
+                   "loads_pf_per_drive": checks["disable_unseen_loads_pf_per_drive"],
+                   "per_cell": {cell: row._asdict() for cell, row in worst.items()},
+                   "misses": [row._asdict() for row in rows if not row.passed]},
+        "kit_median": {"passed": pooled.passed, "overall_pct": pooled.median_pct, "entries": pooled.entries,
+                       "clamped": pooled.clamped, "bound_pct": pooled.bound_pct,
+                       "per_cell": {r.cell: r.median_pct for r in per_cell}},
+    }

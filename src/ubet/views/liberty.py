@@ -37,9 +37,14 @@ class LibertyError(ValueError):
     pass
 
 
-def render(header, corner, records, run, template=TEMPLATE):
-    """The library text; `template` names the Header template whose variables the tables use."""
+def render(header, corner, records, run, template=TEMPLATE, notes=()):
+    """The library text; `template` names the Header template whose variables the tables use, and each of
+    `notes` is one more line of the comment at the top (the disable convention, for one)."""
     library = _library(header, corner, run, template)
+    for note in notes:
+        if not isinstance(note, str) or not note.strip() or "\n" in note or "*/" in note:
+            raise LibertyError(f"{library['name']}: a note must be one non-empty line without '*/', got {note!r}")
+    library["notes"] = list(notes)
     if not isinstance(records, (list, tuple)) or not records:
         raise LibertyError(f"{library['name']}: no cell records")
 
@@ -55,8 +60,8 @@ def render(header, corner, records, run, template=TEMPLATE):
     return decks.render("liberty.lib.j2", library=library)
 
 
-def write(path, header, corner, records, run, template=TEMPLATE):
-    text = render(header, corner, records, run, template)
+def write(path, header, corner, records, run, template=TEMPLATE, notes=()):
+    text = render(header, corner, records, run, template, notes)
     path = Path(path)
     path.write_text(text)
     return path

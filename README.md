@@ -10,11 +10,12 @@ six methods (SD, CC, LE, SRE, SDLM and gm/Id), at the five `cornerMOSlv` corners
 process-control geometries of the SG13G2 Process Specification beside them.
 
 Release 0.2 is under way: `ubet library --corner tt` writes Liberty for the six tri-state drivers at the
-timing corner tt (`mos_tt`, 1.2 V, 25 C), with combinational and three_state_enable arcs, pin capacitance,
-Z capacitance with the driver off and `pg_pin` groups. The header follows the conventions of the kit's
+timing corner tt (`mos_tt`, 1.2 V, 25 C), with combinational, three_state_enable and three_state_disable
+arcs, pin capacitance, Z capacitance with the driver off and `pg_pin` groups. Disable delays follow the
+convention chosen by the study in `doc/disable_convention.md`. The header follows the conventions of the kit's
 `sg13g2_stdcell_typ_1p20V_25C` Liberty; every table comes from our own runs on grids refined until the
-interpolation between points holds. Disable arcs, the gates that feed the drivers, power, Verilog specify
-blocks, SDF and the datasheet follow; what is not built yet is listed in `signoff/pending`.
+interpolation between points holds. The gates that feed the drivers, power, Verilog specify blocks, SDF and the
+datasheet follow; what is not built yet is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -28,7 +29,8 @@ progress lines, and writes the device page, its PDF and one plot per method and 
 `build/device/`. It then builds the tt library: `build/lib/tt/ubet_tt.lib`, with the measured records,
 the time-step study and the timing report under `build/timing/tt/`. Each stage prints its run count and
 time. `make test` runs the tests. `make page` and `make report` also rewrite the committed
-`doc/device_page.md` and `doc/timing_report.md` from a fresh run, which each names.
+`doc/device_page.md`, and `doc/timing_report.md` and `doc/disable_convention.md`, from a fresh run, which
+each names.
 
 All named packages (numpy, scipy, matplotlib, liberty-parser, jinja2, pytest) are served by PyPI.
 
@@ -58,5 +60,6 @@ all that failed stands in `signoff/pending`.
 its PDF and the plots under `build/device/`. `ubet library` writes its run folders under
 `build/runs/<corner>/<cell>/`, its results under `build/timing/<corner>/` and the Liberty under
 `build/lib/<corner>/`; `ubet library --write-only` rewrites the views from those results without new
-runs. `ubet check z-capacitance --corner tt` runs our Z capacitance check on fresh runs. `.ci/run` is the
+runs. `ubet check z-capacitance --corner tt` and `ubet check disable --corner tt` run our own checks on
+fresh runs (the latter against the written Liberty). `.ci/run` is the
 CI job.
