@@ -277,6 +277,24 @@ def measure(path, stimulus, output, vdd, thresholds, bench):
     return delay * 1e9, transition * 1e9
 
 
+def simulate(folder, spiceinit, text, check, count):
+    """Run one deck whose points each write point<k>.txt; check(stdout, where) compares its echoes.
+
+    Returns the run folder and the Newton iterations of each point.
+    """
+    folder = ngspice.prepare(folder, spiceinit, {"deck.sp": text})
+    stdout = ngspice.execute(folder)
+    where = str(folder / "deck.sp")
+    check(stdout, where)
+    return folder, iterations(stdout, count, where)
+
+
+def discard_waveforms(folder, count):
+    """The waveforms of a measured run are bulk; a failed run never gets here and keeps them for reading."""
+    for index in range(count):
+        (folder / f"point{index}.txt").unlink()
+
+
 def run(folder, group, points, step, corner, thresholds, bench, header_file, netlist_file, spiceinit):
     """One ngspice run over all points of one arc group; returns one result per point, in order."""
     if not points:
@@ -284,19 +302,13 @@ def run(folder, group, points, step, corner, thresholds, bench, header_file, net
     stimuli = [group.stimulus(p, bench, thresholds, corner.vdd) for p in points]
     title = f"tran_arc {group.name} {corner.name} {step.name}, {len(points)} points"
     text = deck(group, stimuli, step, corner.vdd, header_file, netlist_file, title)
-    folder = ngspice.prepare(folder, spiceinit, {"deck.sp": text})
-    stdout = ngspice.execute(folder)
-    where = str(folder / "deck.sp")
-    check_echoes(stdout, group, stimuli, where)
-    counts = iterations(stdout, len(points), where)
+    folder, counts = simulate(folder, spiceinit, text,
+                              lambda stdout, where: check_echoes(stdout, group, stimuli, where), len(points))
     results = []
     for index, (stimulus, count) in enumerate(zip(stimuli, counts)):
         delay, transition = measure(folder / f"point{index}.txt", stimulus, node(group.cell.output), corner.vdd,
                                     thresholds, bench)
         results.append({"edge": stimulus.edge, "slew_ns": stimulus.slew, "load_pf": stimulus.load,
                         "delay_ns": delay, "transition_ns": transition, "iterations": count})
-
-    # waveforms of a measured run are bulk; a failed run keeps them for reading
-    for index in range(len(stimuli)):
-        (folder / f"point{index}.txt").unlink()
+    discard_waveforms(folder, len(stimuli))
     return results

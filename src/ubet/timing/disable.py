@@ -8,8 +8,8 @@ import numpy as np
 from ubet import decks, ngspice
 from ubet.kit import DEVICE_MODELS, KitError, spice_number
 from ubet.timing import waveform
-from ubet.timing.arcs import (DIGITS, EDGES, FOREVER, ArcError, Point, constant, instant, iterations, node, ramp,
-                              stop_time)
+from ubet.timing.arcs import (DIGITS, EDGES, FOREVER, ArcError, Point, constant, discard_waveforms, node,
+                              ramp, simulate, stop_time)
 
 TEMPLATE = "disable.sp.j2"
 THRESHOLD_CURRENT_PER_SQUARE = 1e-7
@@ -300,11 +300,8 @@ def run(folder, group, points, step, corner, thresholds, header_file, netlist_fi
     stimuli = [group.stimulus(p, thresholds, vdd) for p in points]
     title = f"disable {group.name} {corner.name} {step.name}, {len(points)} points"
     text = deck(group, stimuli, step, vdd, header_file, netlist_file, title)
-    folder = ngspice.prepare(folder, spiceinit, {"deck.sp": text})
-    stdout = ngspice.execute(folder)
-    where = str(folder / "deck.sp")
-    check_echoes(stdout, group, stimuli, where)
-    counts = iterations(stdout, len(points), where)
+    folder, counts = simulate(folder, spiceinit, text,
+                              lambda stdout, where: check_echoes(stdout, group, stimuli, where), len(points))
 
     results = []
     for index, (stimulus, count) in enumerate(zip(stimuli, counts)):
@@ -324,8 +321,5 @@ def run(folder, group, points, step, corner, thresholds, header_file, netlist_fi
                         "iterations": count, "pre_edge_a": currents,
                         "pre_edge_ratio": [c / t.threshold_current for c, t in zip(currents, stimulus.stack)],
                         "conventions": figures})
-
-    # waveforms of a measured run are bulk; a failed run keeps them for reading
-    for index in range(len(stimuli)):
-        (folder / f"point{index}.txt").unlink()
+    discard_waveforms(folder, len(stimuli))
     return results

@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import sys
 import time
 import tomllib
@@ -202,10 +201,6 @@ def arc_tables(build, names, step):
     for (name, timing_type), result in results.items():
         build.write_json(f"arcs/{name}.{timing_type}.json", result)
     return results, stage
-
-
-def workers_default():
-    return os.cpu_count() or 1
 
 
 def corner_of(name):

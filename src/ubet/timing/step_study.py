@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from ubet.timing.arcs import EDGES, GROUPS, Point, Step
+from ubet.timing.arcs import EDGES, Point, Step
 
 
 class StudyError(RuntimeError):
@@ -86,7 +86,3 @@ def choose(rows, costs, candidates, error_ps, error_pct):
     if not passing:
         raise StudyError(f"no time-step candidate is within {error_ps} ps and {error_pct}% of the reference")
     return min(passing, key=lambda name: (summary[name][2], name)), summary
-
-
-def study_groups(cells):
-    return [(cell, group) for cell in cells for group in GROUPS]

@@ -29,10 +29,6 @@ def key(point):
     return (point.edge, round(point.slew, 12), round(point.load, 12))
 
 
-def cell_key(slews, loads, i, j):
-    return (round(slews[i], 12), round(slews[i + 1], 12), round(loads[j], 12), round(loads[j + 1], 12))
-
-
 def table(measured, edge, slews, loads, name):
     return [[measured[key(Point(edge, slew, load))][f"{name}_ns"] for load in loads] for slew in slews]
 
