@@ -1,10 +1,12 @@
-# Ubet: `make` builds the device page and the tt library, `make test` runs the tests.
+# Ubet: `make` builds the device page and the tt library, runs our checks and signoff on what it built;
+# `make test` runs the tests.
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 WORKERS ?= $(shell nproc)
+UBET := $(BIN)/python -m ubet
 
-all: device library
+all: device library check signoff
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -13,16 +15,39 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 device: $(VENV)/installed
-	$(BIN)/python -m ubet device --workers $(WORKERS)
+	$(UBET) device --workers $(WORKERS)
 
 page: $(VENV)/installed
-	$(BIN)/python -m ubet device --workers $(WORKERS) --page doc/device_page.md
+	$(UBET) device --workers $(WORKERS) --page doc/device_page.md
 
 library: $(VENV)/installed
-	$(BIN)/python -m ubet library --corner tt --workers $(WORKERS)
+	$(UBET) library --corner tt --workers $(WORKERS)
 
+# our accuracy checks on the library just written, each with fresh runs
+check: $(VENV)/installed
+	$(UBET) check z-capacitance --corner tt --workers $(WORKERS)
+	$(UBET) check disable --corner tt --workers $(WORKERS)
+	$(UBET) check power --corner tt --workers $(WORKERS)
+	$(UBET) check mapping --corner tt
+
+# signoff on both configurations; only SIGNOFF PASS, or OPEN with every miss on signoff/pending, lets make go on
+signoff: $(VENV)/installed
+	@mkdir -p build
+	@status=0; for name in devices tristate; do \
+	  signoff run signoff/$$name.toml > build/signoff-$$name.txt 2>&1; \
+	  cat build/signoff-$$name.txt; \
+	  verdict=$$(tail -n 1 build/signoff-$$name.txt); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	  *) echo "make: signoff $$name ended: $$verdict" >&2; status=1 ;; esac; \
+	done; exit $$status
+
+# committed views: the reports under doc/ and the Liberty sample under lib/, from the last build
 report: $(VENV)/installed
-	$(BIN)/python -m ubet library --corner tt --workers $(WORKERS) --docs doc
+	$(UBET) report --corner tt --docs doc --signoff build/signoff/tristate/report.json
+
+sample:
+	mkdir -p lib
+	cp build/lib/tt/ubet_tt.lib lib/ubet_tt.lib
 
 test: $(VENV)/installed
 	$(BIN)/python -m pytest -q
@@ -30,4 +55,4 @@ test: $(VENV)/installed
 clean:
 	rm -rf build
 
-.PHONY: all device page library report test clean
+.PHONY: all device page library check signoff report sample test clean

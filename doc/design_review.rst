@@ -81,9 +81,12 @@ First review
    * - R8
      - Yosys cannot map logic with the eight chosen cells and ``sg13g2_inv_1`` alone.
      - medium
-     - Release 0.2 adds the smallest buffer and 2-input NAND; the bus instantiates its drivers.
-     - Release 0.3; pending rows ``ubet:liberty:sg13g2_buf_1``, ``ubet:liberty:sg13g2_nand2_1``,
-       ``ubet:mapping:bus``
+     - Release 0.2 adds the smallest inverter, buffer and 2-input NAND (``config/cells.toml``, role
+       ``mapping``); the bus instantiates its drivers.
+     - ``ubet check mapping`` (run by ``make check``): Yosys maps ``tests/cases/bus/bus.v`` with the
+       written library, every cell from it; ``tests/test_mapping.py``, where the library without
+       ``sg13g2_nand2_1`` fails (ABC status 6); the ``nand_left_out`` fault of
+       ``signoff/tristate.toml``
    * - R9
      - The transient count was underestimated; CI could pass 60 minutes on two cores.
      - medium
@@ -91,8 +94,9 @@ First review
        time-step study against a 0.25 ps reference: the cheapest setting within 0.5 ps and 0.5%
        (``trap-lte-50ps``, 15,480 Newton iterations on the study points against 223,164 at 2 ps) is
        used. Release 0.1 prints runs done of total and ``.ci/run`` prints its time.
-     - The stage lines of ``ubet library``; the time-step table of ``doc/timing_report.md``;
-       pending row ``ubet:budget:bench``
+     - The stage lines of ``ubet library`` and the stage table of ``doc/timing_report.md``; the
+       time-step table there; ``bench/library_build.py`` and ``bench/README.md`` (ngspice against our
+       own share of the build); the CI time on two cores, printed by ``.ci/run``
    * - R10
      - gm/Id peaks at the first sample on the 10 x 10 um devices; sweeping lower alone puts the
        peak on the leakage floor at 73 V^-1.
@@ -137,7 +141,11 @@ Second review
      - high
      - Release 0.2: ``make`` runs signoff and every accuracy check on the whole library it builds
        and writes only the cells and corners that passed, listing the others with their errors.
-     - Release 0.2; pending row ``ubet:library:full-build-checked``
+     - ``make`` runs ``make check`` (Z capacitance, disable arcs, power, mapping) and ``make signoff``
+       on the whole library, and CI runs ``make``; ``ubet library`` leaves out a cell that misses one of
+       our checks, or that ``signoff/pending`` lists as absent, and fails unless the cell is listed;
+       ``tests/test_library.py`` (a cell with a planted Z capacitance miss is left out and must be
+       listed)
    * - S3
      - A driver left on adds a charge of one sign to the rising ramp and the other to the falling
        one, so the mean of rise and fall, and the AC integral, both stay near the true C.

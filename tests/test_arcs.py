@@ -6,6 +6,7 @@ import re
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ubet import kit, ngspice
@@ -240,35 +241,55 @@ def measure(name, edge="rise", input_rising=True, thresholds=CASE):
 def test_measure_rising_output_by_hand():
     # A 0 to 1.2 V from 1.0 to 1.1 ns, 40% at 1.04 ns; Z 0 to 1.2 V from 1.2 to 1.4 ns, 50% at 1.30 ns;
     # Z 10% and 90% at 1.22 and 1.38 ns, 0.16 ns over the derate of 0.5
-    delay, transition = measure("wrdata_rise.txt")
+    delay, transition, _, _ = measure("wrdata_rise.txt")
     assert delay == pytest.approx(0.26, abs=1e-9)
     assert transition == pytest.approx(0.32, abs=1e-9)
+
+
+def test_supply_charge_by_hand():
+    # VDD source current 0 until 1.2 ns, -1 mA at 1.4 ns, 0 at 3.0 ns: from the edge at 1.0 ns the source
+    # delivers 0.5 * 1 mA * 0.2 ns + 0.5 * 1 mA * 1.6 ns = 0.9 pC over a window of 2.0 ns
+    _, _, charge, window = measure("wrdata_rise.txt")
+    assert charge == pytest.approx(0.9, abs=1e-12)
+    assert window == pytest.approx(2.0, abs=1e-12)
+
+
+def test_supply_charge_starts_between_samples():
+    # from 1.3 ns: the current is -0.5 mA there, 0.5 * 1.5 mA * 0.1 ns + 0.8 pC = 0.875 pC
+    time = np.array([0.0, 1.2e-9, 1.4e-9, 3.0e-9])
+    current = np.array([0.0, 0.0, -1e-3, 0.0])
+    assert arcs.supply_charge(time, current, 1.3e-9) == pytest.approx(0.875e-12, abs=1e-24)
+
+
+def test_supply_charge_with_no_sample_after_the_edge_fails():
+    with pytest.raises(ArcError, match="no sample after"):
+        arcs.supply_charge(np.array([0.0, 1e-9]), np.array([0.0, 0.0]), 1e-9)
 
 
 def test_measure_falling_output_ahead_of_a_slow_input_gives_a_negative_delay():
     # A 0 to 1.2 V from 1.0 to 2.0 ns, 40% at 1.4 ns; Z 1.2 V to 0 from 1.1 to 1.3 ns, 35% at 1.23 ns;
     # Z 70% and 30% at 1.16 and 1.24 ns, 0.08 ns over the derate of 0.5
-    delay, transition = measure("wrdata_fall_negative.txt", edge="fall")
+    delay, transition, _, _ = measure("wrdata_fall_negative.txt", edge="fall")
     assert delay == pytest.approx(-0.17, abs=1e-9)
     assert transition == pytest.approx(0.16, abs=1e-9)
 
 
 def test_measure_at_20_80_and_derate_1_by_hand():
     # A at 50% at 1.05 ns, Z at 50% at 1.3 ns; Z 20% and 80% at 1.24 and 1.36 ns
-    delay, transition = measure("wrdata_rise.txt", thresholds=TWENTY_EIGHTY)
+    delay, transition, _, _ = measure("wrdata_rise.txt", thresholds=TWENTY_EIGHTY)
     assert delay == pytest.approx(0.25, abs=1e-9)
     assert transition == pytest.approx(0.12, abs=1e-9)
 
 
 def test_output_within_the_start_tolerance_passes():
     # 0.011 V from ground, under 1% of 1.2 V
-    delay, _ = measure("wrdata_start_inside.txt")
+    delay, *_ = measure("wrdata_start_inside.txt")
     assert delay == pytest.approx(1.2 + 0.2 * (0.6 - 0.011) / 1.189 - 1.04, abs=1e-9)
 
 
 def test_output_within_the_settle_tolerance_passes():
     # ends 0.011 V short of 1.2 V
-    delay, _ = measure("wrdata_end_inside.txt")
+    delay, *_ = measure("wrdata_end_inside.txt")
     assert delay == pytest.approx(1.2 + 0.2 * 0.6 / 1.189 - 1.04, abs=1e-9)
 
 
@@ -293,7 +314,7 @@ def test_garbled_wrdata_line_fails():
 
 def test_wrdata_of_another_input_fails():
     other = Stimulus(Point("rise", 0.1, 0.05), "te_b", False, True, 1.0 * NS, 3.0 * NS, 0.0, {})
-    with pytest.raises(ngspice.RunError, match=r"columns \['time', 'v\(a\)', 'v\(z\)'\], expected"):
+    with pytest.raises(ngspice.RunError, match=r"columns \['time', 'v\(a\)', 'v\(z\)', 'i\(vvdd\)'\], expected"):
         arcs.measure(CASES / "wrdata_rise.txt", other, "z", VDD, CASE, BENCH)
 
 
@@ -350,7 +371,7 @@ def test_each_output_starts_at_the_other_rail(deck_runs, timing_type):
     _, stimuli, folder, stdout = deck_runs[timing_type]
     assert len(arcs.iterations(stdout, len(POINTS), "here")) == len(POINTS)
     for index, stimulus in enumerate(stimuli):
-        data = ngspice.read_wrdata(folder / f"point{index}.txt", ["time", f"v({stimulus.input})", "v(z)"])
+        data = ngspice.read_wrdata(folder / f"point{index}.txt", ["time", f"v({stimulus.input})", "v(z)", "i(vvdd)"])
         start = float(data["v(z)"][data["time"] <= stimulus.edge_start][-1])
         other_rail = 0.0 if stimulus.edge == "rise" else VDD
         assert abs(start - other_rail) < BENCH.start_tolerance * VDD, (stimulus.point, start)
@@ -359,7 +380,7 @@ def test_each_output_starts_at_the_other_rail(deck_runs, timing_type):
 def test_enable_output_floats_away_from_the_rail_before_the_hold(deck_runs):
     _, stimuli, folder, _ = deck_runs["three_state_enable"]
     for index, stimulus in enumerate(stimuli):
-        data = ngspice.read_wrdata(folder / f"point{index}.txt", ["time", "v(te_b)", "v(z)"])
+        data = ngspice.read_wrdata(folder / f"point{index}.txt", ["time", "v(te_b)", "v(z)", "i(vvdd)"])
         other_rail = 0.0 if stimulus.edge == "rise" else VDD
         assert abs(data["v(z)"][0] - other_rail) > 0.1, (stimulus.point, data["v(z)"][0])
 

@@ -10,7 +10,7 @@ import pytest
 
 from ubet import kit, ngspice
 from ubet.kit import KitError
-from ubet.timing import capacitance
+from ubet.timing import capacitance, cells
 from ubet.timing import header as header_module
 from ubet.timing.capacitance import CapacitanceError
 from ubet.timing.cells import TristateCell, tristate_cell
@@ -252,8 +252,9 @@ def test_garbled_ac_sweep_fails(damage):
 
 def pin_results(values):
     """values maps (pin, edge, other level) to pF."""
-    return {"cell": "case", "edges": [{"pin": pin, "edge": edge, "other_level": level, "capacitance_pf": value}
-                                      for (pin, edge, level), value in values.items()]}
+    other = {"A": "TE_B", "TE_B": "A"}
+    return {"cell": "case", "edges": [{"pin": pin, "edge": edge, "state": f"{other.get(pin, 'A')}={level}",
+                                       "capacitance_pf": value} for (pin, edge, level), value in values.items()]}
 
 
 def unequal_pins(order):
@@ -280,12 +281,12 @@ def test_pin_record_takes_the_larger_the_range_and_the_mean(order):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda v: v.pop(("A", "rise", 1)), r"pin A rise has no figure at other level \[1\]"),
-    (lambda v: v.pop(("TE_B", "fall", 0)), r"pin TE_B fall has no figure at other level \[0\]"),
-    (lambda v: [v.pop(key) for key in list(v) if key[0] == "TE_B"], "expected the data and the enable pin"),
-    (lambda v: v.update({("Z", "rise", 0): 0.001}), "expected the data and the enable pin"),
-    (lambda v: v.update({("A", "rise", 2): 0.001}), "unknown edge or level"),
-    (lambda v: v.update({("A", "up", 0): 0.001}), "unknown edge or level"),
+    (lambda v: v.pop(("A", "rise", 1)), r"pin A rise has states \['TE_B=0'\], expected 2 states of TE_B"),
+    (lambda v: v.pop(("TE_B", "fall", 0)), r"pin TE_B fall has states \['A=1'\], expected 2 states of A"),
+    (lambda v: [v.pop(key) for key in list(v) if key[0] == "TE_B"], r"expected 1 states of no other pin"),
+    (lambda v: v.update({("Z", "rise", 0): 0.001}), r"pin A rise has states \['TE_B=0', 'TE_B=1'\], expected 4"),
+    (lambda v: v.update({("A", "rise", 2): 0.001}), "unknown edge or state"),
+    (lambda v: v.update({("A", "up", 0): 0.001}), "unknown edge or state"),
     (lambda v: v.update({("A", "rise", 0): "3 fF"}), "is not a number"),
     (lambda v: v.update({("A", "rise", 0): None}), "is not a number"),
     (lambda v: v.update({("A", "rise", 0): math.nan}), "is not a finite number"),
@@ -361,11 +362,44 @@ def test_jobs_put_runs_and_inputs_under_the_build_folder(tmp_path, real_kit, cor
     assert not (tmp_path / "runs" / "tt" / "sg13g2_ebufn_2").exists()
 
 
-@pytest.mark.parametrize("name, message", [("nokit", "not a cell of"), ("sg13g2_inv_1", "tri-state primitives")])
-def test_jobs_refuse_a_cell_that_is_not_a_kit_tristate_cell(tmp_path, real_kit, corner, name, message):
+def test_jobs_refuse_a_cell_that_is_not_a_kit_cell(tmp_path, real_kit, corner):
     for jobs in (capacitance.pin_jobs, capacitance.z_jobs):
-        with pytest.raises(KitError, match=message):
-            jobs(real_kit, corner, [name], tmp_path)
+        with pytest.raises(KitError, match="nokit is not a cell of"):
+            jobs(real_kit, corner, ["nokit"], tmp_path)
+
+
+def test_z_jobs_refuse_a_logic_cell(tmp_path, real_kit, corner):
+    with pytest.raises(KitError, match="tri-state primitives"):
+        capacitance.z_jobs(real_kit, corner, ["sg13g2_inv_1"], tmp_path)
+
+
+def test_pin_plan_of_a_three_input_cell_holds_every_state_of_the_other_two(real_kit):
+    cell = cells.logic_cell(real_kit, "sg13g2_a21oi_1")
+    pins, edges, sweeps = capacitance.pin_plan(cell, VDD, capacitance.second_states(cell))
+    assert pins == ["a1", "a2", "b1"]
+    assert len(edges) == 3 * 4 * 2 == len({edge.name for edge in edges})
+    assert {edge.label for edge in edges if edge.pin == "B1"} == {"A1=0 A2=0", "A1=0 A2=1", "A1=1 A2=0", "A1=1 A2=1"}
+    assert [(sweep.pin, sweep.label) for sweep in sweeps] == [("A1", "A2=1 B1=0"), ("A2", "A1=1 B1=0"),
+                                                                ("B1", "A1=0 A2=0")]
+
+
+def test_pin_plan_of_an_inverter_has_no_state(real_kit):
+    cell = cells.logic_cell(real_kit, "sg13g2_inv_1")
+    pins, edges, sweeps = capacitance.pin_plan(cell, VDD, capacitance.second_states(cell))
+    assert [(edge.name, edge.label) for edge in edges] == [("a_rise_alone", ""), ("a_fall_alone", "")]
+    assert [sweep.name for sweep in sweeps] == ["a_ac_alone"]
+
+
+def test_pin_record_of_three_pins_needs_four_states_each():
+    values = {(pin, edge, f"{a}={x} {b}={y}"): 0.002 + 0.001 * x + 0.0005 * y
+              for pin, a, b in (("A1", "A2", "B1"), ("A2", "A1", "B1"), ("B1", "A1", "A2"))
+              for edge in ("rise", "fall") for x in (0, 1) for y in (0, 1)}
+    results = {"cell": "case", "edges": [{"pin": pin, "edge": edge, "state": state, "capacitance_pf": value}
+                                         for (pin, edge, state), value in values.items()]}
+    assert capacitance.pin_record(results)["B1"]["rise_capacitance_range_pf"] == [0.002, 0.0035]
+    results["edges"].pop()
+    with pytest.raises(CapacitanceError, match=r"pin B1 fall has states .*, expected 4 states of A1, A2"):
+        capacitance.pin_record(results)
 
 
 def test_z_measurement_refuses_an_unknown_enable_level(tmp_path, real_kit, corner):

@@ -28,6 +28,11 @@ def test_cells_toml_selects_six_tristate_cells_then_mux_then_aoi(real_kit):
     assert chosen == TRISTATE + ["sg13g2_mux2_1", "sg13g2_a21oi_1"]
 
 
+def test_liberty_selection_adds_the_mapping_cells_last(real_kit):
+    chosen = real_kit.select(kit.load_cells(CELLS_TOML), liberty=True)
+    assert chosen == TRISTATE + ["sg13g2_mux2_1", "sg13g2_a21oi_1", "sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1"]
+
+
 def test_sighold_is_not_tristate(real_kit):
     assert "sg13g2_sighold" in real_kit.cells
     assert not real_kit.is_tristate("sg13g2_sighold")

@@ -325,8 +325,38 @@ REFUSALS = {
                       r"case_ebufn_2: pin A: missing key fall_capacitance_range_pf"),
     "missing Z capacitance": (remove(("pins", "Z"), "rise_capacitance_pf"),
                               r"case_ebufn_2: pin Z: missing key rise_capacitance_pf"),
-    "key the writer would drop": (edit(lambda r: r["arcs"][0].__setitem__("when", "TE_B")),
-                                  ARC_0 + r": unexpected key when"),
+    "key the writer would drop": (edit(lambda r: r["arcs"][0].__setitem__("mode", "TE_B")),
+                                  ARC_0 + r": unexpected key mode"),
+    "missing when": (remove(("arcs", 0), "when"), ARC_0 + r": missing key when"),
+    "when without sdf_cond": (edit(lambda r: r["arcs"][0].__setitem__("when", "!TE_B")),
+                              ARC_0 + r": sdf_cond '' is not the state of when '!TE_B'"),
+    "sdf_cond of another state": (edit(lambda r: r["arcs"][0].update(when="!TE_B", sdf_cond="TE_B == 1'b1")),
+                                  ARC_0 + r": sdf_cond .* is not the state of when"),
+    "sdf_cond without when": (edit(lambda r: r["arcs"][0].__setitem__("sdf_cond", "TE_B == 1'b0")),
+                              ARC_0 + r": when '' is not a state"),
+    "when names the related pin": (edit(lambda r: r["arcs"][0].update(when="A", sdf_cond="A == 1'b1")),
+                                   ARC_0 + r": when 'A' names the related pin"),
+    "when names a missing pin": (edit(lambda r: r["arcs"][0].update(when="EN", sdf_cond="EN == 1'b1")),
+                                 ARC_0 + r": when 'EN': 'EN' is not one more input pin"),
+    "missing leakage": (remove((), "leakage"), r"case_ebufn_2: missing key leakage"),
+    "three leakage states": (edit(lambda r: r["leakage"]["states"].pop()),
+                             r"case_ebufn_2: leakage: 3 states, expected 4 for inputs A, TE_B"),
+    "leakage state twice": (edit(lambda r: r["leakage"]["states"][2].__setitem__("when", "TE_B&A")),
+                            r"case_ebufn_2: leakage: state 'A&TE_B' is given twice"),
+    "leakage state of one pin": (edit(lambda r: r["leakage"]["states"][3].__setitem__("when", "TE_B")),
+                                 r"case_ebufn_2: leakage state 3: when 'TE_B' does not name every input"),
+    "zero leakage": (edit(lambda r: r["leakage"]["states"][0].__setitem__("value", 0.0)),
+                     r"case_ebufn_2: leakage !A&!TE_B: 0.0 is not a positive leakage"),
+    "leakage mean off": (edit(lambda r: r["leakage"].__setitem__("cell_leakage_power", 230.0)),
+                         r"case_ebufn_2: leakage: cell_leakage_power 230.0 is not the mean of its states"),
+    "energy of one edge": (edit(lambda r: r["arcs"][0]["energy"].pop("fall")),
+                           ARC_0 + r": energy fall: not a mapping: None"),
+    "short energy row": (edit(lambda r: r["arcs"][0]["energy"]["rise"]["energy_pj"][0].pop()),
+                         ARC_0 + r": energy rise energy_pj row 0 has 2 values, expected 3"),
+    "text energy": (edit(lambda r: r["arcs"][0]["energy"]["rise"]["energy_pj"][0].__setitem__(0, "1 fJ")),
+                    ARC_0 + r": energy rise energy_pj\[0\]\[0\] is not a number: '1 fJ'"),
+    "logic output with Z capacitance": (edit(lambda r: r.__setitem__("three_state", None)),
+                                        r"case_ebufn_2: pin Z: unexpected key capacitance_pf"),
     "short row": (edit(lambda r: r["arcs"][0]["rise"]["delay_ns"][1].pop()),
                   ARC_0 + r": rise delay_ns row 1 has 2 values, expected 3"),
     "long row": (edit(lambda r: r["arcs"][0]["fall"]["transition_ns"][0].append(0.9)),
@@ -476,3 +506,49 @@ def test_enable_sense_fault_flips_only_the_enable_arcs(tmp_path, header, corner,
         ("case_einvn_2", "TE_B", "three_state_enable"): "positive_unate",
         ("case_einvn_2", "TE_B", "three_state_disable"): "positive_unate",
     }
+
+
+# when, power and logic outputs
+
+def logic_record(records):
+    """case_ebufn_2 turned into a logic cell: no three_state, no Z capacitance, its A arc split by a TE_B state."""
+    record = copy.deepcopy(records[0])
+    record["three_state"] = None
+    record["pins"]["Z"] = {"direction": "output"}
+    arc = record["arcs"][0]
+    low = dict(copy.deepcopy(arc), when="!TE_B", sdf_cond="TE_B == 1'b0")
+    high = dict(copy.deepcopy(arc), when="TE_B", sdf_cond="TE_B == 1'b1")
+    record["arcs"] = [low, high]
+    return record
+
+
+def test_state_dependent_arcs_carry_when_and_sdf_cond(header, corner, records):
+    library = parse_liberty(liberty.render(header, corner, [logic_record(records)], RUN))
+    pin = library.get_groups("cell")[0].get_groups("pin", "Z")[0]
+    found = [(str(t["when"]).strip('"'), str(t["sdf_cond"]).strip('"')) for t in pin.get_groups("timing")]
+    assert found == [("!TE_B", "TE_B == 1'b0"), ("TE_B", "TE_B == 1'b1")]
+    powers = [str(group["when"]).strip('"') for group in pin.get_groups("internal_power")]
+    assert powers == ["!TE_B", "TE_B"]
+    assert pin["three_state"] is None and pin["capacitance"] is None
+
+
+def test_leakage_states_and_their_mean_are_written(header, corner, records):
+    library = parse_liberty(liberty.render(header, corner, records[:1], RUN))
+    cell = library.get_groups("cell")[0]
+    assert float(cell["cell_leakage_power"]) == pytest.approx((186.5 + 140.25 + 290.0 + 330.75) / 4)
+    states = {str(group["when"]).strip('"'): float(group["value"]) for group in cell.get_groups("leakage_power")}
+    assert states == {"!A&!TE_B": 186.5, "!A&TE_B": 140.25, "A&!TE_B": 290.0, "A&TE_B": 330.75}
+
+
+def test_internal_power_tables_are_written_in_their_own_template(header, corner, records):
+    text = liberty.render(header, corner, records[:1], RUN)
+    library = parse_liberty(text)
+    templates = {str(group.args[0]): group for group in library.get_groups("power_lut_template")}
+    assert list(templates) == ["energy_template_2x3"]
+    assert str(templates["energy_template_2x3"]["variable_1"]) == "input_transition_time"
+    pin = library.get_groups("cell")[0].get_groups("pin", "Z")[0]
+    groups = pin.get_groups("internal_power")
+    assert [str(group["related_pin"]).strip('"') for group in groups] == ["A"]
+    rise = groups[0].get_groups("rise_power")[0].get_array("values")
+    fall = groups[0].get_groups("fall_power")[0].get_array("values")
+    assert rise[1][2] == pytest.approx(0.0052) and fall[1][2] == pytest.approx(0.0047)

@@ -122,3 +122,41 @@ def test_write_views_writes_the_cells_of_the_summary(tmp_path):
     text = path.read_text()
     assert "cell (case_einvn_2)" in text and "case_ebufn_2" not in text
     assert RUN in text
+
+
+# only what passed is written (second review, case 2)
+
+def z_row(cell, passed):
+    return {"cell": cell, "a_level": "1", "edge": "fall", "transient_ff": 5.2 if passed else 9.4, "ac_ff": 5.0,
+            "difference_ff": 0.2 if passed else 4.4, "bound_ff": 1.5, "passed": passed}
+
+
+def test_cell_with_a_planted_z_miss_is_left_out_of_the_library_and_must_be_listed(tmp_path):
+    left_out = library.left_out_of({}, [z_row("case_einvn_2", True), z_row("case_ebufn_2", False)], [])
+    assert left_out == {"case_ebufn_2": ["Z capacitance A=1 fall: 9.400 fF against 5.000 fF by AC, +4.400 fF "
+                                         "(bound 1.5 fF)"]}
+    written = [name for name in ("case_ebufn_2", "case_einvn_2") if name not in left_out]
+    build = build_folder(tmp_path, summary(written), records=["case_ebufn_2", "case_einvn_2"])
+    path, _ = library.write_views(build)
+    text = path.read_text()
+    assert "cell (case_einvn_2)" in text and "case_ebufn_2" not in text
+
+    key = "tristate:liberty:case_ebufn_2/tt/present"
+    assert library.unlisted(left_out, "tt", {"ubet:datasheet"}) == [key]
+    assert library.unlisted(left_out, "tt", {key}) == []
+
+
+def test_unrefined_table_leaves_its_cell_out():
+    results = [{"cell": "case_einvn_2", "timing_type": "combinational", "missed": "centre probes still miss"},
+               {"cell": "case_ebufn_2", "timing_type": "combinational", "rise": {}}]
+    assert library.left_out_of({}, [], results) == {"case_einvn_2": ["centre probes still miss"]}
+
+
+def test_cell_listed_absent_on_pending_is_left_out_with_the_reason(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# a comment\ntristate:liberty:case_ebufn_2/tt/present   delay 7.1% off at 0.3 pF\n"
+                       "tristate:liberty:case_einvn_2/ss/present   another corner\n")
+    listed = library.listed_absent("tt", ["case_ebufn_2", "case_einvn_2"], pending)
+    assert listed == {"case_ebufn_2": "delay 7.1% off at 0.3 pF"}
+    assert library.left_out_of(listed, [], []) == {
+        "case_ebufn_2": ["listed in signoff/pending: delay 7.1% off at 0.3 pF"]}

@@ -1,4 +1,4 @@
-"""No row of signoff/pending names an accuracy check of release 0.2; those fail CI instead."""
+"""No row of signoff/pending names an accuracy check; those fail CI instead."""
 
 from pathlib import Path
 
@@ -7,8 +7,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 
-# signoff's arcs and reference, and our unseen-point and kit median disable checks
-ACCURACY_CHECKS = ("arcs", "reference", "unseen", "kit-median")
+# signoff's arcs and reference, our unseen-point and kit median disable checks, and our Z capacitance, power and
+# mapping checks
+ACCURACY_CHECKS = ("arcs", "reference", "unseen", "kit-median", "z-capacitance", "power", "leakage", "energy",
+                   "mapping")
 
 
 def keys(text):

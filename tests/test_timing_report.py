@@ -52,13 +52,14 @@ def results():
                "difference_ff": t - ac, "bound_ff": 1.5, "passed": True}
               for level, edge, t, ac in (("0", "rise", 4.5, 4.7), ("0", "fall", 4.9, 4.7),
                                          ("1", "rise", 5.7, 5.6), ("1", "fall", 5.3, 5.6))]
-    edges = [{"pin": pin, "edge": edge, "other_pin": other, "other_level": 0, "capacitance_pf": value}
+    edges = [{"pin": pin, "edge": edge, "state": f"{other}=0", "capacitance_pf": value}
              for pin, other, edge, value in (("A", "TE_B", "rise", 0.0033), ("A", "TE_B", "fall", 0.0034),
                                              ("TE_B", "A", "rise", 0.0061), ("TE_B", "A", "fall", 0.0063))]
-    second = [{"pin": "A", "other_pin": "TE_B", "other_level": 0, "ac_capacitance_pf": 0.0033},
-              {"pin": "TE_B", "other_pin": "A", "other_level": 0, "ac_capacitance_pf": 0.0062}]
+    second = [{"pin": "A", "state": "TE_B=0", "ac_capacitance_pf": 0.0033},
+              {"pin": "TE_B", "state": "A=0", "ac_capacitance_pf": 0.0062}]
     return {
         "summary": {"run": "run of a test", "corner": "tt", "cells": [CELL], "written": [CELL], "left_out": {},
+                    "tristate": [CELL], "groups": {CELL: ["combinational", "three_state_enable"]},
                     "step": {"name": "cheap"}, "bench": {"hold_ns": 1.5, "gap_ns": 0.1}, "workers": 2,
                     "stages": [{"name": "arc tables", "runs": 3, "points": 40, "seconds": 1.25}],
                     "disable": disable_summary()},

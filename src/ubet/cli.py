@@ -10,6 +10,7 @@ from pathlib import Path
 from ubet import kit as kit_module
 from ubet import ngspice
 from ubet.devices import acm, measure, vth
+from ubet.timing import cells as cells_module
 from ubet.timing import header, library
 from ubet.views import device_page, device_table, timing_report
 
@@ -42,8 +43,15 @@ def main(argv=None):
     library_parser.add_argument("--docs", help="also write the timing report and the disable convention study "
                                                "into this folder (doc)")
 
+    report = commands.add_parser("report", help="the timing report of the last library build, with signoff's "
+                                                "figures")
+    report.add_argument("--corner", required=True)
+    report.add_argument("--build", default="build")
+    report.add_argument("--signoff", required=True, help="signoff's report.json of the run on the library")
+    report.add_argument("--docs", help="also write the reports into this folder (doc)")
+
     check = commands.add_parser("check", help="one of our own checks, with fresh runs")
-    check.add_argument("kind", choices=("z-capacitance", "disable"))
+    check.add_argument("kind", choices=("z-capacitance", "disable", "mapping", "power"))
     check.add_argument("--corner", required=True)
     check.add_argument("--build", default="build/check", help="run folders of the check's own runs")
     check.add_argument("--library", default="build", help="build folder of the library under check")
@@ -57,6 +65,8 @@ def main(argv=None):
             return signoff_bench(arguments)
         if arguments.command == "cells":
             return list_cells()
+        if arguments.command == "report":
+            return run_report(arguments)
         if arguments.command == "library":
             return run_library(arguments)
         if arguments.command == "check":
@@ -115,6 +125,11 @@ def tristate_cells(kit):
     return [cell for cell in chosen_cells(kit) if kit.is_tristate(cell)]
 
 
+def library_cells(kit):
+    """The cells of the written Liberty: the chosen cells and the mapping cells (design review R8)."""
+    return kit.select(kit_module.load_cells(CELLS), liberty=True)
+
+
 def run_library(arguments):
     kit = kit_module.Kit()
     corner = library.corner_of(arguments.corner)
@@ -125,7 +140,7 @@ def run_library(arguments):
           f"{facts.thresholds['slew_upper_threshold_pct_rise']:g}%, derate {facts.slew_derate:g}, "
           f"template {build.template.name}; disable convention: "
           + ("none stated" if not facts.disable_convention else "; ".join(facts.disable_convention)))
-    names = tristate_cells(kit)
+    names = library_cells(kit)
     if arguments.write_only:
         path, summary = library.write_views(build)
     else:
@@ -153,13 +168,9 @@ def run_library(arguments):
               f"over the library, bound {disable['kit_median']['bound_pct']:g}%", file=sys.stderr)
         return 1
 
-    listed = library.pending_keys()
-    unlisted = []
     for cell, reasons in sorted(summary["left_out"].items()):
-        key = library.absent_key(cell, corner.name)
         print(f"ubet: left out {cell}: " + "; ".join(reasons))
-        if key not in listed:
-            unlisted.append(key)
+    unlisted = library.unlisted(summary["left_out"], corner.name, library.pending_keys())
     if unlisted:
         print("ubet: error: cells left out and not listed in signoff/pending: " + ", ".join(unlisted),
               file=sys.stderr)
@@ -167,9 +178,34 @@ def run_library(arguments):
     return 0
 
 
+def run_report(arguments):
+    """The timing report from the results of the last build, with the figures of signoff's run on its library."""
+    from ubet.views import signoff_figures
+
+    kit = kit_module.Kit()
+    corner = library.corner_of(arguments.corner)
+    build = library.Build(kit, corner, library.load_config(), arguments.build, 1)
+    data = timing_report.load(build.results)
+    tristate = data["summary"]["tristate"]
+    figures = signoff_figures.read(arguments.signoff)
+    enables = sorted({cells_module.tristate_cell(kit, name).enable for name in tristate})
+    section = signoff_figures.render(figures, signoff_figures.classes(figures.items, tristate, enables))
+    folders = [build.results] + ([Path(arguments.docs)] if arguments.docs else [])
+    for folder in folders:
+        for path in (timing_report.write(folder / "timing_report.md" if folder != build.results
+                                         else folder / "report.md", data, build.header, section),
+                     timing_report.write_convention(folder / "disable_convention.md", data, build.header)):
+            print(f"ubet: wrote {path}")
+    return 0
+
+
 def run_check(arguments):
     from ubet.timing import capacitance
 
+    if arguments.kind == "mapping":
+        return run_mapping_check(arguments)
+    if arguments.kind == "power":
+        return run_power_check(arguments)
     kit = kit_module.Kit()
     corner = library.corner_of(arguments.corner)
     build = library.Build(kit, corner, library.load_config(), arguments.build, arguments.workers)
@@ -193,13 +229,75 @@ def run_check(arguments):
     return 0
 
 
+def run_power_check(arguments):
+    """Internal energy of the written library against the load's C VDD^2; its leakage against fresh device
+    currents."""
+    from ubet.checks import power
+    from ubet.timing import leakage, liberty_tables
+
+    kit = kit_module.Kit()
+    corner = library.corner_of(arguments.corner)
+    build = library.Build(kit, corner, library.load_config(), arguments.build, arguments.workers)
+    written = library.Build(kit, corner, build.config, arguments.library, arguments.workers)
+    names = library.read_json(written.results / "summary.json")["written"]
+    path = written.folder / "lib" / corner.name / f"ubet_{corner.name}.lib"
+    checks = build.config["checks"]
+
+    energy_rows, energy_passed = power.energy(liberty_tables.read_energy(path, names), corner.vdd,
+                                              checks["energy_load_share_bound"])
+    print(f"{'cell':16} {'arc':16} {'edge':5} {'change fJ':>10} {'C VDD^2 fJ':>11} {'share':>7}  result")
+    for row in energy_rows:
+        arc = row.related_pin + (f" {row.when}" if row.when else "")
+        print(f"{row.cell:16} {arc:16} {row.edge:5} {1e3 * row.change_pj:10.3f} {1e3 * row.load_pj:11.3f} "
+              f"{row.share:+7.3f}  {'pass' if row.passed else 'MISS'}")
+
+    results = ngspice.run_all(leakage.jobs(kit, corner, names, build.folder), arguments.workers, "leakage")
+    unit = library.power_unit(build.header.units["leakage_power_unit"])
+    leakage_rows, leakage_passed = power.leakage(
+        {name: {"states": entry["states"]} for name, entry in liberty_tables.read_leakage(path, names).items()},
+        results, unit, checks["leakage_second_bound_pct"])
+    worst = max(leakage_rows, key=lambda row: (row.error_pct, row.cell, row.when))
+    print(f"ubet: leakage: {len(leakage_rows)} states, worst {worst.cell} {worst.when} written {worst.written:g}, "
+          f"device currents {worst.device:.6g} ({worst.error_pct:.2g}%, bound {worst.bound_pct:g}%)")
+    for row in leakage_rows:
+        if not row.passed:
+            print(f"ubet: miss {row.cell} {row.when}: written {row.written:g}, device currents {row.device:.6g}, "
+                  f"{row.error_pct:.3g}%")
+    if not (energy_passed and leakage_passed):
+        print("ubet: power check failed")
+        return 1
+    print(f"ubet: power check passed: energy shares within {checks['energy_load_share_bound']:g}, leakage within "
+          f"{checks['leakage_second_bound_pct']:g}%")
+    return 0
+
+
+def run_mapping_check(arguments):
+    """Yosys maps the bus design with the written library at the corner."""
+    from ubet.checks import mapping
+
+    corner = library.corner_of(arguments.corner)
+    liberty = Path(arguments.library) / "lib" / corner.name / f"ubet_{corner.name}.lib"
+    folder = Path(arguments.build) / "mapping" / corner.name
+    result = mapping.check(liberty, mapping.BUS, mapping.BUS_TOP, mapping.BUS_DRIVERS, folder)
+    print(f"{'cell':16} {'count':>5}")
+    for cell, count in result.cells.items():
+        print(f"{cell:16} {count:5d}")
+    for warning in result.warnings:
+        print(f"ubet: yosys warning: {warning}")
+    if not result.passed:
+        print("ubet: mapping check failed: " + "; ".join(result.messages))
+        return 1
+    print("ubet: mapping check passed")
+    return 0
+
+
 def run_disable_check(arguments, kit, corner, build):
     """Our disable checks on the written library, with fresh direct runs at the unseen points."""
     from ubet.timing import arcs, disable
 
     written = library.Build(kit, corner, build.config, arguments.library, arguments.workers)
     summary = library.read_json(written.results / "summary.json")
-    names = summary["written"]
+    names = [name for name in summary["written"] if name in summary["tristate"]]
     convention = disable.Convention(**{key: value for key, value in summary["disable"]["convention"].items()
                                        if key != "describe"})
     step = arcs.Step(**summary["step"])

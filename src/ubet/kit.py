@@ -287,10 +287,12 @@ class Kit:
             found.update(devices_of(self.subcircuits[self.check_cell(name)]))
         return sorted(found)
 
-    def select(self, config):
-        """Chosen cells, in role order, from a cells.toml mapping."""
+    def select(self, config, liberty=False):
+        """Chosen cells, in role order, from a cells.toml mapping; roles marked liberty_only only with liberty."""
         chosen = []
         for role in config.get("role", []):
+            if role.get("liberty_only", False) and not liberty:
+                continue
             rule = role.get("rule")
             if rule == "tristate":
                 names = [c for c in self.cells if self.is_tristate(c)]

@@ -39,7 +39,7 @@ alter cload = {{ point.load_farad }}
 print @cload[capacitance]
 tran {{ point.print_step }} {{ point.stop }} 0 {{ max_step }}
 rusage traniter
-wrdata {{ prefix }}{{ loop.index0 }}.txt v({{ point.input }}) v({{ output }})
+wrdata {{ prefix }}{{ loop.index0 }}.txt v({{ point.input }}) v({{ output }}) i(vvdd)
 destroy all
 {% endfor %}
 quit

@@ -1,4 +1,4 @@
-"""Transient arcs of the tri-state cells: stimulus, deck, run and measurement of each table point."""
+"""Transient arcs: stimulus, deck, run and measurement of each table point."""
 
 import math
 import re
@@ -145,9 +145,20 @@ class Group:
     def name(self):
         return f"{self.cell.name} {self.related_pin}-{self.cell.output} {self.timing_type}"
 
+    when = ""
+    sdf_cond = ""
+
+    @property
+    def key(self):
+        return self.timing_type
+
     @property
     def related_pin(self):
         return self.cell.data if self.timing_type == "combinational" else self.cell.enable
+
+    def final_levels(self, edge):
+        """Input levels once the output has moved to edge: the driver on, the data pin at its level."""
+        return {self.cell.data: self.cell.data_for(1 if edge == "rise" else 0), self.cell.enable: self.cell.enable_on}
 
     @property
     def timing_sense(self):
@@ -161,10 +172,7 @@ class Group:
 
     def stimulus(self, point, bench, thresholds, vdd):
         """Source waveforms (s, V) and stop time of one point; the output edge is point.edge."""
-        if point.edge not in EDGES:
-            raise ArcError(f"{self.name}: edge {point.edge!r} is not rise or fall")
-        if not (point.slew > 0 and point.load > 0):
-            raise ArcError(f"{self.name}: slew {point.slew!r} ns and load {point.load!r} pF must be positive")
+        check_point(self.name, point)
         cell = self.cell
         output_level = 1 if point.edge == "rise" else 0
         data_level = cell.data_for(output_level)
@@ -195,19 +203,91 @@ class Group:
                              FOREVER, 0.0]
             rail = (1 - output_level) * vdd
 
-        resistance = bench.settle_kohm_at_drive_1 * 1e3 / cell.drive
-        settle = max(bench.settle_floor_ns,
-                     bench.settle_time_constants * resistance * (point.load + bench.settle_extra_pf) * 1e-3)
-        stop = edge_start + duration + settle
+        stop = edge_start + duration + settle_time(cell, point, bench)
         return Stimulus(point, node(input_pin), input_rising, output_level == 1, edge_start * 1e-9, stop * 1e-9,
                         rail, waves)
+
+
+def settle_time(cell, point, bench):
+    """Time (ns) after the input edge for the output to settle, from the cell's drive and the load."""
+    resistance = bench.settle_kohm_at_drive_1 * 1e3 / cell.drive
+    return max(bench.settle_floor_ns,
+               bench.settle_time_constants * resistance * (point.load + bench.settle_extra_pf) * 1e-3)
+
+
+def check_point(name, point):
+    if point.edge not in EDGES:
+        raise ArcError(f"{name}: edge {point.edge!r} is not rise or fall")
+    if not (point.slew > 0 and point.load > 0):
+        raise ArcError(f"{name}: slew {point.slew!r} ns and load {point.load!r} pF must be positive")
+
+
+@dataclass(frozen=True)
+class LogicGroup:
+    """One combinational arc of a logic cell, both output edges, with its side inputs held."""
+    cell: object
+    arc: object
+    timing_type: str = "combinational"
+    hold: bool = False
+
+    @property
+    def name(self):
+        state = f" when {self.arc.when}" if self.arc.when else ""
+        return f"{self.cell.name} {self.related_pin}-{self.cell.output} {self.timing_type}{state}"
+
+    @property
+    def key(self):
+        """Name of the group's run folder and table file."""
+        return f"{self.timing_type}.{self.related_pin}" + (f".{self.arc.label}" if self.arc.when else "")
+
+    @property
+    def related_pin(self):
+        return self.arc.related_pin
+
+    @property
+    def timing_sense(self):
+        return self.arc.timing_sense
+
+    @property
+    def when(self):
+        return self.arc.when
+
+    @property
+    def sdf_cond(self):
+        return self.arc.sdf_cond
+
+    def input_level(self, edge):
+        output_level = 1 if edge == "rise" else 0
+        return output_level if self.timing_sense == "positive_unate" else 1 - output_level
+
+    def final_levels(self, edge):
+        """Input levels once the output has moved to edge."""
+        return {**dict(self.arc.side), self.related_pin: self.input_level(edge)}
+
+    def stimulus(self, point, bench, thresholds, vdd):
+        check_point(self.name, point)
+        output_level = 1 if point.edge == "rise" else 0
+        input_level = self.input_level(point.edge)
+        side = dict(self.arc.side)
+        if self.cell.value({**side, self.related_pin: input_level}) != output_level or \
+                self.cell.value({**side, self.related_pin: 1 - input_level}) != 1 - output_level:
+            raise ArcError(f"{self.name}: the state does not move the output {point.edge}")
+        input_rising = input_level == 1
+        edge_start = bench.start_ns
+        duration = thresholds.ramp(point.slew, input_rising)
+        waves = {node(pin): constant(level * vdd) for pin, level in side.items()}
+        waves[node(self.related_pin)] = ramp((1 - input_level) * vdd, input_level * vdd, edge_start * 1e-9,
+                                             duration * 1e-9)
+        stop = edge_start + duration + settle_time(self.cell, point, bench)
+        return Stimulus(point, node(self.related_pin), input_rising, output_level == 1, edge_start * 1e-9,
+                        stop * 1e-9, 0.0, waves)
 
 
 def deck(group, stimuli, step, vdd, header_file, netlist_file, title):
     cell = group.cell
     return decks.render(
         TEMPLATE, title=title, header=header_file, netlist=netlist_file, cell=cell.name,
-        nodes=[node(port) for port in cell.ports], vdd=vdd, sources=[node(cell.data), node(cell.enable)],
+        nodes=[node(port) for port in cell.ports], vdd=vdd, sources=[node(pin) for pin in cell.inputs],
         output=node(cell.output), hold=group.hold, options=step.options, digits=DIGITS,
         max_step=step.max_step_ps * 1e-12, prefix="point",
         points=[_deck_point(s, step) for s in stimuli])
@@ -253,9 +333,9 @@ def iterations(stdout, count, where):
 
 def measure(path, stimulus, output, vdd, thresholds, bench):
     """Delay and transition (ns) of one point from its wrdata file; any defect fails the point."""
-    columns = ["time", f"v({stimulus.input})", f"v({output})"]
+    columns = ["time", f"v({stimulus.input})", f"v({output})", "i(vvdd)"]
     data = ngspice.read_wrdata(path, columns)
-    time, vin, vout = (data[c] for c in columns)
+    time, vin, vout, supply = (data[c] for c in columns)
     where = f"{path}: output {stimulus.edge}, slew {stimulus.slew!r} ns, load {stimulus.load!r} pF"
     rising = stimulus.output_rising
     try:
@@ -274,7 +354,20 @@ def measure(path, stimulus, output, vdd, thresholds, bench):
                                          after=stimulus.edge_start)
     except waveform.WaveformError as error:
         raise ArcError(f"{where}: {error}") from None
-    return delay * 1e9, transition * 1e9
+    charge = supply_charge(time, supply, stimulus.edge_start)
+    return delay * 1e9, transition * 1e9, charge * 1e12, (time[-1] - stimulus.edge_start) * 1e9
+
+
+def supply_charge(time, current, start):
+    """Charge (C) that the VDD source delivers from start to the last sample; ngspice reports a source's current
+    from its + to its - terminal, so a delivering source reads negative."""
+    inside = time > start
+    if not np.any(inside):
+        raise ArcError(f"no sample after {start!r} s to integrate the supply current over")
+    first = float(np.interp(start, time, current))
+    times = np.concatenate(([start], time[inside]))
+    currents = np.concatenate(([first], current[inside]))
+    return -float(np.sum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times)))
 
 
 def simulate(folder, spiceinit, text, check, count):
@@ -306,9 +399,10 @@ def run(folder, group, points, step, corner, thresholds, bench, header_file, net
                               lambda stdout, where: check_echoes(stdout, group, stimuli, where), len(points))
     results = []
     for index, (stimulus, count) in enumerate(zip(stimuli, counts)):
-        delay, transition = measure(folder / f"point{index}.txt", stimulus, node(group.cell.output), corner.vdd,
-                                    thresholds, bench)
+        delay, transition, charge, window = measure(folder / f"point{index}.txt", stimulus,
+                                                    node(group.cell.output), corner.vdd, thresholds, bench)
         results.append({"edge": stimulus.edge, "slew_ns": stimulus.slew, "load_pf": stimulus.load,
-                        "delay_ns": delay, "transition_ns": transition, "iterations": count})
+                        "delay_ns": delay, "transition_ns": transition, "charge_pc": charge, "window_ns": window,
+                        "iterations": count})
     discard_waveforms(folder, len(stimuli))
     return results

@@ -4,12 +4,13 @@ import math
 import numbers
 from dataclasses import dataclass
 from functools import partial
+from itertools import product
 from pathlib import Path
 
 import numpy as np
 
 from ubet import decks, ngspice
-from ubet.timing.cells import tristate_cell
+from ubet.timing.cells import cell_of, tristate_cell
 
 # first load of the TIMING_DELAY_7x7ds1 template's index_2, times the drive number
 LOAD_PER_DRIVE_PF = 0.001
@@ -24,9 +25,10 @@ SETTLE_TAIL_NS = 0.5
 # before by up to 0.12% of Q (subthreshold tails of the off output stage), so 1% is allowed.
 SETTLE_FRACTION = 0.01
 FREQUENCY = 1e6
-# 5 mV steps: the data pin's Miller peak near 0.58 V is about 50 mV wide, and doubling the step
-# moved no integral of the six cells by more than 0.003%.
-SWEEP_INTERVALS = 240
+# 2.5 mV steps: the Miller peaks of the input pins are about 50 mV wide, and at 5 mV steps the integral
+# of sg13g2_a21oi_1 A2 on every other level differed from that on every level by 0.108%, past the 0.1%
+# resolution limit (0.019% at 2.5 mV).
+SWEEP_INTERVALS = 480
 RESOLUTION_FRACTION = 0.001
 LEVEL_TOLERANCE_V = 1e-6
 LEVELS = (0, 1)
@@ -39,12 +41,14 @@ class CapacitanceError(ValueError):
 
 @dataclass(frozen=True)
 class Edge:
-    """One transient: the driven pin moves rail to rail while the other pins hold their levels (V)."""
+    """One transient: the driven pin moves rail to rail while the other pins hold their levels (V).
+
+    state holds the (pin, level) pairs of the held signal pins, in the cell's input order.
+    """
     name: str
     pin: str
     edge: str
-    other: str
-    other_level: int
+    state: tuple
     levels: dict
     swings: dict
 
@@ -60,19 +64,51 @@ class Edge:
     def end(self):
         return self.levels[self.driven] + self.swings[self.driven]
 
+    @property
+    def other(self):
+        return self.state[0][0] if len(self.state) == 1 else None
+
+    @property
+    def other_level(self):
+        return self.state[0][1] if len(self.state) == 1 else None
+
+    @property
+    def label(self):
+        return state_label(self.state)
+
 
 @dataclass(frozen=True)
 class Sweep:
     """One AC sweep: the driven pin's DC level steps over the swing while the other pins hold (V)."""
     name: str
     pin: str
-    other: str
-    other_level: int
+    state: tuple
     levels: dict
 
     @property
     def driven(self):
         return node(self.pin)
+
+    @property
+    def other(self):
+        return self.state[0][0] if len(self.state) == 1 else None
+
+    @property
+    def other_level(self):
+        return self.state[0][1] if len(self.state) == 1 else None
+
+    @property
+    def label(self):
+        return state_label(self.state)
+
+
+def state_label(state):
+    """A held state as text, "A2=1 B1=0"; empty for a cell with one input."""
+    return " ".join(f"{pin}={level}" for pin, level in state)
+
+
+def state_name(state):
+    return "_".join(f"{node(pin)}{level}" for pin, level in state) or "alone"
 
 
 def node(port):
@@ -104,38 +140,50 @@ def sweep_levels(vdd):
 
 # --- plans ------------------------------------------------------------------------------------
 
-def edge_point(pin, rising, other, other_level, held, vdd):
-    """A transient of pin from rail to rail; held maps the other driven nodes to their levels in V."""
+def edge_point(pin, rising, state, vdd, held=None):
+    """A transient of pin from rail to rail; state holds the other signal pins, held any further driven nodes."""
     name = "rise" if rising else "fall"
-    levels = dict(held)
+    levels = {node(other): level * vdd for other, level in state}
+    levels.update(held or {})
     levels[node(pin)] = 0.0 if rising else vdd
     swings = {driven: 0.0 for driven in levels}
     swings[node(pin)] = vdd if rising else -vdd
-    label = f"{node(pin)}_{name}_{node(other)}{other_level}"
-    return Edge(label, pin, name, other, other_level, levels, swings)
+    return Edge(f"{node(pin)}_{name}_{state_name(state)}", pin, name, tuple(state), levels, swings)
 
 
-def ac_sweep(pin, other, other_level, held):
-    levels = dict(held)
+def ac_sweep(pin, state, vdd):
+    levels = {node(other): level * vdd for other, level in state}
     levels[node(pin)] = 0.0
-    return Sweep(f"{node(pin)}_ac_{node(other)}{other_level}", pin, other, other_level, levels)
+    return Sweep(f"{node(pin)}_ac_{state_name(state)}", pin, tuple(state), levels)
+
+
+def states(pins):
+    """Every assignment of the levels to pins, first pin slowest."""
+    return [tuple(zip(pins, levels)) for levels in product(LEVELS, repeat=len(pins))]
 
 
 def pin_plan(cell, vdd, second=()):
-    """Both edges of the data and enable pins at each level of the other; AC sweeps at the named states."""
-    pins = (cell.data, cell.enable)
+    """Both edges of every input pin at each state of the others; AC sweeps at the named states.
+
+    second holds (pin, state) pairs; state is a mapping of the other pins to levels, or, for a cell of two
+    inputs, the other pin's level alone.
+    """
+    pins = tuple(cell.inputs)
     edges = []
     for pin in pins:
-        other = cell.enable if pin == cell.data else cell.data
-        for level in LEVELS:
+        others = [other for other in pins if other != pin]
+        for state in states(others):
             for rising in (True, False):
-                edges.append(edge_point(pin, rising, other, level, {node(other): level * vdd}, vdd))
+                edges.append(edge_point(pin, rising, state, vdd))
     sweeps = []
-    for pin, level in second:
-        if pin not in pins or isinstance(level, bool) or level not in LEVELS:
-            raise CapacitanceError(f"{cell.name}: no second simulation for pin {pin!r} at level {level!r}")
-        other = cell.enable if pin == cell.data else cell.data
-        sweeps.append(ac_sweep(pin, other, level, {node(other): level * vdd}))
+    for pin, state in second:
+        others = [other for other in pins if other != pin]
+        if isinstance(state, numbers.Integral) and not isinstance(state, bool) and len(others) == 1:
+            state = {others[0]: state}
+        if (pin not in pins or not isinstance(state, dict) or sorted(state) != sorted(others)
+                or any(isinstance(level, bool) or level not in LEVELS for level in state.values())):
+            raise CapacitanceError(f"{cell.name}: no second simulation for pin {pin!r} at level {state!r}")
+        sweeps.append(ac_sweep(pin, tuple((other, state[other]) for other in others), vdd))
     return [node(p) for p in pins], edges, sweeps
 
 
@@ -143,10 +191,10 @@ def z_plan(cell, vdd):
     """Both edges of Z and its AC sweep, at each level of the data pin."""
     edges, sweeps = [], []
     for level in LEVELS:
-        held = {node(cell.data): level * vdd}
+        state = ((cell.data, level),)
         for rising in (True, False):
-            edges.append(edge_point(cell.output, rising, cell.data, level, held, vdd))
-        sweeps.append(ac_sweep(cell.output, cell.data, level, held))
+            edges.append(edge_point(cell.output, rising, state, vdd))
+        sweeps.append(ac_sweep(cell.output, state, vdd))
     return [node(cell.data), node(cell.output)], edges, sweeps
 
 
@@ -289,10 +337,11 @@ def measure_pins(folder, cell, corner, header, netlist, spiceinit, second=()):
         "corner": corner.name,
         "vdd_v": vdd,
         "load_pf": load,
-        "edges": [{"pin": point.pin, "edge": point.edge, "other_pin": point.other, "other_level": point.other_level,
-                   "capacitance_pf": charges[point.name] * 1e12} for point in edges],
-        "second": [{"pin": sweep.pin, "other_pin": sweep.other, "other_level": sweep.other_level,
-                    "ac_capacitance_pf": integrals[sweep.name][0] * 1e12,
+        "edges": [{"pin": point.pin, "edge": point.edge, "state": point.label, "other_pin": point.other,
+                   "other_level": point.other_level, "capacitance_pf": charges[point.name] * 1e12}
+                  for point in edges],
+        "second": [{"pin": sweep.pin, "state": sweep.label, "other_pin": sweep.other,
+                    "other_level": sweep.other_level, "ac_capacitance_pf": integrals[sweep.name][0] * 1e12,
                     "ac_coarse_capacitance_pf": integrals[sweep.name][1] * 1e12} for sweep in sweeps],
     }
 
@@ -334,14 +383,20 @@ def inputs(kit, corner, name, build):
 
 
 def second_states(cell):
-    """The second simulation's state per pin: the data pin with the driver on, the enable pin at data 0."""
-    return ((cell.data, cell.enable_on), (cell.enable, 0))
+    """The second simulation's state per pin. Tri-state: the data pin with the driver on, the enable pin at data
+    0; logic: each pin at the side state of its first arc, where the output follows it."""
+    if hasattr(cell, "enable"):
+        return ((cell.data, cell.enable_on), (cell.enable, 0))
+    chosen = {}
+    for arc in cell.arcs:
+        chosen.setdefault(arc.related_pin, dict(arc.side))
+    return tuple(chosen.items())
 
 
 def pin_jobs(kit, corner, cells, build):
     jobs = {}
     for name in cells:
-        cell = tristate_cell(kit, name)
+        cell = cell_of(kit, name)
         header, netlist = inputs(kit, corner, name, build)
         folder = Path(build) / "runs" / corner.name / name / "pincap"
         jobs[name] = partial(measure_pins, folder, cell, corner, header, netlist, kit.spiceinit_path,
@@ -360,7 +415,7 @@ def z_jobs(kit, corner, cells, build):
 
 
 def pin_record(results):
-    """Per pin and edge: the larger over the other pin's levels, their range, and the mean of the edges."""
+    """Per pin and edge: the larger over the states of the other pins, their range, and the mean of the edges."""
     where = f"pin capacitance of {results.get('cell', '?')}" if isinstance(results, dict) else "pin capacitance"
     entries = results.get("edges") if isinstance(results, dict) else None
     if not isinstance(entries, list) or not entries:
@@ -369,30 +424,36 @@ def pin_record(results):
     for entry in entries:
         if not isinstance(entry, dict):
             raise CapacitanceError(f"{where}: {entry!r} is not an edge entry")
-        key = (entry.get("pin"), entry.get("edge"), entry.get("other_level"))
-        label = f"{where}: pin {key[0]} {key[1]} at other level {key[2]!r}"
-        if key[1] not in EDGES or key[2] not in LEVELS or isinstance(key[2], bool):
-            raise CapacitanceError(f"{label}: unknown edge or level")
+        key = (entry.get("pin"), entry.get("edge"), entry.get("state"))
+        label = f"{where}: pin {key[0]} {key[1]} at state {key[2]!r}"
+        if key[1] not in EDGES or not isinstance(key[2], str) or not valid_label(key[2]):
+            raise CapacitanceError(f"{label}: unknown edge or state")
         if key in found:
             raise CapacitanceError(f"{label} is given twice")
         found[key] = positive(entry.get("capacitance_pf"), label)
     pins = sorted({key[0] for key in found}, key=str)
-    if len(pins) != 2:
-        raise CapacitanceError(f"{where}: pins {pins}, expected the data and the enable pin")
+    expected = 2 ** (len(pins) - 1)
 
     record = {}
     for pin in pins:
         entry = {"direction": "input"}
         for name in EDGES:
-            missing = [level for level in LEVELS if (pin, name, level) not in found]
-            if missing:
-                raise CapacitanceError(f"{where}: pin {pin} {name} has no figure at other level {missing}")
-            values = [found[(pin, name, level)] for level in LEVELS]
+            labels = sorted(key[2] for key in found if key[:2] == (pin, name))
+            others = {part.split("=")[0] for text in labels for part in text.split()}
+            if len(labels) != expected or others != set(pins) - {pin}:
+                raise CapacitanceError(f"{where}: pin {pin} {name} has states {labels}, expected {expected} "
+                                       f"states of {', '.join(p for p in pins if p != pin) or 'no other pin'}")
+            values = [found[(pin, name, text)] for text in labels]
             entry[f"{name}_capacitance_pf"] = max(values)
             entry[f"{name}_capacitance_range_pf"] = [min(values), max(values)]
         entry["capacitance_pf"] = 0.5 * (entry["rise_capacitance_pf"] + entry["fall_capacitance_pf"])
         record[pin] = entry
     return record
+
+
+def valid_label(text):
+    parts = text.split()
+    return all(len(part.split("=")) == 2 and part.split("=")[1] in ("0", "1") for part in parts)
 
 
 def z_record(results):

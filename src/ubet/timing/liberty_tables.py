@@ -215,3 +215,98 @@ def numbers(text, where):
             raise LibertyTablesError(f"{where}: {item.strip()!r} is not a finite number")
         found.append(value)
     return found
+
+
+# power
+
+POWER_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
+
+
+def power_templates(library, source):
+    templates = {}
+    for group in library.get_groups("power_lut_template"):
+        name = plain(group.args[0]) if group.args else None
+        where = f"{source}: power_lut_template {name}"
+        if name in templates:
+            raise LibertyTablesError(f"{where} is given twice")
+        variables = tuple(plain(attribute(group, f"variable_{n}", where)) for n in (1, 2))
+        if variables != POWER_VARIABLES:
+            raise LibertyTablesError(f"{where}: variables {variables}, expected {POWER_VARIABLES}")
+        templates[name] = variables + tuple(index(group, f"index_{n}", where) if group.get_attributes(f"index_{n}")
+                                            else None for n in (1, 2))
+    return templates
+
+
+def read_leakage(path, cells):
+    """For each named cell: cell_leakage_power and {when: value} of its leakage_power groups, in the library's
+    leakage unit."""
+    library, _, source = parse(path)
+    found = {}
+    for cell in cells:
+        group = cell_group(library, cell, source)
+        where = f"{source}: {cell}"
+        mean = attribute(group, "cell_leakage_power", where)
+        if isinstance(mean, bool) or not isinstance(mean, (int, float)):
+            raise LibertyTablesError(f"{where}: cell_leakage_power {mean!r} is missing or not a number")
+        states = {}
+        for entry in group.get_groups("leakage_power"):
+            when = plain(attribute(entry, "when", where))
+            value = attribute(entry, "value", where)
+            if not isinstance(when, str) or not when or isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise LibertyTablesError(f"{where}: leakage_power with when {when!r} and value {value!r}")
+            if when in states:
+                raise LibertyTablesError(f"{where}: leakage_power when {when!r} is given twice")
+            states[when] = float(value)
+        if not states:
+            raise LibertyTablesError(f"{where}: no leakage_power group")
+        found[cell] = {"cell_leakage_power": float(mean), "states": states}
+    return found
+
+
+def read_energy(path, cells):
+    """For each named cell, its output pin's internal_power groups: related_pin, when, and per edge the indices
+    and rows (pJ) of rise_power and fall_power."""
+    library, _, source = parse(path)
+    templates = power_templates(library, source)
+    found = {}
+    for cell in cells:
+        group = cell_group(library, cell, source)
+        where = f"{source}: {cell}"
+        outputs = [pin for pin in group.get_groups("pin") if plain(attribute(pin, "direction", where)) == "output"]
+        if len(outputs) != 1:
+            raise LibertyTablesError(f"{where}: {len(outputs)} output pins, expected 1")
+        entries = []
+        for power in outputs[0].get_groups("internal_power"):
+            related = plain(attribute(power, "related_pin", where))
+            when = plain(attribute(power, "when", where)) or ""
+            label = f"{where} internal_power {related}" + (f" when {when}" if when else "")
+            entry = {"related_pin": related, "when": when}
+            for edge, name in (("rise", "rise_power"), ("fall", "fall_power")):
+                entry[edge] = energy_table(power, name, templates, label)
+            entries.append(entry)
+        if not entries:
+            raise LibertyTablesError(f"{where}: no internal_power group on the output")
+        found[cell] = entries
+    return found
+
+
+def energy_table(power, name, templates, where):
+    groups = power.get_groups(name)
+    if len(groups) != 1:
+        raise LibertyTablesError(f"{where}: {len(groups)} {name} tables, expected 1")
+    group = groups[0]
+    template_name = plain(group.args[0]) if group.args else None
+    where = f"{where} {name} ({template_name})"
+    if template_name not in templates:
+        raise LibertyTablesError(f"{where}: no power_lut_template {template_name}")
+    _, _, template_1, template_2 = templates[template_name]
+    slews = index(group, "index_1", where) if group.get_attributes("index_1") else template_1
+    loads = index(group, "index_2", where) if group.get_attributes("index_2") else template_2
+    if slews is None or loads is None:
+        raise LibertyTablesError(f"{where}: no index in the table or its template")
+    if not group.get_attributes("values"):
+        raise LibertyTablesError(f"{where}: no values")
+    rows = [numbers(text, f"{where} values row {i}") for i, text in enumerate(attribute(group, "values", where))]
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise LibertyTablesError(f"{where}: values are not {len(slews)} rows of {len(loads)}")
+    return {"slews_ns": slews, "loads_pf": loads, "energy_pj": rows}

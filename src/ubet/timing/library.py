@@ -88,8 +88,15 @@ class Build:
     def write_json(self, name, data):
         path = self.results / name
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+        path.write_text(json.dumps(data, indent=1, sort_keys=True, default=plain) + "\n")
         return path
+
+
+def plain(value):
+    """A numpy scalar as the Python number or bool it holds, for JSON."""
+    if hasattr(value, "item") and not hasattr(value, "__len__"):
+        return value.item()
+    raise TypeError(f"{type(value).__name__} {value!r} is not JSON serialisable")
 
 
 def bind(function, *arguments):
@@ -162,22 +169,31 @@ def study(build):
 
 # arc tables
 
+def groups_of(cell):
+    """The transient arc groups of a cell: data and enable groups of a tri-state cell, one group per arc of a
+    logic cell."""
+    if isinstance(cell, cells.TristateCell):
+        return [arcs.Group(cell, timing_type) for timing_type in arcs.GROUPS]
+    return [arcs.LogicGroup(cell, arc) for arc in cell.arcs]
+
+
 def arc_job(build, cell, group, step):
     slews, loads = build.grid(cell)
     header_file, netlist = build.netlist(cell.name)
 
     def run_points(index, points):
-        folder = build.runs(cell.name, group.timing_type, f"pass{index}")
+        folder = build.runs(cell.name, group.key, f"pass{index}")
         return arcs.run(folder, group, points, step, build.corner, build.thresholds, build.bench, header_file,
                         netlist, build.kit.spiceinit_path)
 
     try:
         result, refinement = tables.characterise(group.name, slews, loads, run_points)
     except tables.RefinementError as error:
-        return {"cell": cell.name, "timing_type": group.timing_type, "missed": str(error)}
-    return {"cell": cell.name, "related_pin": group.related_pin, "pin": cell.output,
-            "timing_type": group.timing_type, "timing_sense": group.timing_sense, **result,
-            "refinement": refinement_record(refinement)}
+        return {"cell": cell.name, "timing_type": group.timing_type, "key": group.key, "missed": str(error)}
+    return {"cell": cell.name, "related_pin": group.related_pin, "pin": cell.output, "key": group.key,
+            "timing_type": group.timing_type, "timing_sense": group.timing_sense, "when": group.when,
+            "sdf_cond": group.sdf_cond, "final_levels": {edge: group.final_levels(edge) for edge in arcs.EDGES},
+            **result, "refinement": refinement_record(refinement)}
 
 
 def refinement_record(refinement):
@@ -192,14 +208,14 @@ def refinement_record(refinement):
 def arc_tables(build, names, step):
     jobs = {}
     for name in names:
-        cell = cells.tristate_cell(build.kit, name)
-        for timing_type in arcs.GROUPS:
-            jobs[(name, timing_type)] = bind(arc_job, build, cell, arcs.Group(cell, timing_type), step)
+        cell = cells.cell_of(build.kit, name)
+        for group in groups_of(cell):
+            jobs[(name, group.key)] = bind(arc_job, build, cell, group, step)
     stage = Stage("arc tables")
     results = run_stage(stage, jobs, build.workers,
                         lambda r: (r["refinement"]["runs"], r["refinement"]["points"]) if "refinement" in r else (0, 0))
-    for (name, timing_type), result in results.items():
-        build.write_json(f"arcs/{name}.{timing_type}.json", result)
+    for (name, key), result in results.items():
+        build.write_json(f"arcs/{name}.{key}.json", result)
     return results, stage
 
 
@@ -209,18 +225,28 @@ def corner_of(name):
 
 # capacitances
 
-def capacitances(build, names):
+def capacitances(build, names, tristate):
+    """Pin capacitance of every cell, and Z capacitance of the tri-state cells."""
     from ubet.timing import capacitance
 
     stage = Stage("capacitance")
     jobs = {("pins", name): job for name, job in capacitance.pin_jobs(build.kit, build.corner, names,
                                                                          build.folder).items()}
-    jobs.update({("z", name): job for name, job in capacitance.z_jobs(build.kit, build.corner, names,
+    jobs.update({("z", name): job for name, job in capacitance.z_jobs(build.kit, build.corner, tristate,
                                                                          build.folder).items()})
     results = run_stage(stage, jobs, build.workers, lambda r: (1, points_of(r)))
     pins = {name: results[("pins", name)] for name in names}
-    z = {name: results[("z", name)] for name in names}
+    z = {name: results[("z", name)] for name in tristate}
     return pins, z, stage
+
+
+def leakages(build, names):
+    from ubet.timing import leakage
+
+    stage = Stage("leakage")
+    jobs = leakage.jobs(build.kit, build.corner, names, build.folder)
+    results = run_stage(stage, jobs, build.workers, lambda r: (1, len(r["states"])))
+    return results, stage
 
 
 def points_of(result):
@@ -245,18 +271,71 @@ def z_check(build, z):
 
 # records
 
-def record(build, name, pins, z, groups, disables):
-    from ubet.timing import capacitance
+def record(build, name, pins, z, groups, disables, leaks):
+    """The Liberty record of one cell from its measured results."""
+    from ubet.timing import capacitance, leakage
 
-    cell = cells.tristate_cell(build.kit, name)
+    cell = cells.cell_of(build.kit, name)
+    currents = {state_key(entry["levels"]): entry["current_a"] for entry in leaks["states"]}
     arcs_of_cell = []
-    for result in [groups[(name, timing_type)] for timing_type in arcs.GROUPS] + [disables[name]]:
-        arcs_of_cell.append({key: result[key] for key in ("related_pin", "pin", "timing_type", "timing_sense",
-                                                           "rise", "fall")})
+    for result in [result for (cell_name, _), result in sorted(groups.items()) if cell_name == name]:
+        arcs_of_cell.append(arc_record(result, energy_tables(result, currents, build.corner.vdd)))
+    if name in disables:
+        arcs_of_cell.append(arc_record(disables[name], None))
+    output = capacitance.z_record(z[name]) if name in z else {"direction": "output"}
+    unit = power_unit(build.header.units["leakage_power_unit"])
     return {"cell": name, "corner": build.corner.name, "area_um2": round(build.kit.area(name), 6),
-            "function": cell.function, "three_state": cell.three_state, "output": cell.output,
-            "pins": {**capacitance.pin_record(pins), cell.output: capacitance.z_record(z)},
-            "arcs": arcs_of_cell}
+            "function": cell.function, "three_state": getattr(cell, "three_state", None), "output": cell.output,
+            "pins": {**capacitance.pin_record(pins), cell.output: output}, "arcs": arcs_of_cell,
+            "leakage": leakage.record(leaks, unit)}
+
+
+def arc_record(result, energy):
+    entry = {key: result.get(key, "") for key in ("related_pin", "pin", "timing_type", "timing_sense", "when",
+                                                  "sdf_cond")}
+    for edge in arcs.EDGES:
+        entry[edge] = {key: result[edge][key] for key in ("slews_ns", "loads_pf", "delay_ns", "transition_ns")}
+    entry["energy"] = energy
+    return entry
+
+
+def state_key(levels):
+    return tuple(sorted((pin, int(level)) for pin, level in levels.items()))
+
+
+def energy_tables(result, currents, vdd):
+    """Internal energy (pJ) of each point of both edges: the energy drawn from VDD over the point's window, less
+    the leakage of the final state over that window, less the load's C VDD^2 on a rising output, which charges it.
+    """
+    tables = {}
+    for edge in arcs.EDGES:
+        table = result[edge]
+        key = state_key(result["final_levels"][edge])
+        if key not in currents:
+            raise LibraryError(f"{result['cell']} {result['key']}: no leakage figure of state {dict(key)}")
+        leak = currents[key]
+        rows = []
+        for i, _ in enumerate(table["slews_ns"]):
+            row = []
+            for j, load in enumerate(table["loads_pf"]):
+                energy = vdd * table["charge_pc"][i][j] - vdd * leak * table["window_ns"][i][j] * 1e3
+                if edge == "rise":
+                    energy -= load * vdd * vdd
+                row.append(energy)
+            rows.append(row)
+        tables[edge] = {"slews_ns": table["slews_ns"], "loads_pf": table["loads_pf"], "energy_pj": rows}
+    return tables
+
+
+def power_unit(text):
+    """Watts of a Liberty power unit such as "1pW"."""
+    import re
+
+    match = re.fullmatch(r"\s*(1|10|100)\s*([munpf]?)W\s*", str(text))
+    if not match:
+        raise LibraryError(f"leakage_power_unit {text!r} is not a power unit")
+    scale = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match.group(2)]
+    return int(match.group(1)) * scale
 
 
 def write_liberty(build, records, run, notes):
@@ -292,42 +371,58 @@ def absent_key(cell, corner):
 def characterise(build, names, run):
     """Every stage of one corner: measures, writes the records, the Liberty of the cells that passed, our checks
     on that Liberty, and a summary."""
+    tristate = [name for name in names if build.kit.is_tristate(name)]
     build.write_inputs(sorted(set(names) | set(build.config["study"]["cells"])))
     step, study_data = study(build)
-    pins, z, capacitance_stage = capacitances(build, names)
+    pins, z, capacitance_stage = capacitances(build, names, tristate)
     check = z_check(build, z)
     build.write_json("capacitance.json", {"pins": pins, "z": z, "z_check": check})
+    leaks, leakage_stage = leakages(build, names)
+    build.write_json("leakage.json", leaks)
     groups, arc_stage = arc_tables(build, names, step)
 
-    study_tables, candidates, disable_info = disable_study(build, names, step)
-    kit = kit_disable(build, names)
+    study_tables, candidates, disable_info = disable_study(build, tristate, step)
+    kit = kit_disable(build, tristate)
     convention, candidate_rows = choose_convention(study_tables, candidates, kit)
     print(f"ubet: disable convention: {convention.name}", file=sys.stderr, flush=True)
-    disables, disable_stage = disable_tables(build, names, step, convention)
-    direct, direct_stage = disable_direct(build, names, step, convention)
+    disables, disable_stage = disable_tables(build, tristate, step, convention)
+    direct, direct_stage = disable_direct(build, tristate, step, convention)
     build.write_json("disable_direct.json", direct)
 
-    left_out = {}
-    for row in check["rows"]:
+    left_out = left_out_of(listed_absent(build.corner.name, names), check["rows"],
+                           list(groups.values()) + list(disables.values()))
+    leakage_rows = leakage_check(build, leaks)
+    for row in leakage_rows:
         if not row["passed"]:
-            left_out.setdefault(row["cell"], []).append(
-                f"Z capacitance A={row['a_level']} {row['edge']}: {row['transient_ff']:.3f} fF against "
-                f"{row['ac_ff']:.3f} fF by AC, {row['difference_ff']:+.3f} fF (bound {row['bound_ff']} fF)")
-    for result in list(groups.values()) + list(disables.values()):
-        if "missed" in result:
-            left_out.setdefault(result["cell"], []).append(result["missed"])
+            left_out.setdefault(row["cell"], []).append(f"leakage: {row['message']}")
 
+    records = {}
     for name in names:
         if name not in left_out:
-            build.write_json(f"records/{name}.json", record(build, name, pins[name], z[name], groups, disables))
+            records[name] = record(build, name, pins[name], z, groups, disables, leaks[name])
+    energy = energy_check(build, records)
+    for row in energy["rows"]:
+        if not row["passed"]:
+            left_out.setdefault(row["cell"], []).append(
+                f"internal energy {row['related_pin']}{' when ' + row['when'] if row['when'] else ''} {row['edge']}: "
+                f"moves by {row['share']:+.3f} of C VDD^2 across the loads at {row['slew_ns']:g} ns "
+                f"(bound {row['bound']:g})")
+    for name, entry in records.items():
+        if name not in left_out:
+            build.write_json(f"records/{name}.json", entry)
+    build.write_json("power.json", {"energy": energy, "leakage": {
+        "rows": leakage_rows, "bound_pct": build.config["checks"]["leakage_second_bound_pct"]}})
     stages = [{"name": s.name, "runs": s.runs, "points": s.points, "seconds": s.seconds}
               for s in (Stage("step study", study_data["runs"], study_data["points"], study_data["wall_seconds"]),
-                        capacitance_stage, arc_stage, disable_info["stage"], disable_stage, direct_stage)]
-    summary = {"run": run, "corner": build.corner.name, "cells": names,
+                        capacitance_stage, leakage_stage, arc_stage, disable_info["stage"], disable_stage,
+                        direct_stage)]
+    summary = {"run": run, "corner": build.corner.name, "cells": names, "tristate": tristate,
+               "groups": {name: sorted(key for cell, key in groups if cell == name) for name in names},
                "written": [name for name in names if name not in left_out], "left_out": left_out,
                "step": step.__dict__, "bench": build.config["bench"], "workers": build.workers, "stages": stages,
                "liberty_notes": [f"three_state_disable: the delay runs from the enable pin's 50% point until "
-                                 f"{convention.describe()}; pull-resistor bench, study {convention.name}"],
+                                 f"{convention.describe()}; pull-resistor bench, study {convention.name}",
+                                 ENERGY_NOTE],
                "disable": {"convention": {**convention.__dict__, "describe": convention.describe()},
                            "candidates": candidate_rows, "current_margin": build.config["disable"]["current_margin"],
                            "least_pre_edge_ratio": disable_info["least_pre_edge_ratio"],
@@ -336,18 +431,80 @@ def characterise(build, names, run):
 
     # our disable checks judge the library as written; a cell that misses is left out and the library rewritten
     path, _ = write_views(build, run)
-    checked = disable_checks_of(build, summary["written"], {n: direct[n] for n in summary["written"]}, path)
+    written_tristate = [name for name in summary["written"] if name in tristate]
+    checked = disable_checks_of(build, written_tristate, {n: direct[n] for n in written_tristate}, path)
     summary["disable"].update(checked)
     for row in checked["unseen"]["misses"]:
         left_out.setdefault(row["cell"], []).append(
             f"disable unseen point {row['edge']} {row['figure']} at {row['slew_ns']:g} ns, {row['load_pf']:g} pF: "
             f"{row['table_ps']:.2f} ps in the table against {row['direct_ps']:.2f} ps direct "
             f"({row['error_pct']:+.1f}%, allowed {row['allowed_ps']:.2f} ps)")
-    summary["written"] = [name for name in names if name not in left_out]
+    written = [name for name in names if name not in left_out]
+    changed = written != summary["written"]
+    summary["written"] = written
     build.write_json("summary.json", summary)
-    if set(summary["written"]) != set(checked["unseen"]["per_cell"]):
+    if changed:
         write_views(build, run)
     return summary
+
+
+def left_out_of(listed, z_rows, results):
+    """Cells to leave out of the library, each with the measured errors that put it there: those listed as absent
+    on signoff/pending, a Z capacitance miss, and a table that could not be refined."""
+    left_out = {}
+    for name, reason in listed.items():
+        left_out.setdefault(name, []).append(f"listed in signoff/pending: {reason}")
+    for row in z_rows:
+        if not row["passed"]:
+            left_out.setdefault(row["cell"], []).append(
+                f"Z capacitance A={row['a_level']} {row['edge']}: {row['transient_ff']:.3f} fF against "
+                f"{row['ac_ff']:.3f} fF by AC, {row['difference_ff']:+.3f} fF (bound {row['bound_ff']} fF)")
+    for result in results:
+        if "missed" in result:
+            left_out.setdefault(result["cell"], []).append(result["missed"])
+    return left_out
+
+
+def unlisted(left_out, corner, listed):
+    """signoff/pending keys that the cells left out need and that the list lacks."""
+    return [absent_key(cell, corner) for cell in sorted(left_out) if absent_key(cell, corner) not in listed]
+
+
+def leakage_check(build, leaks):
+    from ubet.timing import leakage
+
+    unit = power_unit(build.header.units["leakage_power_unit"])
+    rows, _ = leakage.check(leaks, build.config["checks"]["leakage_second_bound_pct"], unit)
+    return rows
+
+
+def energy_check(build, records):
+    """The energy check of ubet.checks.power on the records about to be written."""
+    from ubet.checks import power
+
+    tables = {name: [{"related_pin": arc["related_pin"], "when": arc["when"], **arc["energy"]}
+                     for arc in entry["arcs"] if arc["energy"]] for name, entry in records.items()}
+    bound = build.config["checks"]["energy_load_share_bound"]
+    rows, passed = power.energy(tables, build.corner.vdd, bound) if tables else ([], True)
+    return {"bound": bound, "passed": passed,
+            "rows": [{**row.__dict__, "share": row.share, "passed": row.passed} for row in rows]}
+
+
+ENERGY_NOTE = ("internal_power: the energy drawn from VDD from the input edge until the output settles, less the "
+               "final state's leakage over that time, less the load's C VDD^2 on a rising output")
+
+
+def listed_absent(corner, names, path=PENDING):
+    """Cells that signoff/pending lists as left out of this corner's library, with the reason given there."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split(None, 1)
+        if not words or words[0].startswith("#"):
+            continue
+        for name in names:
+            if words[0] == absent_key(name, corner):
+                found[name] = words[1].strip() if len(words) > 1 else ""
+    return found
 
 
 def read_json(path):

@@ -6,6 +6,8 @@ from ubet.timing import grid
 from ubet.timing.arcs import EDGES, ArcError, Point
 
 NAMES = ("delay", "transition")
+# figures measured at every point beside the timing, carried on the same axes but not refined for
+FIGURES = ("charge_pc", "window_ns")
 MAXIMUM_PASSES = 8
 
 
@@ -112,6 +114,10 @@ def characterise(name, slews, loads, run_points):
         result[edge] = {"slews_ns": list(edge_slews), "loads_pf": list(edge_loads),
                         "delay_ns": table(run.measured, edge, edge_slews, edge_loads, "delay"),
                         "transition_ns": table(run.measured, edge, edge_slews, edge_loads, "transition")}
+        for name in FIGURES:
+            if all(name in value for value in run.measured.values()):
+                result[edge][name] = [[run.measured[key(Point(edge, s, l))][name] for l in edge_loads]
+                                      for s in edge_slews]
     return result, refinement
 
 

@@ -16,6 +16,7 @@ VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 # Fixed decimals keep 0.001 ps and 0.0001 fF at any magnitude, where %g would not.
 TIME_DECIMALS = 6
 CAPACITANCE_DECIMALS = 7
+ENERGY_DECIMALS = 8
 OTHER_DECIMALS = 6
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -23,12 +24,16 @@ TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable", "r
 DIRECTIONS = ("input", "output")
 SUPPLIES = ("VDD", "VSS")
 
-RECORD_KEYS = ("cell", "corner", "area_um2", "function", "three_state", "output", "pins", "arcs")
+RECORD_KEYS = ("cell", "corner", "area_um2", "function", "three_state", "output", "pins", "arcs", "leakage")
 INPUT_KEYS = ("direction", "capacitance_pf", "rise_capacitance_pf", "fall_capacitance_pf",
               "rise_capacitance_range_pf", "fall_capacitance_range_pf")
 OUTPUT_KEYS = ("direction", "capacitance_pf", "rise_capacitance_pf", "fall_capacitance_pf")
-ARC_KEYS = ("related_pin", "pin", "timing_type", "timing_sense", "rise", "fall")
+ARC_KEYS = ("related_pin", "pin", "timing_type", "timing_sense", "when", "sdf_cond", "rise", "fall", "energy")
 TABLE_KEYS = ("slews_ns", "loads_pf", "delay_ns", "transition_ns")
+ENERGY_KEYS = ("slews_ns", "loads_pf", "energy_pj")
+LEAKAGE_KEYS = ("cell_leakage_power", "states")
+POWER_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
+SDF_TERM = re.compile(r"([A-Za-z_][A-Za-z0-9_]*) == 1'b([01])")
 EDGES = (("rise", "cell_rise", "rise_transition"), ("fall", "cell_fall", "fall_transition"))
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
@@ -57,6 +62,7 @@ def render(header, corner, records, run, template=TEMPLATE, notes=()):
 
     library["cells"] = cells
     library["templates"] = _templates(cells, library["variables"])
+    library["power_templates"] = _power_templates(cells)
     return decks.render("liberty.lib.j2", library=library)
 
 
@@ -127,6 +133,16 @@ def _templates(cells, variables):
              "index_1": table["index_1"], "index_2": table["index_2"]} for name, table in sorted(found.items())]
 
 
+def _power_templates(cells):
+    found = {}
+    for cell in cells:
+        for arc in cell["output"]["arcs"]:
+            for table in arc["energy"]:
+                found.setdefault(table["template"], table)
+    return [{"name": name, "variable_1": POWER_VARIABLES[0], "variable_2": POWER_VARIABLES[1],
+             "index_1": table["index_1"], "index_2": table["index_2"]} for name, table in sorted(found.items())]
+
+
 # cell level
 
 def _cell(record, corner, position):
@@ -159,7 +175,9 @@ def _cell(record, corner, position):
     if outputs != [output]:
         raise LibertyError(f"{name}: output is {output!r}, output pins are {outputs}")
     function = _expression(record["function"], inputs, f"{name}: function")
-    three_state = _expression(record["three_state"], inputs, f"{name}: three_state")
+    three_state = None
+    if record["three_state"] is not None:
+        three_state = _expression(record["three_state"], inputs, f"{name}: three_state")
 
     arcs = record["arcs"]
     if not isinstance(arcs, list) or not arcs:
@@ -167,8 +185,8 @@ def _cell(record, corner, position):
     written = []
     for number, arc in enumerate(arcs):
         written.append(_arc(arc, name, number, inputs, output))
-        if any((a["related_pin"], a["timing_type"]) == (written[-1]["related_pin"], written[-1]["timing_type"])
-               for a in written[:-1]):
+        if any((a["related_pin"], a["timing_type"], a["when"]) ==
+               (written[-1]["related_pin"], written[-1]["timing_type"], written[-1]["when"]) for a in written[:-1]):
             raise LibertyError(f"{name}: {written[-1]['where']} is given twice")
 
     tables = [table for arc in written for table in arc["tables"]]
@@ -178,11 +196,54 @@ def _cell(record, corner, position):
     return {
         "name": name,
         "area": _other(area, f"{name}: area_um2"),
+        "leakage": _leakage(record["leakage"], inputs, f"{name}: leakage"),
         "inputs": [dict(_input(pins[pin], f"{name}: pin {pin}"), name=pin, max_transition=max_transition)
                    for pin in inputs],
-        "output": dict(_output(pins[output], f"{name}: pin {output}"), name=output, function=function,
-                       three_state=three_state, max_capacitance=max_capacitance, arcs=written),
+        "output": dict(_output(pins[output], f"{name}: pin {output}", three_state is not None), name=output,
+                       function=function, three_state=three_state, max_capacitance=max_capacitance, arcs=written),
     }
+
+
+def _leakage(entry, inputs, where):
+    """cell_leakage_power and one leakage_power per state of the inputs, in the library's leakage unit."""
+    _keys(entry, LEAKAGE_KEYS, where)
+    states = entry["states"]
+    if not isinstance(states, list) or len(states) != 2 ** len(inputs):
+        found = len(states) if isinstance(states, list) else states
+        raise LibertyError(f"{where}: {found!r} states, expected {2 ** len(inputs)} for inputs {', '.join(inputs)}")
+    written, seen = [], set()
+    for position, state in enumerate(states):
+        _keys(state, ("when", "value"), f"{where} state {position}")
+        levels = _state(state["when"], inputs, f"{where} state {position} when")
+        if len(levels) != len(inputs):
+            raise LibertyError(f"{where} state {position}: when {state['when']!r} does not name every input")
+        key = tuple(sorted(levels.items()))
+        if key in seen:
+            raise LibertyError(f"{where}: state {state['when']!r} is given twice")
+        seen.add(key)
+        value = _real(state["value"], f"{where} {state['when']}")
+        if value <= 0:
+            raise LibertyError(f"{where} {state['when']}: {value!r} is not a positive leakage")
+        written.append({"when": state["when"], "value": _other(value, f"{where} {state['when']}")})
+    mean = _real(entry["cell_leakage_power"], f"{where}: cell_leakage_power")
+    values = [_real(state["value"], where) for state in states]
+    # the record rounds each figure to six significant digits, so the mean may differ by that rounding
+    if not math.isclose(mean, sum(values) / len(values), rel_tol=1e-5):
+        raise LibertyError(f"{where}: cell_leakage_power {mean!r} is not the mean of its states")
+    return {"cell": _other(mean, f"{where}: cell_leakage_power"), "states": written}
+
+
+def _state(text, inputs, where):
+    """Levels of a when that is a product of pins and inverted pins, such as A&!TE_B."""
+    if not isinstance(text, str) or not text:
+        raise LibertyError(f"{where} {text!r} is not a state")
+    levels = {}
+    for term in text.split("&"):
+        pin = term.removeprefix("!")
+        if pin not in inputs or pin in levels:
+            raise LibertyError(f"{where} {text!r}: {term!r} is not one more input pin of {', '.join(inputs)}")
+        levels[pin] = 0 if term.startswith("!") else 1
+    return levels
 
 
 def _input(entry, where):
@@ -202,9 +263,13 @@ def _input(entry, where):
     return values
 
 
-def _output(entry, where):
-    _keys(entry, OUTPUT_KEYS, where)
-    return _capacitances(entry, where)
+def _output(entry, where, three_state):
+    """A tri-state output carries its Z capacitance; a logic output carries none."""
+    if three_state:
+        _keys(entry, OUTPUT_KEYS, where)
+        return _capacitances(entry, where)
+    _keys(entry, ("direction",), where)
+    return {}
 
 
 def _capacitances(entry, where):
@@ -252,13 +317,40 @@ def _arc(arc, cell, number, inputs, output):
     if arc["timing_sense"] not in SENSES:
         raise LibertyError(f"{where}: timing_sense {arc['timing_sense']!r} is not one of {', '.join(SENSES)}")
 
+    when, sdf_cond = arc["when"], arc["sdf_cond"]
+    if when or sdf_cond:
+        levels = _state(when, inputs, f"{where}: when")
+        if related in levels:
+            raise LibertyError(f"{where}: when {when!r} names the related pin")
+        terms = sdf_cond.split(" && ") if isinstance(sdf_cond, str) else [None]
+        matches = [SDF_TERM.fullmatch(term) if isinstance(term, str) else None for term in terms]
+        if not all(matches) or {m.group(1): int(m.group(2)) for m in matches} != levels or len(matches) != len(levels):
+            raise LibertyError(f"{where}: sdf_cond {sdf_cond!r} is not the state of when {when!r}")
+
     tables = []
     for edge, delay_group, transition_group in EDGES:
         delay, transition = _edge(arc[edge], f"{where}: {edge}")
         tables.append(dict(delay, group=delay_group))
         tables.append(dict(transition, group=transition_group))
+    energy = []
+    if arc["energy"] is not None:
+        if not isinstance(arc["energy"], dict):
+            raise LibertyError(f"{where}: energy is not a mapping of the edges")
+        for edge, power_group in (("rise", "rise_power"), ("fall", "fall_power")):
+            energy.append(dict(_energy(arc["energy"].get(edge), f"{where}: energy {edge}"), group=power_group))
     return {"where": where, "related_pin": related, "timing_type": arc["timing_type"],
-            "timing_sense": arc["timing_sense"], "tables": tables}
+            "timing_sense": arc["timing_sense"], "when": when, "sdf_cond": sdf_cond, "tables": tables,
+            "energy": energy}
+
+
+def _energy(table, where):
+    """An internal energy table (pJ); an entry may be negative where the edge returns charge to the supply."""
+    _keys(table, ENERGY_KEYS, where)
+    slews = _index(table["slews_ns"], _time, f"{where} slews_ns")
+    loads = _index(table["loads_pf"], _capacitance, f"{where} loads_pf")
+    rows = _values(table["energy_pj"], len(slews[0]), len(loads[0]), -math.inf, f"{where} energy_pj", _energy_text)
+    return {"template": f"energy_template_{len(slews[0])}x{len(loads[0])}", "index_1": slews[1],
+            "index_2": loads[1], "rows": rows}
 
 
 def _edge(table, where):
@@ -287,7 +379,7 @@ def _index(values, text, where):
     return numbers, texts
 
 
-def _values(rows, count, length, least, where):
+def _values(rows, count, length, least, where, text=None):
     """Table rows as text; `least` is the smallest value allowed, None for above zero."""
     if not isinstance(rows, list) or len(rows) != count:
         found = len(rows) if isinstance(rows, list) else rows
@@ -304,7 +396,7 @@ def _values(rows, count, length, least, where):
                 raise LibertyError(f"{where}[{i}][{j}] = {value!r} is not above 0")
             if least is not None and value < least:
                 raise LibertyError(f"{where}[{i}][{j}] = {value!r} is negative")
-            line.append(_time(value, f"{where}[{i}][{j}]"))
+            line.append((text or _time)(value, f"{where}[{i}][{j}]"))
         written.append(line)
     return written
 
@@ -341,6 +433,12 @@ def _fixed(value, decimals, where):
 
 def _time(value, where):
     return _fixed(value, TIME_DECIMALS, where)
+
+
+def _energy_text(value, where):
+    """Energy text; unlike a time, an energy within 1e-8 pJ of zero may be written as 0."""
+    text = f"{value:.{ENERGY_DECIMALS}f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
 
 
 def _capacitance(value, where):

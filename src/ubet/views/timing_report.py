@@ -17,11 +17,16 @@ def load(folder):
     data = {}
     for name in ("summary", "study", "capacitance"):
         data[name] = read(folder / f"{name}.json")
+    if (folder / "power.json").is_file():
+        data["power"] = read(folder / "power.json")
     cells = need(data["summary"], "cells", folder / "summary.json")
+    groups = need(data["summary"], "groups", folder / "summary.json")
+    tristate = need(data["summary"], "tristate", folder / "summary.json")
     data["arcs"] = {}
     for cell in cells:
-        for group in GROUPS + ("three_state_disable",):
-            data["arcs"][(cell, group)] = read(folder / "arcs" / f"{cell}.{group}.json")
+        keys = need(groups, cell, folder / "summary.json groups")
+        for key in keys + (["three_state_disable"] if cell in tristate else []):
+            data["arcs"][(cell, key)] = read(folder / "arcs" / f"{cell}.{key}.json")
     return data
 
 
@@ -52,7 +57,8 @@ def table(head, rows):
     return lines
 
 
-def render(data, header):
+def render(data, header, signoff=None):
+    """The report; signoff is the rendered section of signoff's figures, when signoff has judged the library."""
     summary, study, capacitance = data["summary"], data["study"], data["capacitance"]
     corner = need(summary, "corner", "summary")
     lines = [f"# Timing report, corner {corner}", "",
@@ -65,9 +71,42 @@ def render(data, header):
     lines += pins(capacitance)
     lines += z_capacitance(capacitance)
     lines += disable_section(summary)
+    lines += power_section(data.get("power"))
     lines += cells_written(summary)
+    if signoff:
+        lines += signoff.rstrip("\n").splitlines() + [""]
+    else:
+        lines += ["## Sign-off figures", "", "signoff has not judged this build yet; `make report` adds its "
+                  "figures after `make signoff`.", ""]
     lines += stages(summary)
     return "\n".join(lines) + "\n"
+
+
+def power_section(power):
+    if power is None:
+        return []
+    energy, leakage = need(power, "energy", "power.json"), need(power, "leakage", "power.json")
+    rows = need(energy, "rows", "power.json energy")
+    leakage_rows = need(leakage, "rows", "power.json leakage")
+    if not rows or not leakage_rows:
+        raise ReportError("power.json: no energy or leakage rows")
+    worst = max(rows, key=lambda row: (abs(number(row["share"], "power.json")), row["cell"], row["related_pin"]))
+    worst_leakage = max(leakage_rows, key=lambda row: (number(row["error_pct"], "power.json"), row["cell"]))
+    arc = worst["related_pin"] + (f" when {worst['when']}" if worst["when"] else "")
+    return ["## Power", "",
+            "internal_power holds, per arc and output edge, the energy drawn from VDD from the input edge until "
+            "the output settles, less the final state's leakage over that time and, on a rising output, less the "
+            "load's C VDD^2; it is taken from the same runs as the delays. leakage_power holds, per input state, "
+            "the power of all sources at the operating point with the inputs at the rails and the output "
+            "unloaded: VDD's, and the gate leakage that inputs held high feed into the cell.", "",
+            f"Our energy check takes, at the fastest slew of every table, the change of internal energy from the "
+            f"first to the last load as a share of the load's C VDD^2 over those loads: {len(rows)} tables, worst "
+            f"{worst['share']:+.4f} ({worst['cell']} {arc} {worst['edge']}), bound {number(energy['bound'], 'power'):g}. "
+            f"Our leakage check compares each written figure with the power of the device terminal currents at VDD "
+            f"and at the inputs, from the same operating point: {len(leakage_rows)} rows, worst {worst_leakage['error_pct']:.2g}% "
+            f"({worst_leakage['cell']}), bound {number(leakage['bound_pct'], 'power'):g}%. Result: "
+            f"{'every row passes' if energy['passed'] and all(r['passed'] for r in leakage_rows) else 'a row MISSES'}.",
+            ""]
 
 
 def design(summary):
@@ -76,9 +115,11 @@ def design(summary):
     hold = number(need(bench, "hold_ns", "summary bench"), "summary bench hold_ns")
     gap = number(need(bench, "gap_ns", "summary bench"), "summary bench gap_ns")
     return ["## Design", "",
-            "Each tri-state driver is characterised by one ngspice run per arc group and refinement pass, "
+            "Each cell is characterised by one ngspice run per arc group and refinement pass, "
             "with the kit's subcircuit and the corner's model sections. The input is a straight ramp whose "
-            "20-80% time is the index slew; the load index is the external capacitor on Z. For a "
+            "20-80% time is the index slew; the load index is the external capacitor on the output. The side "
+            "inputs of a logic cell are held at each state that lets the arc's input move the output, and each "
+            "such state is its own arc, written with when and sdf_cond where a pin has more than one. For a "
             "three_state_enable point, Z floats from the operating point with the driver off, is pulled to the "
             f"other rail for {hold:g} ns, and is released {gap:g} ns before the enable edge starts. Delays run "
             "from the input's 50% point to the output's 50% point; transitions are the 20-80% times divided by "
@@ -163,12 +204,12 @@ def pins(capacitance):
     for cell, result in sorted(need(capacitance, "pins", "capacitance.json").items()):
         where = f"capacitance.json pins {cell}"
         edges = need(result, "edges", where)
-        transient = {(e["pin"], e["edge"], e["other_level"]): number(e["capacitance_pf"], where) for e in edges}
+        transient = {(e["pin"], e["edge"], e["state"]): number(e["capacitance_pf"], where) for e in edges}
         for entry in need(result, "second", where):
             ac = number(entry["ac_capacitance_pf"], where)
-            rise = transient[(entry["pin"], "rise", entry["other_level"])]
-            fall = transient[(entry["pin"], "fall", entry["other_level"])]
-            rows.append((cell, entry["pin"], f"{entry['other_pin']}={entry['other_level']}", f"{1e3 * rise:.3f}",
+            rise = transient[(entry["pin"], "rise", entry["state"])]
+            fall = transient[(entry["pin"], "fall", entry["state"])]
+            rows.append((cell, entry["pin"], entry["state"] or "-", f"{1e3 * rise:.3f}",
                          f"{1e3 * fall:.3f}", f"{1e3 * ac:.3f}", f"{100 * (rise - ac) / ac:+.2f}",
                          f"{100 * (fall - ac) / ac:+.2f}"))
     if not rows:
@@ -228,8 +269,8 @@ def stages(summary):
             + table(("stage", "runs", "points", "seconds"), rows) + [""])
 
 
-def write(path, data, header):
-    return put(path, render(data, header))
+def write(path, data, header, signoff=None):
+    return put(path, render(data, header, signoff))
 
 
 def write_convention(path, data, header):
@@ -255,7 +296,7 @@ def disable_section(summary):
     if chosen is None:
         raise ReportError(f"summary disable: the chosen convention {convention['name']} is not a candidate")
     rows = []
-    for cell in need(summary, "cells", "summary"):
+    for cell in [name for name in need(summary, "tristate", "summary") if name in summary["written"]]:
         worst = need(unseen["per_cell"], cell, "summary disable unseen")
         rows.append((cell, f"{number(worst['error_ps'], cell):+.2f} ps ({number(worst['error_pct'], cell):+.2f}%)",
                      f"{number(worst['allowed_ps'], cell):.2f} ps",
@@ -285,7 +326,7 @@ def convention_report(summary, header):
     """doc/disable_convention.md: the study of candidate disable conventions."""
     found = need(summary, "disable", "summary")
     candidates = need(found, "candidates", "summary disable")
-    cells = need(summary, "cells", "summary")
+    cells = need(summary, "tristate", "summary")
     rows = [(c["name"], c["describe"], f"{number(c['median_pct'], c['name']):.1f}%")
             + tuple(f"{number(c['per_cell'][cell], c['name']):.0f}%" for cell in cells) for c in candidates]
     flat = need(found, "kit_flatness", "summary disable")
