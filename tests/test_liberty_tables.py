@@ -211,3 +211,48 @@ def test_written_library_without_a_disable_arc_fails(written):
     path, _ = written
     with pytest.raises(LibertyTablesError, match="case_ebufn_2 pin Z: 0 timing groups of three_state_disable"):
         liberty_tables.read(path, ["case_ebufn_2", "case_einvn_2"], "three_state_disable")
+
+
+# leakage and internal power of a library that we write
+
+@pytest.fixture()
+def written_power(tmp_path):
+    records = [json.loads((RECORDS / f"{name}.json").read_text()) for name in ("case_ebufn_2", "case_einvn_2")]
+    corner = kit.load_corners(TIMING_TOML, ["tt"])[0]
+    text = liberty.render(header_module.read(SHIPPED), corner, records, RUN)
+    path = tmp_path / "written.lib"
+    path.write_text(text)
+    return path, records
+
+
+def test_leakage_reads_back_every_state_and_the_mean(written_power):
+    path, records = written_power
+    found = liberty_tables.read_leakage(path, ["case_ebufn_2"])["case_ebufn_2"]
+    assert found["states"] == {state["when"]: state["value"] for state in records[0]["leakage"]["states"]}
+    assert found["cell_leakage_power"] == pytest.approx(records[0]["leakage"]["cell_leakage_power"], rel=1e-6)
+
+
+def test_energy_reads_back_each_edge_off_its_own_index(written_power):
+    path, records = written_power
+    found = liberty_tables.read_energy(path, ["case_ebufn_2"])["case_ebufn_2"]
+    energy = records[0]["arcs"][0]["energy"]
+    assert [(entry["related_pin"], entry["when"]) for entry in found] == [("A", "")]
+    for edge in ("rise", "fall"):
+        assert found[0][edge]["loads_pf"] == pytest.approx(energy[edge]["loads_pf"], abs=CAPACITANCE_TOLERANCE)
+        assert found[0][edge]["energy_pj"] == energy[edge]["energy_pj"]
+
+
+@pytest.mark.parametrize("old, new, reader, message", [
+    ("leakage_power () {", "leakage_probe () {", "read_leakage", "no leakage_power group"),
+    ("cell_leakage_power : ", "cell_leakage_probe : ", "read_leakage", "cell_leakage_power None"),
+    ("internal_power () {", "internal_probe () {", "read_energy", "no internal_power group"),
+    ("power_lut_template (energy_template_2x3)", "power_lut_template (other_2x3)", "read_energy",
+     "no power_lut_template energy_template_2x3"),
+    ("variable_1 : input_transition_time;", "variable_1 : input_net_transition;", "read_energy",
+     "template variables are input_net_transition"),
+], ids=["no-leakage", "no-mean", "no-internal-power", "no-template", "wrong-variable"])
+def test_power_groups_missing_or_garbled_fail(written_power, old, new, reader, message):
+    path, _ = written_power
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(LibertyTablesError, match=message):
+        getattr(liberty_tables, reader)(path, ["case_ebufn_2"])

@@ -39,22 +39,35 @@ class CapacitanceError(ValueError):
     pass
 
 
-@dataclass(frozen=True)
-class Edge:
-    """One transient: the driven pin moves rail to rail while the other pins hold their levels (V).
+class Held:
+    """The held state of an edge or sweep: (pin, level) pairs of the other signal pins, in input order."""
 
-    state holds the (pin, level) pairs of the held signal pins, in the cell's input order.
-    """
+    @property
+    def driven(self):
+        return node(self.pin)
+
+    @property
+    def other(self):
+        return self.state[0][0] if len(self.state) == 1 else None
+
+    @property
+    def other_level(self):
+        return self.state[0][1] if len(self.state) == 1 else None
+
+    @property
+    def label(self):
+        return state_label(self.state)
+
+
+@dataclass(frozen=True)
+class Edge(Held):
+    """One transient: the driven pin moves rail to rail while the other pins hold their levels (V)."""
     name: str
     pin: str
     edge: str
     state: tuple
     levels: dict
     swings: dict
-
-    @property
-    def driven(self):
-        return node(self.pin)
 
     @property
     def start(self):
@@ -64,42 +77,14 @@ class Edge:
     def end(self):
         return self.levels[self.driven] + self.swings[self.driven]
 
-    @property
-    def other(self):
-        return self.state[0][0] if len(self.state) == 1 else None
-
-    @property
-    def other_level(self):
-        return self.state[0][1] if len(self.state) == 1 else None
-
-    @property
-    def label(self):
-        return state_label(self.state)
-
 
 @dataclass(frozen=True)
-class Sweep:
+class Sweep(Held):
     """One AC sweep: the driven pin's DC level steps over the swing while the other pins hold (V)."""
     name: str
     pin: str
     state: tuple
     levels: dict
-
-    @property
-    def driven(self):
-        return node(self.pin)
-
-    @property
-    def other(self):
-        return self.state[0][0] if len(self.state) == 1 else None
-
-    @property
-    def other_level(self):
-        return self.state[0][1] if len(self.state) == 1 else None
-
-    @property
-    def label(self):
-        return state_label(self.state)
 
 
 def state_label(state):

@@ -161,18 +161,24 @@ def timing_group(cell, timing_type, templates, where):
 
 
 def table(timing, name, templates, where):
-    groups = timing.get_groups(name)
+    """Indices and rows of one delay or transition table of a timing group."""
+    return lookup(timing, name, templates, where, "lu_table_template", VARIABLES)
+
+
+def lookup(parent, name, templates, where, kind, variables):
+    """Indices and rows of the one table `name` of parent; an index it does not give comes from its template."""
+    groups = parent.get_groups(name)
     if len(groups) != 1:
         raise LibertyTablesError(f"{where}: {len(groups)} {name} tables, expected 1")
     group = groups[0]
     template_name = plain(group.args[0]) if group.args else None
     where = f"{where} {name} ({template_name})"
     if template_name not in templates:
-        raise LibertyTablesError(f"{where}: no lu_table_template {template_name}")
+        raise LibertyTablesError(f"{where}: no {kind} {template_name}")
     variable_1, variable_2, template_1, template_2 = templates[template_name]
-    if (variable_1, variable_2) != VARIABLES:
+    if (variable_1, variable_2) != variables:
         raise LibertyTablesError(f"{where}: template variables are {variable_1}, {variable_2}; "
-                                 f"expected {VARIABLES[0]}, {VARIABLES[1]}")
+                                 f"expected {variables[0]}, {variables[1]}")
 
     slews = index(group, "index_1", where) if group.get_attributes("index_1") else template_1
     loads = index(group, "index_2", where) if group.get_attributes("index_2") else template_2
@@ -230,8 +236,6 @@ def power_templates(library, source):
         if name in templates:
             raise LibertyTablesError(f"{where} is given twice")
         variables = tuple(plain(attribute(group, f"variable_{n}", where)) for n in (1, 2))
-        if variables != POWER_VARIABLES:
-            raise LibertyTablesError(f"{where}: variables {variables}, expected {POWER_VARIABLES}")
         templates[name] = variables + tuple(index(group, f"index_{n}", where) if group.get_attributes(f"index_{n}")
                                             else None for n in (1, 2))
     return templates
@@ -291,22 +295,5 @@ def read_energy(path, cells):
 
 
 def energy_table(power, name, templates, where):
-    groups = power.get_groups(name)
-    if len(groups) != 1:
-        raise LibertyTablesError(f"{where}: {len(groups)} {name} tables, expected 1")
-    group = groups[0]
-    template_name = plain(group.args[0]) if group.args else None
-    where = f"{where} {name} ({template_name})"
-    if template_name not in templates:
-        raise LibertyTablesError(f"{where}: no power_lut_template {template_name}")
-    _, _, template_1, template_2 = templates[template_name]
-    slews = index(group, "index_1", where) if group.get_attributes("index_1") else template_1
-    loads = index(group, "index_2", where) if group.get_attributes("index_2") else template_2
-    if slews is None or loads is None:
-        raise LibertyTablesError(f"{where}: no index in the table or its template")
-    if not group.get_attributes("values"):
-        raise LibertyTablesError(f"{where}: no values")
-    rows = [numbers(text, f"{where} values row {i}") for i, text in enumerate(attribute(group, "values", where))]
-    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
-        raise LibertyTablesError(f"{where}: values are not {len(slews)} rows of {len(loads)}")
+    slews, loads, rows = lookup(power, name, templates, where, "power_lut_template", POWER_VARIABLES)
     return {"slews_ns": slews, "loads_pf": loads, "energy_pj": rows}
