@@ -141,8 +141,10 @@ def run_yosys(liberty, design, top, folder):
     (folder / DESIGN).write_text(design)
     (folder / SCRIPT).write_text(script(top))
 
-    # Yosys caches ABC's reading of the Liberty under TMPDIR; the run folder keeps that cache per run.
-    environment = dict(os.environ, TMPDIR=str(scratch), HOME=str(folder))
+    # Yosys caches ABC's reading of the Liberty under TMPDIR; the run folder keeps that cache per run. yosys-abc
+    # reads its commands from Yosys through readline: with TERM unset or "dumb" (as under CI's empty environment)
+    # both processes were seen to wait on each other for good, so a terminal type is named.
+    environment = dict(os.environ, TMPDIR=str(scratch), HOME=str(folder), TERM="xterm")
     try:
         completed = subprocess.run([program, "-s", SCRIPT], cwd=folder, env=environment, capture_output=True,
                                    text=True, stdin=subprocess.DEVNULL)
