@@ -1,12 +1,12 @@
-# Ubet: `make` builds the device page and the tt library, runs our checks and signoff on what it built;
-# `make test` runs the tests.
+# Ubet: `make` builds the device page and the tt library, runs our checks and signoff on what it built, and
+# writes the datasheet; `make test` runs the tests.
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 WORKERS ?= $(shell nproc)
 UBET := $(BIN)/python -m ubet
 
-all: device library check signoff
+all: device library check signoff datasheet
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -41,9 +41,14 @@ signoff: $(VENV)/installed
 	  *) echo "make: signoff $$name ended: $$verdict" >&2; status=1 ;; esac; \
 	done; exit $$status
 
-# committed views: the reports under doc/ and the Liberty sample under lib/, from the last build
+# the datasheet, with the second view of disable time on fresh runs
+datasheet: $(VENV)/installed
+	$(UBET) datasheet --corner tt --workers $(WORKERS)
+
+# committed views: the reports and the datasheet under doc/, and the Liberty sample under lib/, from the last build
 report: $(VENV)/installed
 	$(UBET) report --corner tt --docs doc --signoff build/signoff/tristate/report.json
+	$(UBET) datasheet --corner tt --workers $(WORKERS) --docs doc
 
 sample:
 	mkdir -p lib
@@ -55,4 +60,4 @@ test: $(VENV)/installed
 clean:
 	rm -rf build
 
-.PHONY: all device page library check signoff report sample test clean
+.PHONY: all device page library check signoff datasheet report sample test clean

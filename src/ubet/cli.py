@@ -43,6 +43,14 @@ def main(argv=None):
     library_parser.add_argument("--docs", help="also write the timing report and the disable convention study "
                                                "into this folder (doc)")
 
+    sheet = commands.add_parser("datasheet", help="the datasheet of the last library build, with the second "
+                                                  "view of disable time")
+    sheet.add_argument("--corner", required=True)
+    sheet.add_argument("--build", default="build")
+    sheet.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    sheet.add_argument("--to", default="build/datasheet", help="folder of the datasheet, its PDF and plots")
+    sheet.add_argument("--docs", help="also write datasheet.md into this folder (doc), naming the plots in --to")
+
     report = commands.add_parser("report", help="the timing report of the last library build, with signoff's "
                                                 "figures")
     report.add_argument("--corner", required=True)
@@ -67,6 +75,8 @@ def main(argv=None):
             return list_cells()
         if arguments.command == "report":
             return run_report(arguments)
+        if arguments.command == "datasheet":
+            return run_datasheet(arguments)
         if arguments.command == "library":
             return run_library(arguments)
         if arguments.command == "check":
@@ -175,6 +185,31 @@ def run_library(arguments):
         print("ubet: error: cells left out and not listed in signoff/pending: " + ", ".join(unlisted),
               file=sys.stderr)
         return 1
+    return 0
+
+
+def run_datasheet(arguments):
+    """The second view of disable time on fresh runs, then the datasheet from the build's results."""
+    from ubet.timing import arcs, second_view
+    from ubet.views import datasheet
+
+    kit = kit_module.Kit()
+    corner = library.corner_of(arguments.corner)
+    build = library.Build(kit, corner, library.load_config(), arguments.build, arguments.workers)
+    summary = library.read_json(build.results / "summary.json")
+    names = [name for name in summary["written"] if name in summary["tristate"]]
+    build.write_inputs(names)
+    path = build.folder / "lib" / corner.name / f"ubet_{corner.name}.lib"
+    view = second_view.measure(build, names, arcs.Step(**summary["step"]), path, arguments.workers)
+    build.write_json("second_view.json", view)
+    data = datasheet.load(build.results)
+    written = datasheet.write(Path(arguments.to), data, build.header)
+    if arguments.docs:
+        written += datasheet.write(Path(arguments.docs), data, build.header, plots_in=arguments.to)
+    for entry in written:
+        if entry.suffix != ".png":
+            print(f"ubet: wrote {entry}")
+    print(f"ubet: wrote {sum(entry.suffix == '.png' for entry in written)} plots under {arguments.to}")
     return 0
 
 

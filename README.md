@@ -19,8 +19,12 @@ capacitance with the driver off. Disable delays follow the convention chosen by 
 `doc/disable_convention.md`. The header follows the conventions of the kit's `sg13g2_stdcell_typ_1p20V_25C`
 Liberty; every table comes from our own runs on grids refined until the interpolation between points holds.
 A cell that misses one of our checks is left out of the library and must stand in `signoff/pending` with its
-error. `lib/ubet_tt.lib` is the committed copy of the library. Verilog specify blocks, SDF and the datasheet
-follow; what is not built yet is listed in `signoff/pending`.
+error. `lib/ubet_tt.lib` is the committed copy of the library. `ubet datasheet --corner tt` writes the
+datasheet under `build/datasheet/` (Markdown, PDF and plots): per cell its pins, arcs, delay and slew against
+load, leakage and internal energy, and for the tri-state cells the disable convention beside a second view of
+disable time (when the last conducting transistor of the output stage falls below its threshold current), which
+is never written to Liberty. `doc/datasheet.md` is its committed copy. Verilog specify blocks, SDF and timed
+paths follow in release 0.3; what is not built yet is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -36,9 +40,9 @@ the time-step study and the timing report under `build/timing/tt/`. Each stage p
 time. `make` then runs our checks on the library it wrote (`make check`: Z capacitance, disable arcs, power
 and Yosys mapping, each on fresh runs) and signoff on both configurations (`make signoff`); it fails unless
 every check passes and each signoff run ends in `SIGNOFF PASS`, or `SIGNOFF OPEN` with every miss on
-`signoff/pending`. `make test` runs the tests. `make page` rewrites the committed `doc/device_page.md` from a
+`signoff/pending`. Last, it writes the datasheet (`make datasheet`). `make test` runs the tests. `make page` rewrites the committed `doc/device_page.md` from a
 fresh run; after `make`, `make report` rewrites `doc/timing_report.md` and `doc/disable_convention.md` with
-signoff's figures, and `make sample` copies the library to `lib/`. Each names the run that made it.
+signoff's figures and `doc/datasheet.md`, and `make sample` copies the library to `lib/`. Each names the run that made it.
 `bench/` times the library build against the ngspice solve time of the same points.
 
 All named packages (numpy, scipy, matplotlib, liberty-parser, jinja2, pytest) are served by PyPI.
