@@ -219,3 +219,32 @@ Found while building
      - The kit median gates over the whole library, as signoff's reference check takes one median
        per corner; each cell's median is reported beside it.
      - ``tests/test_disable_checks.py`` (``library_median``); ``doc/timing_report.md``
+   * - B7
+     - With ``TERM`` unset or ``dumb``, as in CI's empty environment, Yosys and the ``yosys-abc``
+       process that it feeds through readline waited on each other for good during ``abc``: the
+       mapping test hung 4 times in 4 under pytest, and never with ``TERM=xterm``.
+     - medium
+     - The mapping check names ``TERM=xterm`` in Yosys's environment, with a comment saying why.
+     - ``tests/test_mapping.py`` under ``.ci/run`` (empty environment)
+   * - B8
+     - Leakage taken from the VDD source alone leaves out the gate leakage that inputs held high
+       feed into the cell: on ``sg13g2_a21oi_1`` with every input high it is three quarters of the
+       whole, and signoff's leakage items take the power of all sources.
+     - medium
+     - ``leakage_power`` is the power of all sources; the second calculation sums the device
+       terminal currents at VDD and at every input.
+     - ``tests/test_leakage.py``; ``ubet check power``; signoff's leakage items
+   * - B9
+     - At 5 mV steps the AC integral of ``sg13g2_a21oi_1`` pin A2 on every other level differed from
+       that on every level by 0.108%, past the 0.1% resolution limit.
+     - low
+     - The AC sweeps take 2.5 mV steps (0.019% on that pin); the limit stands.
+     - the resolution check of ``ubet.timing.capacitance`` in every library build
+   * - B10
+     - On the disable bench's 0.5 ns settle, the output transistor of ``sg13g2_ebufn_2`` still
+       carried 1.01 times its threshold current at the end of one second-view point (rise, 18.6 ps,
+       24.4 fF), so the point had no crossing.
+     - low
+     - Second-view runs settle for 2.0 ns after the enable ramp (``[second_view]`` of
+       ``config/timing.toml``); the circuit and the pull resistor are those of the disable bench.
+     - ``tests/test_second_view.py``; every ``ubet datasheet`` run fails on a point without a crossing

@@ -201,6 +201,7 @@ def run_datasheet(arguments):
     build.write_inputs(names)
     path = build.folder / "lib" / corner.name / f"ubet_{corner.name}.lib"
     view = second_view.measure(build, names, arcs.Step(**summary["step"]), path, arguments.workers)
+    view["run"] = run_name([corner])
     build.write_json("second_view.json", view)
     data = datasheet.load(build.results)
     written = datasheet.write(Path(arguments.to), data, build.header)
