@@ -1,5 +1,4 @@
-"""Our power checks on a written library: internal energy against the load's C VDD^2, leakage against the
-device currents."""
+"""Our power checks: internal energy against the load's C VDD^2, leakage against the device currents."""
 
 import math
 from dataclasses import dataclass
