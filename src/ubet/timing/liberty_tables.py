@@ -107,12 +107,12 @@ def units(library, source):
                                  f"(1,pf)")
 
 
-def table_templates(library, source):
-    """lu_table_template name -> (variable_1, variable_2, index_1 or None, index_2 or None)."""
+def table_templates(library, source, kind="lu_table_template"):
+    """Template name -> (variable_1, variable_2, index_1 or None, index_2 or None), for templates of kind."""
     templates = {}
-    for group in library.get_groups("lu_table_template"):
+    for group in library.get_groups(kind):
         name = plain(group.args[0]) if group.args else None
-        where = f"{source}: lu_table_template {name}"
+        where = f"{source}: {kind} {name}"
         if name in templates:
             raise LibertyTablesError(f"{where} is given twice")
         variables = tuple(plain(attribute(group, f"variable_{n}", where)) for n in (1, 2))
@@ -228,19 +228,6 @@ def numbers(text, where):
 POWER_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
 
 
-def power_templates(library, source):
-    templates = {}
-    for group in library.get_groups("power_lut_template"):
-        name = plain(group.args[0]) if group.args else None
-        where = f"{source}: power_lut_template {name}"
-        if name in templates:
-            raise LibertyTablesError(f"{where} is given twice")
-        variables = tuple(plain(attribute(group, f"variable_{n}", where)) for n in (1, 2))
-        templates[name] = variables + tuple(index(group, f"index_{n}", where) if group.get_attributes(f"index_{n}")
-                                            else None for n in (1, 2))
-    return templates
-
-
 def read_leakage(path, cells):
     """For each named cell: cell_leakage_power and {when: value} of its leakage_power groups, in the library's
     leakage unit."""
@@ -271,7 +258,7 @@ def read_energy(path, cells):
     """For each named cell, its output pin's internal_power groups: related_pin, when, and per edge the indices
     and rows (pJ) of rise_power and fall_power."""
     library, _, source = parse(path)
-    templates = power_templates(library, source)
+    templates = table_templates(library, source, "power_lut_template")
     found = {}
     for cell in cells:
         group = cell_group(library, cell, source)
