@@ -11,6 +11,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from ubet import build as library_build
 from ubet import kit
 from ubet.kit import KitError
 from ubet.timing import cells, disable, header, library, liberty_tables, step_study, waveform
@@ -506,7 +507,7 @@ def study_tables(errors):
     name.split("-")[0][0] + name.split("-")[1] for name in order))
 def test_choose_convention_takes_the_least_pooled_median_in_any_order(order):
     candidates = [STUDY_CONVENTIONS[name] for name in order]
-    chosen, rows = library.choose_convention(study_tables(STUDY_ERRORS), candidates, STUDY_KIT)
+    chosen, rows = library_build.choose_convention(study_tables(STUDY_ERRORS), candidates, STUDY_KIT)
     assert chosen.name == "output-10pct-table-load"
     assert [row["name"] for row in rows] == list(order)
     for row in rows:
@@ -519,14 +520,14 @@ def test_choose_convention_takes_the_least_pooled_median_in_any_order(order):
 @pytest.mark.parametrize("order", [("current-50pct", "current-10pct"), ("current-10pct", "current-50pct")])
 def test_choose_convention_breaks_a_tie_by_name(order):
     errors = {"current-50pct": (12.0, 12.0), "current-10pct": (12.0, 12.0)}
-    chosen, _ = library.choose_convention(study_tables(errors), [STUDY_CONVENTIONS[n] for n in order], STUDY_KIT)
+    chosen, _ = library_build.choose_convention(study_tables(errors), [STUDY_CONVENTIONS[n] for n in order], STUDY_KIT)
     assert chosen.name == "current-10pct"
 
 
 def test_choose_convention_without_study_tables_of_a_candidate_fails():
     tables = study_tables({"current-50pct": (12.0, 12.0)})
     with pytest.raises(KeyError, match="current-10pct"):
-        library.choose_convention(tables, [STUDY_CONVENTIONS["current-50pct"], STUDY_CONVENTIONS["current-10pct"]],
+        library_build.choose_convention(tables, [STUDY_CONVENTIONS["current-50pct"], STUDY_CONVENTIONS["current-10pct"]],
                                   STUDY_KIT)
 
 

@@ -8,6 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from ubet import build as library_build
 from ubet import kit
 from ubet.timing import header, library
 from ubet.timing.library import LibraryError
@@ -32,24 +33,24 @@ def test_pending_keys_skip_comments_and_blank_lines(tmp_path):
         "  ubet:arc:combinational\n"
         "   \t \n"
         "#ubet:arc:pg_pin                         a key commented out\n")
-    assert library.pending_keys(path) == {"ubet:liberty:sg13g2_ebufn_2", "tristate:liberty:sg13g2_einvn_8/tt/present",
+    assert library_build.pending_keys(path) == {"ubet:liberty:sg13g2_ebufn_2", "tristate:liberty:sg13g2_einvn_8/tt/present",
                                           "ubet:arc:combinational"}
 
 
 def test_pending_keys_of_an_empty_file_are_none(tmp_path):
     path = tmp_path / "pending"
     path.write_text("")
-    assert library.pending_keys(path) == set()
+    assert library_build.pending_keys(path) == set()
 
 
 def test_pending_keys_of_a_missing_file_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
-        library.pending_keys(tmp_path / "pending")
+        library_build.pending_keys(tmp_path / "pending")
 
 
 def test_absent_key_names_the_signoff_check():
-    assert library.absent_key("sg13g2_ebufn_2", "tt") == "tristate:liberty:sg13g2_ebufn_2/tt/present"
-    assert library.absent_key("sg13g2_einvn_8", "ff") == "tristate:liberty:sg13g2_einvn_8/ff/present"
+    assert library_build.absent_key("sg13g2_ebufn_2", "tt") == "tristate:liberty:sg13g2_ebufn_2/tt/present"
+    assert library_build.absent_key("sg13g2_einvn_8", "ff") == "tristate:liberty:sg13g2_einvn_8/ff/present"
 
 
 # write_views
@@ -77,27 +78,27 @@ def test_write_views_of_a_summary_without_notes_fails_naming_it(tmp_path):
     del found["liberty_notes"]
     build = build_folder(tmp_path, found, records=["case_ebufn_2"])
     with pytest.raises(LibraryError, match=re.escape(str(build.results / "summary.json")) + ": no liberty_notes"):
-        library.write_views(build)
+        library_build.write_views(build)
 
 
 def test_write_views_without_a_summary_fails_naming_it(tmp_path):
     build = build_folder(tmp_path)
     with pytest.raises(LibraryError, match=re.escape(f"{build.results / 'summary.json'}: no summary")):
-        library.write_views(build)
+        library_build.write_views(build)
 
 
 def test_write_views_without_a_record_fails_naming_it(tmp_path):
     build = build_folder(tmp_path, summary(["case_ebufn_2", "case_einvn_2"]), records=["case_ebufn_2"])
     path = build.results / "records" / "case_einvn_2.json"
     with pytest.raises(LibraryError, match=re.escape(f"{path}: record missing")):
-        library.write_views(build)
+        library_build.write_views(build)
     assert not (build.folder / "lib").exists()
 
 
 def test_write_views_with_no_written_cell_fails(tmp_path):
     build = build_folder(tmp_path, summary([]))
     with pytest.raises(LibraryError, match="no cell passed, so no Liberty is written"):
-        library.write_views(build)
+        library_build.write_views(build)
 
 
 @pytest.mark.parametrize("garbled", ["summary-cut", "summary-empty", "record-cut"])
@@ -110,13 +111,13 @@ def test_write_views_with_a_garbled_file_fails_naming_it(tmp_path, garbled):
         build = build_folder(tmp_path, '{"run": "x", "written": [' if garbled == "summary-cut" else "")
         path = build.results / "summary.json"
     with pytest.raises(LibraryError, match=re.escape(str(path))):
-        library.write_views(build)
+        library_build.write_views(build)
     assert not (build.folder / "lib").exists()
 
 
 def test_write_views_writes_the_cells_of_the_summary(tmp_path):
     build = build_folder(tmp_path, summary(["case_einvn_2"]), records=["case_ebufn_2", "case_einvn_2"])
-    path, read = library.write_views(build)
+    path, read = library_build.write_views(build)
     assert path == build.folder / "lib" / "tt" / "ubet_tt.lib"
     assert read["written"] == ["case_einvn_2"]
     text = path.read_text()
@@ -132,31 +133,31 @@ def z_row(cell, passed):
 
 
 def test_cell_with_a_planted_z_miss_is_left_out_of_the_library_and_must_be_listed(tmp_path):
-    left_out = library.left_out_of({}, [z_row("case_einvn_2", True), z_row("case_ebufn_2", False)], [])
+    left_out = library_build.left_out_of({}, [z_row("case_einvn_2", True), z_row("case_ebufn_2", False)], [])
     assert left_out == {"case_ebufn_2": ["Z capacitance A=1 fall: 9.400 fF against 5.000 fF by AC, +4.400 fF "
                                          "(bound 1.5 fF)"]}
     written = [name for name in ("case_ebufn_2", "case_einvn_2") if name not in left_out]
     build = build_folder(tmp_path, summary(written), records=["case_ebufn_2", "case_einvn_2"])
-    path, _ = library.write_views(build)
+    path, _ = library_build.write_views(build)
     text = path.read_text()
     assert "cell (case_einvn_2)" in text and "case_ebufn_2" not in text
 
     key = "tristate:liberty:case_ebufn_2/tt/present"
-    assert library.unlisted(left_out, "tt", {"ubet:datasheet"}) == [key]
-    assert library.unlisted(left_out, "tt", {key}) == []
+    assert library_build.unlisted(left_out, "tt", {"ubet:datasheet"}) == [key]
+    assert library_build.unlisted(left_out, "tt", {key}) == []
 
 
 def test_unrefined_table_leaves_its_cell_out():
     results = [{"cell": "case_einvn_2", "timing_type": "combinational", "missed": "centre probes still miss"},
                {"cell": "case_ebufn_2", "timing_type": "combinational", "rise": {}}]
-    assert library.left_out_of({}, [], results) == {"case_einvn_2": ["centre probes still miss"]}
+    assert library_build.left_out_of({}, [], results) == {"case_einvn_2": ["centre probes still miss"]}
 
 
 def test_cell_listed_absent_on_pending_is_left_out_with_the_reason(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("# a comment\ntristate:liberty:case_ebufn_2/tt/present   delay 7.1% off at 0.3 pF\n"
                        "tristate:liberty:case_einvn_2/ss/present   another corner\n")
-    listed = library.listed_absent("tt", ["case_ebufn_2", "case_einvn_2"], pending)
+    listed = library_build.listed_absent("tt", ["case_ebufn_2", "case_einvn_2"], pending)
     assert listed == {"case_ebufn_2": "delay 7.1% off at 0.3 pF"}
-    assert library.left_out_of(listed, [], []) == {
+    assert library_build.left_out_of(listed, [], []) == {
         "case_ebufn_2": ["listed in signoff/pending: delay 7.1% off at 0.3 pF"]}

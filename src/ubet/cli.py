@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ubet import build as library_build
 from ubet import kit as kit_module
 from ubet import ngspice
 from ubet.devices import acm, measure, vth
@@ -152,11 +153,11 @@ def run_library(arguments):
           + ("none stated" if not facts.disable_convention else "; ".join(facts.disable_convention)))
     names = library_cells(kit)
     if arguments.write_only:
-        path, summary = library.write_views(build)
+        path, summary = library_build.write_views(build)
     else:
         print(f"ubet: {len(names)} cells at corner {corner.name} on {arguments.workers} workers", file=sys.stderr)
         run = run_name([corner])
-        summary = library.characterise(build, names, run)
+        summary = library_build.characterise(build, names, run)
         path = build.folder / "lib" / corner.name / f"ubet_{corner.name}.lib"
     for stage in summary["stages"]:
         print(f"ubet: stage {stage['name']}: {stage['runs']} runs, {stage['points']} points, "
@@ -180,7 +181,7 @@ def run_library(arguments):
 
     for cell, reasons in sorted(summary["left_out"].items()):
         print(f"ubet: left out {cell}: " + "; ".join(reasons))
-    unlisted = library.unlisted(summary["left_out"], corner.name, library.pending_keys())
+    unlisted = library_build.unlisted(summary["left_out"], corner.name, library_build.pending_keys())
     if unlisted:
         print("ubet: error: cells left out and not listed in signoff/pending: " + ", ".join(unlisted),
               file=sys.stderr)
@@ -249,7 +250,7 @@ def run_check(arguments):
     if arguments.kind == "disable":
         return run_disable_check(arguments, kit, corner, build)
     z = ngspice.run_all(capacitance.z_jobs(kit, corner, names, build.folder), arguments.workers, "Z capacitance")
-    check = library.z_check(build, z)
+    check = library_build.z_check(build, z)
     print(f"{'cell':16} {'A':>2} {'edge':5} {'transient fF':>13} {'AC fF':>8} {'difference':>11}  result")
     for row in check["rows"]:
         print(f"{row['cell']:16} {row['a_level']:>2} {row['edge']:5} {row['transient_ff']:13.3f} "
@@ -340,7 +341,7 @@ def run_disable_check(arguments, kit, corner, build):
     build.write_inputs(names)
     direct, _ = library.disable_direct(build, names, step, convention)
     path = written.folder / "lib" / corner.name / f"ubet_{corner.name}.lib"
-    checked = library.disable_checks_of(build, names, direct, path)
+    checked = library_build.disable_checks_of(build, names, direct, path)
 
     unseen, kit_median = checked["unseen"], checked["kit_median"]
     print(f"{'cell':16} {'worst unseen point':>22} {'allowed':>9}  kit median")

@@ -1,0 +1,248 @@
+"""The library build of one corner: measure, judge, leave out what missed, write the views."""
+
+import sys
+from pathlib import Path
+
+from ubet.checks import disable as disable_checks
+from ubet.checks import power, z_capacitance
+from ubet.timing import leakage, liberty_tables
+from ubet.timing import library as measure
+from ubet.timing.library import LibraryError, Stage, read_json
+from ubet.views import liberty
+
+PENDING = Path("signoff/pending")
+SIGNOFF_NAME = "tristate"
+
+ENERGY_NOTE = ("internal_power: the energy drawn from VDD from the input edge until the output settles, less the "
+               "final state's leakage over that time, less the load's C VDD^2 on a rising output")
+
+
+# the whole corner
+
+def characterise(build, names, run):
+    """Every stage of one corner: measures, writes the records, the Liberty of the cells that passed, our checks
+    on that Liberty, and a summary."""
+    tristate = [name for name in names if build.kit.is_tristate(name)]
+    build.write_inputs(sorted(set(names) | set(build.config["study"]["cells"])))
+    step, study_data = measure.study(build)
+    pins, z, capacitance_stage = measure.capacitances(build, names, tristate)
+    check = z_check(build, z)
+    build.write_json("capacitance.json", {"pins": pins, "z": z, "z_check": check})
+    leaks, leakage_stage = measure.leakages(build, names)
+    build.write_json("leakage.json", leaks)
+    groups, arc_stage = measure.arc_tables(build, names, step)
+
+    study_tables, candidates, disable_info = measure.disable_study(build, tristate, step)
+    kit = measure.kit_disable(build, tristate)
+    convention, candidate_rows = choose_convention(study_tables, candidates, kit)
+    print(f"ubet: disable convention: {convention.name}", file=sys.stderr, flush=True)
+    disables, disable_stage = measure.disable_tables(build, tristate, step, convention)
+    direct, direct_stage = measure.disable_direct(build, tristate, step, convention)
+    build.write_json("disable_direct.json", direct)
+
+    left_out = left_out_of(listed_absent(build.corner.name, names), check["rows"],
+                           list(groups.values()) + list(disables.values()))
+    leakage_rows = leakage_check(build, leaks)
+    for row in leakage_rows:
+        if not row["passed"]:
+            left_out.setdefault(row["cell"], []).append(f"leakage: {row['message']}")
+
+    records = {}
+    for name in names:
+        if name not in left_out:
+            records[name] = measure.record(build, name, pins[name], z, groups, disables, leaks[name])
+    energy = energy_check(build, records)
+    for row in energy["rows"]:
+        if not row["passed"]:
+            left_out.setdefault(row["cell"], []).append(
+                f"internal energy {row['related_pin']}{' when ' + row['when'] if row['when'] else ''} {row['edge']}: "
+                f"moves by {row['share']:+.3f} of C VDD^2 across the loads at {row['slew_ns']:g} ns "
+                f"(bound {row['bound']:g})")
+    for name, entry in records.items():
+        if name not in left_out:
+            build.write_json(f"records/{name}.json", entry)
+    build.write_json("power.json", {"energy": energy, "leakage": {
+        "rows": leakage_rows, "bound_pct": build.config["checks"]["leakage_second_bound_pct"]}})
+    stages = [{"name": s.name, "runs": s.runs, "points": s.points, "seconds": s.seconds}
+              for s in (Stage("step study", study_data["runs"], study_data["points"], study_data["wall_seconds"]),
+                        capacitance_stage, leakage_stage, arc_stage, disable_info["stage"], disable_stage,
+                        direct_stage)]
+    summary = {"run": run, "corner": build.corner.name, "cells": names, "tristate": tristate,
+               "groups": {name: sorted(key for cell, key in groups if cell == name) for name in names},
+               "written": [name for name in names if name not in left_out], "left_out": left_out,
+               "step": step.__dict__, "bench": build.config["bench"], "workers": build.workers, "stages": stages,
+               "liberty_notes": [f"three_state_disable: the delay runs from the enable pin's 50% point until "
+                                 f"{convention.describe()}; pull-resistor bench, study {convention.name}",
+                                 ENERGY_NOTE],
+               "disable": {"convention": {**convention.__dict__, "describe": convention.describe()},
+                           "candidates": candidate_rows, "current_margin": build.config["disable"]["current_margin"],
+                           "least_pre_edge_ratio": disable_info["least_pre_edge_ratio"],
+                           "resistances_ohm": disable_info["resistances"],
+                           "kit_flatness": measure.load_flatness(kit)}}
+    build.write_json("summary.json", summary)
+
+    # our disable checks judge the library as written; a cell that misses is left out and the library rewritten
+    path, _ = write_views(build, run)
+    written_tristate = [name for name in summary["written"] if name in tristate]
+    checked = disable_checks_of(build, written_tristate, {n: direct[n] for n in written_tristate}, path)
+    summary["disable"].update(checked)
+    for row in checked["unseen"]["misses"]:
+        left_out.setdefault(row["cell"], []).append(
+            f"disable unseen point {row['edge']} {row['figure']} at {row['slew_ns']:g} ns, {row['load_pf']:g} pF: "
+            f"{row['table_ps']:.2f} ps in the table against {row['direct_ps']:.2f} ps direct "
+            f"({row['error_pct']:+.1f}%, allowed {row['allowed_ps']:.2f} ps)")
+    written = [name for name in names if name not in left_out]
+    changed = written != summary["written"]
+    summary["written"] = written
+    build.write_json("summary.json", summary)
+    if changed:
+        write_views(build, run)
+    return summary
+
+
+# our checks on the measurements
+
+def z_check(build, z):
+    bound = build.config["checks"]["z_capacitance_bound_ff"]
+    rows, passed = z_capacitance.check(z, bound)
+
+    # the bound must stay under half the smallest Z capacitance, taken by AC so that a driver left on
+    # cannot lower it
+    smallest = min(row.ac_ff for row in rows)
+    bound_holds = bound < 0.5 * smallest
+    return {"bound_ff": bound, "smallest_ac_ff": smallest, "bound_holds": bound_holds,
+            "passed": passed and bound_holds, "rows": [row._asdict() for row in rows]}
+
+
+def leakage_check(build, leaks):
+    unit = measure.power_unit(build.header.units["leakage_power_unit"])
+    rows, _ = leakage.check(leaks, build.config["checks"]["leakage_second_bound_pct"], unit)
+    return rows
+
+
+def energy_check(build, records):
+    """The energy check of ubet.checks.power on the records about to be written."""
+    tables = {name: [{"related_pin": arc["related_pin"], "when": arc["when"], **arc["energy"]}
+                     for arc in entry["arcs"] if arc["energy"]] for name, entry in records.items()}
+    bound = build.config["checks"]["energy_load_share_bound"]
+    rows, passed = power.energy(tables, build.corner.vdd, bound) if tables else ([], True)
+    return {"bound": bound, "passed": passed,
+            "rows": [{**row.__dict__, "share": row.share, "passed": row.passed} for row in rows]}
+
+
+def choose_convention(study_tables, candidates, kit):
+    rows = []
+    for convention in candidates:
+        per_cell, _ = disable_checks.kit_median(study_tables[convention.name], kit)
+        pooled = disable_checks.library_median(study_tables[convention.name], kit)
+        rows.append({"name": convention.name, "describe": convention.describe(), "median_pct": pooled.median_pct,
+                     "entries": pooled.entries, "per_cell": {r.cell: r.median_pct for r in per_cell}})
+    best = min(rows, key=lambda row: (row["median_pct"], row["name"]))
+    return next(c for c in candidates if c.name == best["name"]), rows
+
+
+def disable_checks_of(build, names, direct, library_path):
+    """Our two disable checks on the written library: unseen points per cell, and the kit median."""
+    checks = build.config["checks"]
+    ours = liberty_tables.read(library_path, names, "three_state_disable")
+    rows, worst, unseen_passed = disable_checks.unseen(ours, direct, checks["disable_unseen_bound_pct"],
+                                                       checks["disable_unseen_bound_ps"])
+    kit = measure.kit_disable(build, names)
+    per_cell, _ = disable_checks.kit_median(ours, kit, checks["disable_kit_median_bound_pct"])
+    pooled = disable_checks.library_median(ours, kit, checks["disable_kit_median_bound_pct"])
+    return {
+        "unseen": {"passed": unseen_passed, "points": sum(len(points) for points in direct.values()),
+                   "bound_pct": checks["disable_unseen_bound_pct"], "bound_ps": checks["disable_unseen_bound_ps"],
+                   "slews_ns": checks["disable_unseen_slews_ns"],
+                   "loads_pf_per_drive": checks["disable_unseen_loads_pf_per_drive"],
+                   "per_cell": {cell: row._asdict() for cell, row in worst.items()},
+                   "misses": [row._asdict() for row in rows if not row.passed]},
+        "kit_median": {"passed": pooled.passed, "overall_pct": pooled.median_pct, "entries": pooled.entries,
+                       "clamped": pooled.clamped, "bound_pct": pooled.bound_pct,
+                       "per_cell": {r.cell: r.median_pct for r in per_cell}},
+    }
+
+
+# what is left out
+
+def pending_keys(path=PENDING):
+    keys = set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and not words[0].startswith("#"):
+            keys.add(words[0])
+    return keys
+
+
+def absent_key(cell, corner):
+    """The signoff/pending key under which a cell left out of the library is listed."""
+    return f"{SIGNOFF_NAME}:liberty:{cell}/{corner}/present"
+
+
+def listed_absent(corner, names, path=PENDING):
+    """Cells that signoff/pending lists as left out of this corner's library, with the reason given there."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split(None, 1)
+        if not words or words[0].startswith("#"):
+            continue
+        for name in names:
+            if words[0] == absent_key(name, corner):
+                found[name] = words[1].strip() if len(words) > 1 else ""
+    return found
+
+
+def left_out_of(listed, z_rows, results):
+    """Cells to leave out of the library, each with the measured errors that put it there: those listed as absent
+    on signoff/pending, a Z capacitance miss, and a table that could not be refined."""
+    left_out = {}
+    for name, reason in listed.items():
+        left_out.setdefault(name, []).append(f"listed in signoff/pending: {reason}")
+    for row in z_rows:
+        if not row["passed"]:
+            left_out.setdefault(row["cell"], []).append(
+                f"Z capacitance A={row['a_level']} {row['edge']}: {row['transient_ff']:.3f} fF against "
+                f"{row['ac_ff']:.3f} fF by AC, {row['difference_ff']:+.3f} fF (bound {row['bound_ff']} fF)")
+    for result in results:
+        if "missed" in result:
+            left_out.setdefault(result["cell"], []).append(result["missed"])
+    return left_out
+
+
+def unlisted(left_out, corner, listed):
+    """signoff/pending keys that the cells left out need and that the list lacks."""
+    return [absent_key(cell, corner) for cell in sorted(left_out) if absent_key(cell, corner) not in listed]
+
+
+# the views
+
+def liberty_path(build):
+    return build.folder / "lib" / build.corner.name / f"ubet_{build.corner.name}.lib"
+
+
+def write_liberty(build, records, run, notes):
+    path = liberty_path(build)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    liberty.write(path, build.header, build.corner, records, run, template=build.config["grid"]["template"],
+                  notes=notes)
+    return path
+
+
+def write_views(build, run=None):
+    """Liberty (and later views) from the records and summary of an earlier characterisation."""
+    summary_path = build.results / "summary.json"
+    if not summary_path.is_file():
+        raise LibraryError(f"{summary_path}: no summary; run `ubet library` without --write-only first")
+    summary = read_json(summary_path)
+    for key in ("written", "run", "liberty_notes"):
+        if key not in summary:
+            raise LibraryError(f"{summary_path}: no {key}")
+    records = []
+    for name in summary["written"]:
+        path = build.results / "records" / f"{name}.json"
+        if not path.is_file():
+            raise LibraryError(f"{path}: record missing")
+        records.append(read_json(path))
+    if not records:
+        raise LibraryError(f"{summary_path}: no cell passed, so no Liberty is written")
+    return write_liberty(build, records, run or summary["run"], summary["liberty_notes"]), summary
