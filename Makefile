@@ -23,12 +23,15 @@ page: $(VENV)/installed
 library: $(VENV)/installed
 	$(UBET) library --corner tt --workers $(WORKERS)
 
-# our accuracy checks on the library just written, each with fresh runs
+# our checks on the library just written: Z capacitance, disable and power on fresh runs, then mapping, the
+# Verilog models and the OpenSTA view
 check: $(VENV)/installed
 	$(UBET) check z-capacitance --corner tt --workers $(WORKERS)
 	$(UBET) check disable --corner tt --workers $(WORKERS)
 	$(UBET) check power --corner tt --workers $(WORKERS)
 	$(UBET) check mapping --corner tt
+	$(UBET) check verilog --corner tt
+	$(UBET) check sta-view --corner tt
 
 # signoff on both configurations; only SIGNOFF PASS, or OPEN with every miss on signoff/pending, lets make go on
 signoff: $(VENV)/installed
@@ -45,14 +48,17 @@ signoff: $(VENV)/installed
 datasheet: $(VENV)/installed
 	$(UBET) datasheet --corner tt --workers $(WORKERS)
 
-# committed views: the reports and the datasheet under doc/, and the Liberty sample under lib/, from the last build
+# committed views: the reports and the datasheet under doc/, and the Liberty sample and Verilog models under lib/,
+# from the last build
 report: $(VENV)/installed
 	$(UBET) report --corner tt --docs doc --signoff build/signoff/tristate/report.json
 	$(UBET) datasheet --corner tt --workers $(WORKERS) --docs doc
 
 sample:
-	mkdir -p lib
-	cp build/lib/tt/ubet_tt.lib lib/ubet_tt.lib
+	rm -rf lib/verilog
+	mkdir -p lib/verilog
+	cp build/lib/tt/ubet_tt_sample.lib lib/ubet_tt_sample.lib
+	cp build/lib/tt/verilog/*.v lib/verilog/
 
 test: $(VENV)/installed
 	$(BIN)/python -m pytest -q

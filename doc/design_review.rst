@@ -3,7 +3,8 @@ Design review
 
 The plan of Ubet was reviewed twice before release 0.1. The first review simulated each finding
 (R1 to R11); the second read the plan and the SG13G2 Process Specification and simulated nothing
-(cases S1 to S3). Each row gives the failing case, its severity, the fix or the reason for none,
+(cases S1 to S3). A third review read the release 0.3 plan after release 0.2 had landed and ran each
+case on the written library (T1 to T6). Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. A row for a later release names that release and stands on
 ``signoff/pending`` until it is built.
 
@@ -155,6 +156,67 @@ Second review
      - ``tests/test_z_capacitance_check.py``; the ``[[fault]]`` ``z_capacitance_driver_on`` of
        ``signoff/tristate.toml`` (every row misses by more than 150 fF)
 
+Third review: release 0.3
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Icarus 13 does not honour SDF ``COND``: a COND IOPATH is refused or dropped and the specify
+       default plays, with no message unless warnings are on. The mux and a21oi B1 arcs all carry
+       ``when``.
+     - high
+     - The Icarus playback annotates an SDF without ``COND``, one file per side-input state that
+       its stimulus holds; OpenSTA reads the file with ``COND``.
+     - release 0.3, not built yet; pending rows ``ubet:review:T1`` and ``ubet:icarus:playback``
+   * - T2
+     - A disable delay is a 10% move at a fixed load, while the bus carries its own load:
+       ``sg13g2_ebufn_2`` gives 95.6 ps at the table's 2 fF and 128.6 ps at 10 fF.
+     - high
+     - A disable path is timed in two parts: the bus run to the TE_B pin, then the disable bench at
+       that slew with the convention's fixed load.
+     - release 0.3, not built yet; pending rows ``ubet:review:T2`` and ``ubet:paths:timed``
+   * - T3
+     - Icarus rounds each delay to its time precision before it sums a path: 69.862 + 82.593 ps
+       plays as 70 + 83 ps at a 1 ps precision.
+     - medium
+     - The Verilog models are written under ``timescale 1ns/1fs`` with delays in ns to six
+       decimals; the SDF will carry six decimals too.
+     - Verilog: ``tests/test_verilog.py::test_icarus_plays_the_written_ebufn_delays_at_1_fs`` and
+       ``test_a_picosecond_timescale_fails``; ``ubet check verilog`` in ``make check``. SDF: release
+       0.3, not built yet (``ubet:sdf:bus``)
+   * - T4
+     - OpenSTA takes the greatest slew over all arcs into a pin; with the smaller of the two mux A0
+       states the SDF's ``sg13g2_ebufn_2`` A to Z rise is 1.6 ps from OpenSTA's.
+     - medium
+     - The SDF's input slew of a pin, per edge, is the greatest transition over every arc and side
+       state of its driving cell.
+     - release 0.3, not built yet; pending rows ``ubet:review:T4`` and ``ubet:sdf:bus``
+   * - T5
+     - Paths from ``turn`` hand the bus from one driver to the other through contention, which no
+       arc describes.
+     - medium
+     - Such paths are timed to each driver's TE_B pin and its enable or disable arc; the handover
+       is reported and not gated.
+     - release 0.3, not built yet; pending rows ``ubet:review:T5`` and ``ubet:paths:timed``
+   * - T6
+     - Enable rise tables turn negative at slow TE_B slews; Icarus plays a negative path delay as
+       0 with no message, and OpenSTA accepts it.
+     - low
+     - The Verilog writer refuses a negative delay at the stated point: the cell's model is not
+       written and the path is listed as a miss, which ``ubet library`` fails on unless
+       ``signoff/pending`` lists ``ubet:verilog:CELL``. The SDF writer will refuse it too.
+     - Verilog: ``tests/test_verilog.py::test_a_negative_delay_at_the_point_is_a_miss``,
+       ``test_a_negative_written_delay_fails``; ``tests/test_library.py::test_verilog_misses_must_be_listed``.
+       SDF: release 0.3, not built yet (``ubet:sdf:bus``)
+
 Found while building
 --------------------
 
@@ -248,3 +310,25 @@ Found while building
      - Second-view runs settle for 2.0 ns after the enable ramp (``[second_view]`` of
        ``config/timing.toml``); the circuit and the pull resistor are those of the disable bench.
      - ``tests/test_second_view.py``; every ``ubet datasheet`` run fails on a point without a crossing
+   * - B11
+     - OpenSTA 3.1.0 holds table values, indices, slew and load in single precision. On the OpenSTA
+       view of the tt build of 2026-12-23 00:24 UTC, 8 of 216 figures printed by ``report_dcalc
+       -digits 6``, all above 1.3 ns, lay up to 0.69 units of the 6th decimal from our
+       double-precision lookup; the same figures came from the library with the load lowered by
+       the Z capacitance, so the view's index shift was not the cause.
+     - low
+     - A printed figure must equal the lookup within half a unit of the printed digit plus eight
+       single-precision roundings of the largest table entry around the point (one each for the
+       slew, the load, the two weights and the four products): 1.45 units at 2 ns, 0.55 at 0.1 ns.
+       The double count that the view removes is 1 to 23 ps.
+     - ``tests/test_sta_view.py::test_figures_above_one_nanosecond_equal_the_lookup``,
+       ``test_a_figure_just_past_the_bound_fails``; ``ubet check sta-view``
+   * - B12
+     - ``max_capacitance`` was the largest last load over a cell's tables. In the OpenSTA view the
+       rise tables end at the last load plus the Z rise capacitance and the fall tables at the last
+       load plus the Z fall capacitance, so OpenSTA would extrapolate the fall tables of
+       ``sg13g2_ebufn_2`` by up to 0.45 fF below the limit.
+     - low
+     - ``max_capacitance`` is the least last load over the cell's tables. The library's text is
+       unchanged, because all its tables of a cell end at the same load.
+     - ``tests/test_liberty_writer.py::test_max_transition_is_the_largest_slew_and_max_capacitance_the_least_last_load``

@@ -80,7 +80,7 @@ def change(folder, name, edit):
 # reading
 
 @pytest.mark.parametrize("name", ["summary.json", "records/case_einvn_2.json", "capacitance.json", "power.json",
-                                  "second_view.json"])
+                                  "second_view.json", "disable_direct.json"])
 def test_a_missing_input_fails_naming_it(copy, name):
     (copy / name).unlink()
     with pytest.raises(DatasheetError, match=f"{name}: missing"):
@@ -88,7 +88,7 @@ def test_a_missing_input_fails_naming_it(copy, name):
 
 
 @pytest.mark.parametrize("name", ["summary.json", "records/case_mux2_1.json", "capacitance.json", "power.json",
-                                  "second_view.json"])
+                                  "second_view.json", "disable_direct.json"])
 def test_a_file_that_is_not_json_fails_naming_it(copy, name):
     (copy / name).write_text("{ not json")
     with pytest.raises(DatasheetError, match=f"{name}: not JSON"):
@@ -108,6 +108,21 @@ GARBLED = [
      "summary.json disable unseen per_cell: no case_einvn_2"),
     ("summary.json", lambda d: d["disable"]["kit_median"]["per_cell"].__setitem__("case_ebufn_2", "55.9"),
      "summary.json disable kit_median per_cell case_ebufn_2: '55.9' is not a number"),
+    ("summary.json", lambda d: d["disable"].pop("resistances_ohm"), "summary.json disable: no resistances_ohm"),
+    ("summary.json", lambda d: d["disable"]["resistances_ohm"].pop("case_einvn_2"),
+     "summary.json disable resistances_ohm: no case_einvn_2"),
+    ("summary.json", lambda d: d["disable"]["resistances_ohm"].__setitem__("case_ebufn_2", 0.0),
+     "summary.json disable resistances_ohm case_ebufn_2: 0.0 is not above 0"),
+    ("summary.json", lambda d: d["disable"].pop("current_margin"), "summary.json disable: no current_margin"),
+    ("disable_direct.json", lambda d: d.pop("case_einvn_2"), "disable_direct.json: no case_einvn_2"),
+    ("disable_direct.json", lambda d: d.__setitem__("case_einvn_2", d["case_einvn_2"][1::2]),
+     "disable_direct.json case_einvn_2: no fall point"),
+    ("disable_direct.json", lambda d: d["case_ebufn_2"][2].__setitem__("pre_edge_ratio", []),
+     r"disable_direct.json case_ebufn_2\[2\] pre_edge_ratio: not a non-empty list"),
+    ("disable_direct.json", lambda d: d["case_ebufn_2"][3]["pre_edge_ratio"].__setitem__(1, "19.5"),
+     r"disable_direct.json case_ebufn_2\[3\] pre_edge_ratio\[1\]: '19.5' is not a number"),
+    ("disable_direct.json", lambda d: d["case_ebufn_2"][0].__setitem__("edge", "up"),
+     r"disable_direct.json case_ebufn_2\[0\] edge: 'up' is not rise or fall"),
     ("summary.json", lambda d: d["tristate"].remove("case_einvn_2"),
      "records/case_einvn_2.json three_state: 'TE_B', but the summary's tristate list does not hold"),
     ("records/case_ebufn_2.json", lambda d: d["arcs"][1]["rise"]["delay_ns"][0].__setitem__(1, "0.1"),
@@ -365,6 +380,37 @@ def test_a_missed_check_is_written_as_a_miss(copy):
     change(copy, "capacitance.json", lambda d: d["z_check"].__setitem__("passed", False))
     rows = rows_of(datasheet.render(datasheet.load(copy)), "## Errors of our checks")
     assert rows[1][-1] == "MISSES"
+
+
+# pull resistor of the disable bench
+
+def test_the_pull_resistor_section_states_the_rule_and_each_cells_resistor(text):
+    # case_ebufn_2: 34821.43 ohm, least rise ratio 29.43, least fall 19.03; case_einvn_2: 52703.3 ohm, 19.63, 12.66
+    part = text[text.index("## Pull resistor of the disable bench"):text.index("\n## case_ebufn_2\n")]
+    assert ("Z carries its load and one resistor to the rail opposite its driven level, of VDD / (20 x I), where I is "
+            "the larger threshold current (W/L x 1e-7 A) over the transistors of the two output stacks and 20 is the "
+            "current margin 2 times the least ratio of 10") in part
+    assert rows_of(part, "## Pull resistor of the disable bench") == [
+        ["cell", "pull resistor kohm", "n stack ratio", "p stack ratio"],
+        ["case_ebufn_2", "34.821", "29.4", "19.0"],
+        ["case_einvn_2", "52.703", "19.6", "12.7"]]
+    assert ("it moved the rising disable delays by +7.9 to +36.6% and their transitions by +22.5 to +50.4%" in part
+            and "(the 12 ngspice runs of 2026-12-23 00:36 UTC at tt, ngspice-45, step trap-lte-50ps)" in part)
+    assert ("The bench's pull resistor is 52.703 kohm; before the edge the n stack carried at least 19.6 times its "
+            "threshold current and the p stack at least 12.7 times.") in section(text, "case_einvn_2")
+
+
+def test_the_least_ratio_of_each_stack_in_either_order():
+    points = json_of(CASE / "disable_direct.json")["case_einvn_2"]
+    backwards = [dict(point, pre_edge_ratio=point["pre_edge_ratio"][::-1]) for point in points[::-1]]
+    for listed in (points, backwards):
+        assert datasheet.pre_edge_ratios(listed, "case_einvn_2") == (19.63, 12.66)
+
+
+def test_a_ratio_of_zero_fails():
+    points = [{"edge": "rise", "pre_edge_ratio": [19.6]}, {"edge": "fall", "pre_edge_ratio": [12.7, 0.0]}]
+    with pytest.raises(DatasheetError, match=r"nokit\[1\] pre_edge_ratio\[1\]: 0.0 is not above 0"):
+        datasheet.pre_edge_ratios(points, "nokit")
 
 
 # the document

@@ -223,12 +223,13 @@ def test_pg_pins_and_related_pins_on_every_signal_pin(library):
 
 
 @pytest.mark.parametrize("cell, transition, capacitance", [
-    # largest slew on the enable arc, largest load on the data arc's fall table
-    ("case_ebufn_2", 1.2, 0.32),
-    # largest slew on the data arc, largest load on the enable arc's rise table
-    ("case_einvn_2", 2.5, 0.45),
+    # largest slew on the enable arc; the enable arc's rise table ends at the least load
+    ("case_ebufn_2", 1.2, 0.25),
+    # largest slew on the data arc; the data arc's rise table ends at the least load
+    ("case_einvn_2", 2.5, 0.1),
 ])
-def test_max_transition_and_max_capacitance_are_the_largest_indices(library, cell, transition, capacitance):
+def test_max_transition_is_the_largest_slew_and_max_capacitance_the_least_last_load(library, cell, transition,
+                                                                                    capacitance):
     for pin in ("A", "TE_B"):
         assert written_pin(library, cell, pin).get("max_transition") == transition
     assert written_pin(library, cell, "Z").get("max_capacitance") == capacitance
@@ -239,9 +240,9 @@ def test_limits_do_not_depend_on_arc_order(header, corner, records):
         record["arcs"].reverse()
     library = parse_liberty(liberty.render(header, corner, records, RUN))
     assert written_pin(library, "case_ebufn_2", "A").get("max_transition") == 1.2
-    assert written_pin(library, "case_ebufn_2", "Z").get("max_capacitance") == 0.32
+    assert written_pin(library, "case_ebufn_2", "Z").get("max_capacitance") == 0.25
     assert written_pin(library, "case_einvn_2", "TE_B").get("max_transition") == 2.5
-    assert written_pin(library, "case_einvn_2", "Z").get("max_capacitance") == 0.45
+    assert written_pin(library, "case_einvn_2", "Z").get("max_capacitance") == 0.1
 
 
 def test_write_puts_the_rendered_text_at_the_path(tmp_path, header, corner, records):

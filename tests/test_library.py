@@ -55,7 +55,7 @@ def test_absent_key_names_the_signoff_check():
 
 # write_views
 
-def build_folder(tmp_path, summary=None, records=()):
+def build_folder(tmp_path, summary=None, records=(), sample=("case_ebufn_2", "case_einvn_2")):
     results = tmp_path / "build" / "timing" / "tt"
     results.mkdir(parents=True)
     if summary is not None:
@@ -63,14 +63,19 @@ def build_folder(tmp_path, summary=None, records=()):
     for name in records:
         (results / "records").mkdir(exist_ok=True)
         (results / "records" / f"{name}.json").write_text((RECORDS / f"{name}.json").read_text())
+    config = {"grid": {"template": "TIMING_DELAY_7x7ds1"}, "sample": {"cells": sample},
+              "disable": {"minimum_current_ratio": 10.0}, "verilog": {"slew_ns": 0.1173, "load_pf_per_drive": 0.0047}}
     return SimpleNamespace(
         results=results, folder=tmp_path / "build", corner=kit.load_corners(TIMING_TOML, ["tt"])[0],
-        header=header.read(os.path.expandvars(SHIPPED)), config={"grid": {"template": "TIMING_DELAY_7x7ds1"}})
+        header=header.read(os.path.expandvars(SHIPPED)), config=config,
+        kit=SimpleNamespace(drive=lambda name: int(name.rsplit("_", 1)[1])))
 
 
 def summary(written):
     return {"run": RUN, "corner": "tt", "cells": ["case_ebufn_2", "case_einvn_2"], "written": written,
-            "left_out": {}, "liberty_notes": ["three_state_disable: a note of the test"]}
+            "tristate": ["case_ebufn_2", "case_einvn_2"], "left_out": {},
+            "liberty_notes": ["three_state_disable: a note of the test"], "step": {"name": "trap-lte-50ps"},
+            "disable": {"current_margin": 2.0, "resistances_ohm": {"case_ebufn_2": 34821.4, "case_einvn_2": 34821.4}}}
 
 
 def test_write_views_of_a_summary_without_notes_fails_naming_it(tmp_path):
@@ -116,13 +121,18 @@ def test_write_views_with_a_garbled_file_fails_naming_it(tmp_path, garbled):
 
 
 def test_write_views_writes_the_cells_of_the_summary(tmp_path):
-    build = build_folder(tmp_path, summary(["case_einvn_2"]), records=["case_ebufn_2", "case_einvn_2"])
-    path, read = library_build.write_views(build)
+    build = build_folder(tmp_path, summary(["case_einvn_2"]), records=["case_ebufn_2", "case_einvn_2"],
+                         sample=["case_einvn_2"])
+    path, read, misses = library_build.write_views(build)
     assert path == build.folder / "lib" / "tt" / "ubet_tt.lib"
     assert read["written"] == ["case_einvn_2"]
     text = path.read_text()
     assert "cell (case_einvn_2)" in text and "case_ebufn_2" not in text
     assert RUN in text
+    assert misses == []
+    assert (build.folder / "lib" / "tt" / "verilog" / "case_einvn_2.v").is_file()
+    assert "cell (case_einvn_2)" in (build.folder / "lib" / "tt" / "ubet_tt.sta.lib").read_text()
+    assert "cell (case_einvn_2)" in (build.folder / "lib" / "tt" / "ubet_tt_sample.lib").read_text()
 
 
 # only what passed is written (second review, case 2)
@@ -138,7 +148,7 @@ def test_cell_with_a_planted_z_miss_is_left_out_of_the_library_and_must_be_liste
                                          "(bound 1.5 fF)"]}
     written = [name for name in ("case_ebufn_2", "case_einvn_2") if name not in left_out]
     build = build_folder(tmp_path, summary(written), records=["case_ebufn_2", "case_einvn_2"])
-    path, _ = library_build.write_views(build)
+    path, _, _ = library_build.write_views(build)
     text = path.read_text()
     assert "cell (case_einvn_2)" in text and "case_ebufn_2" not in text
 
@@ -161,3 +171,64 @@ def test_cell_listed_absent_on_pending_is_left_out_with_the_reason(tmp_path):
     assert listed == {"case_ebufn_2": "delay 7.1% off at 0.3 pF"}
     assert library_build.left_out_of(listed, [], []) == {
         "case_ebufn_2": ["listed in signoff/pending: delay 7.1% off at 0.3 pF"]}
+
+
+# the views of release 0.3
+
+def test_points_scale_the_load_by_the_drive(tmp_path):
+    build = build_folder(tmp_path)
+    build.config["sta_view"] = {"slews_ns": [0.0431, 2.2013], "loads_pf_per_drive": [0.0029, 0.2471]}
+    assert library_build.verilog_points(build, ["case_ebufn_2", "case_ebufn_8"]) == {
+        "case_ebufn_2": (0.1173, 0.0047 * 2), "case_ebufn_8": (0.1173, 0.0047 * 8)}
+    assert library_build.sta_view_points(build, ["case_ebufn_4"]) == {
+        "case_ebufn_4": [(0.0431, 0.0029 * 4), (2.2013, 0.2471 * 4)]}
+
+
+def test_sta_view_points_of_unequal_lengths_fail(tmp_path):
+    build = build_folder(tmp_path)
+    build.config["sta_view"] = {"slews_ns": [0.0431, 2.2013], "loads_pf_per_drive": [0.0029]}
+    with pytest.raises(LibraryError, match=r"\[sta_view\] has 2 slews and 1 loads"):
+        library_build.sta_view_points(build, ["case_ebufn_2"])
+
+
+def test_resistor_notes_give_the_rule_and_each_written_cell(tmp_path):
+    build = build_folder(tmp_path)
+    rule, values = library_build.resistor_notes(build, summary(["case_einvn_2"]))
+    assert "VDD / (20 x I)" in rule and "the resistor is part of the convention" in rule
+    assert values == "pull resistors: case_einvn_2 34.821 kohm"
+
+
+@pytest.mark.parametrize("change", ["no-resistances", "no-cell", "no-margin"])
+def test_resistor_notes_without_a_resistance_fail(tmp_path, change):
+    build = build_folder(tmp_path)
+    found = summary(["case_ebufn_2", "case_einvn_2"])
+    if change == "no-resistances":
+        del found["disable"]["resistances_ohm"]
+    elif change == "no-cell":
+        del found["disable"]["resistances_ohm"]["case_einvn_2"]
+    else:
+        del found["disable"]["current_margin"]
+    with pytest.raises(LibraryError, match="pull resistance"):
+        library_build.resistor_notes(build, found)
+
+
+def test_sample_without_a_written_sample_cell_fails(tmp_path):
+    build = build_folder(tmp_path, summary(["case_einvn_2"]), records=["case_einvn_2"], sample=["case_ebufn_2"])
+    with pytest.raises(LibraryError, match=r"no sample cell \(case_ebufn_2\) is in the written library"):
+        library_build.write_views(build)
+
+
+def test_sample_holds_the_written_sample_cells_only(tmp_path):
+    build = build_folder(tmp_path, summary(["case_einvn_2"]), records=["case_ebufn_2", "case_einvn_2"],
+                         sample=["case_einvn_2", "case_ebufn_2"])
+    library_build.write_views(build)
+    text = (build.folder / "lib" / "tt" / "ubet_tt_sample.lib").read_text()
+    assert "cell (case_einvn_2)" in text and "case_ebufn_2" not in text
+    assert text.splitlines()[:8] == (build.folder / "lib" / "tt" / "ubet_tt.lib").read_text().splitlines()[:8]
+
+
+def test_verilog_misses_must_be_listed():
+    misses = [{"cell": "case_ebufn_2", "path": "(TE_B => Z)", "transition": "z1", "value_ns": -0.1}]
+    assert library_build.unlisted_verilog(misses, {"ubet:paths:timed"}) == ["ubet:verilog:case_ebufn_2"]
+    assert library_build.unlisted_verilog(misses, {"ubet:verilog:case_ebufn_2"}) == []
+    assert library_build.unlisted_verilog([], set()) == []

@@ -7,10 +7,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 
-# signoff's arcs and reference, our unseen-point and kit median disable checks, and our Z capacitance, power and
-# mapping checks
+# signoff's arcs and reference, our unseen-point and kit median disable checks, and our Z capacitance, power,
+# mapping and OpenSTA view checks
 ACCURACY_CHECKS = ("arcs", "reference", "unseen", "kit-median", "z-capacitance", "power", "leakage", "energy",
-                   "mapping")
+                   "mapping", "sta-view")
 
 
 def keys(text):

@@ -21,7 +21,7 @@ from ubet.timing.second_view import SecondViewError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "second_view"
 TIMING_TOML = ROOT / "config" / "timing.toml"
-SAMPLE = ROOT / "lib" / "ubet_tt.lib"
+SAMPLE = ROOT / "lib" / "ubet_tt_sample.lib"
 VDD = 1.2
 NS = 1e-9
 TRISTATE = ("sg13g2_ebufn_2", "sg13g2_ebufn_4", "sg13g2_ebufn_8", "sg13g2_einvn_2", "sg13g2_einvn_4",
@@ -434,20 +434,31 @@ def test_the_disable_bench_window_ends_before_the_output_transistor_crosses(buil
 
 # faults at the checked points of the library sample
 
+# The middle slew and load entries of each disable table of the tt library written by the clean-clone run of
+# commit 97c6e38, which was the committed library until release 0.3 cut lib/ to a sample of two cells.
+CHECKED_POINTS = {
+    "sg13g2_ebufn_2": [Point("rise", 0.3294, 0.1296), Point("fall", 0.174, 0.1296)],
+    "sg13g2_ebufn_4": [Point("rise", 0.4851, 0.2592), Point("fall", 0.1353, 0.2592)],
+    "sg13g2_ebufn_8": [Point("rise", 0.3294, 0.5184), Point("fall", 0.174, 0.5184)],
+    "sg13g2_einvn_2": [Point("rise", 0.3294, 0.1296), Point("fall", 0.1353, 0.1296)],
+    "sg13g2_einvn_4": [Point("rise", 0.4851, 0.2592), Point("fall", 0.174, 0.2592)],
+    "sg13g2_einvn_8": [Point("rise", 0.3294, 0.5184), Point("fall", 0.3294, 0.5184)],
+}
+
+
 def sample_tables():
-    return liberty_tables.read(SAMPLE, list(TRISTATE), "three_state_disable")
+    return liberty_tables.read(SAMPLE, ["sg13g2_ebufn_2"], "three_state_disable")
 
 
 @pytest.fixture(scope="module")
 def checked(build, step, tmp_path_factory):
     """Per cell, each checked point's stimulus, waves and result by the build's step, the waves kept."""
-    tables = sample_tables()
     found = {}
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(second_view, "discard_waveforms", lambda folder, count: None)
         for name in TRISTATE:
             group = library.disable_group(build, name, BENCH)
-            points = [second_view.checked_point(tables[name], edge) for edge in ("rise", "fall")]
+            points = CHECKED_POINTS[name]
             folder = tmp_path_factory.mktemp(name)
             results = run(build, group, points, step, folder)
             found[name] = []
@@ -479,7 +490,8 @@ def moves(entry, thresholds):
 
 def test_the_checked_points_are_the_middle_entries_of_the_sample():
     tables = sample_tables()
-    assert second_view.checked_point(tables["sg13g2_ebufn_2"], "rise") == Point("rise", 0.3294, 0.1296)
+    assert [second_view.checked_point(tables["sg13g2_ebufn_2"], edge) for edge in ("rise", "fall")] == (
+        CHECKED_POINTS["sg13g2_ebufn_2"])
 
 
 @pytest.mark.parametrize("name", TRISTATE)

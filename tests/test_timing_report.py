@@ -7,10 +7,12 @@ from pathlib import Path
 
 import pytest
 
+from ubet import kit
 from ubet.timing import header as header_module
 from ubet.views import timing_report
 from ubet.views.timing_report import ReportError
 
+ROOT = Path(__file__).resolve().parent.parent
 KIT_LIBERTY = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 CELL = "nokit_ebufn_2"
 
@@ -38,11 +40,23 @@ def disable_summary():
                    "per_cell": {CELL: 25.0}}]
     return {"convention": {"name": "output-fixed", "describe": "the output has moved 10% of VDD"},
             "candidates": candidates, "current_margin": 2.0, "least_pre_edge_ratio": 19.03,
+            "resistances_ohm": {CELL: 34821.43},
             "kit_flatness": {CELL: 0.5422},
             "unseen": {"passed": True, "points": 18, "bound_pct": 5.0, "bound_ps": 2.0, "slews_ns": [0.05, 2.2],
                        "loads_pf_per_drive": [0.0035, 0.25], "per_cell": {CELL: worst}, "misses": []},
             "kit_median": {"passed": True, "overall_pct": 20.49, "entries": 608, "clamped": 76, "bound_pct": 25.0,
                            "per_cell": {CELL: 55.9}}}
+
+
+def direct_points():
+    """Pre-edge ratios of the unseen-point runs; the least of each edge is neither first nor last."""
+    return [{"edge": "rise", "pre_edge_ratio": [29.91, 29.87]}, {"edge": "fall", "pre_edge_ratio": [19.52, 19.61]},
+            {"edge": "rise", "pre_edge_ratio": [29.95, 29.43]}, {"edge": "fall", "pre_edge_ratio": [19.03, 19.55]},
+            {"edge": "rise", "pre_edge_ratio": [29.88, 29.96]}, {"edge": "fall", "pre_edge_ratio": [19.58, 19.49]}]
+
+
+def rise_only(data):
+    data["disable_direct"][CELL] = [point for point in data["disable_direct"][CELL] if point["edge"] == "rise"]
 
 
 def results():
@@ -70,11 +84,12 @@ def results():
                                   "iterations": 100, "seconds": 1.0, "worst": worst}]},
         "capacitance": {"pins": {CELL: {"edges": edges, "second": second}},
                         "z_check": {"bound_ff": 1.5, "passed": True, "rows": z_rows}},
+        "disable_direct": {CELL: direct_points()},
     }
 
 
 def write_folder(folder, data):
-    for name in ("summary", "study", "capacitance"):
+    for name in ("summary", "study", "capacitance", "disable_direct"):
         (folder / f"{name}.json").write_text(json.dumps(data[name]))
     (folder / "arcs").mkdir()
     for group in timing_report.GROUPS + ("three_state_disable",):
@@ -114,7 +129,7 @@ def test_pin_second_simulation_percentages_by_hand(folder, header):
     assert "| nokit_ebufn_2 | TE_B | A=0 | 6.100 | 6.300 | 6.200 | -1.61 | +1.61 |" in text
 
 
-@pytest.mark.parametrize("missing", ["summary.json", "study.json", "capacitance.json",
+@pytest.mark.parametrize("missing", ["summary.json", "study.json", "capacitance.json", "disable_direct.json",
                                      f"arcs/{CELL}.three_state_enable.json"])
 def test_a_missing_result_fails_naming_it(folder, missing):
     (folder / missing).unlink()
@@ -147,11 +162,53 @@ def test_disable_section_gives_the_worst_unseen_point_and_both_medians(folder, h
     text = timing_report.render(timing_report.load(folder), header)
     assert "| nokit_ebufn_2 | +1.50 ps (+1.50%) | 5.00 ps | rise delay at 2.2 ns, 500 fF | 55.9% | 36.1% |" in text
     assert "Kit median: 20.5% over 608 delay entries (76 read at the end of the kit's load index)" in text
-    assert "the least ratio seen in this run was 19.0" in text
+
+
+RULE = ("Every disable point of a cell runs on the pull-resistor bench: Z carries its load and one resistor to the "
+        "rail opposite its driven level, of VDD / (20 x I), where I is the larger threshold current (W/L x 1e-7 A) "
+        "over the transistors of the two output stacks and 20 is the current margin 2 times the least ratio of 10 "
+        "that every disable point must show.")
+STUDY = ("it moved the rising disable delays by +7.9 to +36.6% and their transitions by +22.5 to +50.4% at the first, "
+         "middle and last slew of each cell's rising disable table, where the same runs with the resistor of the rule "
+         "repeated the written entries exactly (the 12 ngspice runs of 2026-12-23 00:36 UTC at tt, ngspice-45, step "
+         "trap-lte-50ps).")
+
+
+def section(text, heading):
+    start = text.index(f"\n{heading}\n")
+    end = text.find("\n## ", start + 1)
+    return text[start:] if end < 0 else text[start:end]
+
+
+@pytest.mark.parametrize("writer", ["report", "convention"])
+def test_the_pull_resistor_rule_and_each_cells_resistor_are_stated(folder, header, writer):
+    # 34821.43 ohm is 34.821 kohm; the least rise (n stack) ratio is 29.43 and the least fall (p stack) 19.03
+    data = timing_report.load(folder)
+    if writer == "report":
+        part = section(timing_report.render(data, header), "## Disable arcs")
+    else:
+        part = section(timing_report.convention_report(data, header), "## Pull resistor")
+    assert RULE in part
+    assert ("| cell | pull resistor kohm | n stack ratio | p stack ratio |\n|---|---|---|---|\n"
+            "| nokit_ebufn_2 | 34.821 | 29.4 | 19.0 |\n") in part
+    assert STUDY in part
+
+
+def test_the_least_ratio_of_each_stack_in_either_order(folder):
+    summary = timing_report.load(folder)["summary"]
+    points = direct_points()
+    backwards = [dict(point, pre_edge_ratio=point["pre_edge_ratio"][::-1]) for point in points[::-1]]
+    for listed in (points, backwards):
+        assert timing_report.pull_resistors(summary, {CELL: listed}) == [(CELL, 34821.43, 29.43, 19.03)]
+
+
+def test_the_minimum_ratio_of_the_rule_is_the_configured_one():
+    config = kit.read_toml(ROOT / "config" / "timing.toml")
+    assert timing_report.MINIMUM_CURRENT_RATIO == config["disable"]["minimum_current_ratio"]
 
 
 def test_convention_study_lists_every_candidate_and_the_choice(folder, header):
-    text = timing_report.convention_report(timing_report.load(folder)["summary"], header)
+    text = timing_report.convention_report(timing_report.load(folder), header)
     assert "| output-fixed | the output has moved | 15.2% | 36% |" in text
     assert "| current-half | the current has fallen | 21.6% | 25% |" in text
     assert "Chosen: `output-fixed`." in text
@@ -159,13 +216,36 @@ def test_convention_study_lists_every_candidate_and_the_choice(folder, header):
 
 
 @pytest.mark.parametrize("change, message", [
+    (lambda d: d["summary"]["disable"].pop("resistances_ohm"), "summary disable: no resistances_ohm"),
+    (lambda d: d["summary"]["disable"]["resistances_ohm"].clear(), "summary disable resistances_ohm: no nokit_ebufn_2"),
+    (lambda d: d["summary"]["disable"]["resistances_ohm"].__setitem__(CELL, 0.0), "0.0 is not above 0"),
+    (lambda d: d["summary"]["disable"].pop("current_margin"), "summary disable: no current_margin"),
+    (lambda d: d["disable_direct"].clear(), "disable_direct.json: no nokit_ebufn_2"),
+    (rise_only, "disable_direct.json nokit_ebufn_2: no fall point"),
+    (lambda d: d["disable_direct"][CELL][1].__setitem__("pre_edge_ratio", []),
+     r"nokit_ebufn_2\[1\] pre_edge_ratio: not a non-empty list"),
+    (lambda d: d["disable_direct"][CELL][0]["pre_edge_ratio"].__setitem__(0, "29.9"), "'29.9' is not a number"),
     (lambda d: d["summary"]["disable"].pop("unseen"), "summary disable: no unseen"),
     (lambda d: d["summary"]["disable"]["convention"].__setitem__("name", "nokit"), "is not a candidate"),
     (lambda d: d["summary"]["disable"]["kit_median"]["per_cell"].clear(), "no nokit_ebufn_2"),
-], ids=["no unseen points", "chosen not a candidate", "no kit median of the cell"])
+], ids=["no resistances", "no resistance of the cell", "zero resistance", "no current margin",
+        "no direct runs of the cell", "no fall point", "no ratio", "text ratio", "no unseen points",
+        "chosen not a candidate", "no kit median of the cell"])
 def test_incomplete_disable_results_fail(tmp_path, header, change, message):
     data = copy.deepcopy(results())
     change(data)
     write_folder(tmp_path, data)
     with pytest.raises(ReportError, match=message):
         timing_report.render(timing_report.load(tmp_path), header)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d["summary"]["disable"].pop("resistances_ohm"), "summary disable: no resistances_ohm"),
+    (rise_only, "disable_direct.json nokit_ebufn_2: no fall point"),
+], ids=["no resistances", "no fall point"])
+def test_a_convention_study_without_the_resistors_fails(tmp_path, header, change, message):
+    data = copy.deepcopy(results())
+    change(data)
+    write_folder(tmp_path, data)
+    with pytest.raises(ReportError, match=message):
+        timing_report.convention_report(timing_report.load(tmp_path), header)

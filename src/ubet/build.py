@@ -1,14 +1,17 @@
 """The library build of one corner: measure, judge, leave out what missed, write the views."""
 
+import json
 import sys
 from pathlib import Path
 
+from ubet import kit as kit_module
+from ubet import ngspice
 from ubet.checks import disable as disable_checks
 from ubet.checks import power, z_capacitance
 from ubet.timing import leakage, liberty_tables
 from ubet.timing import library as measure
 from ubet.timing.library import LibraryError, Stage, read_json
-from ubet.views import liberty
+from ubet.views import liberty, sta_view, verilog
 
 PENDING = Path("signoff/pending")
 SIGNOFF_NAME = "tristate"
@@ -82,7 +85,7 @@ def characterise(build, names, run):
     build.write_json("summary.json", summary)
 
     # our disable checks judge the library as written; a cell that misses is left out and the library rewritten
-    path, _ = write_views(build, run)
+    path, _, misses = write_views(build, run)
     written_tristate = [name for name in summary["written"] if name in tristate]
     checked = disable_checks_of(build, written_tristate, {n: direct[n] for n in written_tristate}, path)
     summary["disable"].update(checked)
@@ -96,7 +99,9 @@ def characterise(build, names, run):
     summary["written"] = written
     build.write_json("summary.json", summary)
     if changed:
-        write_views(build, run)
+        _, _, misses = write_views(build, run)
+    summary["verilog_misses"] = misses
+    build.write_json("summary.json", summary)
     return summary
 
 
@@ -214,27 +219,96 @@ def unlisted(left_out, corner, listed):
     return [absent_key(cell, corner) for cell in sorted(left_out) if absent_key(cell, corner) not in listed]
 
 
+def verilog_key(cell):
+    """The signoff/pending key under which a cell without its Verilog model is listed."""
+    return f"ubet:verilog:{cell}"
+
+
+def unlisted_verilog(misses, listed):
+    """signoff/pending keys that the Verilog misses need and that the list lacks."""
+    return sorted({verilog_key(miss["cell"]) for miss in misses} - set(listed))
+
+
 # the views
 
+def lib_folder(build):
+    return build.folder / "lib" / build.corner.name
+
+
 def liberty_path(build):
-    return build.folder / "lib" / build.corner.name / f"ubet_{build.corner.name}.lib"
+    return lib_folder(build) / f"ubet_{build.corner.name}.lib"
 
 
-def write_liberty(build, records, run, notes):
-    path = liberty_path(build)
+def sta_view_path(build):
+    return lib_folder(build) / f"ubet_{build.corner.name}.sta.lib"
+
+
+def sample_path(build):
+    return lib_folder(build) / f"ubet_{build.corner.name}_sample.lib"
+
+
+def verilog_folder(build):
+    return lib_folder(build) / "verilog"
+
+
+def write_liberty(build, records, run, notes, path=None, writer=liberty.write):
+    path = path or liberty_path(build)
     path.parent.mkdir(parents=True, exist_ok=True)
-    liberty.write(path, build.header, build.corner, records, run, template=build.config["grid"]["template"],
-                  notes=notes)
+    writer(path, build.header, build.corner, records, run, template=build.config["grid"]["template"], notes=notes)
     return path
 
 
+def resistor_notes(build, summary):
+    """The pull-resistor rule of the disable bench and each cell's resistor, for the Liberty comment."""
+    disable = summary.get("disable", {})
+    if "resistances_ohm" not in disable or "current_margin" not in disable:
+        raise LibraryError(f"{build.results / 'summary.json'}: no pull resistances of the disable bench")
+    tristate = [name for name in summary["written"] if name in summary["tristate"]]
+    missing = [name for name in tristate if name not in disable["resistances_ohm"]]
+    if missing:
+        raise LibraryError(f"{build.results / 'summary.json'}: no pull resistance of {', '.join(missing)}")
+    ratio = disable["current_margin"] * build.config["disable"]["minimum_current_ratio"]
+    rule = (f"three_state_disable bench: one pull resistor per cell to the rail opposite the driven level, of "
+            f"VDD / ({ratio:g} x I), I the larger threshold current (W/L x 1e-7 A) of the two output stacks, so the "
+            f"stack of that current carries a little under {ratio:g} times its threshold current before the edge and "
+            f"the other stack more; the resistor is part of the convention")
+    values = ", ".join(f"{name} {disable['resistances_ohm'][name] / 1e3:.3f} kohm" for name in tristate)
+    return [rule, f"pull resistors: {values}"] if tristate else []
+
+
+def verilog_points(build, names):
+    """The stated point of each cell's Verilog delays: the input slew, and the load per drive times the drive."""
+    point = build.config["verilog"]
+    return {name: (point["slew_ns"], point["load_pf_per_drive"] * build.kit.drive(name))
+            for name in names}
+
+
+def sta_view_points(build, names):
+    """The (slew, load) pairs of the OpenSTA view check per tri-state cell."""
+    points = build.config["sta_view"]
+    if len(points["slews_ns"]) != len(points["loads_pf_per_drive"]):
+        raise LibraryError(f"{measure.CONFIG}: [sta_view] has {len(points['slews_ns'])} slews and "
+                           f"{len(points['loads_pf_per_drive'])} loads")
+    return {name: [(slew, load * build.kit.drive(name))
+                   for slew, load in zip(points["slews_ns"], points["loads_pf_per_drive"])] for name in names}
+
+
+def verilog_run(build, summary):
+    """The run named in each Verilog model. Its date and commit are left out because signoff's rebuilt check compares
+    the committed models with the built ones word by word."""
+    corner = build.corner
+    return (f"corner {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temperature:g} C), "
+            f"{ngspice.version()}, kit {kit_module.KIT}, time step {summary['step']['name']}")
+
+
 def write_views(build, run=None):
-    """Liberty (and later views) from the records and summary of an earlier characterisation."""
+    """Liberty, its sample, the OpenSTA view and the Verilog models from the records and summary of an earlier
+    characterisation; returns the Liberty's path, the summary and the Verilog misses."""
     summary_path = build.results / "summary.json"
     if not summary_path.is_file():
         raise LibraryError(f"{summary_path}: no summary; run `ubet library` without --write-only first")
     summary = read_json(summary_path)
-    for key in ("written", "run", "liberty_notes"):
+    for key in ("written", "run", "liberty_notes", "tristate", "step"):
         if key not in summary:
             raise LibraryError(f"{summary_path}: no {key}")
     records = []
@@ -245,4 +319,27 @@ def write_views(build, run=None):
         records.append(read_json(path))
     if not records:
         raise LibraryError(f"{summary_path}: no cell passed, so no Liberty is written")
-    return write_liberty(build, records, run or summary["run"], summary["liberty_notes"]), summary
+    run = run or summary["run"]
+    notes = summary["liberty_notes"] + resistor_notes(build, summary)
+    path = write_liberty(build, records, run, notes)
+
+    # A sample cell that was left out is missing from the sample too, and signoff's rebuilt check then fails on it.
+    sample_cells = build.config["sample"]["cells"]
+    sample = [entry for entry in records if entry["cell"] in sample_cells]
+    if not sample:
+        raise LibraryError(f"no sample cell ({', '.join(sample_cells)}) is in the written library")
+    write_liberty(build, sample, run, notes, sample_path(build))
+    write_liberty(build, records, run, notes, sta_view_path(build), sta_view.write)
+
+    folder = verilog_folder(build)
+    if folder.is_dir():
+        for old in folder.glob("*.v"):
+            old.unlink()
+    folder.mkdir(parents=True, exist_ok=True)
+    _, misses = verilog.write(folder, records, path, verilog_points(build, summary["written"]),
+                              verilog_run(build, summary))
+
+    # the Verilog check reads which models are missing from the summary
+    summary["verilog_misses"] = misses
+    summary_path.write_text(json.dumps(summary, indent=1, sort_keys=True, default=measure.plain) + "\n")
+    return path, summary, misses

@@ -60,7 +60,7 @@ def main(argv=None):
     report.add_argument("--docs", help="also write the reports into this folder (doc)")
 
     check = commands.add_parser("check", help="one of our own checks, with fresh runs")
-    check.add_argument("kind", choices=("z-capacitance", "disable", "mapping", "power"))
+    check.add_argument("kind", choices=("z-capacitance", "disable", "mapping", "power", "verilog", "sta-view"))
     check.add_argument("--corner", required=True)
     check.add_argument("--build", default="build/check", help="run folders of the check's own runs")
     check.add_argument("--library", default="build", help="build folder of the library under check")
@@ -153,16 +153,22 @@ def run_library(arguments):
           + ("none stated" if not facts.disable_convention else "; ".join(facts.disable_convention)))
     names = library_cells(kit)
     if arguments.write_only:
-        path, summary = library_build.write_views(build)
+        path, summary, misses = library_build.write_views(build)
     else:
         print(f"ubet: {len(names)} cells at corner {corner.name} on {arguments.workers} workers", file=sys.stderr)
         run = run_name([corner])
         summary = library_build.characterise(build, names, run)
-        path = build.folder / "lib" / corner.name / f"ubet_{corner.name}.lib"
+        path = library_build.liberty_path(build)
+        misses = summary["verilog_misses"]
     for stage in summary["stages"]:
         print(f"ubet: stage {stage['name']}: {stage['runs']} runs, {stage['points']} points, "
               f"{stage['seconds']:.1f} s")
     print(f"ubet: wrote {path} with {len(summary['written'])} cells")
+    print(f"ubet: wrote {library_build.sta_view_path(build)}, the OpenSTA view")
+    print(f"ubet: wrote {library_build.sample_path(build)}, the sample of "
+          + ", ".join(build.config["sample"]["cells"]))
+    models = sorted(library_build.verilog_folder(build).glob("*.v"))
+    print(f"ubet: wrote {len(models)} Verilog models under {library_build.verilog_folder(build)}")
     data = timing_report.load(build.results)
     reports = [timing_report.write(build.results / "report.md", data, build.header),
                timing_report.write_convention(build.results / "disable_convention.md", data, build.header)]
@@ -181,7 +187,12 @@ def run_library(arguments):
 
     for cell, reasons in sorted(summary["left_out"].items()):
         print(f"ubet: left out {cell}: " + "; ".join(reasons))
-    unlisted = library_build.unlisted(summary["left_out"], corner.name, library_build.pending_keys())
+    for miss in misses:
+        print(f"ubet: Verilog model of {miss['cell']} not written: {miss['path']} {miss['transition']} is "
+              f"{miss['value_ns']:.6f} ns at the stated point")
+    listed = library_build.pending_keys()
+    unlisted = (library_build.unlisted(summary["left_out"], corner.name, listed)
+                + library_build.unlisted_verilog(misses, listed))
     if unlisted:
         print("ubet: error: cells left out and not listed in signoff/pending: " + ", ".join(unlisted),
               file=sys.stderr)
@@ -243,6 +254,8 @@ def run_check(arguments):
         return run_mapping_check(arguments)
     if arguments.kind == "power":
         return run_power_check(arguments)
+    if arguments.kind in ("verilog", "sta-view"):
+        return run_view_check(arguments)
     kit = kit_module.Kit()
     corner = library.corner_of(arguments.corner)
     build = library.Build(kit, corner, library.load_config(), arguments.build, arguments.workers)
@@ -326,6 +339,26 @@ def run_mapping_check(arguments):
         return 1
     print("ubet: mapping check passed")
     return 0
+
+
+def run_view_check(arguments):
+    """The Verilog models or the OpenSTA view of the written library, judged with Icarus or OpenSTA."""
+    from ubet.checks import sta_view, verilog
+
+    kit = kit_module.Kit()
+    corner = library.corner_of(arguments.corner)
+    written = library.Build(kit, corner, library.load_config(), arguments.library, arguments.workers)
+    summary = library.read_json(written.results / "summary.json")
+    path = library_build.liberty_path(written)
+    if arguments.kind == "verilog":
+        absent = {miss["cell"] for miss in summary["verilog_misses"]}
+        names = [name for name in summary["written"] if name not in absent]
+        return verilog.run(library_build.verilog_folder(written), path, names,
+                           library_build.verilog_points(written, names))
+    names = [name for name in summary["written"] if name in summary["tristate"]]
+    folder = Path(arguments.build) / "sta_view" / corner.name
+    return sta_view.run(path, library_build.sta_view_path(written), names,
+                        library_build.sta_view_points(written, names), folder)
 
 
 def run_disable_check(arguments, kit, corner, build):

@@ -320,14 +320,27 @@ class Kit:
         return (len(devices), width, name)
 
 
+def read_toml(path):
+    """A TOML file as a dict; a missing, unreadable or garbled file fails, naming it."""
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise KitError(f"{path}: missing") from None
+    except OSError as error:
+        raise KitError(f"{path}: not readable: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path}: not TOML: {error}") from None
+    except UnicodeDecodeError as error:
+        raise KitError(f"{path}: not TOML: not UTF-8 at byte {error.start}") from None
+
+
 def load_cells(path):
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
+    return read_toml(path)
 
 
 def load_corners(path, names=None):
-    with open(path, "rb") as handle:
-        config = tomllib.load(handle)
+    config = read_toml(path)
     models = Path(os.path.expandvars(config["models"]))
     if "$" in str(models):
         raise KitError(f"{path}: models path {config['models']} names an unset variable")

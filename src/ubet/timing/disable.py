@@ -155,7 +155,12 @@ class DisableGroup:
 
 
 def pull_resistance(stacks, bench, vdd):
-    """The resistor that makes each output stage carry current_margin times ten times its threshold current."""
+    """VDD / (current_margin x minimum_current_ratio x I), I the larger threshold current over both output stacks.
+
+    Before the edge the stack of that current carries a little under current_margin x minimum_current_ratio times
+    its threshold current, as the resistor sees VDD less the stack's drop, and the other stack more, in the ratio
+    of the two threshold currents.
+    """
     largest = max(t.threshold_current for stack in stacks.values() for t in stack)
     return vdd / (bench.current_margin * bench.minimum_current_ratio * largest)
 

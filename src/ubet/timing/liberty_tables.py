@@ -1,4 +1,4 @@
-"""Delay and transition tables of one timing group per cell, read from a Liberty file."""
+"""Delay and transition tables of the timing groups of each cell, read from a Liberty file."""
 
 import math
 from pathlib import Path
@@ -144,20 +144,76 @@ def timing_group(cell, timing_type, templates, where):
         if not isinstance(value, str) or not value:
             raise LibertyTablesError(f"{where}: {name} {value!r} is missing or not a name")
 
+    return dict({"related_pin": related_pin, "timing_sense": timing_sense},
+                **edge_tables(group, timing_type, templates, where))
+
+
+def edge_tables(group, timing_type, templates, where):
+    """Edge -> indices and rows of its delay and transition tables, for the edges that timing_type holds."""
     edges = [edge for edge in EDGES if timing_type.endswith(f"_{edge[0]}")] or list(EDGES)
     kept = {edge for edge, _, _ in edges}
     for edge, delay_name, transition_name in EDGES:
         if edge not in kept and (group.get_groups(delay_name) or group.get_groups(transition_name)):
             raise LibertyTablesError(f"{where}: a group of {timing_type} holds {edge} tables")
 
-    read_group = {"related_pin": related_pin, "timing_sense": timing_sense}
+    found = {}
     for edge, delay_name, transition_name in edges:
         slews, loads, delay = table(group, delay_name, templates, where)
         transition_slews, transition_loads, transition = table(group, transition_name, templates, where)
         if (transition_slews, transition_loads) != (slews, loads):
             raise LibertyTablesError(f"{where}: {transition_name} is not indexed as {delay_name}")
-        read_group[edge] = {"slews_ns": slews, "loads_pf": loads, "delay_ns": delay, "transition_ns": transition}
-    return read_group
+        found[edge] = {"slews_ns": slews, "loads_pf": loads, "delay_ns": delay, "transition_ns": transition}
+    return found
+
+
+# every arc of a cell
+
+def read_arcs(path, cells):
+    """For each named cell, its pins and every timing group of its output pin, in the order of the file.
+
+    Each cell maps to {"inputs", "output", "arcs"}: the input pin names, the output pin name, and per timing group
+    {"related_pin", "timing_type", "timing_sense", "when", "sdf_cond"} with the edges that its timing type holds,
+    each as in read. when and sdf_cond are "" where the group gives none.
+    """
+    if isinstance(cells, str) or not cells:
+        raise LibertyTablesError(f"{path}: cells {cells!r} is not a non-empty list of names")
+    library, templates, source = parse(path)
+    return {cell: cell_arcs(cell_group(library, cell, source), templates, f"{source}: {cell}") for cell in cells}
+
+
+def cell_arcs(cell, templates, where):
+    pins = {}
+    for pin in cell.get_groups("pin"):
+        name = plain(pin.args[0]) if len(pin.args) == 1 else None
+        direction = plain(attribute(pin, "direction", where))
+        if not isinstance(name, str) or direction not in ("input", "output") or name in pins:
+            raise LibertyTablesError(f"{where}: pin {name!r} with direction {direction!r}")
+        pins[name] = (direction, pin)
+    outputs = [name for name, (direction, _) in pins.items() if direction == "output"]
+    if len(outputs) != 1:
+        raise LibertyTablesError(f"{where}: {len(outputs)} output pins, expected 1")
+    output = outputs[0]
+    where = f"{where} pin {output}"
+
+    arcs = []
+    for group in pins[output][1].get_groups("timing"):
+        arc = {name: plain(attribute(group, name, where)) for name in ("related_pin", "timing_type", "timing_sense")}
+        for name, value in arc.items():
+            if not isinstance(value, str) or not value:
+                raise LibertyTablesError(f"{where}: timing group with {name} {value!r}")
+        label = f"{where} {arc['related_pin']} {arc['timing_type']}"
+        for name in ("when", "sdf_cond"):
+            value = plain(attribute(group, name, label))
+            if value is not None and (not isinstance(value, str) or not value):
+                raise LibertyTablesError(f"{label}: {name} {value!r} is not a condition")
+            arc[name] = value or ""
+        if arc["when"]:
+            label = f"{label} when {arc['when']}"
+        arcs.append(dict(arc, **edge_tables(group, arc["timing_type"], templates, label)))
+    if not arcs:
+        raise LibertyTablesError(f"{where}: no timing group")
+    return {"inputs": [name for name, (direction, _) in pins.items() if direction == "input"], "output": output,
+            "arcs": arcs}
 
 
 def table(timing, name, templates, where):

@@ -5,7 +5,6 @@ import math
 import re
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -33,8 +32,7 @@ class Stage:
 
 
 def load_config(path=CONFIG):
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
+    return kit_module.read_toml(path)
 
 
 def corner_entry(config, name):

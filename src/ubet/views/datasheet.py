@@ -14,6 +14,7 @@ from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
 from ubet.views import plots
+from ubet.views.timing_report import n_stack_study, pull_resistor_rule
 
 EDGES = ("rise", "fall")
 FIGURES = (("delay", "delay_ns", "delay"), ("transition", "transition_ns", "slew"))
@@ -102,6 +103,8 @@ class Cell:
     gaps: tuple
     unseen: dict | None
     kit_median: float | None
+    pull_ohm: float | None = None
+    pre_edge: tuple | None = None
 
 
 @dataclass(frozen=True)
@@ -123,6 +126,7 @@ class Datasheet:
     second_step: str
     convention: str
     energy_note: str
+    current_margin: float
     cells: tuple
     checks: tuple
     left_out: dict
@@ -160,6 +164,8 @@ def load(folder):
     chosen = text(need(convention, "name", f"{where} disable convention"), f"{where} disable convention name")
     unseen = need(disable, "unseen", f"{where} disable")
     kit = need(disable, "kit_median", f"{where} disable")
+    margin = field(disable, "current_margin", f"{where} disable", positive)
+    resistances = need(disable, "resistances_ohm", f"{where} disable")
 
     cells = {}
     for name in written:
@@ -174,6 +180,7 @@ def load(folder):
     second = second_view(read(folder / "second_view.json"), corner, drivers, (chosen, describe))
     capacitance = read(folder / "capacitance.json")
     power = read(folder / "power.json")
+    direct = read(folder / "disable_direct.json")
 
     for name in drivers:
         worst = need(need(unseen, "per_cell", f"{where} disable unseen"), name, f"{where} disable unseen per_cell")
@@ -181,12 +188,34 @@ def load(folder):
                              f"{where} disable kit_median per_cell"), f"{where} disable kit_median per_cell {name}")
         cells[name] = replace(cells[name], gaps=second["cells"][name],
                               unseen=unseen_entry(worst, f"{where} disable unseen per_cell {name}"),
-                              kit_median=median)
+                              kit_median=median,
+                              pull_ohm=field(resistances, name, f"{where} disable resistances_ohm", positive),
+                              pre_edge=pre_edge_ratios(need(direct, name, "disable_direct.json"),
+                                                       f"disable_direct.json {name}"))
 
     checks = (z_check(capacitance), unseen_check(unseen), kit_check(kit), leakage_check(power),
               energy_check(power), second["check"])
-    return Datasheet(corner, run, second["run"], second["step"], describe, energy_note, tuple(cells.values()),
-                     checks, {cell: list(misses) for cell, misses in left_out.items()})
+    return Datasheet(corner, run, second["run"], second["step"], describe, energy_note, margin,
+                     tuple(cells.values()), checks, {cell: list(misses) for cell, misses in left_out.items()})
+
+
+def pre_edge_ratios(points, where):
+    """The least pre-edge current ratio of the n stack (rise points) and the p stack (fall points)."""
+    least = {}
+    for index, point in enumerate(entries(points, where)):
+        at = f"{where}[{index}]"
+        edge = field(point, "edge", at, text)
+        if edge not in EDGES:
+            raise DatasheetError(f"{at} edge: {edge!r} is not rise or fall")
+        ratios = need(point, "pre_edge_ratio", at)
+        if not isinstance(ratios, list) or not ratios:
+            raise DatasheetError(f"{at} pre_edge_ratio: not a non-empty list")
+        least[edge] = min(least.get(edge, math.inf),
+                          *(positive(ratio, f"{at} pre_edge_ratio[{k}]") for k, ratio in enumerate(ratios)))
+    missing = [edge for edge in EDGES if edge not in least]
+    if missing:
+        raise DatasheetError(f"{where}: no {missing[0]} point")
+    return least["rise"], least["fall"]
 
 
 def read(path):
@@ -595,7 +624,8 @@ def sections(data, header, plots_in):
     lines += table(("cell", "function", "high impedance when", "area um2", "arcs"),
                    [(cell.name, cell.function, cell.three_state or "-", f"{cell.area:g}", len(cell.arcs))
                     for cell in data.cells])
-    found = [Section(f"Datasheet, corner {data.corner}", lines + [""], [])]
+    lines += [""] + pull_resistor_part(data)
+    found = [Section(f"Datasheet, corner {data.corner}", lines, [])]
     edges = bins([gap for cell in data.cells for gap in gaps_ps(cell.gaps)] or [0.0])
     for cell in data.cells:
         found.append(cell_section(cell, data, header, edges, plots_in))
@@ -626,6 +656,20 @@ def design(data, header):
             "output stage falls below its own constant-current threshold current; it is never written to Liberty. "
             "The errors of our own checks close the datasheet. Capacitances are in fF, times in ps, energies in fJ "
             "and leakage in pW.", ""]
+
+
+def pull_resistor_part(data):
+    drivers = [cell for cell in data.cells if cell.three_state]
+    lines = ["## Pull resistor of the disable bench", ""]
+    if not drivers:
+        return lines + ["No tri-state cell is written, so no disable bench was used.", ""]
+    lines += [pull_resistor_rule(data.current_margin) + " The table gives each cell's resistor and the least ratio "
+              "of each stack in the unseen-point runs of the library build; the n stack conducts before a rise edge "
+              "and the p stack before a fall.", ""]
+    lines += table(("cell", "pull resistor kohm", "n stack ratio", "p stack ratio"),
+                   [(cell.name, f"{cell.pull_ohm / 1e3:.3f}", f"{cell.pre_edge[0]:.1f}", f"{cell.pre_edge[1]:.1f}")
+                    for cell in drivers])
+    return lines + ["", n_stack_study(), ""]
 
 
 def cell_section(cell, data, header, edges, plots_in):
@@ -703,7 +747,10 @@ def disable_part(cell, data, header):
              f"Convention: the delay runs from {start} until {data.convention}. Our unseen-point check found a "
              f"worst error of {worst['error_ps']:+.2f} ps ({worst['error_pct']:+.2f}%, {worst['allowed_ps']:.2f} ps "
              f"allowed) at the {worst['edge']} {worst['figure']}, {point_text(worst['slew_ns'], worst['load_pf'])}; "
-             f"the median error against the kit's shipped disable tables is {cell.kit_median:.1f}%.", "",
+             f"the median error against the kit's shipped disable tables is {cell.kit_median:.1f}%. The bench's "
+             f"pull resistor is {cell.pull_ohm / 1e3:.3f} kohm; before the edge the n stack carried at least "
+             f"{cell.pre_edge[0]:.1f} times its threshold current and the p stack at least {cell.pre_edge[1]:.1f} "
+             "times.", "",
              f"Second view: all {len(cell.gaps)} points of the disable tables. The gap is "
              "the moment at which the last conducting transistor falls below its threshold current, less the "
              "Liberty delay at the same point; a positive gap means the stage still conducts at the convention's "

@@ -191,7 +191,9 @@ def _cell(record, corner, position):
 
     tables = [table for arc in written for table in arc["tables"]]
     max_transition = _time(max(table["slews"][-1] for table in tables), f"{name}: max_transition")
-    max_capacitance = _capacitance(max(table["loads"][-1] for table in tables), f"{name}: max_capacitance")
+    # the largest load that every table covers, so that OpenSTA extrapolates no table below max_capacitance; the
+    # tables of the OpenSTA view end at different loads for rise and fall
+    max_capacitance = _capacitance(min(table["loads"][-1] for table in tables), f"{name}: max_capacitance")
 
     return {
         "name": name,

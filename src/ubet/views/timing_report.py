@@ -1,10 +1,20 @@
 """The timing report of one corner: header facts, time-step study, grids, capacitances and cells written."""
 
 import json
+import math
 from pathlib import Path
 
 GROUPS = ("combinational", "three_state_enable")
 EDGES = ("rise", "fall")
+
+# the minimum_current_ratio of the timing configuration's [disable] table, which the summary does not hold
+MINIMUM_CURRENT_RATIO = 10
+
+# The pull resistor sized on the n stack for the rising edge, against the resistor of the rule: a study outside the
+# build, at the first, middle and last slew of each written rising disable table, with the table's convention.
+N_STACK_RUNS = "the 12 ngspice runs of 2026-12-23 00:36 UTC at tt, ngspice-45, step trap-lte-50ps"
+N_STACK_DELAY_PCT = (7.9, 36.6)
+N_STACK_TRANSITION_PCT = (22.5, 50.4)
 
 
 class ReportError(ValueError):
@@ -15,7 +25,7 @@ def load(folder):
     """The JSON results of one corner's library build; a missing or garbled file fails, naming it."""
     folder = Path(folder)
     data = {}
-    for name in ("summary", "study", "capacitance"):
+    for name in ("summary", "study", "capacitance", "disable_direct"):
         data[name] = read(folder / f"{name}.json")
     if (folder / "power.json").is_file():
         data["power"] = read(folder / "power.json")
@@ -71,7 +81,7 @@ def render(data, header, signoff=None):
     lines += grids(data["arcs"], summary)
     lines += pins(capacitance)
     lines += z_capacitance(capacitance)
-    lines += disable_section(summary)
+    lines += disable_section(summary, data["disable_direct"])
     lines += power_section(data.get("power"))
     lines += cells_written(summary)
     if signoff:
@@ -275,7 +285,7 @@ def write(path, data, header, signoff=None):
 
 
 def write_convention(path, data, header):
-    return put(path, convention_report(data["summary"], header))
+    return put(path, convention_report(data, header))
 
 
 def put(path, text):
@@ -287,7 +297,68 @@ def put(path, text):
 
 # disable arcs
 
-def disable_section(summary):
+def pull_resistors(summary, direct):
+    """Resistance (ohm) and least pre-edge ratio of each stack of every written tri-state cell."""
+    found = need(summary, "disable", "summary")
+    resistances = need(found, "resistances_ohm", "summary disable")
+    rows = []
+    for cell in [name for name in need(summary, "tristate", "summary") if name in summary["written"]]:
+        resistance = number(need(resistances, cell, "summary disable resistances_ohm"), f"resistances_ohm {cell}")
+        if not resistance > 0:
+            raise ReportError(f"summary disable resistances_ohm {cell}: {resistance!r} is not above 0")
+        points = need(direct, cell, "disable_direct.json")
+        if not isinstance(points, list):
+            raise ReportError(f"disable_direct.json {cell}: not a list")
+        least = {}
+        for index, point in enumerate(points):
+            where = f"disable_direct.json {cell}[{index}]"
+            edge = need(point, "edge", where)
+            if edge not in EDGES:
+                raise ReportError(f"{where} edge: {edge!r} is not rise or fall")
+            ratios = need(point, "pre_edge_ratio", where)
+            if not isinstance(ratios, list) or not ratios:
+                raise ReportError(f"{where} pre_edge_ratio: not a non-empty list")
+            values = [number(ratio, f"{where} pre_edge_ratio") for ratio in ratios]
+            least[edge] = min(least.get(edge, math.inf), *values)
+        for edge in EDGES:
+            if edge not in least:
+                raise ReportError(f"disable_direct.json {cell}: no {edge} point")
+        rows.append((cell, resistance, least["rise"], least["fall"]))
+    return rows
+
+
+def pull_resistor_rule(current_margin):
+    """The rule of the disable bench's pull resistor, in two sentences."""
+    factor = current_margin * MINIMUM_CURRENT_RATIO
+    return (f"Every disable point of a cell runs on the pull-resistor bench: Z carries its load and one resistor to "
+            f"the rail opposite its driven level, of VDD / ({factor:g} x I), where I is the larger threshold current "
+            f"(W/L x 1e-7 A) over the transistors of the two output stacks and {factor:g} is the current margin "
+            f"{current_margin:g} times the least ratio of {MINIMUM_CURRENT_RATIO:g} that every disable point must "
+            f"show. The stack of that current carries a little under {factor:g} times its threshold current before "
+            "the edge, and the other stack more.")
+
+
+def n_stack_study():
+    """The figures of the resistor sized on the n stack, with their run."""
+    return (f"The resistor is part of the convention: sized on the n stack instead (its threshold current in place "
+            f"of I), it moved the rising disable delays by +{N_STACK_DELAY_PCT[0]:g} to +{N_STACK_DELAY_PCT[1]:g}% and "
+            f"their transitions by +{N_STACK_TRANSITION_PCT[0]:g} to +{N_STACK_TRANSITION_PCT[1]:g}% at the first, "
+            "middle and last slew of each cell's rising disable table, where the same runs with the resistor of the "
+            f"rule repeated the written entries exactly ({N_STACK_RUNS}).")
+
+
+def pull_resistor_lines(summary, direct):
+    found = need(summary, "disable", "summary")
+    margin = number(need(found, "current_margin", "summary disable"), "summary disable current_margin")
+    rows = [(cell, f"{resistance / 1e3:.3f}", f"{n_ratio:.1f}", f"{p_ratio:.1f}")
+            for cell, resistance, n_ratio, p_ratio in pull_resistors(summary, direct)]
+    lines = [pull_resistor_rule(margin) + " The n stack conducts before a rise edge and the p stack before a fall; "
+             "the table gives the least ratio of each over the unseen-point runs of this build.", ""]
+    lines += table(("cell", "pull resistor kohm", "n stack ratio", "p stack ratio"), rows)
+    return lines + ["", n_stack_study(), ""]
+
+
+def disable_section(summary, direct):
     found = need(summary, "disable", "summary")
     convention = need(found, "convention", "summary disable")
     kit = need(found, "kit_median", "summary disable")
@@ -306,11 +377,8 @@ def disable_section(summary):
                      f"{number(need(chosen['per_cell'], cell, 'summary disable candidate'), cell):.1f}%"))
     lines = ["## Disable arcs", "",
              f"Convention (from the study in `doc/disable_convention.md`): the delay runs from the enable pin's 50% "
-             f"point until {convention['describe']}. It is written into the Liberty as a comment. Every disable "
-             "point runs on the pull-resistor bench: Z carries its load and a resistor to the rail opposite its "
-             "driven level, sized so that each transistor of the conducting output stage carries "
-             f"{found['current_margin']:g} times ten times its threshold current (W/L x 1e-7 A) before the edge; "
-             f"the least ratio seen in this run was {number(found['least_pre_edge_ratio'], 'ratio'):.1f}.", ""]
+             f"point until {convention['describe']}. It is written into the Liberty as a comment.", ""]
+    lines += pull_resistor_lines(summary, direct)
     lines += table(("cell", "worst unseen-point error", "allowed", "at", "kit median", "study median"), rows)
     lines += ["", f"Unseen points: {unseen['points']} direct runs at fixed off-grid points "
                   f"({', '.join(f'{s:g}' for s in unseen['slews_ns'])} ns by "
@@ -323,8 +391,9 @@ def disable_section(summary):
     return lines
 
 
-def convention_report(summary, header):
+def convention_report(data, header):
     """doc/disable_convention.md: the study of candidate disable conventions."""
+    summary = data["summary"]
     found = need(summary, "disable", "summary")
     candidates = need(found, "candidates", "summary disable")
     cells = need(summary, "tristate", "summary")
@@ -342,7 +411,9 @@ def convention_report(summary, header):
              "three_state_disable tables at the same slew and load (bilinear; a load outside the shipped index is "
              "read at its nearest end). The candidate with the least median error over all entries is used for "
              "every disable table.", "",
-             "## Candidates", ""]
+             "## Pull resistor", ""]
+    lines += pull_resistor_lines(summary, data["disable_direct"])
+    lines += ["## Candidates", ""]
     lines += table(("candidate", "measured until", "median error") + tuple(cells), rows)
     chosen = need(found, "convention", "summary disable")["name"]
     lines += ["", f"Chosen: `{chosen}`.", "",

@@ -1,0 +1,608 @@
+"""The Verilog writer and our Verilog check on the Liberty of tests/cases/verilog, Icarus playing one model, and
+the real tt build where it exists."""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ubet import kit as kit_module
+from ubet.checks import verilog as verilog_check
+from ubet.timing import header as header_module
+from ubet.timing import liberty_tables
+from ubet.timing.liberty_tables import LibertyTablesError
+from ubet.views import liberty
+from ubet.views import verilog
+from ubet.views.verilog import VerilogError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "verilog"
+CASE_LIBERTY = CASES / "cells.lib"
+BENCH = CASES / "ebufn_bench.v"
+FAULT = ROOT / "tests" / "faults" / "verilog_enable_in_to_z.patch"
+TIMING_TOML = ROOT / "config" / "timing.toml"
+SHIPPED = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+RUN = "test run: made-up records, no simulator"
+
+EBUFN = "case_ebufn_2"
+MUX = "case_mux2_1"
+CELLS = [EBUFN, MUX]
+POINTS = {EBUFN: (0.1173, 0.0094), MUX: (0.1173, 0.0047)}
+TRI_STATE = ("01", "10", "0z", "z1", "1z", "z0")
+
+# Indices of each table of the case cells; the point of POINTS lies inside every one and off its grid.
+INDICES = {
+    (EBUFN, "A", "rise"): ([0.02, 0.08, 0.16, 0.5], [0.002, 0.006, 0.012, 0.05]),
+    (EBUFN, "A", "fall"): ([0.03, 0.1, 0.25, 0.7], [0.0025, 0.007, 0.015, 0.06]),
+    (EBUFN, "enable", "rise"): ([0.015, 0.09, 0.2, 0.6], [0.003, 0.008, 0.02, 0.07]),
+    (EBUFN, "enable", "fall"): ([0.018, 0.095, 0.21, 0.65], [0.0028, 0.0085, 0.021, 0.075]),
+    (EBUFN, "disable", "rise"): ([0.025, 0.1, 0.3, 0.8], [0.001, 0.005, 0.03, 0.09]),
+    (EBUFN, "disable", "fall"): ([0.022, 0.11, 0.32, 0.85], [0.0015, 0.0055, 0.032, 0.095]),
+}
+MUX_INDEX = ([0.02, 0.07, 0.15, 0.45], [0.001, 0.003, 0.008, 0.03])
+
+
+# made-up records
+
+def rows(slews, loads, base, bend):
+    """base + 0.6 s + 5 l + bend s l + 0.4 s^2 at 6 decimals: no two corners of a grid cell are equal."""
+    return [[round(base + 0.6 * s + 5.0 * l + bend * s * l + 0.4 * s * s, 6) for l in loads] for s in slews]
+
+
+def edge(slews, loads, base):
+    return {"slews_ns": list(slews), "loads_pf": list(loads), "delay_ns": rows(slews, loads, base, 3.0),
+            "transition_ns": rows(slews, loads, base / 2.0, 1.0)}
+
+
+def arc(related_pin, timing_type, sense, rise, fall, when="", sdf_cond=""):
+    return {"related_pin": related_pin, "pin": None, "timing_type": timing_type, "timing_sense": sense,
+            "when": when, "sdf_cond": sdf_cond, "rise": rise, "fall": fall, "energy": None}
+
+
+def input_pin(value):
+    return {"direction": "input", "capacitance_pf": value, "rise_capacitance_pf": value,
+            "fall_capacitance_pf": value, "rise_capacitance_range_pf": [value, value],
+            "fall_capacitance_range_pf": [value, value]}
+
+
+def leakage(inputs):
+    states = []
+    for number in range(2 ** len(inputs)):
+        levels = [(number >> (len(inputs) - 1 - i)) & 1 for i in range(len(inputs))]
+        when = "&".join(pin if level else f"!{pin}" for pin, level in zip(inputs, levels))
+        states.append({"when": when, "value": 100.0 + 10.0 * number})
+    return {"cell_leakage_power": sum(state["value"] for state in states) / len(states), "states": states}
+
+
+def ebufn_record():
+    tables = {(kind, side): edge(*INDICES[(EBUFN, kind, side)], base)
+              for (kind, side), base in {("A", "rise"): 0.011, ("A", "fall"): 0.023, ("enable", "rise"): 0.017,
+                                         ("enable", "fall"): 0.031, ("disable", "rise"): 0.041,
+                                         ("disable", "fall"): 0.007}.items()}
+    arcs = [arc("A", "combinational", "positive_unate", tables[("A", "rise")], tables[("A", "fall")]),
+            arc("TE_B", "three_state_enable", "negative_unate", tables[("enable", "rise")],
+                tables[("enable", "fall")]),
+            arc("TE_B", "three_state_disable", "positive_unate", tables[("disable", "rise")],
+                tables[("disable", "fall")])]
+    return {"cell": EBUFN, "corner": "tt", "area_um2": 12.5, "function": "A", "three_state": "TE_B", "output": "Z",
+            "pins": {"A": input_pin(0.0021), "TE_B": input_pin(0.0034),
+                     "Z": {"direction": "output", "capacitance_pf": 0.0052, "rise_capacitance_pf": 0.0052,
+                           "fall_capacitance_pf": 0.0052}},
+            "arcs": [dict(entry, pin="Z") for entry in arcs], "leakage": leakage(["A", "TE_B"])}
+
+
+def mux_record():
+    states = [("A0", "!A1&!S", "A1 == 1'b0 && S == 1'b0", 0.013), ("A0", "A1&!S", "A1 == 1'b1 && S == 1'b0", 0.019),
+              ("A1", "!A0&S", "A0 == 1'b0 && S == 1'b1", 0.027), ("A1", "A0&S", "A0 == 1'b1 && S == 1'b1", 0.033),
+              ("S", "!A0&A1", "A0 == 1'b0 && A1 == 1'b1", 0.037), ("S", "A0&!A1", "A0 == 1'b1 && A1 == 1'b0", 0.043)]
+    arcs = [arc(pin, "combinational", "negative_unate" if when == "A0&!A1" else "positive_unate",
+                edge(*MUX_INDEX, base), edge(*MUX_INDEX, base + 0.005), when, sdf_cond)
+            for pin, when, sdf_cond, base in states]
+    return {"cell": MUX, "corner": "tt", "area_um2": 18.75, "function": "(A0&!S)|(A1&S)", "three_state": None,
+            "output": "X", "pins": {"A0": input_pin(0.0018), "A1": input_pin(0.0019), "S": input_pin(0.0031),
+                                    "X": {"direction": "output"}},
+            "arcs": [dict(entry, pin="X") for entry in arcs], "leakage": leakage(["A0", "A1", "S"])}
+
+
+def records():
+    return [ebufn_record(), mux_record()]
+
+
+def header_and_corner():
+    return header_module.read(os.path.expandvars(SHIPPED)), kit_module.load_corners(TIMING_TOML, ["tt"])[0]
+
+
+def write_case():
+    """Rewrites tests/cases/verilog/cells.lib with the Liberty writer."""
+    header, corner = header_and_corner()
+    liberty.write(CASE_LIBERTY, header, corner, records(), RUN)
+
+
+def liberty_of(folder, changed):
+    header, corner = header_and_corner()
+    path = folder / "changed.lib"
+    liberty.write(path, header, corner, changed, RUN)
+    return path
+
+
+@pytest.fixture
+def models(tmp_path):
+    folder = tmp_path / "models"
+    paths, misses = verilog.write(folder, records(), CASE_LIBERTY, POINTS, RUN)
+    assert misses == [] and [path.name for path in paths] == [f"{cell}.v" for cell in CELLS]
+    return folder
+
+
+def edited(folder, cell, old, new, count=1):
+    path = folder / f"{cell}.v"
+    text = path.read_text()
+    assert text.count(old) == count, old
+    path.write_text(text.replace(old, new))
+
+
+def path_line(folder, cell, label):
+    lines = [line.strip() for line in (folder / f"{cell}.v").read_text().splitlines()
+             if line.strip().startswith(label + " = (")]
+    assert len(lines) == 1
+    return lines[0]
+
+
+def delays_of(line):
+    return line.split(" = (")[1].rstrip(");").split(", ")
+
+
+def judged(folder, points=POINTS, liberty_path=CASE_LIBERTY):
+    return verilog_check.check(folder, liberty_path, CELLS, points)
+
+
+# the case Liberty
+
+def test_case_liberty_is_the_liberty_writers():
+    header, corner = header_and_corner()
+    assert CASE_LIBERTY.read_text() == liberty.render(header, corner, records(), RUN), \
+        "rewrite tests/cases/verilog/cells.lib: python tests/test_verilog.py"
+
+
+def test_corners_of_every_grid_cell_differ():
+    for record in records():
+        for entry in record["arcs"]:
+            for side in ("rise", "fall"):
+                values = entry[side]["delay_ns"]
+                for i in range(len(values) - 1):
+                    for j in range(len(values[0]) - 1):
+                        corners = {values[i][j], values[i + 1][j], values[i][j + 1], values[i + 1][j + 1]}
+                        assert len(corners) == 4
+
+
+def test_reader_gives_every_arc_with_its_conditions():
+    read = liberty_tables.read_arcs(CASE_LIBERTY, CELLS)
+    assert (read[EBUFN]["inputs"], read[EBUFN]["output"]) == (["A", "TE_B"], "Z")
+    assert [(entry["related_pin"], entry["timing_type"], entry["timing_sense"], entry["when"], entry["sdf_cond"])
+            for entry in read[EBUFN]["arcs"]] == [("A", "combinational", "positive_unate", "", ""),
+                                                  ("TE_B", "three_state_enable", "negative_unate", "", ""),
+                                                  ("TE_B", "three_state_disable", "positive_unate", "", "")]
+    assert read[EBUFN]["arcs"][2]["fall"]["delay_ns"] == ebufn_record()["arcs"][2]["fall"]["delay_ns"]
+    assert [(entry["when"], entry["sdf_cond"]) for entry in read[MUX]["arcs"]][:2] == [
+        ("!A1&!S", "A1 == 1'b0 && S == 1'b0"), ("A1&!S", "A1 == 1'b1 && S == 1'b0")]
+
+
+def test_reader_fails_a_cell_without_timing_groups(tmp_path):
+    text = CASE_LIBERTY.read_text()
+    start = text.index(f"cell ({MUX})")
+    path = tmp_path / "no_timing.lib"
+    path.write_text(text[:start] + re.sub(r"      timing \(\) \{\n.*?\n      \}\n", "", text[start:], flags=re.S))
+    with pytest.raises(LibertyTablesError, match=re.escape(f"{path}: {MUX} pin X: no timing group")):
+        liberty_tables.read_arcs(path, CELLS)
+
+
+# the written models
+
+def test_written_set_passes(models, capsys):
+    result = judged(models)
+    assert result.passed, result.messages
+    assert result.messages == []
+    assert len(result.rows) == 2 + 6 + 6 * 2
+    assert all(row.passed and abs(row.difference_fs) <= 0.5 for row in result.rows)
+    assert verilog_check.run(models, CASE_LIBERTY, CELLS, POINTS) == 0
+    assert capsys.readouterr().out.splitlines()[-1].startswith("ubet: Verilog check passed")
+
+
+def test_ebufn_model_text(models):
+    lines = (models / f"{EBUFN}.v").read_text().splitlines()
+    assert lines[0] == (f"// {EBUFN} from cells.lib: delays at input slew 0.117300 ns and external load 0.009400 pF; "
+                        f"{RUN}")
+    assert lines[1] == "// Generated by ubet library (module ubet.views.verilog); do not edit."
+    assert "01 and 10 repeat z1 and z0 because TE_B never moves Z between 0 and 1" in lines[3]
+    assert "`timescale 1ns/1fs" in lines
+    assert "  bufif0 (Z, A, TE_B);" in lines
+    rise, fall = delays_of(path_line(models, EBUFN, "(A => Z)"))
+    six = delays_of(path_line(models, EBUFN, "(TE_B => Z)"))
+    assert (six[0], six[1]) == (six[3], six[5])
+    assert len(set(six[2:])) == 4 and rise != fall
+
+
+def test_mux_model_has_the_consensus_term_and_conditions(models):
+    text = (models / f"{MUX}.v").read_text()
+    assert ("  not (S_inverted, S);\n  and (term_1, A0, S_inverted);\n  and (term_2, A1, S);\n"
+            "  and (term_3, A0, A1);\n  or (X, term_1, term_2, term_3);\n") in text
+    assert "    if (A1 == 1'b0 && S == 1'b0) (A0 => X) = (" in text
+    assert "    if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (" in text
+
+
+# faults in the written files
+
+def failing(result):
+    return {(row.cell, row.path, row.transition) for row in result.rows if not row.passed}
+
+
+def test_rise_and_fall_exchanged_on_one_path_fail(models):
+    line = path_line(models, EBUFN, "(A => Z)")
+    rise, fall = delays_of(line)
+    edited(models, EBUFN, line, f"(A => Z) = ({fall}, {rise});")
+    result = judged(models)
+    assert not result.passed
+    assert failing(result) == {(EBUFN, "(A => Z)", "rise"), (EBUFN, "(A => Z)", "fall")}
+
+
+def test_0z_and_z0_exchanged_fail(models):
+    line = path_line(models, EBUFN, "(TE_B => Z)")
+    six = delays_of(line)
+    six[2], six[5] = six[5], six[2]
+    edited(models, EBUFN, line, f"(TE_B => Z) = ({', '.join(six)});")
+    result = judged(models)
+    assert not result.passed
+    assert failing(result) == {(EBUFN, "(TE_B => Z)", "0z"), (EBUFN, "(TE_B => Z)", "z0")}
+
+
+def test_a_missing_path_fails(models):
+    edited(models, MUX, "    " + path_line(models, MUX, "if (A0 == 1'b1 && S == 1'b1) (A1 => X)") + "\n", "")
+    result = judged(models)
+    assert not result.passed
+    assert result.messages == [f"{models / MUX}.v: no path if (A0 == 1'b1 && S == 1'b1) (A1 => X) for its "
+                               f"Liberty arcs"]
+
+
+def test_an_extra_path_without_arc_fails(models):
+    edited(models, EBUFN, "  endspecify", "    if (TE_B == 1'b1) (A => Z) = (0.100000, 0.100000);\n  endspecify")
+    result = judged(models)
+    assert not result.passed
+    assert result.messages == [f"{models / EBUFN}.v: path if (TE_B == 1'b1) (A => Z) has no Liberty arc"]
+
+
+def test_a_condition_other_than_the_sdf_cond_fails(models):
+    edited(models, MUX, "if (A1 == 1'b0 && S == 1'b0) (A0 => X)", "if (S == 1'b0 && A1 == 1'b0) (A0 => X)")
+    result = judged(models)
+    assert not result.passed
+    assert [message.split(": ", 1)[1] for message in result.messages] == [
+        "no path if (A1 == 1'b0 && S == 1'b0) (A0 => X) for its Liberty arcs",
+        "path if (S == 1'b0 && A1 == 1'b0) (A0 => X) has no Liberty arc"]
+
+
+def test_the_tri_state_path_with_two_delays_fails(models):
+    line = path_line(models, EBUFN, "(TE_B => Z)")
+    edited(models, EBUFN, line, f"(TE_B => Z) = ({', '.join(delays_of(line)[:2])});")
+    result = judged(models)
+    assert result.messages == [f"{models / EBUFN}.v: (TE_B => Z) carries 2 delays, expected 6"]
+
+
+def test_a_negative_written_delay_fails(models):
+    line = path_line(models, EBUFN, "(A => Z)")
+    rise, fall = delays_of(line)
+    edited(models, EBUFN, line, f"(A => Z) = (-{rise}, {fall});")
+    result = judged(models)
+    assert not result.passed
+    assert result.messages == [f"{models / EBUFN}.v: (A => Z) rise is negative, -{rise} ns"]
+
+
+def test_a_missing_module_file_fails(models):
+    (models / f"{MUX}.v").unlink()
+    result = judged(models)
+    assert not result.passed
+    assert result.messages == [f"{models / MUX}.v: model file missing"]
+
+
+def test_a_garbled_file_fails(models):
+    path = models / f"{EBUFN}.v"
+    text = path.read_text()
+    path.write_text(text[:text.index("  specify") + 20])
+    result = judged(models)
+    assert not result.passed and all(row.cell == MUX for row in result.rows)
+    assert len(result.messages) == 2
+    assert result.messages[0].startswith(f"{path}: iverilog -gspecify -Wall exited with ")
+    assert result.messages[1] == f"{path}: 1 module headers and 0 endmodule lines, expected one module"
+
+
+def test_an_unparsed_specify_line_fails(models):
+    edited(models, EBUFN, "  endspecify", "    specparam PATHPULSE$ = 0;\n  endspecify")
+    result = judged(models)
+    assert not result.passed
+    assert result.messages == [f"{models / EBUFN}.v: unparsed line in the specify block: "
+                               f"'specparam PATHPULSE$ = 0;'"]
+
+
+def test_an_icarus_warning_fails(models):
+    edited(models, EBUFN, "  bufif0 (Z, A, TE_B);", "  buf (copy, A);\n  bufif0 (Z, copy, TE_B);")
+    result = judged(models)
+    assert not result.passed
+    assert len(result.messages) == 1
+    assert "exited with 0 and printed" in result.messages[0] and "implicit definition of wire" in result.messages[0]
+
+
+def test_a_picosecond_timescale_fails(models):
+    edited(models, EBUFN, "`timescale 1ns/1fs", "`timescale 1ns/1ps")
+    result = judged(models)
+    assert result.messages == [f"{models / EBUFN}.v: no line `timescale 1ns/1fs"]
+
+
+def test_a_first_line_of_another_point_fails(models):
+    edited(models, MUX, "external load 0.004700 pF", "external load 0.004800 pF")
+    result = judged(models)
+    assert result.messages == [f"{models / MUX}.v: the first line states load 0.004800, expected 0.004700"]
+
+
+def test_missing_iverilog_fails(models, monkeypatch):
+    monkeypatch.setenv("PATH", str(models))
+    result = judged(models)
+    assert result == verilog_check.Result(False, [], ["iverilog is not on PATH"])
+
+
+def test_missing_or_garbled_liberty_fails(models, tmp_path):
+    assert not judged(models, liberty_path=tmp_path / "nokit.lib").passed
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(CASE_LIBERTY.read_text()[:3000])
+    result = judged(models, liberty_path=garbled)
+    assert not result.passed and result.rows == []
+
+
+def test_run_of_a_failed_check_says_so(models, capsys):
+    (models / f"{MUX}.v").unlink()
+    assert verilog_check.run(models, CASE_LIBERTY, CELLS, POINTS) == 1
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert last == f"ubet: Verilog check failed: {models / MUX}.v: model file missing"
+
+
+@pytest.mark.parametrize("first, second, cell", [(0.1000004, 0.0999997, "a"), (0.1000003, 0.0999996, "b")])
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_difference_is_the_largest_in_either_order(first, second, cell, order):
+    rows = [verilog_check.Row("a", "(A => Z)", "rise", first, 0.1, True),
+            verilog_check.Row("b", "(A => Z)", "fall", second, 0.1, True)]
+    assert verilog_check.worst([rows[i] for i in order]).cell == cell
+
+
+# the point
+
+def past(points, cell, slew=None, load=None):
+    changed = dict(points)
+    changed[cell] = (slew or points[cell][0], load or points[cell][1])
+    return changed
+
+
+@pytest.mark.parametrize("slew, message", [
+    (0.500001, "case_ebufn_2: (A => Z) combinational cell_rise index_1 (input slew): the point 0.500001 ns is not "
+               "strictly inside [0.02, 0.5]"),
+    (0.08, "case_ebufn_2: (A => Z) combinational cell_rise index_1 (input slew): the point 0.08 ns lies on the grid "
+           "line 0.08"),
+    (0.08008, "lies on the grid line 0.08"),
+    (0.080079, "lies on the grid line 0.08"),
+], ids=["past the last index", "on an index", "at the on-grid limit", "just inside the on-grid limit"])
+def test_the_writer_refuses_a_point_past_the_range_or_on_the_grid(tmp_path, slew, message):
+    points = past(POINTS, EBUFN, slew=slew)
+    with pytest.raises(VerilogError, match=re.escape(message)):
+        verilog.write(tmp_path, records(), CASE_LIBERTY, points, RUN)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_a_point_just_off_the_on_grid_limit_is_written_and_passes(tmp_path):
+    points = past(POINTS, EBUFN, slew=0.080081)
+    paths, misses = verilog.write(tmp_path, records(), CASE_LIBERTY, points, RUN)
+    assert len(paths) == 2 and misses == []
+    result = judged(tmp_path, points)
+    assert result.passed, result.messages
+
+
+def test_a_load_past_the_last_index_fails_in_the_writer(tmp_path):
+    with pytest.raises(VerilogError, match=re.escape("case_mux2_1: if (A1 == 1'b0 && S == 1'b0) (A0 => X) "
+                                                     "combinational cell_rise index_2 (load): the point 0.030001 pF "
+                                                     "is not strictly inside [0.001, 0.03]")):
+        verilog.write(tmp_path, records(), CASE_LIBERTY, past(POINTS, MUX, load=0.030001), RUN)
+
+
+@pytest.mark.parametrize("slew, fault", [
+    (0.500001, "(A => Z) combinational cell_rise index_1 (input slew): the point 0.500001 is not strictly "
+               "inside [0.02, 0.5]"),
+    (0.08, "(A => Z) combinational cell_rise index_1 (input slew): the point 0.08 lies on the grid line 0.08"),
+    (0.08008, "(A => Z) combinational cell_rise index_1 (input slew): the point 0.08008 lies on the grid line 0.08"),
+], ids=["past the last index", "on an index", "at the on-grid limit"])
+def test_the_check_fails_a_point_past_the_range_or_on_the_grid(tmp_path, slew, fault):
+    """Models written at a point off the grid, judged at another whose first line is edited to match."""
+    verilog.write(tmp_path, records(), CASE_LIBERTY, POINTS, RUN)
+    edited(tmp_path, EBUFN, "input slew 0.117300 ns", f"input slew {slew:.6f} ns")
+    result = judged(tmp_path, past(POINTS, EBUFN, slew=slew))
+    assert not result.passed
+    assert f"{EBUFN}: {fault}" in result.messages
+
+
+def test_lookup_by_hand_in_the_last_interval_of_both_axes(tmp_path):
+    slews, loads = INDICES[(EBUFN, "A", "rise")]
+    values = ebufn_record()["arcs"][0]["rise"]["delay_ns"]
+    slew, load = 0.41, 0.0315
+    # last intervals [0.16, 0.5] and [0.012, 0.05]
+    assert slews[-2] < slew < slews[-1] and loads[-2] < load < loads[-1]
+    slew_weight = (0.41 - 0.16) / (0.5 - 0.16)
+    load_weight = (0.0315 - 0.012) / (0.05 - 0.012)
+    corners = (values[2][2], values[3][2], values[3][3], values[2][3])
+    assert len(set(corners)) == 4
+    hand = ((1 - slew_weight) * (1 - load_weight) * corners[0] + slew_weight * (1 - load_weight) * corners[1]
+            + slew_weight * load_weight * corners[2] + (1 - slew_weight) * load_weight * corners[3])
+
+    points = past(POINTS, EBUFN, slew=slew, load=load)
+    verilog.write(tmp_path, records(), CASE_LIBERTY, points, RUN)
+    rise, _ = delays_of(path_line(tmp_path, EBUFN, "(A => Z)"))
+    assert rise == f"{hand:.6f}"
+    result = judged(tmp_path, points)
+    assert result.passed, result.messages
+    row = next(row for row in result.rows if row.path == "(A => Z)" and row.transition == "rise")
+    assert abs(row.lookup - hand) < 1e-12
+
+
+# writer refusals
+
+def test_a_negative_delay_at_the_point_is_a_miss(tmp_path):
+    changed = records()
+    table = changed[0]["arcs"][0]["fall"]["delay_ns"]
+    # the grid cell of the point: slews 0.1 to 0.25, loads 0.007 to 0.015
+    table[1][1], table[2][1], table[1][2], table[2][2] = -0.004, -0.003, -0.002, 0.001
+    path = liberty_of(tmp_path, changed)
+    folder = tmp_path / "models"
+    folder.mkdir()
+    (folder / f"{EBUFN}.v").write_text("stale\n")
+    paths, misses = verilog.write(folder, changed, path, POINTS, RUN)
+    assert [entry.name for entry in paths] == [f"{MUX}.v"]
+    assert not (folder / f"{EBUFN}.v").exists()
+    assert len(misses) == 1
+    miss = misses[0]
+    assert (miss["cell"], miss["path"], miss["transition"]) == (EBUFN, "(A => Z)", "fall")
+    slew_weight, load_weight = (0.1173 - 0.1) / 0.15, (0.0094 - 0.007) / 0.008
+    hand = ((1 - slew_weight) * (1 - load_weight) * -0.004 + slew_weight * (1 - load_weight) * -0.003
+            + slew_weight * load_weight * 0.001 + (1 - slew_weight) * load_weight * -0.002)
+    assert hand < 0 and abs(miss["value_ns"] - hand) < 1e-12
+
+
+def test_records_other_than_the_liberty_fail(tmp_path):
+    changed = records()
+    changed[1]["arcs"] = changed[1]["arcs"][:-1]
+    with pytest.raises(VerilogError, match="case_mux2_1: the record's arcs .* are not the Liberty's"):
+        verilog.write(tmp_path, changed, CASE_LIBERTY, POINTS, RUN)
+
+
+@pytest.mark.parametrize("points, message", [
+    ({EBUFN: POINTS[EBUFN]}, "case_mux2_1: point None is not"),
+    (past(POINTS, MUX, load=0.00470001), "case_mux2_1: point load_pf 0.00470001 has more than 6 decimals"),
+    (past(POINTS, MUX, slew=-0.1), "case_mux2_1: point slew_ns -0.1 is not a positive number"),
+])
+def test_a_missing_or_garbled_point_fails(tmp_path, points, message):
+    with pytest.raises(VerilogError, match=re.escape(message)):
+        verilog.write(tmp_path, records(), CASE_LIBERTY, points, RUN)
+
+
+@pytest.mark.parametrize("run", ["", "two\nlines", None])
+def test_a_run_that_is_not_one_line_fails(tmp_path, run):
+    with pytest.raises(VerilogError, match="the run must be one non-empty line"):
+        verilog.write(tmp_path, records(), CASE_LIBERTY, POINTS, run)
+
+
+def test_a_missing_liberty_fails_in_the_writer(tmp_path):
+    with pytest.raises(VerilogError, match="nokit.lib: Liberty file missing"):
+        verilog.write(tmp_path, records(), tmp_path / "nokit.lib", POINTS, RUN)
+
+
+# gates from the Liberty function
+
+@pytest.mark.parametrize("function, three_state, inputs, output, wires, instances", [
+    ("!A", None, ["A"], "Y", [], [("not", ("Y", "A"))]),
+    ("A", None, ["A"], "X", [], [("buf", ("X", "A"))]),
+    ("!(A&B)", None, ["A", "B"], "Y", [], [("nand", ("Y", "A", "B"))]),
+    ("!((A1&A2)|B1)", None, ["A1", "A2", "B1"], "Y", ["term_1"],
+     [("and", ("term_1", "A1", "A2")), ("nor", ("Y", "term_1", "B1"))]),
+    ("A", "TE_B", ["A", "TE_B"], "Z", [], [("bufif0", ("Z", "A", "TE_B"))]),
+    ("!A", "TE_B", ["A", "TE_B"], "Z", [], [("notif0", ("Z", "A", "TE_B"))]),
+    ("A", "!EN", ["A", "EN"], "Z", [], [("bufif1", ("Z", "A", "EN"))]),
+], ids=["inv", "buf", "nand2", "a21oi", "ebufn", "einvn", "active high enable"])
+def test_gates_of_each_function(function, three_state, inputs, output, wires, instances):
+    assert verilog.gates(function, three_state, inputs, output, "nokit") == (wires, instances)
+
+
+@pytest.mark.parametrize("function", ["(A0&!S)|(A1&S)", "(A1&S)|(A0&!S)", "(S&A1)|(!S&A0)"])
+def test_the_mux_gets_its_consensus_term_in_any_order(function):
+    wires, instances = verilog.gates(function, None, ["A0", "A1", "S"], "X", "nokit")
+    assert instances == [("not", ("S_inverted", "S")), ("and", ("term_1", "A0", "S_inverted")),
+                         ("and", ("term_2", "A1", "S")), ("and", ("term_3", "A0", "A1")),
+                         ("or", ("X", "term_1", "term_2", "term_3"))]
+
+
+def test_consensus_adds_nothing_without_opposed_pins():
+    assert verilog.consensus_terms([frozenset({("A", 1), ("B", 1)}), frozenset({("C", 1)})]) == []
+    assert verilog.consensus_terms([frozenset({("A", 1)}), frozenset({("A", 0), ("B", 1)})]) == \
+        [frozenset({("B", 1)})]
+
+
+@pytest.mark.parametrize("function, message", [
+    ("A^B", "has no gate primitive"),
+    ("A&nokit", "nokit is not an input pin"),
+    ("A&(", "is not a Liberty expression"),
+])
+def test_a_function_without_gates_fails(function, message):
+    with pytest.raises(VerilogError, match=re.escape(message)):
+        verilog.gates(function, None, ["A", "B"], "Y", "nokit")
+
+
+# Icarus plays the written model
+
+def test_icarus_plays_the_written_ebufn_delays_at_1_fs(models, tmp_path):
+    program = tmp_path / "bench.vvp"
+    compiled = subprocess.run(["iverilog", "-gspecify", "-Wall", "-o", str(program), str(models / f"{EBUFN}.v"),
+                               str(BENCH)], capture_output=True, text=True)
+    assert compiled.returncode == 0 and compiled.stdout + compiled.stderr == "", compiled.stderr
+    played = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=tmp_path)
+    assert played.returncode == 0, played.stderr
+    events = [line.split() for line in played.stdout.splitlines() if re.fullmatch(r"\d+ (A|TE_B|Z) [01xz]", line)]
+
+    # each change of Z after 1 ns follows one input edge; Z before and after name the tri-state position
+    observed = []
+    level, last_edge = None, None
+    for time, name, value in events:
+        time = int(time)
+        if name != "Z":
+            last_edge = (time, name) if time >= 1_000_000 else None
+            continue
+        if last_edge is not None:
+            start, pin = last_edge
+            key = ("(A => Z)", "rise" if value == "1" else "fall") if pin == "A" else ("(TE_B => Z)", level + value)
+            observed.append((key, time - start))
+        level = value
+
+    written = {}
+    for label, names in (("(A => Z)", ("rise", "fall")), ("(TE_B => Z)", TRI_STATE)):
+        for name, text in zip(names, delays_of(path_line(models, EBUFN, label))):
+            written[(label, name)] = round(float(text) * 1e6)
+    assert [key for key, _ in observed] == [("(A => Z)", "rise"), ("(A => Z)", "fall"), ("(TE_B => Z)", "0z"),
+                                            ("(TE_B => Z)", "z0"), ("(A => Z)", "rise"), ("(TE_B => Z)", "1z"),
+                                            ("(TE_B => Z)", "z1")]
+    assert observed == [(key, written[key]) for key, _ in observed]
+
+
+# planted fault
+
+def test_enable_in_to_z_patch_fails_the_check(tmp_path):
+    assert FAULT.read_text().startswith("Deliberate test bug, not a fix")
+    shutil.copytree(ROOT / "src", tmp_path / "src", ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run(["patch", "-p1"], input=FAULT.read_text(), text=True, cwd=tmp_path, capture_output=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    folder = tmp_path / "models"
+    (tmp_path / "records.json").write_text(json.dumps(records()))
+    script = ("import json, sys\n"
+              "from ubet.views import verilog\n"
+              "assert verilog.__file__.startswith(sys.argv[1]), verilog.__file__\n"
+              "records = json.loads(open(sys.argv[2]).read())\n"
+              "points = {cell: tuple(point) for cell, point in json.loads(sys.argv[4]).items()}\n"
+              "paths, misses = verilog.write(sys.argv[3], records, sys.argv[5], points, 'patched run')\n"
+              "assert len(paths) == 2 and not misses\n")
+    written = subprocess.run([sys.executable, "-c", script, str(tmp_path / "src"), str(tmp_path / "records.json"),
+                              str(folder), json.dumps(POINTS), str(CASE_LIBERTY)],
+                             env=dict(os.environ, PYTHONPATH=str(tmp_path / "src")), capture_output=True, text=True)
+    assert written.returncode == 0, written.stderr
+
+    result = judged(folder)
+    assert not result.passed
+    assert result.messages == []
+    assert failing(result) == {(EBUFN, "(TE_B => Z)", transition) for transition in TRI_STATE}
+
+
+if __name__ == "__main__":
+    write_case()

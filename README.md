@@ -19,12 +19,19 @@ capacitance with the driver off. Disable delays follow the convention chosen by 
 `doc/disable_convention.md`. The header follows the conventions of the kit's `sg13g2_stdcell_typ_1p20V_25C`
 Liberty; every table comes from our own runs on grids refined until the interpolation between points holds.
 A cell that misses one of our checks is left out of the library and must stand in `signoff/pending` with its
-error. `lib/ubet_tt.lib` is the committed copy of the library. `ubet datasheet --corner tt` writes the
-datasheet under `build/datasheet/` (Markdown, PDF and plots): per cell its pins, arcs, delay and slew against
-load, leakage and internal energy, and for the tri-state cells the disable convention beside a second view of
-disable time (when the last conducting transistor of the output stage falls below its threshold current), which
-is never written to Liberty. `doc/datasheet.md` is its committed copy. Verilog specify blocks, SDF and timed
-paths follow in release 0.3; what is not built yet is listed in `signoff/pending`.
+error. `ubet datasheet --corner tt` writes the datasheet under `build/datasheet/` (Markdown, PDF and plots): per cell
+its pins, arcs, delay and slew against load, leakage and internal energy, and for the tri-state cells the disable
+convention beside a second view of disable time (when the last conducting transistor of the output stage falls below
+its threshold current), which is never written to Liberty. `doc/datasheet.md` is its committed copy.
+
+Release 0.3 writes the files that integrators load next to the Liberty. `ubet library` also writes the OpenSTA
+view `ubet_tt.sta.lib`, whose tri-state load indices are raised by each driver's own Z capacitance, because OpenSTA
+counts that capacitance in the net's load while our tables are indexed by the external capacitor. Users time with
+the OpenSTA view; signoff judges the library. It also writes one Verilog model per cell (gate primitives and a
+specify block under `timescale 1ns/1fs`), whose delays are our lookup in the written Liberty at the point stated in
+`config/timing.toml`. `lib/` holds a sample of the library (the full header and two cells) and the eleven Verilog
+models. SDF of the bus, its Icarus playback and the timed paths follow; what is not built yet is listed in
+`signoff/pending`.
 
 ## Set-up
 
@@ -37,12 +44,13 @@ On a fresh machine, from the repository root:
 progress lines, and writes the device page, its PDF and one plot per method and corner under
 `build/device/`. It then builds the tt library: `build/lib/tt/ubet_tt.lib`, with the measured records,
 the time-step study and the timing report under `build/timing/tt/`. Each stage prints its run count and
-time. `make` then runs our checks on the library it wrote (`make check`: Z capacitance, disable arcs, power
-and Yosys mapping, each on fresh runs) and signoff on both configurations (`make signoff`); it fails unless
+time. `make` then runs our checks on the library it wrote (`make check`: Z capacitance, disable arcs and power on
+fresh runs, Yosys mapping, the Verilog models and the OpenSTA view) and signoff on both configurations (`make signoff`); it fails unless
 every check passes and each signoff run ends in `SIGNOFF PASS`, or `SIGNOFF OPEN` with every miss on
 `signoff/pending`. Last, it writes the datasheet (`make datasheet`). `make test` runs the tests. `make page` rewrites the committed `doc/device_page.md` from a
 fresh run; after `make`, `make report` rewrites `doc/timing_report.md` and `doc/disable_convention.md` with
-signoff's figures and `doc/datasheet.md`, and `make sample` copies the library to `lib/`. Each names the run that made it.
+signoff's figures and `doc/datasheet.md`, and `make sample` copies the library's sample and the Verilog models to
+`lib/`. Each names the run that made it.
 `bench/` times the library build against the ngspice solve time of the same points.
 
 All named packages (numpy, scipy, matplotlib, liberty-parser, jinja2, pytest) are served by PyPI.
@@ -55,6 +63,8 @@ All named packages (numpy, scipy, matplotlib, liberty-parser, jinja2, pytest) ar
 | `$PDK_ROOT/ihp-sg13g2` | cells, models and the Process Specification |
 | `signoff` | the project's sign-off: `signoff run signoff/devices.toml` and `signoff run signoff/tristate.toml` |
 | Yosys | our mapping check of `tests/cases/bus/` with the written library |
+| OpenSTA 3.1.0 (`sta`) | our check of the OpenSTA view: `report_dcalc` on one driver, Tcl under `sta/` |
+| Icarus Verilog 13 (`iverilog -gspecify`, `vvp`) | our Verilog check compiles each model; tests play the models |
 
 Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 all that failed stands in `signoff/pending`.
@@ -63,19 +73,21 @@ all that failed stands in `signoff/pending`.
 
 | path | holds |
 |---|---|
-| `src/ubet/` | the package: `kit`, `plan`, `decks`, `ngspice`, `devices/`, `timing/`, `checks/`, `views/`, `cli` |
+| `src/ubet/` | the package: `kit`, `plan`, `decks`, `ngspice`, `devices/` and `timing/` (measure), `checks/` (judge), `views/` (write), `build` (the library build above them), `cli` |
 | `src/ubet/templates/` | SPICE deck templates |
 | `config/` | cell selection, device corners, timing corners, grid, bench and time-step candidates |
+| `sta/` | Tcl scripts for OpenSTA |
 | `signoff/` | signoff configuration and the pending list |
 | `tests/` | tests; `tests/faults/` holds deliberate test-bug patches |
 | `doc/` | design review, the device page and the timing report (both generated) |
-| `lib/` | the committed tt Liberty, generated by `ubet library` and copied by `make sample` |
+| `lib/` | the committed sample of the tt Liberty and the Verilog models, generated by `ubet library` and copied by `make sample` |
 | `bench/` | the benchmark of the library build against the ngspice solve time |
 
 `ubet device` writes its run folders under `build/runs/`, and one JSON table per corner, the page,
 its PDF and the plots under `build/device/`. `ubet library` writes its run folders under
-`build/runs/<corner>/<cell>/`, its results under `build/timing/<corner>/` and the Liberty under
-`build/lib/<corner>/`; `ubet library --write-only` rewrites the views from those results without new
-runs. `ubet check z-capacitance|disable|power|mapping --corner tt` run our own checks on fresh runs, against the
-written Liberty. `ubet report --corner tt --signoff build/signoff/tristate/report.json` rewrites the timing
+`build/runs/<corner>/<cell>/`, its results under `build/timing/<corner>/` and the views under
+`build/lib/<corner>/` (the Liberty, the OpenSTA view, the sample and `verilog/<cell>.v`); `ubet library --write-only`
+rewrites the views from those results without new runs. `ubet check z-capacitance|disable|power --corner tt` run our
+own checks on fresh runs, and `ubet check mapping|verilog|sta-view --corner tt` judge the written views with Yosys,
+Icarus and OpenSTA. `ubet report --corner tt --signoff build/signoff/tristate/report.json` rewrites the timing
 report with signoff's figures. `.ci/run` is the CI job.

@@ -6,10 +6,11 @@ the second view of disable time in the form that the datasheet accepts.
 
 | file | holds |
 |---|---|
-| `summary.json` | three written cells, one left out, the disable convention, unseen-point and kit-median figures |
+| `summary.json` | three written cells, one left out, the disable convention, the pull resistors, unseen-point and kit-median figures |
 | `records/case_ebufn_2.json`, `records/case_einvn_2.json` | tri-state records in the form of `tests/cases/liberty/case_ebufn_2.json`, with enable, disable and data arcs |
 | `records/case_mux2_1.json` | a logic record with two `when` arcs whose tables share exactly three slews |
 | `capacitance.json`, `power.json` | the rows of the Z capacitance, leakage and energy checks |
+| `disable_direct.json` | the pre-edge current ratios of the unseen-point runs of both tri-state cells, unequal within each stack |
 | `second_view.json` | one gap per disable table point of both tri-state cells, and a check of two entries |
 
 Table entries follow `d + a s + b l + c s l` with different `d` per arc and edge, so no two corners of a table
