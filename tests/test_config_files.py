@@ -78,3 +78,25 @@ def test_a_folder_in_place_of_the_file_fails_naming_it(tmp_path):
 def test_the_config_files_as_committed_are_read():
     for name in COMMANDS:
         assert kit.read_toml(ROOT / name)
+
+
+@pytest.mark.parametrize("name", ["config/corners.toml", "config/timing.toml"])
+@pytest.mark.parametrize("key", ["vdd", "temp"])
+def test_a_corner_without_a_key_fails_naming_the_file(project, capsys, name, key):
+    path = project / name
+    path.write_text(re.sub(rf"(?m)^{key} = .*\n", "", path.read_text(), count=1))
+    assert error_line(capsys, COMMANDS[name]) == f"ubet: error: {name}: [[corner]] 1 has no {key}"
+
+
+def test_a_corner_with_a_garbled_value_fails_naming_the_file(project, capsys):
+    path = project / "config/timing.toml"
+    path.write_text(re.sub(r"(?m)^vdd = .*$", 'vdd = "high"', path.read_text(), count=1))
+    assert error_line(capsys, COMMANDS["config/timing.toml"]).startswith(
+        "ubet: error: config/timing.toml: [[corner]] 1 is garbled: ")
+
+
+def test_a_file_without_corners_fails_naming_it(project, capsys):
+    path = project / "config/corners.toml"
+    path.write_text(re.sub(r"(?ms)^\[\[corner\]\].*", "", path.read_text()))
+    assert error_line(capsys, COMMANDS["config/corners.toml"]) == (
+        "ubet: error: config/corners.toml: no models path or no [[corner]] table")

@@ -341,15 +341,22 @@ def load_cells(path):
 
 def load_corners(path, names=None):
     config = read_toml(path)
+    if "models" not in config or "corner" not in config:
+        raise KitError(f"{path}: no models path or no [[corner]] table")
     models = Path(os.path.expandvars(config["models"]))
     if "$" in str(models):
         raise KitError(f"{path}: models path {config['models']} names an unset variable")
     corners = []
-    for entry in config["corner"]:
-        libraries = tuple((str(models / file), section) for file, section in entry["libraries"])
-        includes = tuple(str(models / file) for file in entry.get("includes", []))
-        corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                              float(entry["temp"]), libraries, includes))
+    for number, entry in enumerate(config["corner"]):
+        try:
+            libraries = tuple((str(models / file), section) for file, section in entry["libraries"])
+            includes = tuple(str(models / file) for file in entry.get("includes", []))
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                  float(entry["temp"]), libraries, includes))
+        except KeyError as error:
+            raise KitError(f"{path}: [[corner]] {number + 1} has no {error.args[0]}") from None
+        except (TypeError, ValueError) as error:
+            raise KitError(f"{path}: [[corner]] {number + 1} is garbled: {error}") from None
     if names:
         known = {c.name for c in corners}
         unknown = [n for n in names if n not in known]
