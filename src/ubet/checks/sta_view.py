@@ -201,10 +201,20 @@ def input_edges(sense, timing_type, edge, where):
 
 
 def read_groups(path, cells):
+    """Timing type -> cell -> its one timing group of that type, from one reading of the library."""
     try:
-        return {timing_type: liberty_tables.read(path, cells, timing_type) for timing_type in TIMING_TYPES}
+        read = liberty_tables.read_arcs(path, cells)
     except LibertyTablesError as error:
         raise CheckError(str(error)) from None
+    groups = {timing_type: {} for timing_type in TIMING_TYPES}
+    for cell in cells:
+        for timing_type in TIMING_TYPES:
+            found = [arc for arc in read[cell]["arcs"] if arc["timing_type"] == timing_type]
+            if len(found) != 1:
+                raise CheckError(f"{path}: {cell} pin {read[cell]['output']}: {len(found)} timing groups of "
+                                 f"{timing_type}, expected 1")
+            groups[timing_type][cell] = found[0]
+    return groups
 
 
 def table_of(groups, cell, timing_type, edge, where):
