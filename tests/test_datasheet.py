@@ -108,19 +108,20 @@ GARBLED = [
      "summary.json disable unseen per_cell: no case_einvn_2"),
     ("summary.json", lambda d: d["disable"]["kit_median"]["per_cell"].__setitem__("case_ebufn_2", "55.9"),
      "summary.json disable kit_median per_cell case_ebufn_2: '55.9' is not a number"),
-    ("summary.json", lambda d: d["disable"].pop("resistances_ohm"), "summary.json disable: no resistances_ohm"),
+    ("summary.json", lambda d: d["disable"].pop("resistances_ohm"), "summary disable: no resistances_ohm"),
     ("summary.json", lambda d: d["disable"]["resistances_ohm"].pop("case_einvn_2"),
-     "summary.json disable resistances_ohm: no case_einvn_2"),
+     "summary disable resistances_ohm: no case_einvn_2"),
     ("summary.json", lambda d: d["disable"]["resistances_ohm"].__setitem__("case_ebufn_2", 0.0),
-     "summary.json disable resistances_ohm case_ebufn_2: 0.0 is not above 0"),
-    ("summary.json", lambda d: d["disable"].pop("current_margin"), "summary.json disable: no current_margin"),
+     "summary disable resistances_ohm case_ebufn_2: 0.0 is not above 0"),
+    ("summary.json", lambda d: d["disable"].pop("current_margin"), "summary disable: no current_margin"),
+    ("summary.json", lambda d: d["disable"].pop("minimum_current_ratio"), "summary disable: no minimum_current_ratio"),
     ("disable_direct.json", lambda d: d.pop("case_einvn_2"), "disable_direct.json: no case_einvn_2"),
     ("disable_direct.json", lambda d: d.__setitem__("case_einvn_2", d["case_einvn_2"][1::2]),
      "disable_direct.json case_einvn_2: no fall point"),
     ("disable_direct.json", lambda d: d["case_ebufn_2"][2].__setitem__("pre_edge_ratio", []),
      r"disable_direct.json case_ebufn_2\[2\] pre_edge_ratio: not a non-empty list"),
     ("disable_direct.json", lambda d: d["case_ebufn_2"][3]["pre_edge_ratio"].__setitem__(1, "19.5"),
-     r"disable_direct.json case_ebufn_2\[3\] pre_edge_ratio\[1\]: '19.5' is not a number"),
+     r"disable_direct.json case_ebufn_2\[3\] pre_edge_ratio: '19.5' is not a number"),
     ("disable_direct.json", lambda d: d["case_ebufn_2"][0].__setitem__("edge", "up"),
      r"disable_direct.json case_ebufn_2\[0\] edge: 'up' is not rise or fall"),
     ("summary.json", lambda d: d["tristate"].remove("case_einvn_2"),
@@ -398,19 +399,6 @@ def test_the_pull_resistor_section_states_the_rule_and_each_cells_resistor(text)
             and "(the 12 ngspice runs of 2026-12-23 00:36 UTC at tt, ngspice-45, step trap-lte-50ps)" in part)
     assert ("The bench's pull resistor is 52.703 kohm; before the edge the n stack carried at least 19.6 times its "
             "threshold current and the p stack at least 12.7 times.") in section(text, "case_einvn_2")
-
-
-def test_the_least_ratio_of_each_stack_in_either_order():
-    points = json_of(CASE / "disable_direct.json")["case_einvn_2"]
-    backwards = [dict(point, pre_edge_ratio=point["pre_edge_ratio"][::-1]) for point in points[::-1]]
-    for listed in (points, backwards):
-        assert datasheet.pre_edge_ratios(listed, "case_einvn_2") == (19.63, 12.66)
-
-
-def test_a_ratio_of_zero_fails():
-    points = [{"edge": "rise", "pre_edge_ratio": [19.6]}, {"edge": "fall", "pre_edge_ratio": [12.7, 0.0]}]
-    with pytest.raises(DatasheetError, match=r"nokit\[1\] pre_edge_ratio\[1\]: 0.0 is not above 0"):
-        datasheet.pre_edge_ratios(points, "nokit")
 
 
 # the document

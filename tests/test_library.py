@@ -63,8 +63,7 @@ def build_folder(tmp_path, summary=None, records=(), sample=("case_ebufn_2", "ca
     for name in records:
         (results / "records").mkdir(exist_ok=True)
         (results / "records" / f"{name}.json").write_text((RECORDS / f"{name}.json").read_text())
-    config = {"grid": {"template": "TIMING_DELAY_7x7ds1"}, "sample": {"cells": sample},
-              "disable": {"minimum_current_ratio": 10.0}, "verilog": {"slew_ns": 0.1173, "load_pf_per_drive": 0.0047}}
+    config = {"grid": {"template": "TIMING_DELAY_7x7ds1"}, "sample": {"cells": sample}, "verilog": {"slew_ns": 0.1173, "load_pf_per_drive": 0.0047}}
     return SimpleNamespace(
         results=results, folder=tmp_path / "build", corner=kit.load_corners(TIMING_TOML, ["tt"])[0],
         header=header.read(os.path.expandvars(SHIPPED)), config=config,
@@ -75,7 +74,7 @@ def summary(written):
     return {"run": RUN, "corner": "tt", "cells": ["case_ebufn_2", "case_einvn_2"], "written": written,
             "tristate": ["case_ebufn_2", "case_einvn_2"], "left_out": {},
             "liberty_notes": ["three_state_disable: a note of the test"], "step": {"name": "trap-lte-50ps"},
-            "disable": {"current_margin": 2.0, "resistances_ohm": {"case_ebufn_2": 34821.4, "case_einvn_2": 34821.4}}}
+            "disable": {"current_margin": 2.0, "minimum_current_ratio": 10.0, "resistances_ohm": {"case_ebufn_2": 34821.4, "case_einvn_2": 34821.4}}}
 
 
 def test_write_views_of_a_summary_without_notes_fails_naming_it(tmp_path):
@@ -198,7 +197,7 @@ def test_resistor_notes_give_the_rule_and_each_written_cell(tmp_path):
     assert values == "pull resistors: case_einvn_2 34.821 kohm"
 
 
-@pytest.mark.parametrize("change", ["no-resistances", "no-cell", "no-margin"])
+@pytest.mark.parametrize("change", ["no-resistances", "no-cell", "no-margin", "no-ratio"])
 def test_resistor_notes_without_a_resistance_fail(tmp_path, change):
     build = build_folder(tmp_path)
     found = summary(["case_ebufn_2", "case_einvn_2"])
@@ -206,8 +205,10 @@ def test_resistor_notes_without_a_resistance_fail(tmp_path, change):
         del found["disable"]["resistances_ohm"]
     elif change == "no-cell":
         del found["disable"]["resistances_ohm"]["case_einvn_2"]
-    else:
+    elif change == "no-margin":
         del found["disable"]["current_margin"]
+    else:
+        del found["disable"]["minimum_current_ratio"]
     with pytest.raises(LibraryError, match="pull resistance"):
         library_build.resistor_notes(build, found)
 

@@ -7,7 +7,6 @@ from pathlib import Path
 
 import pytest
 
-from ubet import kit
 from ubet.timing import header as header_module
 from ubet.views import timing_report
 from ubet.views.timing_report import ReportError
@@ -39,7 +38,7 @@ def disable_summary():
                   {"name": "current-half", "describe": "the current has fallen", "median_pct": 21.6, "entries": 42,
                    "per_cell": {CELL: 25.0}}]
     return {"convention": {"name": "output-fixed", "describe": "the output has moved 10% of VDD"},
-            "candidates": candidates, "current_margin": 2.0, "least_pre_edge_ratio": 19.03,
+            "candidates": candidates, "current_margin": 2.0, "minimum_current_ratio": 10.0, "least_pre_edge_ratio": 19.03,
             "resistances_ohm": {CELL: 34821.43},
             "kit_flatness": {CELL: 0.5422},
             "unseen": {"passed": True, "points": 18, "bound_pct": 5.0, "bound_ps": 2.0, "slews_ns": [0.05, 2.2],
@@ -202,9 +201,23 @@ def test_the_least_ratio_of_each_stack_in_either_order(folder):
         assert timing_report.pull_resistors(summary, {CELL: listed}) == [(CELL, 34821.43, 29.43, 19.03)]
 
 
-def test_the_minimum_ratio_of_the_rule_is_the_configured_one():
-    config = kit.read_toml(ROOT / "config" / "timing.toml")
-    assert timing_report.MINIMUM_CURRENT_RATIO == config["disable"]["minimum_current_ratio"]
+def test_a_ratio_of_zero_fails(folder):
+    summary = timing_report.load(folder)["summary"]
+    points = direct_points()
+    points[3] = dict(points[3], pre_edge_ratio=[19.03, 0.0])
+    with pytest.raises(ReportError, match=r"nokit_ebufn_2\[3\] pre_edge_ratio: \[19.03, 0.0\] holds a ratio that is not "
+                                          r"above 0"):
+        timing_report.pull_resistors(summary, {CELL: points})
+
+
+def test_the_rule_takes_its_factors_from_the_summary(folder):
+    summary = timing_report.load(folder)["summary"]
+    summary["disable"]["minimum_current_ratio"] = 12.0
+    assert timing_report.pull_resistor_factors(summary) == (2.0, 12.0)
+    assert "of VDD / (24 x I)" in timing_report.pull_resistor_rule(2.0, 12.0)
+    del summary["disable"]["minimum_current_ratio"]
+    with pytest.raises(ReportError, match="summary disable: no minimum_current_ratio"):
+        timing_report.pull_resistor_factors(summary)
 
 
 def test_convention_study_lists_every_candidate_and_the_choice(folder, header):

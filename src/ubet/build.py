@@ -79,6 +79,7 @@ def characterise(build, names, run):
                                  ENERGY_NOTE],
                "disable": {"convention": {**convention.__dict__, "describe": convention.describe()},
                            "candidates": candidate_rows, "current_margin": build.config["disable"]["current_margin"],
+                           "minimum_current_ratio": build.config["disable"]["minimum_current_ratio"],
                            "least_pre_edge_ratio": disable_info["least_pre_edge_ratio"],
                            "resistances_ohm": disable_info["resistances"],
                            "kit_flatness": measure.load_flatness(kit)}}
@@ -261,13 +262,14 @@ def write_liberty(build, records, run, notes, path=None, writer=liberty.write):
 def resistor_notes(build, summary):
     """The pull-resistor rule of the disable bench and each cell's resistor, for the Liberty comment."""
     disable = summary.get("disable", {})
-    if "resistances_ohm" not in disable or "current_margin" not in disable:
-        raise LibraryError(f"{build.results / 'summary.json'}: no pull resistances of the disable bench")
+    if not all(key in disable for key in ("resistances_ohm", "current_margin", "minimum_current_ratio")):
+        raise LibraryError(f"{build.results / 'summary.json'}: no pull resistances of the disable bench, or no "
+                           f"rule of their size")
     tristate = [name for name in summary["written"] if name in summary["tristate"]]
     missing = [name for name in tristate if name not in disable["resistances_ohm"]]
     if missing:
         raise LibraryError(f"{build.results / 'summary.json'}: no pull resistance of {', '.join(missing)}")
-    ratio = disable["current_margin"] * build.config["disable"]["minimum_current_ratio"]
+    ratio = disable["current_margin"] * disable["minimum_current_ratio"]
     rule = (f"three_state_disable bench: one pull resistor per cell to the rail opposite the driven level, of "
             f"VDD / ({ratio:g} x I), I the larger threshold current (W/L x 1e-7 A) of the two output stacks, so the "
             f"stack of that current carries a little under {ratio:g} times its threshold current before the edge and "

@@ -14,7 +14,8 @@ from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
 from ubet.views import plots
-from ubet.views.timing_report import n_stack_study, pull_resistor_rule
+from ubet.views.timing_report import (ReportError, n_stack_study, pull_resistor_factors, pull_resistor_rule,
+                                      pull_resistors)
 
 EDGES = ("rise", "fall")
 FIGURES = (("delay", "delay_ns", "delay"), ("transition", "transition_ns", "slew"))
@@ -126,7 +127,7 @@ class Datasheet:
     second_step: str
     convention: str
     energy_note: str
-    current_margin: float
+    pull_factors: tuple
     cells: tuple
     checks: tuple
     left_out: dict
@@ -164,8 +165,6 @@ def load(folder):
     chosen = text(need(convention, "name", f"{where} disable convention"), f"{where} disable convention name")
     unseen = need(disable, "unseen", f"{where} disable")
     kit = need(disable, "kit_median", f"{where} disable")
-    margin = field(disable, "current_margin", f"{where} disable", positive)
-    resistances = need(disable, "resistances_ohm", f"{where} disable")
 
     cells = {}
     for name in written:
@@ -180,7 +179,11 @@ def load(folder):
     second = second_view(read(folder / "second_view.json"), corner, drivers, (chosen, describe))
     capacitance = read(folder / "capacitance.json")
     power = read(folder / "power.json")
-    direct = read(folder / "disable_direct.json")
+    try:
+        factors = pull_resistor_factors(summary)
+        pulls = {row[0]: row[1:] for row in pull_resistors(summary, read(folder / "disable_direct.json"))}
+    except ReportError as error:
+        raise DatasheetError(f"{folder}: {error}") from None
 
     for name in drivers:
         worst = need(need(unseen, "per_cell", f"{where} disable unseen"), name, f"{where} disable unseen per_cell")
@@ -189,33 +192,12 @@ def load(folder):
         cells[name] = replace(cells[name], gaps=second["cells"][name],
                               unseen=unseen_entry(worst, f"{where} disable unseen per_cell {name}"),
                               kit_median=median,
-                              pull_ohm=field(resistances, name, f"{where} disable resistances_ohm", positive),
-                              pre_edge=pre_edge_ratios(need(direct, name, "disable_direct.json"),
-                                                       f"disable_direct.json {name}"))
+                              pull_ohm=pulls[name][0], pre_edge=pulls[name][1:])
 
     checks = (z_check(capacitance), unseen_check(unseen), kit_check(kit), leakage_check(power),
               energy_check(power), second["check"])
-    return Datasheet(corner, run, second["run"], second["step"], describe, energy_note, margin,
+    return Datasheet(corner, run, second["run"], second["step"], describe, energy_note, factors,
                      tuple(cells.values()), checks, {cell: list(misses) for cell, misses in left_out.items()})
-
-
-def pre_edge_ratios(points, where):
-    """The least pre-edge current ratio of the n stack (rise points) and the p stack (fall points)."""
-    least = {}
-    for index, point in enumerate(entries(points, where)):
-        at = f"{where}[{index}]"
-        edge = field(point, "edge", at, text)
-        if edge not in EDGES:
-            raise DatasheetError(f"{at} edge: {edge!r} is not rise or fall")
-        ratios = need(point, "pre_edge_ratio", at)
-        if not isinstance(ratios, list) or not ratios:
-            raise DatasheetError(f"{at} pre_edge_ratio: not a non-empty list")
-        least[edge] = min(least.get(edge, math.inf),
-                          *(positive(ratio, f"{at} pre_edge_ratio[{k}]") for k, ratio in enumerate(ratios)))
-    missing = [edge for edge in EDGES if edge not in least]
-    if missing:
-        raise DatasheetError(f"{where}: no {missing[0]} point")
-    return least["rise"], least["fall"]
 
 
 def read(path):
@@ -663,7 +645,7 @@ def pull_resistor_part(data):
     lines = ["## Pull resistor of the disable bench", ""]
     if not drivers:
         return lines + ["No tri-state cell is written, so no disable bench was used.", ""]
-    lines += [pull_resistor_rule(data.current_margin) + " The table gives each cell's resistor and the least ratio "
+    lines += [pull_resistor_rule(*data.pull_factors) + " The table gives each cell's resistor and the least ratio "
               "of each stack in the unseen-point runs of the library build; the n stack conducts before a rise edge "
               "and the p stack before a fall.", ""]
     lines += table(("cell", "pull resistor kohm", "n stack ratio", "p stack ratio"),

@@ -7,9 +7,6 @@ from pathlib import Path
 GROUPS = ("combinational", "three_state_enable")
 EDGES = ("rise", "fall")
 
-# the minimum_current_ratio of the timing configuration's [disable] table, which the summary does not hold
-MINIMUM_CURRENT_RATIO = 10
-
 # The pull resistor sized on the n stack for the rising edge, against the resistor of the rule: a study outside the
 # build, at the first, middle and last slew of each written rising disable table, with the table's convention.
 N_STACK_RUNS = "the 12 ngspice runs of 2026-12-23 00:36 UTC at tt, ngspice-45, step trap-lte-50ps"
@@ -319,6 +316,8 @@ def pull_resistors(summary, direct):
             if not isinstance(ratios, list) or not ratios:
                 raise ReportError(f"{where} pre_edge_ratio: not a non-empty list")
             values = [number(ratio, f"{where} pre_edge_ratio") for ratio in ratios]
+            if not all(value > 0 for value in values):
+                raise ReportError(f"{where} pre_edge_ratio: {ratios} holds a ratio that is not above 0")
             least[edge] = min(least.get(edge, math.inf), *values)
         for edge in EDGES:
             if edge not in least:
@@ -327,13 +326,13 @@ def pull_resistors(summary, direct):
     return rows
 
 
-def pull_resistor_rule(current_margin):
+def pull_resistor_rule(current_margin, minimum_ratio):
     """The rule of the disable bench's pull resistor, in two sentences."""
-    factor = current_margin * MINIMUM_CURRENT_RATIO
+    factor = current_margin * minimum_ratio
     return (f"Every disable point of a cell runs on the pull-resistor bench: Z carries its load and one resistor to "
             f"the rail opposite its driven level, of VDD / ({factor:g} x I), where I is the larger threshold current "
             f"(W/L x 1e-7 A) over the transistors of the two output stacks and {factor:g} is the current margin "
-            f"{current_margin:g} times the least ratio of {MINIMUM_CURRENT_RATIO:g} that every disable point must "
+            f"{current_margin:g} times the least ratio of {minimum_ratio:g} that every disable point must "
             f"show. The stack of that current carries a little under {factor:g} times its threshold current before "
             "the edge, and the other stack more.")
 
@@ -347,12 +346,17 @@ def n_stack_study():
             f"rule repeated the written entries exactly ({N_STACK_RUNS}).")
 
 
-def pull_resistor_lines(summary, direct):
+def pull_resistor_factors(summary):
+    """The current margin and the least pre-edge ratio of the summary's disable bench."""
     found = need(summary, "disable", "summary")
-    margin = number(need(found, "current_margin", "summary disable"), "summary disable current_margin")
+    return tuple(number(need(found, key, "summary disable"), f"summary disable {key}")
+                 for key in ("current_margin", "minimum_current_ratio"))
+
+
+def pull_resistor_lines(summary, direct):
     rows = [(cell, f"{resistance / 1e3:.3f}", f"{n_ratio:.1f}", f"{p_ratio:.1f}")
             for cell, resistance, n_ratio, p_ratio in pull_resistors(summary, direct)]
-    lines = [pull_resistor_rule(margin) + " The n stack conducts before a rise edge and the p stack before a fall; "
+    lines = [pull_resistor_rule(*pull_resistor_factors(summary)) + " The n stack conducts before a rise edge and the p stack before a fall; "
              "the table gives the least ratio of each over the unseen-point runs of this build.", ""]
     lines += table(("cell", "pull resistor kohm", "n stack ratio", "p stack ratio"), rows)
     return lines + ["", n_stack_study(), ""]
