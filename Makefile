@@ -22,9 +22,10 @@ page: $(VENV)/installed
 
 library: $(VENV)/installed
 	$(UBET) library --corner tt --workers $(WORKERS)
+	$(UBET) sdf --corner tt
 
 # our checks on the library just written: Z capacitance, disable and power on fresh runs, then mapping, the
-# Verilog models and the OpenSTA view
+# Verilog models, the OpenSTA view and the bus SDF read back by OpenSTA
 check: $(VENV)/installed
 	$(UBET) check z-capacitance --corner tt --workers $(WORKERS)
 	$(UBET) check disable --corner tt --workers $(WORKERS)
@@ -32,6 +33,7 @@ check: $(VENV)/installed
 	$(UBET) check mapping --corner tt
 	$(UBET) check verilog --corner tt
 	$(UBET) check sta-view --corner tt
+	$(UBET) check sdf --corner tt
 
 # signoff on both configurations; only SIGNOFF PASS, or OPEN with every miss on signoff/pending, lets make go on
 signoff: $(VENV)/installed

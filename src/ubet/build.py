@@ -7,13 +7,14 @@ from pathlib import Path
 from ubet import kit as kit_module
 from ubet import ngspice
 from ubet.checks import disable as disable_checks
-from ubet.checks import power, z_capacitance
+from ubet.checks import mapping, power, z_capacitance
 from ubet.timing import leakage, liberty_tables
 from ubet.timing import library as measure
 from ubet.timing.library import LibraryError, Stage, read_json
-from ubet.views import liberty, sta_view, verilog
+from ubet.views import liberty, sdf, sta_view, verilog
 
 PENDING = Path("signoff/pending")
+BUS_ENVIRONMENT = Path("tests/cases/bus/bus.toml")
 SIGNOFF_NAME = "tristate"
 
 ENERGY_NOTE = ("internal_power: the energy drawn from VDD from the input edge until the output settles, less the "
@@ -345,3 +346,58 @@ def write_views(build, run=None):
     summary["verilog_misses"] = misses
     summary_path.write_text(json.dumps(summary, indent=1, sort_keys=True, default=measure.plain) + "\n")
     return path, summary, misses
+
+
+# the bus: its mapped netlist and SDF
+
+def bus_folder(build):
+    return lib_folder(build) / "bus"
+
+
+def bus_netlist_path(build):
+    return bus_folder(build) / f"{mapping.BUS_TOP}_mapped.v"
+
+
+def bus_sdf_path(build):
+    return bus_folder(build) / f"{mapping.BUS_TOP}.sdf"
+
+
+def sdf_header(build):
+    """The run, corner and generator version that an SDF of this build names."""
+    summary_path = build.results / "summary.json"
+    if not summary_path.is_file():
+        raise LibraryError(f"{summary_path}: no summary; run `ubet library` first")
+    summary = read_json(summary_path)
+    corner = build.corner
+    return {"run": f"library {summary['run']}; {verilog_run(build, summary)}", "version": version(),
+            "voltage": corner.vdd, "process": corner.process, "temperature": corner.temperature}
+
+
+def version():
+    from importlib import metadata
+
+    try:
+        return metadata.version("ubet")
+    except metadata.PackageNotFoundError:
+        raise LibraryError("the ubet package is not installed, so the SDF cannot name its version") from None
+
+
+def map_bus(build):
+    """Yosys maps tests/cases/bus/bus.v with the written library; the structural netlist is kept as
+    bus_mapped.v."""
+    folder = build.folder / "runs" / build.corner.name / "bus_mapping"
+    result = mapping.check(liberty_path(build), mapping.BUS, mapping.BUS_TOP, mapping.BUS_DRIVERS, folder)
+    if not result.passed:
+        raise LibraryError(f"{mapping.BUS}: not mapped with {liberty_path(build)}: " + "; ".join(result.messages))
+    target = bus_netlist_path(build)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text((folder / mapping.STRUCTURAL).read_text())
+    return target
+
+
+def write_sdf(build, netlist_path, top, environment_path, target):
+    """The SDF of a mapped netlist from the written library; returns (path or None, timing, misses)."""
+    try:
+        return sdf.write(target, netlist_path, top, environment_path, liberty_path(build), sdf_header(build))
+    except sdf.SdfError as error:
+        raise LibraryError(str(error)) from None

@@ -59,8 +59,18 @@ def main(argv=None):
     report.add_argument("--signoff", required=True, help="signoff's report.json of the run on the library")
     report.add_argument("--docs", help="also write the reports into this folder (doc)")
 
+    sdf = commands.add_parser("sdf", help="SDF of a mapped netlist from the written library; without --netlist, "
+                                          "the bus of tests/cases/bus, mapped by Yosys first")
+    sdf.add_argument("--corner", required=True)
+    sdf.add_argument("--build", default="build")
+    sdf.add_argument("--netlist", help="a structural netlist mapped with the library (Yosys write_verilog -noattr)")
+    sdf.add_argument("--top", help="its top module")
+    sdf.add_argument("--environment", help="its environment: input slews, wire capacitances, output loads (as "
+                                           "tests/cases/bus/bus.toml)")
+    sdf.add_argument("--to", help="the SDF file to write")
+
     check = commands.add_parser("check", help="one of our own checks, with fresh runs")
-    check.add_argument("kind", choices=("z-capacitance", "disable", "mapping", "power", "verilog", "sta-view"))
+    check.add_argument("kind", choices=("z-capacitance", "disable", "mapping", "power", "verilog", "sta-view", "sdf"))
     check.add_argument("--corner", required=True)
     check.add_argument("--build", default="build/check", help="run folders of the check's own runs")
     check.add_argument("--library", default="build", help="build folder of the library under check")
@@ -82,6 +92,8 @@ def main(argv=None):
             return run_library(arguments)
         if arguments.command == "check":
             return run_check(arguments)
+        if arguments.command == "sdf":
+            return run_sdf(arguments)
     except (kit_module.KitError, ngspice.RunError, vth.ExtractionError, device_page.PageError,
             library.LibraryError, header.HeaderError, ValueError) as error:
         print(f"ubet: error: {error}", file=sys.stderr)
@@ -200,6 +212,30 @@ def run_library(arguments):
     return 0
 
 
+def run_sdf(arguments):
+    """The SDF of a user's mapped netlist, or of the bus after mapping it."""
+    kit = kit_module.Kit()
+    corner = library.corner_of(arguments.corner)
+    build = library.Build(kit, corner, library.load_config(), arguments.build, 1)
+    own = [arguments.netlist, arguments.top, arguments.environment, arguments.to]
+    if any(own) and not all(own):
+        raise ValueError("--netlist, --top, --environment and --to go together")
+    if arguments.netlist:
+        netlist, top, environment, target = arguments.netlist, arguments.top, arguments.environment, arguments.to
+    else:
+        netlist = library_build.map_bus(build)
+        print(f"ubet: wrote {netlist}")
+        top, environment, target = "bus", library_build.BUS_ENVIRONMENT, library_build.bus_sdf_path(build)
+    path, timing, misses = library_build.write_sdf(build, netlist, top, environment, target)
+    for miss in misses:
+        print(f"ubet: SDF refused: {miss['path']} {miss['position']} is {miss['value_ns']:.6f} ns")
+    if path is None:
+        print(f"ubet: error: {target} not written: {len(misses)} negative values", file=sys.stderr)
+        return 1
+    print(f"ubet: wrote {path}: {len(timing.paths)} IOPATHs of {len({p.instance for p in timing.paths})} instances")
+    return 0
+
+
 def run_datasheet(arguments):
     """The second view of disable time on fresh runs, then the datasheet from the build's results."""
     from ubet.timing import arcs, second_view
@@ -256,6 +292,8 @@ def run_check(arguments):
         return run_power_check(arguments)
     if arguments.kind in ("verilog", "sta-view"):
         return run_view_check(arguments)
+    if arguments.kind == "sdf":
+        return run_bus_check(arguments)
     kit = kit_module.Kit()
     corner = library.corner_of(arguments.corner)
     build = library.Build(kit, corner, library.load_config(), arguments.build, arguments.workers)
@@ -359,6 +397,18 @@ def run_view_check(arguments):
     folder = Path(arguments.build) / "sta_view" / corner.name
     return sta_view.run(path, library_build.sta_view_path(written), names,
                         library_build.sta_view_points(written, names), folder)
+
+
+def run_bus_check(arguments):
+    """The bus SDF read back by OpenSTA beside its own delay calculation."""
+    from ubet.checks import sdf as sdf_check
+
+    kit = kit_module.Kit()
+    corner = library.corner_of(arguments.corner)
+    written = library.Build(kit, corner, library.load_config(), arguments.library, 1)
+    folder = Path(arguments.build) / arguments.kind / corner.name
+    return sdf_check.run(library_build.sta_view_path(written), library_build.bus_netlist_path(written), "bus",
+                         library_build.BUS_ENVIRONMENT, library_build.bus_sdf_path(written), folder)
 
 
 def run_disable_check(arguments, kit, corner, build):

@@ -20,6 +20,7 @@ LIBRARY = "library.lib"
 DESIGN = "design.v"
 SCRIPT = "map.ys"
 NETLIST = "mapped.json"
+STRUCTURAL = "mapped.v"
 LOG = "yosys.log"
 
 ERROR_LINE = re.compile(r"\berror\b", re.I)
@@ -51,6 +52,7 @@ def script(top):
         f"abc -liberty {LIBRARY}",
         "opt_clean",
         f"write_json {NETLIST}",
+        f"write_verilog -noattr {STRUCTURAL}",
     ]) + "\n"
 
 

@@ -340,3 +340,50 @@ def read_energy(path, cells):
 def energy_table(power, name, templates, where):
     slews, loads, rows = lookup(power, name, templates, where, "power_lut_template", POWER_VARIABLES)
     return {"slews_ns": slews, "loads_pf": loads, "energy_pj": rows}
+
+
+# pins
+
+def read_pins(path, cells):
+    """For each named cell, {pin: {"direction", "rise_capacitance", "fall_capacitance", "function", "three_state"}}
+    in pF, in the order of the file. Every input pin and every three-state output must give its rise and fall
+    capacitance; an output without three_state has None there, and function and three_state are None where the pin
+    gives none."""
+    if isinstance(cells, str) or not cells:
+        raise LibertyTablesError(f"{path}: cells {cells!r} is not a non-empty list of names")
+    library, _, source = parse(path)
+    found = {}
+    for cell in cells:
+        group = cell_group(library, cell, source)
+        where = f"{source}: {cell}"
+        pins = {}
+        for pin in group.get_groups("pin"):
+            name = plain(pin.args[0]) if len(pin.args) == 1 else None
+            place = f"{where} pin {name}"
+            direction = plain(attribute(pin, "direction", place))
+            if not isinstance(name, str) or direction not in ("input", "output") or name in pins:
+                raise LibertyTablesError(f"{place}: pin {name!r} with direction {direction!r}")
+            entry = {"direction": direction}
+            for key in ("function", "three_state"):
+                value = plain(attribute(pin, key, place))
+                if value is not None and (not isinstance(value, str) or not value.strip()):
+                    raise LibertyTablesError(f"{place}: {key} {value!r} is not an expression")
+                entry[key] = value
+            needed = direction == "input" or entry["three_state"] is not None
+            for key in ("rise_capacitance", "fall_capacitance"):
+                value = attribute(pin, key, place)
+                if value is None and not needed:
+                    entry[key] = None
+                    continue
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                        or value <= 0:
+                    raise LibertyTablesError(f"{place}: {key} {value!r} is missing or not a positive number")
+                entry[key] = float(value)
+            pins[name] = entry
+        outputs = [name for name, entry in pins.items() if entry["direction"] == "output"]
+        if len(outputs) != 1:
+            raise LibertyTablesError(f"{where}: {len(outputs)} output pins, expected 1")
+        if pins[outputs[0]]["function"] is None:
+            raise LibertyTablesError(f"{where}: output pin {outputs[0]} has no function")
+        found[cell] = pins
+    return found

@@ -1,0 +1,13 @@
+<!-- Generated files: tests/cases/bus_views/generate.py wrote all but this README and itself. -->
+# Fixed bus views
+
+The views of the bus from the tt build of the library run of 2026-12-23 04:26 UTC (sources at commit 0a18388 with
+release 0.3 part 2 uncommitted), copied by `python tests/cases/bus_views/generate.py build` so that the tests of
+the SDF writer, the SDF check and the Icarus playback run without a build.
+
+| file | what it is |
+|---|---|
+| `ubet_tt.lib`, `ubet_tt.sta.lib` | the library and its OpenSTA view, cut to the six cells of the mapped bus |
+| `bus_mapped.v` | the bus mapped by Yosys (`build/lib/tt/bus/bus_mapped.v`) |
+| `bus.sdf` | its SDF from `ubet sdf --corner tt` |
+| `verilog/` | the Verilog models of the six cells |
