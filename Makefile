@@ -25,7 +25,7 @@ library: $(VENV)/installed
 	$(UBET) sdf --corner tt
 
 # our checks on the library just written: Z capacitance, disable and power on fresh runs, then mapping, the
-# Verilog models, the OpenSTA view and the bus SDF read back by OpenSTA
+# Verilog models, the OpenSTA view, the bus SDF read back by OpenSTA and its Icarus playback
 check: $(VENV)/installed
 	$(UBET) check z-capacitance --corner tt --workers $(WORKERS)
 	$(UBET) check disable --corner tt --workers $(WORKERS)
@@ -34,6 +34,7 @@ check: $(VENV)/installed
 	$(UBET) check verilog --corner tt
 	$(UBET) check sta-view --corner tt
 	$(UBET) check sdf --corner tt
+	$(UBET) check icarus --corner tt
 
 # signoff on both configurations; only SIGNOFF PASS, or OPEN with every miss on signoff/pending, lets make go on
 signoff: $(VENV)/installed

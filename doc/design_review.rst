@@ -175,7 +175,11 @@ Third review: release 0.3
      - high
      - The Icarus playback annotates an SDF without ``COND``, one file per side-input state that
        its stimulus holds; OpenSTA reads the file with ``COND``.
-     - release 0.3, not built yet; pending rows ``ubet:review:T1`` and ``ubet:icarus:playback``
+     - ``ubet check icarus`` in ``make check`` (``ubet.checks.icarus``): each phase of
+       ``tests/cases/bus/bus_tb.v`` plays an SDF variant without ``COND`` for its held state, Icarus
+       runs with ``-sdf-warn`` and any SDF message fails; every COND IOPATH of the bus is played.
+       ``tests/test_icarus.py::test_sdf_message_fails`` and
+       ``test_default_delay_of_a_dropped_cond_is_a_miss`` (the mux's specify default, 7458 fs late)
    * - T2
      - A disable delay is a 10% move at a fixed load, while the bus carries its own load:
        ``sg13g2_ebufn_2`` gives 95.6 ps at the table's 2 fF and 128.6 ps at 10 fF.
@@ -190,15 +194,20 @@ Third review: release 0.3
      - The Verilog models are written under ``timescale 1ns/1fs`` with delays in ns to six
        decimals; the SDF will carry six decimals too.
      - Verilog: ``tests/test_verilog.py::test_icarus_plays_the_written_ebufn_delays_at_1_fs`` and
-       ``test_a_picosecond_timescale_fails``; ``ubet check verilog`` in ``make check``. SDF: release
-       0.3, not built yet (``ubet:sdf:bus``)
+       ``test_a_picosecond_timescale_fails``; ``ubet check verilog`` in ``make check``. SDF: the
+       SDF is read in ``TIMESCALE 1ns`` with six decimals, and ``ubet check icarus`` holds each bus
+       event at the sum of its written IOPATHs to 1 fs
+       (``tests/test_icarus.py::test_event_one_fs_late_fails``)
    * - T4
      - OpenSTA takes the greatest slew over all arcs into a pin; with the smaller of the two mux A0
        states the SDF's ``sg13g2_ebufn_2`` A to Z rise is 1.6 ps from OpenSTA's.
      - medium
      - The SDF's input slew of a pin, per edge, is the greatest transition over every arc and side
        state of its driving cell.
-     - release 0.3, not built yet; pending rows ``ubet:review:T4`` and ``ubet:sdf:bus``
+     - The second computation of ``ubet check sdf`` in ``make check``: OpenSTA's own delay of each
+       IOPATH on the OpenSTA view within 0.5 ps of the SDF.
+       ``tests/test_sdf_writer.py::test_the_slew_of_a_net_is_the_greatest_transition_in_either_order``;
+       ``tests/test_sdf_check.py::test_disable_transitions_merge_into_a_receivers_slew`` (row B13)
    * - T5
      - Paths from ``turn`` hand the bus from one driver to the other through contention, which no
        arc describes.
@@ -212,10 +221,11 @@ Third review: release 0.3
      - low
      - The Verilog writer refuses a negative delay at the stated point: the cell's model is not
        written and the path is listed as a miss, which ``ubet library`` fails on unless
-       ``signoff/pending`` lists ``ubet:verilog:CELL``. The SDF writer will refuse it too.
+       ``signoff/pending`` lists ``ubet:verilog:CELL``. The SDF writer refuses it too: the file is
+       not written and each negative value is listed.
      - Verilog: ``tests/test_verilog.py::test_a_negative_delay_at_the_point_is_a_miss``,
        ``test_a_negative_written_delay_fails``; ``tests/test_library.py::test_verilog_misses_must_be_listed``.
-       SDF: release 0.3, not built yet (``ubet:sdf:bus``)
+       SDF: ``tests/test_sdf_writer.py::test_a_negative_value_is_refused_and_listed``
 
 Found while building
 --------------------
@@ -332,3 +342,15 @@ Found while building
      - ``max_capacitance`` is the least last load over the cell's tables. The library's text is
        unchanged, because all its tables of a cell end at the same load.
      - ``tests/test_liberty_writer.py::test_max_transition_is_the_largest_slew_and_max_capacitance_the_least_last_load``
+   * - B13
+     - OpenSTA files the transition of a disable arc under the edge that the output leaves from
+       (0Z as a rise, 1Z as a fall) and merges it into the slew of the receivers' pins. On the
+       views of the tt library run of 2026-12-23 04:26 UTC in the environment of
+       ``tests/cases/sdf_receiver/``, an ``sg13g2_ebufn_2`` with TE_B at 0.4 ns into an
+       ``sg13g2_inv_1`` gives the inverter a fall slew of 58.7 ps from the 1Z arc (``report_slews``
+       and our lookup agree), where the A arc gives 34.3 ps; without the merge our lookup of the
+       inverter's rise delay gives 32.0 ps instead of 41.0 ps.
+     - medium
+     - The SDF writer merges disable transitions by the same rule.
+     - ``tests/test_sdf_check.py::test_disable_transitions_merge_into_a_receivers_slew``, on
+       ``tests/cases/sdf_receiver/`` with OpenSTA's second computation

@@ -70,7 +70,8 @@ def main(argv=None):
     sdf.add_argument("--to", help="the SDF file to write")
 
     check = commands.add_parser("check", help="one of our own checks, with fresh runs")
-    check.add_argument("kind", choices=("z-capacitance", "disable", "mapping", "power", "verilog", "sta-view", "sdf"))
+    check.add_argument("kind", choices=("z-capacitance", "disable", "mapping", "power", "verilog", "sta-view", "sdf",
+                                        "icarus"))
     check.add_argument("--corner", required=True)
     check.add_argument("--build", default="build/check", help="run folders of the check's own runs")
     check.add_argument("--library", default="build", help="build folder of the library under check")
@@ -292,7 +293,7 @@ def run_check(arguments):
         return run_power_check(arguments)
     if arguments.kind in ("verilog", "sta-view"):
         return run_view_check(arguments)
-    if arguments.kind == "sdf":
+    if arguments.kind in ("sdf", "icarus"):
         return run_bus_check(arguments)
     kit = kit_module.Kit()
     corner = library.corner_of(arguments.corner)
@@ -400,15 +401,21 @@ def run_view_check(arguments):
 
 
 def run_bus_check(arguments):
-    """The bus SDF read back by OpenSTA beside its own delay calculation."""
+    """The bus SDF read back by OpenSTA beside its own delay calculation, or played back in Icarus."""
+    from ubet.checks import icarus
     from ubet.checks import sdf as sdf_check
 
     kit = kit_module.Kit()
     corner = library.corner_of(arguments.corner)
     written = library.Build(kit, corner, library.load_config(), arguments.library, 1)
     folder = Path(arguments.build) / arguments.kind / corner.name
-    return sdf_check.run(library_build.sta_view_path(written), library_build.bus_netlist_path(written), "bus",
-                         library_build.BUS_ENVIRONMENT, library_build.bus_sdf_path(written), folder)
+    netlist = library_build.bus_netlist_path(written)
+    sdf = library_build.bus_sdf_path(written)
+    if arguments.kind == "sdf":
+        return sdf_check.run(library_build.sta_view_path(written), netlist, "bus", library_build.BUS_ENVIRONMENT, sdf,
+                             folder)
+    return icarus.run(library_build.liberty_path(written), library_build.verilog_folder(written), netlist, "bus", sdf,
+                      folder)
 
 
 def run_disable_check(arguments, kit, corner, build):

@@ -29,9 +29,12 @@ view `ubet_tt.sta.lib`, whose tri-state load indices are raised by each driver's
 counts that capacitance in the net's load while our tables are indexed by the external capacitor. Users time with
 the OpenSTA view; signoff judges the library. It also writes one Verilog model per cell (gate primitives and a
 specify block under `timescale 1ns/1fs`), whose delays are our lookup in the written Liberty at the point stated in
-`config/timing.toml`. `lib/` holds a sample of the library (the full header and two cells) and the eleven Verilog
-models. SDF of the bus, its Icarus playback and the timed paths follow; what is not built yet is listed in
-`signoff/pending`.
+`config/timing.toml`. `ubet sdf` writes SDF 3.0 of a netlist mapped with the library: each IOPATH is our lookup at
+its instance's input slew and external load, `COND` from `sdf_cond` on arcs with `when`, six delays on tri-state
+paths, in ns with six decimals. The project's example is the bus of `tests/cases/bus/` (`bus.v`, mapped by Yosys into
+`build/lib/tt/bus/bus_mapped.v`, in the environment of `bus.toml`); OpenSTA reads its SDF back and Icarus plays it. `lib/`
+holds a sample of the library (the full header and two cells) and the eleven Verilog models. The timed paths follow;
+what is not built yet is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -44,8 +47,9 @@ On a fresh machine, from the repository root:
 progress lines, and writes the device page, its PDF and one plot per method and corner under
 `build/device/`. It then builds the tt library: `build/lib/tt/ubet_tt.lib`, with the measured records,
 the time-step study and the timing report under `build/timing/tt/`. Each stage prints its run count and
-time. `make` then runs our checks on the library it wrote (`make check`: Z capacitance, disable arcs and power on
-fresh runs, Yosys mapping, the Verilog models and the OpenSTA view) and signoff on both configurations (`make signoff`); it fails unless
+time. `make` then maps the bus and writes its SDF (`build/lib/tt/bus/`), runs our checks on what it wrote (`make check`: Z
+capacitance, disable arcs and power on fresh runs, Yosys mapping, the Verilog models, the OpenSTA view, the SDF read
+back by OpenSTA and its Icarus playback) and signoff on both configurations (`make signoff`); it fails unless
 every check passes and each signoff run ends in `SIGNOFF PASS`, or `SIGNOFF OPEN` with every miss on
 `signoff/pending`. Last, it writes the datasheet (`make datasheet`). `make test` runs the tests. `make page` rewrites the committed `doc/device_page.md` from a
 fresh run; after `make`, `make report` rewrites `doc/timing_report.md` and `doc/disable_convention.md` with
@@ -63,11 +67,27 @@ All named packages (numpy, scipy, matplotlib, liberty-parser, jinja2, pytest) ar
 | `$PDK_ROOT/ihp-sg13g2` | cells, models and the Process Specification |
 | `signoff` | the project's sign-off: `signoff run signoff/devices.toml` and `signoff run signoff/tristate.toml` |
 | Yosys | our mapping check of `tests/cases/bus/` with the written library |
-| OpenSTA 3.1.0 (`sta`) | our check of the OpenSTA view: `report_dcalc` on one driver, Tcl under `sta/` |
-| Icarus Verilog 13 (`iverilog -gspecify`, `vvp`) | our Verilog check compiles each model; tests play the models |
+| OpenSTA 3.1.0 (`sta`) | our checks of the OpenSTA view (`report_dcalc` on one driver) and of the SDF (read back, and OpenSTA's own delay calculation beside it); Tcl under `sta/` |
+| Icarus Verilog 13 (`iverilog -gspecify`, `vvp`) | our Verilog check compiles each model; the playback of the bus with our models and SDF (`tests/cases/bus/bus_tb.v`) |
 
 Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 all that failed stands in `signoff/pending`.
+
+## SDF of your own netlist
+
+Map the design with the written library (Yosys `read_liberty -lib`, `abc -liberty`, then `write_verilog -noattr`), state
+its environment in a TOML file like `tests/cases/bus/bus.toml` (the input slew of each input port in ns, the wire
+capacitance of each net in fF with `added_net_wire_ff` for the nets that mapping names `_0_`, `_1_` and so on, and the load
+of each output port in fF), and run:
+
+    ubet sdf --corner tt --netlist mapped.v --top TOP --environment TOP.toml --to TOP.sdf
+
+The external load of a net is its wire, the rise or fall capacitance of its receivers and port loads by the edge, and
+the Z capacitance of every other tri-state driver on it, never the driver's own. The input slew of a pin is the
+greatest transition, per edge, over every arc and side state of the cells that drive its net. A negative value is
+refused and the file is not written. Icarus 13 does not honour `COND`: for simulation, annotate a copy without `COND`
+that keeps, for each instance, the entries of the side-input state you hold, as `ubet check icarus` does. OpenSTA reads
+the file with `COND`.
 
 ## Layout
 
@@ -78,7 +98,7 @@ all that failed stands in `signoff/pending`.
 | `config/` | cell selection, device corners, timing corners, grid, bench and time-step candidates |
 | `sta/` | Tcl scripts for OpenSTA |
 | `signoff/` | signoff configuration and the pending list |
-| `tests/` | tests; `tests/faults/` holds deliberate test-bug patches |
+| `tests/` | tests; `tests/cases/bus/` holds the bus, its environment and its Icarus testbench; `tests/faults/` holds deliberate test-bug patches |
 | `doc/` | design review, the device page and the timing report (both generated) |
 | `lib/` | the committed sample of the tt Liberty and the Verilog models, generated by `ubet library` and copied by `make sample` |
 | `bench/` | the benchmark of the library build against the ngspice solve time |
@@ -87,7 +107,8 @@ all that failed stands in `signoff/pending`.
 its PDF and the plots under `build/device/`. `ubet library` writes its run folders under
 `build/runs/<corner>/<cell>/`, its results under `build/timing/<corner>/` and the views under
 `build/lib/<corner>/` (the Liberty, the OpenSTA view, the sample and `verilog/<cell>.v`); `ubet library --write-only`
-rewrites the views from those results without new runs. `ubet check z-capacitance|disable|power --corner tt` run our
-own checks on fresh runs, and `ubet check mapping|verilog|sta-view --corner tt` judge the written views with Yosys,
-Icarus and OpenSTA. `ubet report --corner tt --signoff build/signoff/tristate/report.json` rewrites the timing
+rewrites the views from those results without new runs. `ubet sdf --corner tt` maps the bus and writes
+`build/lib/<corner>/bus/bus_mapped.v` and `bus.sdf`. `ubet check z-capacitance|disable|power --corner tt` run our
+own checks on fresh runs, and `ubet check mapping|verilog|sta-view|sdf|icarus --corner tt` judge the written views
+with Yosys, Icarus and OpenSTA. `ubet report --corner tt --signoff build/signoff/tristate/report.json` rewrites the timing
 report with signoff's figures. `.ci/run` is the CI job.
