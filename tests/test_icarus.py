@@ -323,12 +323,22 @@ def test_model_without_a_written_path_fails_in_icarus(tmp_path, capsys):
 def test_missing_tool_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(icarus.shutil, "which", lambda name: None)
     assert icarus.run(VIEW, MODELS, NETLIST, TOP, SDF, tmp_path / "run", BENCH) == 1
-    assert capsys.readouterr().out.strip() == ("ubet: Icarus playback failed: iverilog (Icarus Verilog) is not on "
-                                               "PATH")
+    assert capsys.readouterr().out.strip() == "ubet: Icarus playback failed: iverilog is not on PATH"
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    found = shutil.which
+    monkeypatch.setattr(icarus.shutil, "which", lambda name: None if name == "vvp" else found(name))
+    with pytest.raises(CheckError, match=r"^vvp \(Icarus Verilog\) is not on PATH$"):
+        icarus.check(VIEW, MODELS, NETLIST, TOP, SDF, tmp_path / "run", BENCH)
 
 
 def test_time_out_fails(tmp_path, monkeypatch):
+    run = icarus.subprocess.run
+
     def late(command, **options):
+        if command[1:] == ["-V"]:
+            return run(command, **options)
         raise icarus.subprocess.TimeoutExpired(command, options["timeout"])
     monkeypatch.setattr(icarus.subprocess, "run", late)
     with pytest.raises(CheckError, match=f"did not finish within {icarus.TIMEOUT_S} s"):

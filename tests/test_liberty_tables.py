@@ -1,6 +1,7 @@
 """The table reader on the kit's shipped Liberty, on tests/cases/disable/small.lib and on a library that we write."""
 
 import json
+import re
 import os
 from pathlib import Path
 
@@ -256,3 +257,48 @@ def test_power_groups_missing_or_garbled_fail(written_power, old, new, reader, m
     path.write_text(path.read_text().replace(old, new))
     with pytest.raises(LibertyTablesError, match=message):
         getattr(liberty_tables, reader)(path, ["case_ebufn_2"])
+
+
+# timing groups as SDF and specify paths
+
+BUS_LIBRARY = ROOT / "tests" / "cases" / "bus_views" / "ubet_tt.lib"
+
+
+def test_path_groups_of_the_bus_cells():
+    read = liberty_tables.read_arcs(BUS_LIBRARY, ["sg13g2_mux2_1", "sg13g2_ebufn_2"])
+    mux = liberty_tables.path_groups("sg13g2_mux2_1", read["sg13g2_mux2_1"])
+    assert [(pin, condition, sorted(kinds)) for pin, condition, kinds in mux][:2] == [
+        ("A0", "A1 == 1'b0 && S == 1'b0", ["combinational"]), ("A0", "A1 == 1'b1 && S == 1'b0", ["combinational"])]
+    assert len(mux) == 6
+    driver = liberty_tables.path_groups("sg13g2_ebufn_2", read["sg13g2_ebufn_2"])
+    assert [(pin, condition, sorted(kinds)) for pin, condition, kinds in driver] == [
+        ("A", "", ["combinational"]), ("TE_B", "", ["three_state_disable", "three_state_enable"])]
+
+
+def bus_arcs(cell, change):
+    read = liberty_tables.read_arcs(BUS_LIBRARY, [cell])[cell]
+    return dict(read, arcs=change([dict(arc) for arc in read["arcs"]]))
+
+
+def without_sdf_cond(arcs):
+    arcs[0]["sdf_cond"] = ""
+    return arcs
+
+
+def lone_enable(arcs):
+    return [arc for arc in arcs if arc["timing_type"] != "three_state_disable"]
+
+
+def twice(arcs):
+    return arcs + [arcs[0]]
+
+
+@pytest.mark.parametrize("cell, change, message", [
+    ("sg13g2_mux2_1", without_sdf_cond, "sg13g2_mux2_1: A0 -> X when !A1&!S: no sdf_cond for its path"),
+    ("sg13g2_ebufn_2", lone_enable, "sg13g2_ebufn_2: TE_B -> Z: the groups three_state_enable make no path"),
+    ("sg13g2_ebufn_2", twice, "sg13g2_ebufn_2: A -> Z: two combinational groups"),
+    ("sg13g2_mux2_1", twice, "sg13g2_mux2_1: A0 -> X when A1 == 1'b0 && S == 1'b0: two combinational groups"),
+])
+def test_path_groups_that_make_no_path_fail(cell, change, message):
+    with pytest.raises(LibertyTablesError, match=f"^{re.escape(message)}$"):
+        liberty_tables.path_groups(cell, bus_arcs(cell, change))

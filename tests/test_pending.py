@@ -8,9 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 
 # signoff's arcs and reference, our unseen-point and kit median disable checks, and our Z capacitance, power,
-# mapping and OpenSTA view checks
+# mapping, Verilog, OpenSTA view, SDF and Icarus playback checks
 ACCURACY_CHECKS = ("arcs", "reference", "unseen", "kit-median", "z-capacitance", "power", "leakage", "energy",
-                   "mapping", "sta-view")
+                   "mapping", "verilog", "sta-view", "sdf", "icarus")
 
 
 def keys(text):
@@ -61,7 +61,9 @@ def test_an_item_may_hold_a_colon():
     "ubet:kit-median                 made-up row",
     "tristate:reference:x            made-up row",
     "  ubet:Unseen:x                 made-up row, indented and capitalised",
-], ids=["signoff-arcs", "unseen", "kit-median", "signoff-reference", "indented"])
+    "ubet:sdf:bus                    made-up row",
+    "ubet:icarus:playback            made-up row",
+], ids=["signoff-arcs", "unseen", "kit-median", "signoff-reference", "indented", "sdf", "icarus"])
 def test_a_row_naming_an_accuracy_check_is_caught(row):
     text = f"# made-up list\nubet:paths:timed                not built yet\n{row}\n"
     assert accuracy_rows(text) == [row.split()[0]]

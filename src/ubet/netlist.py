@@ -132,3 +132,33 @@ def connections(text, statement, where):
 def added(name):
     """Whether a net name is one that Yosys gave a net that mapping added (such as _0_)."""
     return bool(ADDED_NET.fullmatch(name))
+
+
+def connectivity(netlist, pins):
+    """net -> [(instance, output pin)] of its drivers and net -> [(instance, input pin)] of its receivers, from
+    pins as liberty_tables.read_pins gives them. Each instance must connect its cell's pins, an input port must have
+    no driver, a net with receivers must have one, and a net with several must have tri-state drivers only."""
+    drivers = {net: [] for net in netlist.nets}
+    receivers = {net: [] for net in netlist.nets}
+    for instance in netlist.instances:
+        if instance.cell not in pins:
+            raise NetlistError(f"{netlist.path}: {instance.name} is a {instance.cell}, which the library lacks")
+        own = pins[instance.cell]
+        if sorted(instance.pins) != sorted(own):
+            raise NetlistError(f"{netlist.path}: {instance.name} connects pins {sorted(instance.pins)}, its cell "
+                              f"{instance.cell} has {sorted(own)}")
+        for pin, net in instance.pins.items():
+            (drivers if own[pin]["direction"] == "output" else receivers)[net].append((instance, pin))
+
+    for net in netlist.nets:
+        found = drivers[net]
+        if net in netlist.inputs() and found:
+            raise NetlistError(f"{netlist.path}: input port {net} is also driven by {found[0][0].name}")
+        if len(found) > 1:
+            plain = [instance.name for instance, pin in found if pins[instance.cell][pin]["three_state"] is None]
+            if plain:
+                raise NetlistError(f"{netlist.path}: net {net} has {len(found)} drivers and {plain[0]} is not "
+                                  f"three-state")
+        if receivers[net] and not found and net not in netlist.inputs():
+            raise NetlistError(f"{netlist.path}: net {net} has receivers and no driver")
+    return drivers, receivers

@@ -15,14 +15,14 @@ from ubet.checks import sdf_file
 from ubet.checks.sdf import cond_literals
 from ubet.checks.sdf import CheckError as SdfCheckError
 from ubet.checks.sdf_file import SdfFileError
+from ubet.checks.verilog import OPTIONS, TIMESCALE, VerilogCheckError
+from ubet.checks.verilog import icarus as icarus_compiler
 from ubet.netlist import NetlistError
 from ubet.timing import liberty_tables
 from ubet.timing.liberty_tables import LibertyTablesError
 
 TESTBENCH = Path("tests/cases/bus/bus_tb.v")
 TIMEOUT_S = 300
-COMPILE_OPTIONS = ("-gspecify", "-Wall")
-TIMESCALE_LINE = "`timescale 1ns/1fs\n"
 NS_TO_FS = 10 ** 6
 
 # SDF positions of a combinational and a tri-state IOPATH, by the output's (old, new) value
@@ -89,10 +89,13 @@ class Row(NamedTuple):
 # the cells
 
 class Cell(NamedTuple):
+    """A cell's input pins, its output, the output's function and three_state as expressions, and its pins as
+    liberty_tables.read_pins gives them."""
     inputs: tuple
     output: str
     function: object
     three_state: object
+    pins: dict
 
 
 def read_cells(liberty_path, netlist):
@@ -109,7 +112,8 @@ def read_cells(liberty_path, netlist):
         output = next(pin for pin, entry in pins[name].items() if entry["direction"] == "output")
         entry = pins[name][output]
         cells[name] = Cell(inputs, output, expression(entry["function"], inputs, name),
-                           None if entry["three_state"] is None else expression(entry["three_state"], inputs, name))
+                           None if entry["three_state"] is None else expression(entry["three_state"], inputs, name),
+                           pins[name])
     return cells
 
 
@@ -227,22 +231,13 @@ class Circuit:
     def __init__(self, netlist, cells):
         self.netlist = netlist
         self.cells = cells
-        self.drivers = {net: [] for net in netlist.nets}
-        self.receivers = {net: [] for net in netlist.nets}
-        for instance in netlist.instances:
-            cell = cells[instance.cell]
-            if sorted(instance.pins) != sorted((*cell.inputs, cell.output)):
-                raise CheckError(f"{netlist.path}: {instance.name} connects {sorted(instance.pins)}, its cell "
-                                 f"{instance.cell} has {sorted((*cell.inputs, cell.output))}")
-            self.drivers[instance.pins[cell.output]].append(instance)
-            for pin in cell.inputs:
-                self.receivers[instance.pins[pin]].append((instance, pin))
-        for net in netlist.nets:
-            driven = bool(self.drivers[net])
-            if driven == (net in netlist.inputs()) or (len(self.drivers[net]) > 1 and any(
-                    cells[instance.cell].three_state is None for instance in self.drivers[net])):
-                raise CheckError(f"{netlist.path}: net {net} has {len(self.drivers[net])} drivers"
-                                 f"{' and is an input' if net in netlist.inputs() else ''}")
+        try:
+            drivers, receivers = netlist_module.connectivity(
+                netlist, {name: cell.pins for name, cell in cells.items()})
+        except NetlistError as error:
+            raise CheckError(str(error)) from None
+        self.drivers = {net: [instance for instance, _ in found] for net, found in drivers.items()}
+        self.receivers = receivers
 
     def levels(self, instance, nets):
         cell = self.cells[instance.cell]
@@ -488,10 +483,10 @@ def coverage(rows, circuit, paths):
 
 # Icarus
 
-def program(name):
-    found = shutil.which(name)
+def simulator():
+    found = shutil.which("vvp")
     if found is None:
-        raise CheckError(f"{name} (Icarus Verilog) is not on PATH")
+        raise CheckError("vvp (Icarus Verilog) is not on PATH")
     return found
 
 
@@ -516,9 +511,13 @@ def compile_bench(folder, testbench, netlist_path, models):
     compiler output fails. The copy is needed because Yosys writes no timescale and Icarus warns when a module
     inherits one."""
     copy = folder / "netlist.v"
-    copy.write_text(TIMESCALE_LINE + Path(netlist_path).read_text())
+    copy.write_text(f"{TIMESCALE}\n" + Path(netlist_path).read_text())
     compiled = folder / "bench.vvp"
-    command = [program("iverilog"), *COMPILE_OPTIONS, "-o", str(compiled), str(Path(testbench).resolve()),
+    try:
+        compiler = icarus_compiler()
+    except VerilogCheckError as error:
+        raise CheckError(str(error)) from None
+    command = [compiler, *OPTIONS, "-o", str(compiled), str(Path(testbench).resolve()),
                str(copy), *(str(Path(model).resolve()) for model in models)]
     output = execute(command, folder, str(testbench))
     if output.strip():
@@ -539,12 +538,10 @@ def check(liberty_path, verilog_folder, netlist_path, top, sdf_path, folder, tes
             raise CheckError(f"{path}: {name} missing")
     try:
         netlist = netlist_module.read(netlist_path, top)
-        sdf_text = Path(sdf_path).read_text() if Path(sdf_path).is_file() else None
-        if sdf_text is None:
-            raise CheckError(f"{sdf_path}: SDF missing")
-        sdf = sdf_file.parse(sdf_text, str(sdf_path))
+        sdf = sdf_file.read(sdf_path)
     except (NetlistError, SdfFileError) as error:
         raise CheckError(str(error)) from None
+    sdf_text = Path(sdf_path).read_text()
     cells = read_cells(liberty_path, netlist)
     models = [Path(verilog_folder) / f"{cell}.v" for cell in sorted(cells)]
     absent = [str(model) for model in models if not model.is_file()]
@@ -556,7 +553,7 @@ def check(liberty_path, verilog_folder, netlist_path, top, sdf_path, folder, tes
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     compiled = compile_bench(folder, testbench, netlist_path, models)
-    vvp = program("vvp")
+    vvp = simulator()
     listing = execute([vvp, "-n", str(compiled), "+list"], folder, f"{testbench} +list")
     phases = read_phases(listing, netlist, f"{testbench} +list")
 

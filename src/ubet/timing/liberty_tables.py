@@ -216,6 +216,29 @@ def cell_arcs(cell, templates, where):
             "arcs": arcs}
 
 
+
+def path_groups(cell, arcs):
+    """The timing groups of one cell's output, as arcs of read_arcs, grouped into the paths of SDF and Verilog
+    specify: [(pin, sdf_cond, {timing_type: group})] in the order of the file. A path is one combinational group, or
+    the three_state_enable and three_state_disable groups of one pin under one condition. A when without its
+    sdf_cond, two groups of one type on one path and any other set of types raise."""
+    output = arcs["output"]
+    groups = {}
+    for arc in arcs["arcs"]:
+        label = f"{cell}: {arc['related_pin']} -> {output}"
+        if arc["when"] and not arc["sdf_cond"]:
+            raise LibertyTablesError(f"{label} when {arc['when']}: no sdf_cond for its path")
+        kinds = groups.setdefault((arc["related_pin"], arc["sdf_cond"]), {})
+        if arc["timing_type"] in kinds:
+            condition = f" when {arc['sdf_cond']}" if arc["sdf_cond"] else ""
+            raise LibertyTablesError(f"{label}{condition}: two {arc['timing_type']} groups")
+        kinds[arc["timing_type"]] = arc
+    for (pin, condition), kinds in groups.items():
+        if sorted(kinds) not in (["combinational"], ["three_state_disable", "three_state_enable"]):
+            raise LibertyTablesError(f"{cell}: {pin} -> {output}: the groups {', '.join(sorted(kinds))} make no "
+                                     f"path")
+    return [(pin, condition, kinds) for (pin, condition), kinds in groups.items()]
+
 def table(timing, name, templates, where):
     """Indices and rows of one delay or transition table of a timing group."""
     return lookup(timing, name, templates, where, "lu_table_template", VARIABLES)

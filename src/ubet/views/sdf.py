@@ -73,7 +73,10 @@ def compute(netlist, environment, library_path):
     except LibertyTablesError as error:
         raise SdfError(str(error)) from None
 
-    drivers, receivers = connectivity(netlist, pins)
+    try:
+        drivers, receivers = netlist_module.connectivity(netlist, pins)
+    except NetlistError as error:
+        raise SdfError(str(error)) from None
     loads = external_loads(netlist, environment, pins, drivers, receivers)
     slews = {port: {edge: environment.input_slew_ns[port] for edge in EDGES} for port in netlist.inputs()}
     timing = Timing([], slews, loads)
@@ -101,34 +104,6 @@ def compute(netlist, environment, library_path):
     order = {instance.name: position for position, instance in enumerate(netlist.instances)}
     timing.paths.sort(key=lambda path: order[path.instance])
     return timing
-
-
-def connectivity(netlist, pins):
-    """net -> [(instance, output pin)] of its drivers and net -> [(instance, input pin)] of its receivers."""
-    drivers = {net: [] for net in netlist.nets}
-    receivers = {net: [] for net in netlist.nets}
-    for instance in netlist.instances:
-        if instance.cell not in pins:
-            raise SdfError(f"{netlist.path}: {instance.name} is a {instance.cell}, which the library lacks")
-        own = pins[instance.cell]
-        if sorted(instance.pins) != sorted(own):
-            raise SdfError(f"{netlist.path}: {instance.name} connects pins {sorted(instance.pins)}, its cell "
-                           f"{instance.cell} has {sorted(own)}")
-        for pin, net in instance.pins.items():
-            (drivers if own[pin]["direction"] == "output" else receivers)[net].append((instance, pin))
-
-    for net in netlist.nets:
-        found = drivers[net]
-        if net in netlist.inputs() and found:
-            raise SdfError(f"{netlist.path}: input port {net} is also driven by {found[0][0].name}")
-        if len(found) > 1:
-            plain = [instance.name for instance, pin in found if pins[instance.cell][pin]["three_state"] is None]
-            if plain:
-                raise SdfError(f"{netlist.path}: net {net} has {len(found)} drivers and {plain[0]} is not "
-                               f"three-state")
-        if receivers[net] and not found and net not in netlist.inputs():
-            raise SdfError(f"{netlist.path}: net {net} has receivers and no driver")
-    return drivers, receivers
 
 
 def external_loads(netlist, environment, pins, drivers, receivers):
@@ -163,18 +138,13 @@ def instance_paths(instance, arcs, slews, loads, library_path):
     """The IOPATHs of one instance and, per output net and edge, the transitions that its arcs give there."""
     output = arcs["output"]
     net = instance.pins[output]
-    groups = {}
-    for arc in arcs["arcs"]:
-        where = f"{library_path}: {instance.cell} {arc['related_pin']} {arc['timing_type']}"
-        if arc["when"] and not arc["sdf_cond"]:
-            raise SdfError(f"{where} when {arc['when']}: no sdf_cond for its COND")
-        kinds = groups.setdefault((arc["related_pin"], arc["sdf_cond"]), {})
-        if arc["timing_type"] in kinds:
-            raise SdfError(f"{where}: two such arcs under one condition")
-        kinds[arc["timing_type"]] = arc
+    try:
+        groups = liberty_tables.path_groups(instance.cell, arcs)
+    except LibertyTablesError as error:
+        raise SdfError(f"{library_path}: {error}") from None
 
     paths, produced = [], {}
-    for (pin, condition), kinds in groups.items():
+    for pin, condition, kinds in groups:
         values = {}
         for timing_type, arc in kinds.items():
             for edge in EDGES:
@@ -196,16 +166,13 @@ def instance_paths(instance, arcs, slews, loads, library_path):
                 # merges it into the pin's slew: a probe on the tt build (sg13g2_ebufn_2 into sg13g2_inv_1, TE_B at
                 # 2.2 ns) gave the inverter's input the 1Z transition as its fall slew.
                 produced.setdefault(net, {}).setdefault(edge, []).append(transition)
-        if sorted(kinds) == ["combinational"]:
+        if "combinational" in kinds:
             ordered = {edge: values[("combinational", edge)] for edge in EDGES}
-        elif sorted(kinds) == sorted(TRI_STATE_TYPES):
+        else:
             enable, disable = "three_state_enable", "three_state_disable"
             ordered = dict(zip(TRI_STATE_POSITIONS, (values[(enable, "rise")], values[(enable, "fall")],
                                                      values[(disable, "rise")], values[(enable, "rise")],
                                                      values[(disable, "fall")], values[(enable, "fall")])))
-        else:
-            raise SdfError(f"{library_path}: {instance.cell} {pin} -> {output}: the arcs {sorted(kinds)} make no "
-                           f"IOPATH")
         paths.append(IoPath(instance.name, instance.cell, condition, pin, output, ordered))
     return paths, produced
 

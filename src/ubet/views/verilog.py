@@ -190,29 +190,21 @@ def path_label(pin, output, condition):
 def cell_paths(cell, read, slew, load):
     """(label, condition, input pin, {position: delay_ns}) of each path: a combinational arc gives (rise, fall),
     and the three_state_enable and three_state_disable arcs of one pin give the six tri-state delays."""
-    output = read["output"]
-    groups = {}
-    for arc in read["arcs"]:
-        if arc["when"] and not arc["sdf_cond"]:
-            raise VerilogError(f"{cell}: arc {arc['related_pin']} when {arc['when']} has no sdf_cond for its path")
-        kinds = groups.setdefault((arc["related_pin"], arc["sdf_cond"]), {})
-        if arc["timing_type"] in kinds:
-            raise VerilogError(f"{cell}: two {arc['timing_type']} arcs of "
-                               f"{path_label(arc['related_pin'], output, arc['sdf_cond'])}")
-        kinds[arc["timing_type"]] = arc
+    try:
+        groups = liberty_tables.path_groups(cell, read)
+    except LibertyTablesError as error:
+        raise VerilogError(str(error)) from None
 
     paths = []
-    for (pin, condition), kinds in groups.items():
-        label = path_label(pin, output, condition)
-        if sorted(kinds) == ["combinational"]:
+    for pin, condition, kinds in groups:
+        label = path_label(pin, read["output"], condition)
+        if "combinational" in kinds:
             rise, fall = edge_delays(cell, label, kinds["combinational"], slew, load)
             delays = {"rise": rise, "fall": fall}
-        elif sorted(kinds) == ["three_state_disable", "three_state_enable"]:
+        else:
             enable = edge_delays(cell, label, kinds["three_state_enable"], slew, load)
             disable = edge_delays(cell, label, kinds["three_state_disable"], slew, load)
             delays = dict(zip(TRI_STATE_POSITIONS, tri_state_delays(enable, disable)))
-        else:
-            raise VerilogError(f"{cell}: the arcs of {label} ({', '.join(sorted(kinds))}) make no Verilog path")
         paths.append((label, condition, pin, delays))
     return paths
 
