@@ -183,13 +183,6 @@ def test_points_scale_the_load_by_the_drive(tmp_path):
         "case_ebufn_4": [(0.0431, 0.0029 * 4), (2.2013, 0.2471 * 4)]}
 
 
-def test_sta_view_points_of_unequal_lengths_fail(tmp_path):
-    build = build_folder(tmp_path)
-    build.config["sta_view"] = {"slews_ns": [0.0431, 2.2013], "loads_pf_per_drive": [0.0029]}
-    with pytest.raises(LibraryError, match=r"\[sta_view\] has 2 slews and 1 loads"):
-        library_build.sta_view_points(build, ["case_ebufn_2"])
-
-
 def test_resistor_notes_give_the_rule_and_each_written_cell(tmp_path):
     build = build_folder(tmp_path)
     rule, values = library_build.resistor_notes(build, summary(["case_einvn_2"]))

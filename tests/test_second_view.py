@@ -330,24 +330,6 @@ def test_settings_of_the_configuration():
     assert LIMITS == {"crossing_bound_ps": 0.5, "check_max_step_divisor": 20.0, "settle_ns": 2.0}
 
 
-@pytest.mark.parametrize("key, value", [("crossing_bound_ps", 0), ("crossing_bound_ps", -0.5),
-                                        ("check_max_step_divisor", math.nan), ("settle_ns", True),
-                                        ("settle_ns", "2.0"), ("crossing_bound_ps", None)])
-def test_a_garbled_setting_fails(key, value):
-    config = copy.deepcopy(CONFIG)
-    if value is None:
-        del config["second_view"][key]
-    else:
-        config["second_view"][key] = value
-    with pytest.raises(SecondViewError, match=re.escape(f"[second_view] {key} is")):
-        second_view.settings(config)
-
-
-def test_settings_without_the_table_fail():
-    with pytest.raises(SecondViewError, match=r"no \[second_view\] table"):
-        second_view.settings({})
-
-
 def test_dense_step_divides_the_maximum_step_and_keeps_the_options():
     step = second_view.dense_step(Step("trap-lte-50ps", "method=trap trtol=0.15 chgtol=1e-16", 50.0), 20.0)
     assert step == Step("trap-lte-50ps-over-20", "method=trap trtol=0.15 chgtol=1e-16", 2.5)

@@ -289,9 +289,6 @@ def verilog_points(build, names):
 def sta_view_points(build, names):
     """The (slew, load) pairs of the OpenSTA view check per tri-state cell."""
     points = build.config["sta_view"]
-    if len(points["slews_ns"]) != len(points["loads_pf_per_drive"]):
-        raise LibraryError(f"{measure.CONFIG}: [sta_view] has {len(points['slews_ns'])} slews and "
-                           f"{len(points['loads_pf_per_drive'])} loads")
     return {name: [(slew, load * build.kit.drive(name))
                    for slew, load in zip(points["slews_ns"], points["loads_pf_per_drive"])] for name in names}
 

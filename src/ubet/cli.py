@@ -156,8 +156,9 @@ def library_cells(kit):
 
 def run_library(arguments):
     kit = kit_module.Kit()
-    corner = library.corner_of(arguments.corner)
-    build = library.Build(kit, corner, library.load_config(), arguments.build, arguments.workers)
+    settings = library.load_config()
+    corner = library.corner_of(arguments.corner, settings)
+    build = library.Build(kit, corner, settings, arguments.build, arguments.workers)
     facts = build.header
     print(f"ubet: header of {facts.library}: thresholds {facts.thresholds['input_threshold_pct_rise']:g}% "
           f"in and out, slews {facts.thresholds['slew_lower_threshold_pct_rise']:g}-"
@@ -216,8 +217,9 @@ def run_library(arguments):
 def run_sdf(arguments):
     """The SDF of a user's mapped netlist, or of the bus after mapping it."""
     kit = kit_module.Kit()
-    corner = library.corner_of(arguments.corner)
-    build = library.Build(kit, corner, library.load_config(), arguments.build, 1)
+    settings = library.load_config()
+    corner = library.corner_of(arguments.corner, settings)
+    build = library.Build(kit, corner, settings, arguments.build, 1)
     own = [arguments.netlist, arguments.top, arguments.environment, arguments.to]
     if any(own) and not all(own):
         raise ValueError("--netlist, --top, --environment and --to go together")
@@ -243,8 +245,9 @@ def run_datasheet(arguments):
     from ubet.views import datasheet
 
     kit = kit_module.Kit()
-    corner = library.corner_of(arguments.corner)
-    build = library.Build(kit, corner, library.load_config(), arguments.build, arguments.workers)
+    settings = library.load_config()
+    corner = library.corner_of(arguments.corner, settings)
+    build = library.Build(kit, corner, settings, arguments.build, arguments.workers)
     summary = library.read_json(build.results / "summary.json")
     names = [name for name in summary["written"] if name in summary["tristate"]]
     build.write_inputs(names)
@@ -268,8 +271,9 @@ def run_report(arguments):
     from ubet.views import signoff_figures
 
     kit = kit_module.Kit()
-    corner = library.corner_of(arguments.corner)
-    build = library.Build(kit, corner, library.load_config(), arguments.build, 1)
+    settings = library.load_config()
+    corner = library.corner_of(arguments.corner, settings)
+    build = library.Build(kit, corner, settings, arguments.build, 1)
     data = timing_report.load(build.results)
     tristate = data["summary"]["tristate"]
     figures = signoff_figures.read(arguments.signoff)
@@ -296,8 +300,9 @@ def run_check(arguments):
     if arguments.kind in ("sdf", "icarus"):
         return run_bus_check(arguments)
     kit = kit_module.Kit()
-    corner = library.corner_of(arguments.corner)
-    build = library.Build(kit, corner, library.load_config(), arguments.build, arguments.workers)
+    settings = library.load_config()
+    corner = library.corner_of(arguments.corner, settings)
+    build = library.Build(kit, corner, settings, arguments.build, arguments.workers)
     names = tristate_cells(kit)
     if arguments.kind == "disable":
         return run_disable_check(arguments, kit, corner, build)
@@ -325,8 +330,9 @@ def run_power_check(arguments):
     from ubet.timing import leakage, liberty_tables
 
     kit = kit_module.Kit()
-    corner = library.corner_of(arguments.corner)
-    build = library.Build(kit, corner, library.load_config(), arguments.build, arguments.workers)
+    settings = library.load_config()
+    corner = library.corner_of(arguments.corner, settings)
+    build = library.Build(kit, corner, settings, arguments.build, arguments.workers)
     written = library.Build(kit, corner, build.config, arguments.library, arguments.workers)
     names = library.read_json(written.results / "summary.json")["written"]
     path = written.folder / "lib" / corner.name / f"ubet_{corner.name}.lib"
@@ -385,8 +391,9 @@ def run_view_check(arguments):
     from ubet.checks import sta_view, verilog
 
     kit = kit_module.Kit()
-    corner = library.corner_of(arguments.corner)
-    written = library.Build(kit, corner, library.load_config(), arguments.library, arguments.workers)
+    settings = library.load_config()
+    corner = library.corner_of(arguments.corner, settings)
+    written = library.Build(kit, corner, settings, arguments.library, arguments.workers)
     summary = library.read_json(written.results / "summary.json")
     path = library_build.liberty_path(written)
     if arguments.kind == "verilog":
@@ -406,8 +413,9 @@ def run_bus_check(arguments):
     from ubet.checks import sdf as sdf_check
 
     kit = kit_module.Kit()
-    corner = library.corner_of(arguments.corner)
-    written = library.Build(kit, corner, library.load_config(), arguments.library, 1)
+    settings = library.load_config()
+    corner = library.corner_of(arguments.corner, settings)
+    written = library.Build(kit, corner, settings, arguments.library, 1)
     folder = Path(arguments.build) / arguments.kind / corner.name
     netlist = library_build.bus_netlist_path(written)
     sdf = library_build.bus_sdf_path(written)

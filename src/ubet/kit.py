@@ -2,9 +2,10 @@
 
 import os
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from ubet import config
 
 KIT = "ihp-sg13g2"
 LIBRARY = "sg13g2_stdcell"
@@ -320,45 +321,30 @@ class Kit:
         return (len(devices), width, name)
 
 
-def read_toml(path):
-    """A TOML file as a dict; a missing, unreadable or garbled file fails, naming it."""
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise KitError(f"{path}: missing") from None
-    except OSError as error:
-        raise KitError(f"{path}: not readable: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"{path}: not TOML: {error}") from None
-    except UnicodeDecodeError as error:
-        raise KitError(f"{path}: not TOML: not UTF-8 at byte {error.start}") from None
-
-
 def load_cells(path):
-    return read_toml(path)
+    return config.read(path)
 
 
 def load_corners(path, names=None):
-    config = read_toml(path)
-    if "models" not in config or "corner" not in config:
-        raise KitError(f"{path}: no models path or no [[corner]] table")
-    models = Path(os.path.expandvars(config["models"]))
+    return corners_of(config.read(path), path, names)
+
+
+def corners_of(settings, path, names=None):
+    """The corners of a checked corners.toml or timing.toml, in file order; only those in `names` when given."""
+    models = Path(os.path.expandvars(settings["models"]))
     if "$" in str(models):
-        raise KitError(f"{path}: models path {config['models']} names an unset variable")
+        raise KitError(f"{path}: models path {settings['models']} names an unset variable")
     corners = []
-    for number, entry in enumerate(config["corner"]):
-        try:
-            libraries = tuple((str(models / file), section) for file, section in entry["libraries"])
-            includes = tuple(str(models / file) for file in entry.get("includes", []))
-            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                  float(entry["temp"]), libraries, includes))
-        except KeyError as error:
-            raise KitError(f"{path}: [[corner]] {number + 1} has no {error.args[0]}") from None
-        except (TypeError, ValueError) as error:
-            raise KitError(f"{path}: [[corner]] {number + 1} is garbled: {error}") from None
+    for entry in settings["corner"]:
+        libraries = tuple((str(models / file), section) for file, section in entry["libraries"])
+        includes = tuple(str(models / file) for file in entry.get("includes", []))
+        corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), libraries,
+                              includes))
+    known = [c.name for c in corners]
+    repeated = sorted({n for n in known if known.count(n) > 1})
+    if repeated:
+        raise KitError(f"{path}: [[corner]] name {', '.join(repeated)} is given more than once")
     if names:
-        known = {c.name for c in corners}
         unknown = [n for n in names if n not in known]
         if unknown:
             raise KitError(f"{path}: no corner named {', '.join(unknown)}")

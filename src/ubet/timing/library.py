@@ -8,6 +8,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from ubet import config as config_module
 from ubet import kit as kit_module
 from ubet import ngspice
 from ubet.timing import arcs, capacitance, cells, disable, grid, header, leakage, liberty_tables, step_study, tables
@@ -32,7 +33,7 @@ class Stage:
 
 
 def load_config(path=CONFIG):
-    return kit_module.read_toml(path)
+    return config_module.read(path)
 
 
 def corner_entry(config, name):
@@ -218,8 +219,9 @@ def arc_tables(build, names, step):
     return results, stage
 
 
-def corner_of(name):
-    return kit_module.load_corners(CONFIG, [name])[0]
+def corner_of(name, config=None):
+    """The timing corner of that name, from config/timing.toml as read by load_config, or read here."""
+    return kit_module.corners_of(load_config() if config is None else config, CONFIG, [name])[0]
 
 
 # capacitances

@@ -1,6 +1,5 @@
 """The second view of disable time: the last output-stage transistor falling below its threshold current."""
 
-import math
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -127,17 +126,9 @@ def dense_step(step, divisor):
 
 
 def settings(config):
-    """crossing_bound_ps, check_max_step_divisor and settle_ns of config/timing.toml [second_view]."""
-    table = config.get("second_view")
-    if not isinstance(table, dict):
-        raise SecondViewError("config/timing.toml has no [second_view] table")
-    found = {}
-    for key in ("crossing_bound_ps", "check_max_step_divisor", "settle_ns"):
-        value = table.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise SecondViewError(f"[second_view] {key} is {value!r}, not a positive number")
-        found[key] = float(value)
-    return found
+    """crossing_bound_ps, check_max_step_divisor and settle_ns of the [second_view] table, as config.read checked it."""
+    return {key: float(config["second_view"][key]) for key in ("crossing_bound_ps", "check_max_step_divisor",
+                                                                 "settle_ns")}
 
 
 def bench_of(bench, settle_ns):

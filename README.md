@@ -93,9 +93,9 @@ the file with `COND`.
 
 | path | holds |
 |---|---|
-| `src/ubet/` | the package: `kit`, `plan`, `decks`, `ngspice`, `devices/` and `timing/` (measure), `checks/` (judge), `views/` (write), `build` (the library build above them), `cli` |
+| `src/ubet/` | the package: `config`, `kit`, `plan`, `decks`, `ngspice`, `devices/` and `timing/` (measure), `checks/` (judge), `views/` (write), `build` (the library build above them), `cli` |
 | `src/ubet/templates/` | SPICE deck templates |
-| `config/` | cell selection, device corners, timing corners, grid, bench and time-step candidates |
+| `config/` | cell selection, device corners, timing corners, grid, bench and time-step candidates; every key is checked by `src/ubet/config.py` before a command runs, and a missing, unknown or mistyped key fails in one line naming the file, the table and the key |
 | `sta/` | Tcl scripts for OpenSTA |
 | `signoff/` | signoff configuration and the pending list |
 | `tests/` | tests; `tests/cases/bus/` holds the bus, its environment and its Icarus testbench; `tests/faults/` holds deliberate test-bug patches |
