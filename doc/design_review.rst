@@ -194,7 +194,9 @@ Third review: release 0.3
      - The Verilog models are written under ``timescale 1ns/1fs`` with delays in ns to six
        decimals; the SDF will carry six decimals too.
      - Verilog: ``tests/test_verilog.py::test_icarus_plays_the_written_ebufn_delays_at_1_fs`` and
-       ``test_a_picosecond_timescale_fails``; ``ubet check verilog`` in ``make check``. SDF: the
+       ``test_a_picosecond_timescale_fails``; ``ubet check verilog`` in ``make check``, whose playback
+       plays every model in Icarus and holds each played delay at the lookup to 1 fs
+       (``test_a_delay_one_fs_off_fails_the_playback``). SDF: the
        SDF is read in ``TIMESCALE 1ns`` with six decimals, and ``ubet check icarus`` holds each bus
        event at the sum of its written IOPATHs to 1 fs
        (``tests/test_icarus.py::test_event_one_fs_late_fails``)

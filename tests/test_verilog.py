@@ -1,18 +1,21 @@
-"""The Verilog writer and our Verilog check on the Liberty of tests/cases/verilog, Icarus playing one model, and
-the real tt build where it exists."""
+"""The Verilog writer and our Verilog check on the Liberty of tests/cases/verilog: its text part, and its playback
+part, in which Icarus plays each model."""
 
 import json
+import math
 import os
 import re
 import shutil
 import subprocess
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
 
 from ubet import kit as kit_module
 from ubet.checks import verilog as verilog_check
+from ubet.checks import verilog_playback
 from ubet.timing import header as header_module
 from ubet.timing import liberty_tables
 from ubet.timing.liberty_tables import LibertyTablesError
@@ -25,6 +28,7 @@ CASES = ROOT / "tests" / "cases" / "verilog"
 CASE_LIBERTY = CASES / "cells.lib"
 BENCH = CASES / "ebufn_bench.v"
 FAULT = ROOT / "tests" / "faults" / "verilog_enable_in_to_z.patch"
+SWAPPED_EDGE = ROOT / "tests" / "faults" / "verilog_mux_edge_swapped.patch"
 TIMING_TOML = ROOT / "config" / "timing.toml"
 SHIPPED = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 RUN = "test run: made-up records, no simulator"
@@ -202,14 +206,16 @@ def test_reader_fails_a_cell_without_timing_groups(tmp_path):
 
 # the written models
 
-def test_written_set_passes(models, capsys):
+def test_written_set_passes(models, tmp_path, capsys):
     result = judged(models)
     assert result.passed, result.messages
     assert result.messages == []
     assert len(result.rows) == 2 + 6 + 6 * 2
     assert all(row.passed and abs(row.difference_fs) <= 0.5 for row in result.rows)
-    assert verilog_check.run(models, CASE_LIBERTY, CELLS, POINTS) == 0
-    assert capsys.readouterr().out.splitlines()[-1].startswith("ubet: Verilog check passed")
+    assert verilog_check.run(models, CASE_LIBERTY, CELLS, POINTS, tmp_path / "run") == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.startswith("ubet: Verilog check passed: 20 delays") for line in lines)
+    assert lines[-1].startswith("ubet: Verilog playback passed")
 
 
 def test_ebufn_model_text(models):
@@ -359,11 +365,12 @@ def test_missing_or_garbled_liberty_fails(models, tmp_path):
     assert not result.passed and result.rows == []
 
 
-def test_run_of_a_failed_check_says_so(models, capsys):
+def test_run_of_a_failed_check_says_so(models, tmp_path, capsys):
     (models / f"{MUX}.v").unlink()
-    assert verilog_check.run(models, CASE_LIBERTY, CELLS, POINTS) == 1
-    last = capsys.readouterr().out.splitlines()[-1]
-    assert last == f"ubet: Verilog check failed: {models / MUX}.v: model file missing"
+    assert verilog_check.run(models, CASE_LIBERTY, CELLS, POINTS, tmp_path / "run") == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert f"ubet: Verilog check failed: {models / MUX}.v: model file missing" in lines
+    assert lines[-1] == f"ubet: Verilog playback failed: {models / MUX}.v: model file missing"
 
 
 @pytest.mark.parametrize("first, second, cell", [(0.1000004, 0.0999997, "a"), (0.1000003, 0.0999996, "b")])
@@ -576,12 +583,227 @@ def test_icarus_plays_the_written_ebufn_delays_at_1_fs(models, tmp_path):
     assert observed == [(key, written[key]) for key, _ in observed]
 
 
-# planted fault
+# the playback
 
-def test_enable_in_to_z_patch_fails_the_check(tmp_path):
-    assert FAULT.read_text().startswith("Deliberate test bug, not a fix")
+MUX_PATHS = [f"if ({entry['sdf_cond']}) ({entry['related_pin']} => X)" for entry in mux_record()["arcs"]]
+PLAYED = ({(EBUFN, "(A => Z)", edge) for edge in ("rise", "fall")}
+          | {(EBUFN, "(TE_B => Z)", edge) for edge in ("0z", "z1", "1z", "z0")}
+          | {(MUX, label, edge) for label in MUX_PATHS for edge in ("rise", "fall")})
+
+
+def played(folder, tmp_path, points=POINTS, liberty_path=CASE_LIBERTY):
+    return verilog_playback.check(folder, liberty_path, CELLS, points, tmp_path / "run")
+
+
+def edges_of(result, passed=None):
+    return {(row.cell, row.path, row.transition) for row in result.rows if passed is None or row.passed == passed}
+
+
+def moved(text, step_fs):
+    return f"{Decimal(text) + Decimal(step_fs).scaleb(-6):.6f}"
+
+
+def test_playback_of_the_written_set_passes(models, tmp_path, capsys):
+    result = played(models, tmp_path)
+    assert result.passed, result.messages
+    assert result.messages == []
+    assert edges_of(result) == PLAYED
+    assert all(abs(row.difference_fs) <= 0.5 for row in result.rows)
+    bench = (tmp_path / "run" / f"{EBUFN}_playback.v").read_text().splitlines()
+    assert bench[1] == verilog_playback.GENERATED and "`timescale 1ns/1fs" in bench
+
+    assert verilog_playback.run(models, CASE_LIBERTY, CELLS, POINTS, tmp_path / "run") == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split() == ["model", "paths", "edges", "delays", "worst", "fs", "result"]
+    assert lines[1].split()[:3] == [EBUFN, "2", "6"] and lines[2].split()[:3] == [MUX, "6", "12"]
+    assert lines[-1].startswith(f"ubet: Verilog playback passed: {len(result.rows)} delays on 18 path edges of 2 "
+                                f"models played in Icarus at the lookup to 1 fs")
+
+
+def test_each_played_delay_is_the_written_text_in_fs(models, tmp_path):
+    """Icarus holds each played delay at the written six decimals, read here from the model text."""
+    written = {}
+    for cell, labels in ((EBUFN, ["(A => Z)", "(TE_B => Z)"]), (MUX, MUX_PATHS)):
+        for label in labels:
+            values = delays_of(path_line(models, cell, label))
+            names = TRI_STATE if len(values) == 6 else ("rise", "fall")
+            written.update({(cell, label, name): int(value.replace(".", "")) for name, value in zip(names, values)})
+    result = played(models, tmp_path)
+    assert {row.played_fs == written[(row.cell, row.path, row.transition)] for row in result.rows} == {True}
+
+
+@pytest.mark.parametrize("step", [1, -1], ids=["1 fs late", "1 fs early"])
+def test_a_delay_one_fs_off_fails_the_playback(models, tmp_path, step):
+    label = MUX_PATHS[3]
+    line = path_line(models, MUX, label)
+    rise, fall = delays_of(line)
+    edited(models, MUX, line, f"{label} = ({moved(rise, step)}, {fall});")
+    result = played(models, tmp_path)
+    assert not result.passed and result.messages == []
+    assert edges_of(result, passed=False) == {(MUX, label, "rise")}
+    for row in result.rows:
+        if not row.passed:
+            assert row.played_fs - row.expected_fs == step and 0.5 <= abs(row.difference_fs) <= 1.5
+
+
+@pytest.mark.parametrize("errors", [(1, 3), (3, 1)])
+def test_the_playback_worst_is_the_largest_error_in_either_order(models, tmp_path, errors, capsys):
+    line = path_line(models, EBUFN, "(A => Z)")
+    rise, fall = delays_of(line)
+    edited(models, EBUFN, line, f"(A => Z) = ({moved(rise, errors[0])}, {fall});")
+    line = path_line(models, MUX, MUX_PATHS[0])
+    rise, fall = delays_of(line)
+    edited(models, MUX, line, f"{MUX_PATHS[0]} = ({rise}, {moved(fall, -errors[1])});")
+
+    assert verilog_playback.run(models, CASE_LIBERTY, CELLS, POINTS, tmp_path / "run") == 1
+    worst = next(line for line in capsys.readouterr().out.splitlines() if "playback worst" in line)
+    if errors[0] > errors[1]:
+        assert re.fullmatch(rf"ubet: playback worst difference \+(2\.[5-9]|3\.[0-4])\d* fs, {EBUFN} \(A => Z\) rise",
+                            worst), worst
+    else:
+        assert re.fullmatch(rf"ubet: playback worst difference -(2\.[5-9]|3\.[0-4])\d* fs, {MUX} "
+                            rf"{re.escape(MUX_PATHS[0])} fall", worst), worst
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_of_played_rows_in_either_order(order):
+    rows = [verilog_playback.Row("a", "A", "(A => Z)", "rise", 100001, 0.1),
+            verilog_playback.Row("b", "A", "(A => Z)", "fall", 99997, 0.1)]
+    assert verilog_check.worst([rows[i] for i in order]).cell == "b"
+
+
+def test_a_missing_model_fails_the_playback(models, tmp_path):
+    (models / f"{MUX}.v").unlink()
+    result = played(models, tmp_path)
+    assert not result.passed
+    assert result.messages == [f"{models / MUX}.v: model file missing"]
+    assert {row.cell for row in result.rows} == {EBUFN}
+
+
+def test_a_garbled_model_fails_the_playback(models, tmp_path):
+    path = models / f"{MUX}.v"
+    text = path.read_text()
+    path.write_text(text[:text.index("  specify") + 20])
+    result = played(models, tmp_path)
+    assert not result.passed and {row.cell for row in result.rows} == {EBUFN}
+    assert len(result.messages) == 1
+    assert result.messages[0].startswith(f"{(tmp_path / 'run').resolve() / MUX}_playback.v: iverilog exited with ")
+
+
+def test_an_icarus_warning_fails_the_playback(models, tmp_path):
+    edited(models, EBUFN, "  bufif0 (Z, A, TE_B);", "  buf (copy, A);\n  bufif0 (Z, copy, TE_B);")
+    result = played(models, tmp_path)
+    assert not result.passed and len(result.messages) == 1
+    assert "iverilog exited with 0" in result.messages[0] and "implicit definition of wire" in result.messages[0]
+
+
+def test_a_vvp_message_fails_the_playback(models, tmp_path):
+    edited(models, EBUFN, "  bufif0 (Z, A, TE_B);", "  bufif0 (Z, A, TE_B);\n  initial $display(\"nokit\");")
+    result = played(models, tmp_path)
+    assert not result.passed
+    assert result.messages == [f"{(tmp_path / 'run').resolve() / EBUFN}_playback.log line 1: unparsed line 'nokit'"]
+
+
+def test_a_run_that_breaks_off_fails_the_playback(models, tmp_path):
+    edited(models, EBUFN, "  bufif0 (Z, A, TE_B);", "  bufif0 (Z, A, TE_B);\n  initial #15 $finish(0);")
+    result = played(models, tmp_path)
+    assert result.messages == [f"{(tmp_path / 'run').resolve() / EBUFN}_playback.log: no end line; the run broke "
+                               f"off"]
+
+
+@pytest.mark.parametrize("cell, old, new, faults", [
+    (EBUFN, "  bufif0 (Z, A, TE_B);", "  bufif0 (Z, A, 1'b0);",
+     ["edge 3, TE_B to 1 at 30000000 fs: missing event Z z"]),
+    (MUX, "  and (term_3, A0, A1);", "  or (term_3, A0, A1);", ["extra event X 1"]),
+    (EBUFN, "  bufif0 (Z, A, TE_B);", "  bufif0 (Z, A, TE_B);\n  notif0 (Z, A, TE_B);",
+     ["extra event Z x at", "x where a level is expected"]),
+    (EBUFN, "  bufif0 (Z, A, TE_B);", "  bufif0 (Z, 1'b0, 1'b0);",
+     ["Z never moves after the first edge", "missing event Z 1"]),
+], ids=["never disabled", "consensus term as or", "contention", "constant"])
+def test_a_missing_extra_or_x_event_fails_the_playback(models, tmp_path, cell, old, new, faults):
+    edited(models, cell, old, new)
+    result = played(models, tmp_path)
+    assert not result.passed
+    for fault in faults:
+        assert any(fault in message for message in result.messages), (fault, result.messages)
+    assert {message.split("/")[-1].split("_playback")[0] for message in result.messages if "/" in message} == {cell}
+
+
+def test_missing_iverilog_fails_the_playback(models, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(models))
+    assert played(models, tmp_path) == verilog_playback.Result(False, [], ["iverilog is not on PATH"])
+
+
+def test_missing_vvp_fails_the_playback(models, tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "iverilog").symlink_to(shutil.which("iverilog"))
+    monkeypatch.setenv("PATH", str(tools))
+    assert played(models, tmp_path) == verilog_playback.Result(False, [], ["vvp (Icarus Verilog) is not on PATH"])
+
+
+def test_a_missing_or_garbled_liberty_fails_the_playback(models, tmp_path):
+    result = played(models, tmp_path, liberty_path=tmp_path / "nokit.lib")
+    assert not result.passed and result.rows == [] and len(result.messages) == 1
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(CASE_LIBERTY.read_text()[:3000])
+    result = played(models, tmp_path, liberty_path=garbled)
+    assert not result.passed and result.rows == [] and len(result.messages) == 1
+
+
+def test_an_unplayed_input_and_its_path_are_reported(models, tmp_path):
+    read = liberty_tables.read_arcs(CASE_LIBERTY, CELLS)
+    pins = liberty_tables.read_pins(CASE_LIBERTY, CELLS)
+    model = verilog_playback.model_of(EBUFN, read[EBUFN], pins[EBUFN], POINTS)
+    rows = [row for row in played(models, tmp_path).rows if row.cell == EBUFN and row.pin == "A"]
+    path = models / f"{EBUFN}.v"
+    written = verilog_check.written_paths(path.read_text(), path)
+    assert verilog_playback.coverage(model, rows, written) == (
+        [f"{EBUFN}: input TE_B has no played delay"]
+        + [f"{EBUFN}: (TE_B => Z) {edge} is not played" for edge in ("0z", "z1", "1z", "z0")])
+
+
+def test_a_path_that_the_function_cannot_excite_is_reported(tmp_path):
+    changed = records()
+    entry = changed[1]["arcs"][0]
+    entry["when"], entry["sdf_cond"] = "!A1&S", "A1 == 1'b0 && S == 1'b1"
+    path = liberty_of(tmp_path, changed)
+    folder = tmp_path / "models"
+    verilog.write(folder, changed, path, POINTS, RUN)
+    result = verilog_playback.check(folder, path, CELLS, POINTS, tmp_path / "run")
+    assert not result.passed
+    label = "if (A1 == 1'b0 && S == 1'b1) (A0 => X)"
+    assert f"{MUX}: {label} rise is not played" in result.messages
+    assert f"{MUX}: {label} fall is not played" in result.messages
+
+
+def test_a_written_path_without_its_liberty_path_is_reported(models, tmp_path):
+    edited(models, MUX, "  endspecify", "    if (A0 == 1'b1 && A1 == 1'b1) (S => X) = (0.100000, 0.100000);\n"
+                                        "  endspecify")
+    result = played(models, tmp_path)
+    assert result.messages == [f"{MUX}: written path if (A0 == 1'b1 && A1 == 1'b1) (S => X) is not played: it is "
+                               f"no Liberty path"]
+
+
+def test_a_lookup_past_the_gap_fails(monkeypatch):
+    read = liberty_tables.read_arcs(CASE_LIBERTY, CELLS)
+    pins = liberty_tables.read_pins(CASE_LIBERTY, CELLS)
+    expected, _ = verilog_check.expected_paths(EBUFN, read[EBUFN], *POINTS[EBUFN])
+    largest = max(value for lookups in expected.values() for value in lookups.values())
+    monkeypatch.setattr(verilog_playback, "GAP_NS", largest)
+    with pytest.raises(verilog_playback.PlaybackError, match="cannot be timed in a gap"):
+        verilog_playback.model_of(EBUFN, read[EBUFN], pins[EBUFN], POINTS)
+    monkeypatch.setattr(verilog_playback, "GAP_NS", math.nextafter(largest, 1.0))
+    assert verilog_playback.model_of(EBUFN, read[EBUFN], pins[EBUFN], POINTS).cell == EBUFN
+
+
+# planted faults
+
+def patched_models(tmp_path, patch):
+    """Models written by a copy of src with the patch applied."""
+    assert patch.read_text().startswith("Deliberate test bug, not a fix")
     shutil.copytree(ROOT / "src", tmp_path / "src", ignore=shutil.ignore_patterns("__pycache__"))
-    applied = subprocess.run(["patch", "-p1"], input=FAULT.read_text(), text=True, cwd=tmp_path, capture_output=True)
+    applied = subprocess.run(["patch", "-p1"], input=patch.read_text(), text=True, cwd=tmp_path, capture_output=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
     folder = tmp_path / "models"
@@ -597,11 +819,32 @@ def test_enable_in_to_z_patch_fails_the_check(tmp_path):
                               str(folder), json.dumps(POINTS), str(CASE_LIBERTY)],
                              env=dict(os.environ, PYTHONPATH=str(tmp_path / "src")), capture_output=True, text=True)
     assert written.returncode == 0, written.stderr
+    return folder
 
+
+def test_enable_in_to_z_patch_fails_the_check(tmp_path):
+    folder = patched_models(tmp_path, FAULT)
     result = judged(folder)
     assert not result.passed
     assert result.messages == []
     assert failing(result) == {(EBUFN, "(TE_B => Z)", transition) for transition in TRI_STATE}
+
+
+def test_swapped_edge_patch_fails_the_playback(tmp_path, capsys):
+    folder = patched_models(tmp_path, SWAPPED_EDGE)
+    result = verilog_playback.check(folder, CASE_LIBERTY, CELLS, POINTS, tmp_path / "run")
+    assert not result.passed
+    assert result.messages == []
+    label = MUX_PATHS[0]
+    assert edges_of(result, passed=False) == {(MUX, label, "rise"), (MUX, label, "fall")}
+    rise, fall = ([row for row in result.rows if row.path == label and row.transition == edge] for edge in
+                  ("rise", "fall"))
+    assert {row.played_fs for row in rise} == {fall[0].expected_fs} != {rise[0].expected_fs}
+    assert {row.played_fs for row in fall} == {rise[0].expected_fs}
+
+    assert verilog_playback.run(folder, CASE_LIBERTY, CELLS, POINTS, tmp_path / "run") == 1
+    assert capsys.readouterr().out.splitlines()[-1].startswith(f"ubet: Verilog playback failed: {MUX} {label} rise: "
+                                                               f"played {fall[0].expected_fs} fs")
 
 
 if __name__ == "__main__":

@@ -400,7 +400,8 @@ def run_view_check(arguments):
         absent = {miss["cell"] for miss in summary["verilog_misses"]}
         names = [name for name in summary["written"] if name not in absent]
         return verilog.run(library_build.verilog_folder(written), path, names,
-                           library_build.verilog_points(written, names))
+                           library_build.verilog_points(written, names),
+                           Path(arguments.build) / "verilog" / corner.name)
     names = [name for name in summary["written"] if name in summary["tristate"]]
     folder = Path(arguments.build) / "sta_view" / corner.name
     return sta_view.run(path, library_build.sta_view_path(written), names,

@@ -48,8 +48,8 @@ progress lines, and writes the device page, its PDF and one plot per method and 
 `build/device/`. It then builds the tt library: `build/lib/tt/ubet_tt.lib`, with the measured records,
 the time-step study and the timing report under `build/timing/tt/`. Each stage prints its run count and
 time. `make` then maps the bus and writes its SDF (`build/lib/tt/bus/`), runs our checks on what it wrote (`make check`: Z
-capacitance, disable arcs and power on fresh runs, Yosys mapping, the Verilog models, the OpenSTA view, the SDF read
-back by OpenSTA and its Icarus playback) and signoff on both configurations (`make signoff`); it fails unless
+capacitance, disable arcs and power on fresh runs, Yosys mapping, the Verilog models (their text, and each model played in
+Icarus), the OpenSTA view, the SDF read back by OpenSTA and its Icarus playback) and signoff on both configurations (`make signoff`); it fails unless
 every check passes and each signoff run ends in `SIGNOFF PASS`, or `SIGNOFF OPEN` with every miss on
 `signoff/pending`. Last, it writes the datasheet (`make datasheet`). `make test` runs the tests. `make page` rewrites the committed `doc/device_page.md` from a
 fresh run; after `make`, `make report` rewrites `doc/timing_report.md` and `doc/disable_convention.md` with
@@ -68,7 +68,7 @@ All named packages (numpy, scipy, matplotlib, liberty-parser, jinja2, pytest) ar
 | `signoff` | the project's sign-off: `signoff run signoff/devices.toml` and `signoff run signoff/tristate.toml` |
 | Yosys | our mapping check of `tests/cases/bus/` with the written library |
 | OpenSTA 3.1.0 (`sta`) | our checks of the OpenSTA view (`report_dcalc` on one driver) and of the SDF (read back, and OpenSTA's own delay calculation beside it); Tcl under `sta/` |
-| Icarus Verilog 13 (`iverilog -gspecify`, `vvp`) | our Verilog check compiles each model; the playback of the bus with our models and SDF (`tests/cases/bus/bus_tb.v`) |
+| Icarus Verilog 13 (`iverilog -gspecify`, `vvp`) | our Verilog check compiles each model and plays it through every path and edge that its function can excite, on a bench it writes under `build/check/verilog/tt/`; the playback of the bus with our models and SDF (`tests/cases/bus/bus_tb.v`) |
 
 Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 all that failed stands in `signoff/pending`.
