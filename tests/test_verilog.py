@@ -212,10 +212,9 @@ def test_written_set_passes(models, tmp_path, capsys):
     assert result.messages == []
     assert len(result.rows) == 2 + 6 + 6 * 2
     assert all(row.passed and abs(row.difference_fs) <= 0.5 for row in result.rows)
-    assert verilog_check.run(models, CASE_LIBERTY, CELLS, POINTS, tmp_path / "run") == 0
+    assert verilog_check.run(models, CASE_LIBERTY, CELLS, POINTS) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert any(line.startswith("ubet: Verilog check passed: 20 delays") for line in lines)
-    assert lines[-1].startswith("ubet: Verilog playback passed")
+    assert lines[-1].startswith("ubet: Verilog check passed: 20 delays")
 
 
 def test_ebufn_model_text(models):
@@ -367,10 +366,9 @@ def test_missing_or_garbled_liberty_fails(models, tmp_path):
 
 def test_run_of_a_failed_check_says_so(models, tmp_path, capsys):
     (models / f"{MUX}.v").unlink()
-    assert verilog_check.run(models, CASE_LIBERTY, CELLS, POINTS, tmp_path / "run") == 1
+    assert verilog_check.run(models, CASE_LIBERTY, CELLS, POINTS) == 1
     lines = capsys.readouterr().out.splitlines()
-    assert f"ubet: Verilog check failed: {models / MUX}.v: model file missing" in lines
-    assert lines[-1] == f"ubet: Verilog playback failed: {models / MUX}.v: model file missing"
+    assert lines[-1] == f"ubet: Verilog check failed: {models / MUX}.v: model file missing"
 
 
 @pytest.mark.parametrize("first, second, cell", [(0.1000004, 0.0999997, "a"), (0.1000003, 0.0999996, "b")])

@@ -388,7 +388,7 @@ def run_mapping_check(arguments):
 
 def run_view_check(arguments):
     """The Verilog models or the OpenSTA view of the written library, judged with Icarus or OpenSTA."""
-    from ubet.checks import sta_view, verilog
+    from ubet.checks import sta_view, verilog, verilog_playback
 
     kit = kit_module.Kit()
     settings = library.load_config()
@@ -399,9 +399,11 @@ def run_view_check(arguments):
     if arguments.kind == "verilog":
         absent = {miss["cell"] for miss in summary["verilog_misses"]}
         names = [name for name in summary["written"] if name not in absent]
-        return verilog.run(library_build.verilog_folder(written), path, names,
-                           library_build.verilog_points(written, names),
-                           Path(arguments.build) / "verilog" / corner.name)
+        models, points = library_build.verilog_folder(written), library_build.verilog_points(written, names)
+        text = verilog.run(models, path, names, points)
+        print()
+        played = verilog_playback.run(models, path, names, points, Path(arguments.build) / "verilog" / corner.name)
+        return max(text, played)
     names = [name for name in summary["written"] if name in summary["tristate"]]
     folder = Path(arguments.build) / "sta_view" / corner.name
     return sta_view.run(path, library_build.sta_view_path(written), names,

@@ -1,5 +1,5 @@
-"""Our Verilog check: each cell's model compiles in Icarus, and its paths are the Liberty's arcs at the stated point;
-the playback part is ubet.checks.verilog_playback."""
+"""Our Verilog check: each cell's model compiles in Icarus, and its paths are the Liberty's arcs at the stated point.
+Its playback part is ubet.checks.verilog_playback."""
 
 import re
 import shutil
@@ -87,18 +87,7 @@ def check(folder, liberty_path, cells, points):
     return Result(bool(rows) and not messages and all(row.passed for row in rows), rows, messages)
 
 
-def run(folder, liberty_path, cells, points, run_folder):
-    """The text check, then the playback in Icarus with its benches in run_folder; 0 when both passed, else 1."""
-    # imported here, since the playback imports this module
-    from ubet.checks import verilog_playback
-
-    text = report(folder, liberty_path, cells, points)
-    print()
-    played = verilog_playback.run(folder, liberty_path, cells, points, run_folder)
-    return max(text, played)
-
-
-def report(folder, liberty_path, cells, points):
+def run(folder, liberty_path, cells, points):
     """The text check with a table per cell and the worst difference; 0 when it passed, else 1."""
     result = check(folder, liberty_path, cells, points)
     print(f"{'cell':16} {'delays':>6} {'worst fs':>9}  result")
