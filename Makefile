@@ -24,6 +24,10 @@ library: $(VENV)/installed
 	$(UBET) library --corner tt --workers $(WORKERS)
 	$(UBET) sdf --corner tt
 
+# the n-stack study alone, on the library of the last build (the library build runs it as its last stage)
+n-stack: $(VENV)/installed
+	$(UBET) library --corner tt --n-stack-only --workers $(WORKERS)
+
 # our checks on the library just written: Z capacitance, disable and power on fresh runs, then mapping, the
 # Verilog models, the OpenSTA view, the bus SDF read back by OpenSTA and its Icarus playback
 check: $(VENV)/installed
@@ -69,4 +73,4 @@ test: $(VENV)/installed
 clean:
 	rm -rf build
 
-.PHONY: all device page library check signoff datasheet report sample test clean
+.PHONY: all device page library n-stack check signoff datasheet report sample test clean

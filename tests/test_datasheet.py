@@ -80,7 +80,7 @@ def change(folder, name, edit):
 # reading
 
 @pytest.mark.parametrize("name", ["summary.json", "records/case_einvn_2.json", "capacitance.json", "power.json",
-                                  "second_view.json", "disable_direct.json"])
+                                  "second_view.json", "disable_direct.json", "n_stack.json"])
 def test_a_missing_input_fails_naming_it(copy, name):
     (copy / name).unlink()
     with pytest.raises(DatasheetError, match=f"{name}: missing"):
@@ -88,7 +88,7 @@ def test_a_missing_input_fails_naming_it(copy, name):
 
 
 @pytest.mark.parametrize("name", ["summary.json", "records/case_mux2_1.json", "capacitance.json", "power.json",
-                                  "second_view.json", "disable_direct.json"])
+                                  "second_view.json", "disable_direct.json", "n_stack.json"])
 def test_a_file_that_is_not_json_fails_naming_it(copy, name):
     (copy / name).write_text("{ not json")
     with pytest.raises(DatasheetError, match=f"{name}: not JSON"):
@@ -171,6 +171,13 @@ GARBLED = [
     ("second_view.json", lambda d: d.__setitem__("convention", "current-50pct"),
      "second_view.json convention: 'current-50pct' is not the summary's convention output-10pct-fixed-load"),
     ("second_view.json", lambda d: d.__setitem__("corner", "nokit"), "second_view.json corner: 'nokit', expected tt"),
+    ("n_stack.json", lambda d: d.pop("runs"), "n_stack.json: no runs"),
+    ("n_stack.json", lambda d: d["rows"][4]["n_stack"].__setitem__("delay_ns", "0.2"),
+     r"n_stack.json rows\[4\] n_stack delay_ns: '0.2' is not a number"),
+    ("n_stack.json", lambda d: d.__setitem__("rows", d["rows"][:3]),
+     "n_stack.json: rows of case_ebufn_2; the written tri-state cells are case_ebufn_2, case_einvn_2"),
+    ("n_stack.json", lambda d: d["rows"][0]["written"].__setitem__("transition_ns", 0.021),
+     r"n_stack.json rows\[0\] transition: the rule run's 0.02 ns does not repeat the written 0.021 ns"),
 ]
 
 
@@ -395,8 +402,10 @@ def test_the_pull_resistor_section_states_the_rule_and_each_cells_resistor(text)
         ["cell", "pull resistor kohm", "n stack ratio", "p stack ratio"],
         ["case_ebufn_2", "34.821", "29.4", "19.0"],
         ["case_einvn_2", "52.703", "19.6", "12.7"]]
-    assert ("it moved the rising disable delays by +7.9 to +36.6% and their transitions by +22.5 to +50.4%" in part
-            and "(the 12 ngspice runs of 2026-12-23 00:36 UTC at tt, ngspice-45, step trap-lte-50ps)" in part)
+    # tests/cases/datasheet/n_stack.json: delays +33.3% (case_ebufn_2 0.075 to 0.1 ns) to +5.0% (case_einvn_2 0.4 to
+    # 0.42 ns), transitions +15% (case_einvn_2 0.1 to 0.115 ns) to +60% (case_einvn_2 0.025 to 0.04 ns)
+    assert ("it moved the rising disable delays by +5.0 to +33.3% and their transitions by +15.0 to +60.0%" in part
+            and "the 4 ngspice runs of the n-stack study, `n_stack.json`, in the run of a test, step cheap." in part)
     assert ("The bench's pull resistor is 52.703 kohm; before the edge the n stack carried at least 19.6 times its "
             "threshold current and the p stack at least 12.7 times.") in section(text, "case_einvn_2")
 

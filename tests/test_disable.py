@@ -163,6 +163,21 @@ def test_pull_resistance_takes_the_largest_threshold_current_whichever_stack_hol
                                                                                 rel=1e-12)
 
 
+def test_n_stack_resistance_by_hand(real_kit):
+    # 1.2 V / (2 x 10 x 1.48 / 0.13 x 1e-7 A), XN2 of the n stack, where the rule takes XP3's 2.24 / 0.13
+    stacks = group_of(real_kit, "sg13g2_ebufn_2").stacks
+    assert disable.n_stack_resistance(stacks, BENCH, VDD) == pytest.approx(52702.702702703, rel=1e-10)
+
+
+def test_n_stack_resistance_takes_the_rise_stack_even_when_the_other_carries_more(made_up):
+    nmos = disable.output_stack(made_up["nokit_stack3"], "Z", "nmos")
+    pmos = disable.output_stack(made_up["nokit_stack3"], "Z", "pmos")
+    # XN2 1 / 0.13 x 1e-7 A is the largest of the nMOS stack; XP1's 2 uA of the pMOS stack is left out
+    assert disable.n_stack_resistance({"rise": nmos, "fall": pmos}, BENCH, VDD) == pytest.approx(
+        1.2 / (20 * 7.6923076923077e-7), rel=1e-12)
+    assert disable.n_stack_resistance({"rise": pmos, "fall": nmos}, BENCH, VDD) == pytest.approx(30000.0, rel=1e-12)
+
+
 def test_pull_resistance_follows_the_margin_and_the_supply(real_kit):
     stacks = group_of(real_kit, "sg13g2_ebufn_2").stacks
     wider = disable.Bench(**{**CONFIG["disable"], "current_margin": 4.0})

@@ -12,6 +12,7 @@ from ubet.views import timing_report
 from ubet.views.timing_report import ReportError
 
 ROOT = Path(__file__).resolve().parent.parent
+N_STACK_CASE = ROOT / "tests" / "cases" / "n_stack" / "n_stack.json"
 KIT_LIBERTY = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 CELL = "nokit_ebufn_2"
 
@@ -84,11 +85,12 @@ def results():
         "capacitance": {"pins": {CELL: {"edges": edges, "second": second}},
                         "z_check": {"bound_ff": 1.5, "passed": True, "rows": z_rows}},
         "disable_direct": {CELL: direct_points()},
+        "n_stack": json.loads(N_STACK_CASE.read_text()),
     }
 
 
 def write_folder(folder, data):
-    for name in ("summary", "study", "capacitance", "disable_direct"):
+    for name in ("summary", "study", "capacitance", "disable_direct", "n_stack"):
         (folder / f"{name}.json").write_text(json.dumps(data[name]))
     (folder / "arcs").mkdir()
     for group in timing_report.GROUPS + ("three_state_disable",):
@@ -129,7 +131,7 @@ def test_pin_second_simulation_percentages_by_hand(folder, header):
 
 
 @pytest.mark.parametrize("missing", ["summary.json", "study.json", "capacitance.json", "disable_direct.json",
-                                     f"arcs/{CELL}.three_state_enable.json"])
+                                     f"arcs/{CELL}.three_state_enable.json", "n_stack.json"])
 def test_a_missing_result_fails_naming_it(folder, missing):
     (folder / missing).unlink()
     with pytest.raises(ReportError, match=f"{missing}: missing"):
@@ -167,10 +169,12 @@ RULE = ("Every disable point of a cell runs on the pull-resistor bench: Z carrie
         "rail opposite its driven level, of VDD / (20 x I), where I is the larger threshold current (W/L x 1e-7 A) "
         "over the transistors of the two output stacks and 20 is the current margin 2 times the least ratio of 10 "
         "that every disable point must show.")
-STUDY = ("it moved the rising disable delays by +7.9 to +36.6% and their transitions by +22.5 to +50.4% at the first, "
-         "middle and last slew of each cell's rising disable table, where the same runs with the resistor of the rule "
-         "repeated the written entries exactly (the 12 ngspice runs of 2026-12-23 00:36 UTC at tt, ngspice-45, step "
-         "trap-lte-50ps).")
+# the figures of tests/cases/n_stack/n_stack.json
+STUDY = ("it moved the rising disable delays by +5.0 to +30.0% and their transitions by +20.0 to +60.0% at the first, "
+         "middle and last slew of each cell's rising disable table (the lower middle one of an even count) and the "
+         "convention's fixed load, where the same runs with the resistor of the rule repeated the written entries "
+         "within 0.40 fs (bound 1 fs): the 2 ngspice runs of the n-stack study, `n_stack.json`, in the run of a test, "
+         "step cheap.")
 
 
 def section(text, heading):
@@ -262,3 +266,103 @@ def test_a_convention_study_without_the_resistors_fails(tmp_path, header, change
     write_folder(tmp_path, data)
     with pytest.raises(ReportError, match=message):
         timing_report.convention_report(timing_report.load(tmp_path), header)
+
+
+# the n-stack study's record
+
+def test_the_n_stack_figures_are_the_records(folder):
+    study = timing_report.load(folder)["n_stack"]
+    assert study.run == "run of a test" and study.step == "cheap" and study.runs == 2 and study.cells == (CELL,)
+    assert study.delay_pct == pytest.approx((5.0, 30.0), abs=1e-9)
+    assert study.transition_pct == pytest.approx((20.0, 60.0), abs=1e-9)
+    assert study.agreement_ns == 1e-6
+    assert study.largest_difference_ns == pytest.approx(4e-7, abs=1e-15)
+
+
+def test_the_largest_delay_change_by_hand(folder, header):
+    # at 0.3294 ns: 0.16250039 - 0.1250003 = 0.03750009 ns, which is 0.3 of 0.1250003 ns: +30.0%, the largest
+    row = json.loads(N_STACK_CASE.read_text())["rows"][1]
+    assert (row["rule"]["delay_ns"], row["n_stack"]["delay_ns"]) == (0.1250003, 0.16250039)
+    assert row["change_pct"]["delay"] == pytest.approx(30.0, abs=1e-9)
+    assert timing_report.load(folder)["n_stack"].delay_pct[1] == pytest.approx(30.0, abs=1e-9)
+    assert "disable delays by +5.0 to +30.0%" in timing_report.render(timing_report.load(folder), header)
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_the_range_and_the_largest_difference_in_either_order(order):
+    record = json.loads(N_STACK_CASE.read_text())
+    if order == "reversed":
+        record["rows"] = record["rows"][::-1]
+    study = timing_report.n_stack_figures(record, "tt", [CELL])
+    assert study.delay_pct == pytest.approx((5.0, 30.0), abs=1e-9)
+    assert study.transition_pct == pytest.approx((20.0, 60.0), abs=1e-9)
+    assert study.largest_difference_ns == pytest.approx(4e-7, abs=1e-15)
+
+
+@pytest.mark.parametrize("values", [(5.0, 30.0), (30.0, 5.0), (-2.5, 7.5), (7.5, -2.5)])
+def test_the_span_of_two_unequal_values_in_either_order(values):
+    assert timing_report.span(list(values)) == (min(values), max(values))
+
+
+def change_row(index, part, key, value):
+    def edit(record):
+        record["rows"][index][part][key] = value
+    return edit
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda r: r.pop("run"), r"n_stack.json: no run"),
+    (lambda r: r.pop("rows"), r"n_stack.json: no rows"),
+    (lambda r: r["rows"][1].pop("n_stack"), r"n_stack.json rows\[1\]: no n_stack"),
+    (lambda r: r["rows"][2]["change_pct"].pop("transition"), r"rows\[2\] change_pct: no transition"),
+    (lambda r: r["step"].pop("name"), r"n_stack.json step: no name"),
+    (lambda r: r.__setitem__("rows", {"0": r["rows"][0]}), r"n_stack.json rows: not a non-empty list"),
+    (lambda r: r.__setitem__("rows", []), r"n_stack.json rows: not a non-empty list"),
+    (lambda r: r.__setitem__("runs", "2"), r"n_stack.json runs: '2' is not a count of runs"),
+    (lambda r: r.__setitem__("run", 7), r"n_stack.json run: 7 is not a text"),
+    (lambda r: r["rows"].__setitem__(0, [1, 2]), r"n_stack.json rows\[0\]: no cell"),
+    (change_row(0, "rule", "delay_ns", "0.08"), r"rows\[0\] rule delay_ns: '0.08' is not a number"),
+    (change_row(0, "n_stack", "transition_ns", None), r"rows\[0\] n_stack transition_ns: None is not a number"),
+    (change_row(1, "written", "delay_ns", float("nan")), r"rows\[1\] written delay_ns: nan is not finite"),
+    (change_row(0, "change_pct", "delay", True), r"rows\[0\] change_pct delay: True is not a number"),
+    (lambda r: r["rows"][2].__setitem__("slew_ns", -2.5074), r"rows\[2\] slew_ns: -2.5074 is not above 0"),
+    (change_row(2, "rule", "delay_ns", 0.250002), r"rows\[2\] delay: the rule run's 0.250002 ns does not repeat the "
+                                                  r"written 0.25 ns within 1e-06 ns"),
+    (change_row(0, "change_pct", "delay", 26.0), r"rows\[0\] change_pct delay: 26.0 is not the change from 0.08 to "
+                                                 r"0.1 ns"),
+    (lambda r: r["rows"][1].__setitem__("edge", "fall"), r"rows\[1\] edge: 'fall'"),
+    (lambda r: r["rows"][1].__setitem__("cell", "nokit_ebufn_4"), r"rows of nokit_ebufn_2, nokit_ebufn_4; the written "
+                                                                   r"tri-state cells are nokit_ebufn_2"),
+    (lambda r: [row.__setitem__("cell", "other") for row in r["rows"]],
+     r"rows of other; the written tri-state cells are nokit_ebufn_2"),
+    (lambda r: r.__setitem__("corner", "ff"), r"n_stack.json corner: 'ff', not the build's corner 'tt'"),
+    (lambda r: r.__setitem__("passed", False), r"n_stack.json: the stage failed"),
+    (lambda r: r.__setitem__("agreement_ns", 0.0), r"n_stack.json agreement_ns: 0.0 is not above 0"),
+], ids=["no run", "no rows", "no n-stack figures", "no transition change", "no step name", "rows not a list",
+        "no row", "text run count", "run not a text", "row not a mapping", "text figure", "missing figure",
+        "NaN figure", "bool change", "negative slew", "rule run not repeated", "change not of its figures", "fall row",
+        "a cell not written", "written cell missing", "other corner", "failed stage", "zero bound"])
+def test_a_garbled_n_stack_record_fails_in_one_line(tmp_path, header, edit, message):
+    data = copy.deepcopy(results())
+    edit(data["n_stack"])
+    write_folder(tmp_path, data)
+    with pytest.raises(ReportError, match=message) as caught:
+        timing_report.render(timing_report.load(tmp_path), header)
+    assert "\n" not in str(caught.value)
+
+
+@pytest.mark.parametrize("text, message", [("{ not json", "n_stack.json: not JSON"),
+                                           ("[]", "n_stack.json: not a mapping")], ids=["not JSON", "a list"])
+def test_a_record_that_is_no_mapping_fails(folder, text, message):
+    (folder / "n_stack.json").write_text(text)
+    with pytest.raises(ReportError, match=message) as caught:
+        timing_report.load(folder)
+    assert "\n" not in str(caught.value)
+
+
+def test_a_missing_n_stack_record_says_what_writes_it(folder):
+    (folder / "n_stack.json").unlink()
+    with pytest.raises(ReportError, match=r"n_stack.json: missing: the n-stack study of `ubet library` writes "
+                                          r"it") as caught:
+        timing_report.load(folder)
+    assert "\n" not in str(caught.value)

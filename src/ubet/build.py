@@ -8,7 +8,7 @@ from ubet import kit as kit_module
 from ubet import ngspice
 from ubet.checks import disable as disable_checks
 from ubet.checks import mapping, power, z_capacitance
-from ubet.timing import leakage, liberty_tables
+from ubet.timing import leakage, liberty_tables, n_stack
 from ubet.timing import library as measure
 from ubet.timing.library import LibraryError, Stage, read_json
 from ubet.views import liberty, sdf, sta_view, verilog
@@ -103,6 +103,12 @@ def characterise(build, names, run):
     if changed:
         _, _, misses = write_views(build, run)
     summary["verilog_misses"] = misses
+
+    # the resistor sized on the n stack, against the written rising disable entries (the timing report's figures)
+    _, n_stack_stage = n_stack.study(build, [name for name in written if name in tristate], step, convention,
+                                     liberty_path(build), run)
+    summary["stages"].append({"name": n_stack_stage.name, "runs": n_stack_stage.runs,
+                              "points": n_stack_stage.points, "seconds": n_stack_stage.seconds})
     build.write_json("summary.json", summary)
     return summary
 

@@ -41,6 +41,9 @@ def main(argv=None):
     library_parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     library_parser.add_argument("--write-only", action="store_true",
                                 help="rewrite the views from the records of the last characterisation")
+    library_parser.add_argument("--n-stack-only", action="store_true",
+                                help="run only the n-stack study stage on the library of the last characterisation "
+                                     "and write its record, n_stack.json")
     library_parser.add_argument("--docs", help="also write the timing report and the disable convention study "
                                                "into this folder (doc)")
 
@@ -166,6 +169,10 @@ def run_library(arguments):
           f"template {build.template.name}; disable convention: "
           + ("none stated" if not facts.disable_convention else "; ".join(facts.disable_convention)))
     names = library_cells(kit)
+    if arguments.write_only and arguments.n_stack_only:
+        raise ValueError("--write-only and --n-stack-only go separately")
+    if arguments.n_stack_only:
+        return run_n_stack(build, corner)
     if arguments.write_only:
         path, summary, misses = library_build.write_views(build)
     else:
@@ -211,6 +218,28 @@ def run_library(arguments):
         print("ubet: error: cells left out and not listed in signoff/pending: " + ", ".join(unlisted),
               file=sys.stderr)
         return 1
+    return 0
+
+
+def run_n_stack(build, corner):
+    """The n-stack study stage alone, on the written library and with the step and convention of the last build."""
+    from ubet.timing import arcs, disable, n_stack
+
+    summary = library.read_json(build.results / "summary.json")
+    for key in ("written", "tristate", "step", "disable"):
+        if key not in summary:
+            raise library.LibraryError(f"{build.results / 'summary.json'}: no {key}")
+    if "convention" not in summary["disable"]:
+        raise library.LibraryError(f"{build.results / 'summary.json'}: no disable convention")
+    names = [name for name in summary["written"] if name in summary["tristate"]]
+    convention = disable.Convention(**{key: value for key, value in summary["disable"]["convention"].items()
+                                       if key != "describe"})
+    build.write_inputs(names)
+    record, _ = n_stack.study(build, names, arcs.Step(**summary["step"]), convention,
+                                  library_build.liberty_path(build), run_name([corner]))
+    figures = timing_report.n_stack_figures(record, corner.name, names)
+    print(f"ubet: {timing_report.n_stack_study(figures)}")
+    print(f"ubet: wrote {build.results / n_stack.RECORD}")
     return 0
 
 

@@ -161,7 +161,19 @@ def pull_resistance(stacks, bench, vdd):
     its threshold current, as the resistor sees VDD less the stack's drop, and the other stack more, in the ratio
     of the two threshold currents.
     """
-    largest = max(t.threshold_current for stack in stacks.values() for t in stack)
+    return sized_resistance([t for stack in stacks.values() for t in stack], bench, vdd)
+
+
+def n_stack_resistance(stacks, bench, vdd):
+    """The alternative of the n-stack study: the resistor of the rule sized on the n stack (the stack that conducts
+    before a rise edge) alone, so that stack carries a little under current_margin x minimum_current_ratio times its
+    own threshold current before a rise edge."""
+    return sized_resistance(stacks["rise"], bench, vdd)
+
+
+def sized_resistance(transistors, bench, vdd):
+    """VDD / (current_margin x minimum_current_ratio x I), I the largest threshold current of the transistors."""
+    largest = max(t.threshold_current for t in transistors)
     return vdd / (bench.current_margin * bench.minimum_current_ratio * largest)
 
 

@@ -14,8 +14,8 @@ from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
 from ubet.views import plots
-from ubet.views.timing_report import (ReportError, n_stack_study, pull_resistor_factors, pull_resistor_rule,
-                                      pull_resistors)
+from ubet.views.timing_report import (NStack, ReportError, n_stack_study, pull_resistor_factors,
+                                      pull_resistor_rule, pull_resistors, read_n_stack)
 
 EDGES = ("rise", "fall")
 FIGURES = (("delay", "delay_ns", "delay"), ("transition", "transition_ns", "slew"))
@@ -128,6 +128,7 @@ class Datasheet:
     convention: str
     energy_note: str
     pull_factors: tuple
+    n_stack: NStack | None
     cells: tuple
     checks: tuple
     left_out: dict
@@ -184,6 +185,10 @@ def load(folder):
         pulls = {row[0]: row[1:] for row in pull_resistors(summary, read(folder / "disable_direct.json"))}
     except ReportError as error:
         raise DatasheetError(f"{folder}: {error}") from None
+    try:
+        n_stack = read_n_stack(folder, corner, list(drivers)) if drivers else None
+    except ReportError as error:
+        raise DatasheetError(str(error)) from None
 
     for name in drivers:
         worst = need(need(unseen, "per_cell", f"{where} disable unseen"), name, f"{where} disable unseen per_cell")
@@ -196,7 +201,7 @@ def load(folder):
 
     checks = (z_check(capacitance), unseen_check(unseen), kit_check(kit), leakage_check(power),
               energy_check(power), second["check"])
-    return Datasheet(corner, run, second["run"], second["step"], describe, energy_note, factors,
+    return Datasheet(corner, run, second["run"], second["step"], describe, energy_note, factors, n_stack,
                      tuple(cells.values()), checks, {cell: list(misses) for cell, misses in left_out.items()})
 
 
@@ -651,7 +656,7 @@ def pull_resistor_part(data):
     lines += table(("cell", "pull resistor kohm", "n stack ratio", "p stack ratio"),
                    [(cell.name, f"{cell.pull_ohm / 1e3:.3f}", f"{cell.pre_edge[0]:.1f}", f"{cell.pre_edge[1]:.1f}")
                     for cell in drivers])
-    return lines + ["", n_stack_study(), ""]
+    return lines + ["", n_stack_study(data.n_stack), ""]
 
 
 def cell_section(cell, data, header, edges, plots_in):

@@ -2,20 +2,34 @@
 
 import json
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 GROUPS = ("combinational", "three_state_enable")
 EDGES = ("rise", "fall")
-
-# The pull resistor sized on the n stack for the rising edge, against the resistor of the rule: a study outside the
-# build, at the first, middle and last slew of each written rising disable table, with the table's convention.
-N_STACK_RUNS = "the 12 ngspice runs of 2026-12-23 00:36 UTC at tt, ngspice-45, step trap-lte-50ps"
-N_STACK_DELAY_PCT = (7.9, 36.6)
-N_STACK_TRANSITION_PCT = (22.5, 50.4)
+# the record of the n-stack study stage of `ubet library` (ubet.timing.n_stack), beside summary.json
+N_STACK_RECORD = "n_stack.json"
+N_STACK_FIGURES = ("delay", "transition")
+# a change in percent in the record must be the change from its own rule and n-stack figures to this
+N_STACK_CHANGE_PCT = 1e-9
 
 
 class ReportError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class NStack:
+    """The figures of the n-stack study's record: least and largest change in percent of each figure, the largest
+    difference of a rule run from its written entry and the bound on it, and the run."""
+    run: str
+    step: str
+    runs: int
+    cells: tuple
+    delay_pct: tuple
+    transition_pct: tuple
+    agreement_ns: float
+    largest_difference_ns: float
 
 
 def load(folder):
@@ -29,6 +43,9 @@ def load(folder):
     cells = need(data["summary"], "cells", folder / "summary.json")
     groups = need(data["summary"], "groups", folder / "summary.json")
     tristate = need(data["summary"], "tristate", folder / "summary.json")
+    written = need(data["summary"], "written", folder / "summary.json")
+    data["n_stack"] = read_n_stack(folder, need(data["summary"], "corner", folder / "summary.json"),
+                                   [name for name in tristate if name in written])
     data["arcs"] = {}
     for cell in cells:
         keys = need(groups, cell, folder / "summary.json groups")
@@ -42,7 +59,7 @@ def read(path):
         raise ReportError(f"{path}: missing")
     try:
         return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise ReportError(f"{path}: not JSON: {error}") from None
 
 
@@ -56,6 +73,90 @@ def number(value, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ReportError(f"{where}: {value!r} is not a number")
     return float(value)
+
+
+def finite(value, where):
+    value = number(value, where)
+    if not math.isfinite(value):
+        raise ReportError(f"{where}: {value!r} is not finite")
+    return value
+
+
+def read_n_stack(folder, corner, cells):
+    """The figures of the n-stack study's record of one corner's build; missing or garbled fails in one line."""
+    path = Path(folder) / N_STACK_RECORD
+    if not path.is_file():
+        raise ReportError(f"{path}: missing: the n-stack study of `ubet library` writes it, and `ubet library "
+                          f"--n-stack-only` reruns it on a written library")
+    return n_stack_figures(read(path), corner, cells, str(path))
+
+
+def n_stack_figures(record, corner, cells, where=N_STACK_RECORD):
+    """Check the record of the n-stack study against the corner and the written tri-state cells, and give its
+    figures. The rule runs must repeat the written entries within the record's bound, and each change in percent
+    must be the change of the row's n-stack figure against its rule figure."""
+    if not isinstance(record, dict):
+        raise ReportError(f"{where}: not a mapping")
+    run = need(record, "run", where)
+    if not isinstance(run, str) or not run:
+        raise ReportError(f"{where} run: {run!r} is not a text")
+    if need(record, "corner", where) != corner:
+        raise ReportError(f"{where} corner: {record['corner']!r}, not the build's corner {corner!r}")
+    step = need(need(record, "step", where), "name", f"{where} step")
+    if not isinstance(step, str) or not step:
+        raise ReportError(f"{where} step name: {step!r} is not a text")
+    runs = need(record, "runs", where)
+    if isinstance(runs, bool) or not isinstance(runs, int) or runs < 1:
+        raise ReportError(f"{where} runs: {runs!r} is not a count of runs")
+    bound = finite(need(record, "agreement_ns", where), f"{where} agreement_ns")
+    if not bound > 0:
+        raise ReportError(f"{where} agreement_ns: {bound!r} is not above 0")
+    if need(record, "passed", where) is not True:
+        raise ReportError(f"{where}: the stage failed, its rule runs did not repeat the written entries")
+    rows = need(record, "rows", where)
+    if not isinstance(rows, list) or not rows:
+        raise ReportError(f"{where} rows: not a non-empty list")
+    changes = {figure: [] for figure in N_STACK_FIGURES}
+    differences, found = [], set()
+    for index, row in enumerate(rows):
+        place = f"{where} rows[{index}]"
+        cell = need(row, "cell", place)
+        if not isinstance(cell, str):
+            raise ReportError(f"{place} cell: {cell!r} is not a name")
+        found.add(cell)
+        if need(row, "edge", place) != "rise":
+            raise ReportError(f"{place} edge: {row['edge']!r}, the study runs rising disable points only")
+        for key in ("slew_ns", "load_pf", "rule_ohm", "n_stack_ohm"):
+            if not finite(need(row, key, place), f"{place} {key}") > 0:
+                raise ReportError(f"{place} {key}: {row[key]!r} is not above 0")
+        for figure in N_STACK_FIGURES:
+            key = f"{figure}_ns"
+            rule, other, written = (finite(need(need(row, part, place), key, f"{place} {part}"),
+                                           f"{place} {part} {key}") for part in ("rule", "n_stack", "written"))
+            if rule == 0:
+                raise ReportError(f"{place} rule {key}: 0, so no change in percent")
+            difference = abs(rule - written)
+            if not difference <= bound:
+                raise ReportError(f"{place} {figure}: the rule run's {rule!r} ns does not repeat the written "
+                                  f"{written!r} ns within {bound!r} ns")
+            differences.append(difference)
+            change = finite(need(need(row, "change_pct", place), figure, f"{place} change_pct"),
+                            f"{place} change_pct {figure}")
+            expected = 100.0 * (other - rule) / abs(rule)
+            if not abs(change - expected) <= N_STACK_CHANGE_PCT * max(1.0, abs(expected)):
+                raise ReportError(f"{place} change_pct {figure}: {change!r} is not the change from {rule!r} to "
+                                  f"{other!r} ns, {expected!r}%")
+            changes[figure].append(change)
+    if found != set(cells):
+        raise ReportError(f"{where}: rows of {', '.join(sorted(found))}; the written tri-state cells are "
+                          f"{', '.join(sorted(cells)) or 'none'}")
+    return NStack(run, step, runs, tuple(sorted(found)), span(changes["delay"]), span(changes["transition"]),
+                  bound, max(differences))
+
+
+def span(values):
+    """The least and the largest of the values."""
+    return min(values), max(values)
 
 
 def table(head, rows):
@@ -78,7 +179,7 @@ def render(data, header, signoff=None):
     lines += grids(data["arcs"], summary)
     lines += pins(capacitance)
     lines += z_capacitance(capacitance)
-    lines += disable_section(summary, data["disable_direct"])
+    lines += disable_section(summary, data["disable_direct"], data["n_stack"])
     lines += power_section(data.get("power"))
     lines += cells_written(summary)
     if signoff:
@@ -337,13 +438,16 @@ def pull_resistor_rule(current_margin, minimum_ratio):
             "the edge, and the other stack more.")
 
 
-def n_stack_study():
-    """The figures of the resistor sized on the n stack, with their run."""
+def n_stack_study(study):
+    """The figures of the resistor sized on the n stack, from the record of the n-stack study, with their run."""
     return (f"The resistor is part of the convention: sized on the n stack instead (its threshold current in place "
-            f"of I), it moved the rising disable delays by +{N_STACK_DELAY_PCT[0]:g} to +{N_STACK_DELAY_PCT[1]:g}% and "
-            f"their transitions by +{N_STACK_TRANSITION_PCT[0]:g} to +{N_STACK_TRANSITION_PCT[1]:g}% at the first, "
-            "middle and last slew of each cell's rising disable table, where the same runs with the resistor of the "
-            f"rule repeated the written entries exactly ({N_STACK_RUNS}).")
+            f"of I), it moved the rising disable delays by {study.delay_pct[0]:+.1f} to {study.delay_pct[1]:+.1f}% "
+            f"and their transitions by {study.transition_pct[0]:+.1f} to {study.transition_pct[1]:+.1f}% at the "
+            "first, middle and last slew of each cell's rising disable table (the lower middle one of an even "
+            "count) and the convention's fixed load, where the same runs with the resistor of the rule repeated the "
+            f"written entries within {study.largest_difference_ns * 1e6:.2f} fs (bound "
+            f"{study.agreement_ns * 1e6:g} fs): the {study.runs} ngspice runs of the n-stack study, "
+            f"`{N_STACK_RECORD}`, in the {study.run}, step {study.step}.")
 
 
 def pull_resistor_factors(summary):
@@ -353,16 +457,16 @@ def pull_resistor_factors(summary):
                  for key in ("current_margin", "minimum_current_ratio"))
 
 
-def pull_resistor_lines(summary, direct):
+def pull_resistor_lines(summary, direct, study):
     rows = [(cell, f"{resistance / 1e3:.3f}", f"{n_ratio:.1f}", f"{p_ratio:.1f}")
             for cell, resistance, n_ratio, p_ratio in pull_resistors(summary, direct)]
     lines = [pull_resistor_rule(*pull_resistor_factors(summary)) + " The n stack conducts before a rise edge and the p stack before a fall; "
              "the table gives the least ratio of each over the unseen-point runs of this build.", ""]
     lines += table(("cell", "pull resistor kohm", "n stack ratio", "p stack ratio"), rows)
-    return lines + ["", n_stack_study(), ""]
+    return lines + ["", n_stack_study(study), ""]
 
 
-def disable_section(summary, direct):
+def disable_section(summary, direct, study):
     found = need(summary, "disable", "summary")
     convention = need(found, "convention", "summary disable")
     kit = need(found, "kit_median", "summary disable")
@@ -382,7 +486,7 @@ def disable_section(summary, direct):
     lines = ["## Disable arcs", "",
              f"Convention (from the study in `doc/disable_convention.md`): the delay runs from the enable pin's 50% "
              f"point until {convention['describe']}. It is written into the Liberty as a comment.", ""]
-    lines += pull_resistor_lines(summary, direct)
+    lines += pull_resistor_lines(summary, direct, study)
     lines += table(("cell", "worst unseen-point error", "allowed", "at", "kit median", "study median"), rows)
     lines += ["", f"Unseen points: {unseen['points']} direct runs at fixed off-grid points "
                   f"({', '.join(f'{s:g}' for s in unseen['slews_ns'])} ns by "
@@ -416,7 +520,7 @@ def convention_report(data, header):
              "read at its nearest end). The candidate with the least median error over all entries is used for "
              "every disable table.", "",
              "## Pull resistor", ""]
-    lines += pull_resistor_lines(summary, data["disable_direct"])
+    lines += pull_resistor_lines(summary, data["disable_direct"], data["n_stack"])
     lines += ["## Candidates", ""]
     lines += table(("candidate", "measured until", "median error") + tuple(cells), rows)
     chosen = need(found, "convention", "summary disable")["name"]

@@ -107,7 +107,11 @@ the file with `COND`.
 its PDF and the plots under `build/device/`. `ubet library` writes its run folders under
 `build/runs/<corner>/<cell>/`, its results under `build/timing/<corner>/` and the views under
 `build/lib/<corner>/` (the Liberty, the OpenSTA view, the sample and `verilog/<cell>.v`); `ubet library --write-only`
-rewrites the views from those results without new runs. `ubet sdf --corner tt` maps the bus and writes
+rewrites the views from those results without new runs. Its last stage, the n-stack study, reruns the first, middle
+and last slew of each written rising disable table with the rule's pull resistor, which must repeat the written
+entries, and with the resistor sized on the n stack, into `build/timing/<corner>/n_stack.json`, from which the
+reports take their figures; `ubet library --n-stack-only` (`make n-stack`) reruns that stage alone on the written
+library. `ubet sdf --corner tt` maps the bus and writes
 `build/lib/<corner>/bus/bus_mapped.v` and `bus.sdf`. `ubet check z-capacitance|disable|power --corner tt` run our
 own checks on fresh runs, and `ubet check mapping|verilog|sta-view|sdf|icarus --corner tt` judge the written views
 with Yosys, Icarus and OpenSTA. `ubet report --corner tt --signoff build/signoff/tristate/report.json` rewrites the timing

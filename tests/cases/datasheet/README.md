@@ -12,6 +12,7 @@ the second view of disable time in the form that the datasheet accepts.
 | `capacitance.json`, `power.json` | the rows of the Z capacitance, leakage and energy checks |
 | `disable_direct.json` | the pre-edge current ratios of the unseen-point runs of both tri-state cells, unequal within each stack |
 | `second_view.json` | one gap per disable table point of both tri-state cells, and a check of two entries |
+| `n_stack.json` | the n-stack study of both tri-state cells at three slews: delay changes +5.0 to +33.3%, transition changes +15.0 to +60.0%, each extreme in a different row, the rule runs equal to the written entries |
 
 Table entries follow `d + a s + b l + c s l` with different `d` per arc and edge, so no two corners of a table
 are equal; the disable tables do not change with load, as the library's do. The gaps are whole picoseconds,
