@@ -1,13 +1,4 @@
-"""The n-stack study: the rising disable points of the written library rerun with the pull resistor sized on the n
-stack instead of the rule's, against the same points with the rule's resistor.
-
-The points are the first, middle and last slew of each written rising disable table (of an even count of slews, the
-lower of the two middle ones), at the convention's fixed load. Each cell has one ngspice run per resistor, on the
-build's workers and time step. The runs with the rule's resistor compute the written entries a second time: each must
-repeat its written entry within AGREEMENT_NS, or the stage fails. The record, n_stack.json beside summary.json, holds
-per cell and slew both resistors, both runs' delays and transitions, the written entry and the change in percent of
-the n-stack run against the rule's.
-"""
+"""The n-stack study: the written rising disable points rerun with the pull resistor sized on the n stack."""
 
 from ubet.timing import arcs, disable, liberty_tables
 from ubet.timing import library
@@ -63,7 +54,14 @@ def row(cell, slew, load, resistances, figures, written):
 
 
 def study(build, names, step, convention, liberty_path, run):
-    """The stage: runs, record (written also when a rule run misses) and the stage's counts; a miss fails."""
+    """The stage: runs, record (written also when a rule run misses) and the stage's counts; a miss fails.
+
+    The points are the first, middle and last slew of each written rising disable table, at the convention's fixed
+    load. Each cell has one ngspice run per resistor, on the build's workers and time step. The runs with the rule's
+    resistor compute the written entries a second time: each must repeat its written entry within AGREEMENT_NS. The
+    record, n_stack.json beside summary.json, holds per cell and slew both resistors, both runs' delays and
+    transitions, the written entry and the change in percent of the n-stack run against the rule's.
+    """
     if not names:
         raise LibraryError("n-stack study: no tri-state cell is in the written library")
     if convention.load != "fixed":
