@@ -30,6 +30,16 @@ def without(cell, folder):
     return path
 
 
+def without_receiver(folder):
+    """A copy of the bus design without its receiver."""
+    text = BUS.read_text()
+    line = "  sg13g2_inv_1 receiver (.A(bus_z), .Y(received));\n"
+    assert text.count(line) == 1
+    path = folder / "bus_without_receiver.v"
+    path.write_text(text.replace(line, ""))
+    return path
+
+
 def netlist(folder, change=None, name="netlist.json"):
     """A copy of the JSON case, changed in place by `change`."""
     data = json.loads((CASES / name).read_text())
@@ -56,13 +66,32 @@ def test_bus_maps_with_the_eleven_cells(tmp_path):
     assert (tmp_path / "run" / "yosys.log").is_file()
 
 
+def test_the_receiver_comes_through_by_name(tmp_path):
+    result = mapping.check(CELLS, BUS, "bus", DRIVERS, tmp_path / "run")
+    assert result.passed, result.messages
+    module = mapping.read_netlist(tmp_path / "run" / mapping.NETLIST, "bus")
+    receiver = module["cells"]["receiver"]
+    assert receiver["type"] == "sg13g2_inv_1"
+    assert receiver["connections"]["A"] == module["ports"]["bus_z"]["bits"]
+    assert receiver["connections"]["Y"] == module["ports"]["received"]["bits"]
+    assert module["ports"]["received"]["direction"] == "output"
+
+
 @pytest.mark.parametrize("cell", mapping.SMALLEST)
 def test_library_without_a_smallest_cell_fails(tmp_path, cell):
+    """On the bus without its receiver, so that the receiver's sg13g2_inv_1 does not fail first."""
     liberty = without(cell, tmp_path)
     assert set(mapping.library_cells(liberty)) == ELEVEN - {cell}
-    result = mapping.check(liberty, BUS, "bus", DRIVERS, tmp_path / "run")
+    result = mapping.check(liberty, without_receiver(tmp_path), "bus", DRIVERS, tmp_path / "run")
     assert not result.passed
     assert "ABC" in result.messages[0] and f"the library lacks {cell}" in result.messages[0]
+
+
+def test_library_without_the_receivers_cell_fails_on_the_receiver(tmp_path):
+    result = mapping.check(without("sg13g2_inv_1", tmp_path), BUS, "bus", DRIVERS, tmp_path / "run")
+    assert not result.passed
+    assert result.messages[0].startswith("Yosys exited with 1: ERROR: Module `\\sg13g2_inv_1' referenced in "
+                                         "module `\\bus' in cell `\\receiver' is not part of the design")
 
 
 def test_swapped_driver_types_fail(tmp_path):

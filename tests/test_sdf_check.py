@@ -24,7 +24,7 @@ TOP = "bus"
 
 INVERTER = "(IOPATH A Y (0.066765) (0.063140))"
 INVERTER_SWAPPED = "(IOPATH A Y (0.063140) (0.066765))"
-DRIVER_TE_B = "(IOPATH TE_B Z (0.110685) (0.114397) (0.084605) (0.110685) (0.060209) (0.114397))"
+DRIVER_TE_B = "(IOPATH TE_B Z (0.121513) (0.122160) (0.084605) (0.121513) (0.060209) (0.122160))"
 MUX_COND = "(COND A1 == 1'b0 && S == 1'b0 (IOPATH A0 X"
 
 
@@ -62,16 +62,16 @@ def last_line(capsys):
 
 # the captured bus
 
-def test_library_arcs_of_the_bus_are_22(arcs):
+def test_library_arcs_of_the_bus_are_23(arcs):
     pairs, count = arcs
-    assert count == 22
-    assert len(pairs) == 15 and ("drive_term", "TE_B", "Z") in pairs
+    assert count == 23
+    assert len(pairs) == 16 and ("drive_term", "TE_B", "Z") in pairs and ("receiver", "A", "Y") in pairs
 
 
 def test_captured_bus_report_passes(netlist, arcs):
     rows, annotated = judged(netlist, arcs, captured("bus"))
-    assert annotated == 22
-    assert len(rows) == 48 and sum(bool(row.repeats) for row in rows) == 4
+    assert annotated == 23
+    assert len(rows) == 50 and sum(bool(row.repeats) for row in rows) == 4
     assert all(row.passed for row in rows)
     assert sdf_check.worst(rows, "second_ps").second_ps == 0
     assert sdf_check.worst(rows, "read_back_fs").read_back_fs == 0
@@ -81,10 +81,10 @@ def test_tri_state_positions_map_to_opensta_transitions(netlist, arcs):
     rows, _ = judged(netlist, arcs, captured("bus"))
     written = {row.transition: row.written_ns for row in rows if row.instance == "drive_chosen"
                and row.path == "TE_B -> Z"}
-    assert written == {"01": Decimal("0.110685"), "10": Decimal("0.114397"), "0Z": Decimal("0.084605"),
-                       "Z1": Decimal("0.110685"), "1Z": Decimal("0.060209"), "Z0": Decimal("0.114397")}
+    assert written == {"01": Decimal("0.121513"), "10": Decimal("0.122160"), "0Z": Decimal("0.084605"),
+                       "Z1": Decimal("0.121513"), "1Z": Decimal("0.060209"), "Z0": Decimal("0.122160")}
     assert row_of(rows, "drive_chosen", "TE_B -> Z", "1Z").own_ns == Decimal("0.060209")
-    assert row_of(rows, "drive_chosen", "TE_B -> Z", "Z0").own_ns == Decimal("0.114397")
+    assert row_of(rows, "drive_chosen", "TE_B -> Z", "Z0").own_ns == Decimal("0.122160")
 
 
 def test_conditional_arcs_match_by_literals(netlist, arcs):
@@ -99,7 +99,7 @@ def test_unchanged_copy_passes_in_opensta(tmp_path, capsys):
     sdf = tmp_path / "bus.sdf"
     shutil.copyfile(SDF, sdf)
     assert sdf_check.run(VIEW, NETLIST, TOP, ENVIRONMENT, sdf, tmp_path / "run", SCRIPT) == 0
-    assert last_line(capsys).startswith("ubet: SDF check passed: 22 of 22 cell arcs annotated, 44 values read back")
+    assert last_line(capsys).startswith("ubet: SDF check passed: 23 of 23 cell arcs annotated, 46 values read back")
 
 
 def test_rise_and_fall_exchanged_fails_in_opensta(tmp_path, capsys):
@@ -111,7 +111,7 @@ def test_rise_and_fall_exchanged_fails_in_opensta(tmp_path, capsys):
     sdf.write_text(text.replace(INVERTER, INVERTER_SWAPPED))
 
     assert sdf_check.run(VIEW, NETLIST, TOP, ENVIRONMENT, sdf, tmp_path / "run", SCRIPT) == 1
-    assert last_line(capsys).startswith("ubet: SDF check failed: second computation: 2 of 44 values")
+    assert last_line(capsys).startswith("ubet: SDF check failed: second computation: 2 of 46 values")
 
     rows, _, _, passed = sdf_check.check(VIEW, NETLIST, TOP, ENVIRONMENT, sdf, tmp_path / "again", SCRIPT)
     assert not passed
@@ -144,7 +144,7 @@ def test_missing_iopath_fails_as_an_unannotated_arc(netlist, arcs):
     text = SDF.read_text()
     line = "        (IOPATH A2 Y (0.128320) (0.102931))\n"
     assert text.count(line) == 1
-    with pytest.raises(CheckError, match=r"21 of 22 cell arcs annotated; unannotated: _1_ A2 -> Y$"):
+    with pytest.raises(CheckError, match=r"22 of 23 cell arcs annotated; unannotated: _1_ A2 -> Y$"):
         judged(netlist, arcs, captured("missing_iopath"), text.replace(line, ""))
 
 
@@ -195,8 +195,8 @@ def test_missing_input_file_fails(tmp_path, name):
     ("ubet: annotated\n", "", "no annotated section"),
     ("ubet: edges _3_ A Y\n", "ubet: edges _3_ A Y\nubet: edges _3_ A Y\n", "given twice"),
     ("Unannotated Arcs\n", "Unannotated Arc\n", "in the annotation report"),
-    ("cell arcs                            22          22           0",
-     "cell arcs                            22          21           0", "not the cell arcs"),
+    ("cell arcs                            23          23           0",
+     "cell arcs                            23          22           0", "not the cell arcs"),
     ("  Condition: A1*!S\n  ^ -> ^ 0.116356:0.116356\n",
      "  ^ -> ^ 0.116356:0.116356\n  Condition: A1*!S\n", "a condition after the arcs"),
 ])
@@ -208,8 +208,8 @@ def test_unparsed_opensta_line_fails(old, new, message):
 
 
 def test_annotation_counts_that_do_not_add_up_fail():
-    text = captured("bus").replace("22          22           0", "22          21           0")
-    with pytest.raises(CheckError, match="21 annotated and 0 unannotated of 22 cell arcs, 0 listed"):
+    text = captured("bus").replace("23          23           0", "23          22           0")
+    with pytest.raises(CheckError, match="22 annotated and 0 unannotated of 23 cell arcs, 0 listed"):
         sdf_check.parse(text, "report")
 
 
@@ -223,15 +223,15 @@ def test_pin_pairs_other_than_the_library_fail(netlist, arcs):
 
 def test_arc_count_other_than_the_library_fails(netlist, arcs):
     pairs, _ = arcs
-    with pytest.raises(CheckError, match="OpenSTA counts 22 cell arcs, the instances have 23"):
-        judged(netlist, (pairs, 23), captured("bus"))
+    with pytest.raises(CheckError, match="OpenSTA counts 23 cell arcs, the instances have 24"):
+        judged(netlist, (pairs, 24), captured("bus"))
 
 
 # warnings and errors
 
 def test_warning_line_fails():
     text = captured("unknown_instance")
-    with pytest.raises(CheckError, match="Warning 195: unknown_instance.sdf line 93, instance nokit not found"):
+    with pytest.raises(CheckError, match="Warning 195: unknown_instance.sdf line 102, instance nokit not found"):
         sdf_check.read_output(text, "", 0, "unknown_instance.txt")
 
 
@@ -248,7 +248,7 @@ def test_error_exit_or_stderr_fails(stdout, stderr, code, message):
 
 def test_captured_bus_output_reads():
     report = sdf_check.read_output(captured("bus"), "", 0, "bus.txt")
-    assert report.annotation == sdf_check.Annotation(22, 22, 0, [])
+    assert report.annotation == sdf_check.Annotation(23, 23, 0, [])
 
 
 # read-back
@@ -308,7 +308,7 @@ def test_second_computation_on_parsed_rows(netlist, arcs, own, passed):
     assert row.second_passed is passed and row.read_back_passed
     assert abs(row.second_ps) == abs(Decimal(own) - Decimal("0.063140")) * 1000
     if not passed:
-        assert sdf_check.causes(rows)[0].startswith("second computation: 1 of 44 values")
+        assert sdf_check.causes(rows)[0].startswith("second computation: 1 of 46 values")
 
 
 # worst rows
@@ -388,8 +388,8 @@ def test_sdf_cond_of_other_levels_fails(netlist, arcs):
 # 01 and 10
 
 @pytest.mark.parametrize("changed, transition", [
-    ("(IOPATH TE_B Z (0.110686) (0.114397) (0.084605) (0.110685) (0.060209) (0.114397))", "01"),
-    ("(IOPATH TE_B Z (0.110685) (0.114396) (0.084605) (0.110685) (0.060209) (0.114397))", "10"),
+    ("(IOPATH TE_B Z (0.121514) (0.122160) (0.084605) (0.121513) (0.060209) (0.122160))", "01"),
+    ("(IOPATH TE_B Z (0.121513) (0.122159) (0.084605) (0.121513) (0.060209) (0.122160))", "10"),
 ])
 def test_01_or_10_other_than_z1_or_z0_fails(netlist, arcs, changed, transition):
     text = SDF.read_text()

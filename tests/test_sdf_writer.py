@@ -43,9 +43,11 @@ def path_of(timing, instance, pin, condition=""):
 def test_the_mapped_bus_reads():
     read = netlist.read(VIEWS / "bus_mapped.v", "bus")
     assert read.inputs() == ["a0", "a1", "select", "b1", "b2", "c", "enable", "turn"]
-    assert read.outputs() == ["bus_z"]
-    assert [(entry.name, entry.cell) for entry in read.instances][-2:] == [("drive_chosen", "sg13g2_ebufn_2"),
-                                                                            ("drive_term", "sg13g2_einvn_2")]
+    assert read.outputs() == ["bus_z", "received"]
+    assert [(entry.name, entry.cell) for entry in read.instances][-3:] == [("drive_chosen", "sg13g2_ebufn_2"),
+                                                                            ("drive_term", "sg13g2_einvn_2"),
+                                                                            ("receiver", "sg13g2_inv_1")]
+    assert read.instance("receiver").pins == {"A": "bus_z", "Y": "received"}
     assert read.instance("_3_").pins == {"A": "turn", "Y": "_0_"}
     assert netlist.added("_0_") and not netlist.added("chosen")
 
@@ -77,7 +79,8 @@ def test_the_bus_environment_reads_in_ns_and_pf():
     assert read.input_slew_ns["select"] == 0.0932
     assert read.wire("bus_z") == pytest.approx(0.0124, abs=1e-15)
     assert read.wire("_0_") == pytest.approx(0.0019, abs=1e-15)
-    assert read.load_pf == {"bus_z": pytest.approx(0.005, abs=1e-15)}
+    assert read.wire("received") == pytest.approx(0.0016, abs=1e-15)
+    assert read.load_pf == {"bus_z": pytest.approx(0.005, abs=1e-15), "received": pytest.approx(0.004, abs=1e-15)}
     assert read.wire("bus_z") >= 0.010
     environment.bind(read, netlist.read(VIEWS / "bus_mapped.v", "bus"))
 
@@ -94,9 +97,11 @@ def edited(tmp_path, old, new):
     ("a0 = 0.0813\n", "", "[input_slew_ns] has no input port a0"),
     ("chosen = 3.1\n", "", "[wire_ff] has no net chosen"),
     ("[load_ff]\nbus_z = 5.0\n", "[load_ff]\nnokit = 5.0\n", "[load_ff] has no output port bus_z"),
+    ("received = 4.0\n", "", "[load_ff] has no output port received"),
     ("chosen = 3.1\n", "chosen = 3.1\nnokit = 1.0\n", "[wire_ff] nokit is not a net"),
     ("a0 = 0.0813\n", "a0 = 0.0813\nnokit = 0.05\n", "[input_slew_ns] nokit is not an input port"),
-], ids=["input slew missing", "net missing", "load missing", "unknown net", "unknown input"])
+], ids=["input slew missing", "net missing", "load missing", "receiver's load missing", "unknown net",
+        "unknown input"])
 def test_an_environment_that_misses_the_netlist_fails(tmp_path, old, new, message):
     read = environment.read(edited(tmp_path, old, new))
     with pytest.raises(EnvironmentError, match=re.escape(message)):
@@ -109,7 +114,7 @@ def test_an_environment_that_misses_the_netlist_fails(tmp_path, old, new, messag
     ("bus_z = 12.4", "bus_z = 0.0", "[wire_ff] bus_z: 0.0 is not a positive number"),
     ("added_net_wire_ff = 1.9\n", "", "no added_net_wire_ff"),
     ("design = \"bus\"\n", "design = \"bus\"\nnokit = 1\n", "unknown key or table nokit"),
-    ("[load_ff]\nbus_z = 5.0\n", "", "no [load_ff] table"),
+    ("[load_ff]\nbus_z = 5.0\nreceived = 4.0\n", "", "no [load_ff] table"),
     ("a0 = 0.0813", "a0 = 0.0813 0.1", "garbled environment file"),
     ("design = \"bus\"", "design = 3", "design 3 is not a module name"),
 ], ids=["word", "negative", "zero", "no added wire", "unknown key", "no table", "garbled", "design"])
@@ -136,6 +141,8 @@ def test_the_opensta_set_up_states_every_entry():
     assert "set_load 0.0124 [get_nets {bus_z}]" in lines
     assert "set_load 0.0019 [get_nets {_0_}]" in lines
     assert "set_load 0.005 [get_ports {bus_z}]" in lines
+    assert "set_load 0.0016 [get_nets {received}]" in lines
+    assert "set_load 0.004 [get_ports {received}]" in lines
     assert len(lines) == len(read.inputs()) + len(read.nets) + len(read.outputs())
 
 
@@ -199,15 +206,24 @@ def test_each_driver_on_the_bus_sees_the_other_drivers_z_and_not_its_own():
     read = netlist.read(VIEWS / "bus_mapped.v", "bus")
     bus = environment.read(BUS / "bus.toml")
     timing = sdf.compute(read, bus, VIEWS / "ubet_tt.sta.lib")
-    pins = liberty_tables.read_pins(VIEWS / "ubet_tt.sta.lib", ["sg13g2_ebufn_2", "sg13g2_einvn_2"])
+    pins = liberty_tables.read_pins(VIEWS / "ubet_tt.sta.lib", ["sg13g2_ebufn_2", "sg13g2_einvn_2", "sg13g2_inv_1"])
     for own, other, pin in (("drive_chosen", "sg13g2_einvn_2", "Z"), ("drive_term", "sg13g2_ebufn_2", "Z")):
         for edge in ("rise", "fall"):
-            expected = bus.wire("bus_z") + bus.load_pf["bus_z"] + pins[other][pin][f"{edge}_capacitance"]
+            expected = (bus.wire("bus_z") + bus.load_pf["bus_z"] + pins[other][pin][f"{edge}_capacitance"]
+                        + pins["sg13g2_inv_1"]["A"][f"{edge}_capacitance"])
             assert timing.loads[(own, "Z")][edge] == pytest.approx(expected, abs=1e-15), (own, edge)
 
-    # the two cells' Z capacitances differ by edge, so a swapped edge or an own Z would change the load
+    # the capacitances differ by edge and by cell, so a swapped edge or an own Z would change the load
     assert pins["sg13g2_einvn_2"]["Z"]["rise_capacitance"] != pins["sg13g2_einvn_2"]["Z"]["fall_capacitance"]
     assert pins["sg13g2_ebufn_2"]["Z"]["rise_capacitance"] != pins["sg13g2_einvn_2"]["Z"]["rise_capacitance"]
+    assert pins["sg13g2_inv_1"]["A"]["rise_capacitance"] != pins["sg13g2_inv_1"]["A"]["fall_capacitance"]
+
+
+def test_the_receiver_drives_its_wire_and_port_load():
+    timing = sdf.compute(netlist.read(VIEWS / "bus_mapped.v", "bus"), environment.read(BUS / "bus.toml"),
+                         VIEWS / "ubet_tt.sta.lib")
+    assert timing.loads[("receiver", "Y")] == {"rise": pytest.approx(0.0056, abs=1e-15),
+                                               "fall": pytest.approx(0.0056, abs=1e-15)}
 
 
 def test_a_receiver_counts_its_rise_or_fall_capacitance_by_the_edge():
@@ -256,6 +272,12 @@ def test_a_bus_net_takes_the_greatest_transition_of_both_drivers():
                          VIEWS / "ubet_tt.sta.lib")
     assert set(timing.slews["bus_z"]) == {"rise", "fall"}
     assert timing.slews["bus_z"]["rise"] > 0 and timing.slews["bus_z"]["fall"] > 0
+
+    # the receiver inverts: its rise reads the bus's fall slew, which differs from the rise slew
+    receiver = path_of(timing, "receiver", "A")
+    assert timing.slews["bus_z"]["rise"] != timing.slews["bus_z"]["fall"]
+    assert receiver.values["rise"].slew_ns == timing.slews["bus_z"]["fall"]
+    assert receiver.values["fall"].slew_ns == timing.slews["bus_z"]["rise"]
 
 
 # refusals

@@ -25,8 +25,9 @@ TESTBENCH = Path("tests/cases/bus/bus_tb.v")
 TIMEOUT_S = 300
 NS_TO_FS = 10 ** 6
 
-# SDF positions of a combinational and a tri-state IOPATH, by the output's (old, new) value
-COMBINATIONAL = {("0", "1"): 0, ("1", "0"): 1}
+# SDF positions of a combinational and a tri-state IOPATH, by the output's (old, new) value. Icarus times a change
+# to or from x by the Verilog table of path delays: of (rise, fall), 0x and x1 take the rise, 1x and x0 the fall.
+COMBINATIONAL = {("0", "1"): 0, ("1", "0"): 1, ("0", "x"): 0, ("x", "1"): 0, ("1", "x"): 1, ("x", "0"): 1}
 TRI_STATE = {("0", "1"): 0, ("1", "0"): 1, ("0", "z"): 2, ("z", "1"): 3, ("1", "z"): 4, ("z", "0"): 5}
 
 NAME = r"[A-Za-z_][A-Za-z0-9_]*"
@@ -61,12 +62,13 @@ class Step(NamedTuple):
 
 class Event(NamedTuple):
     """An output event: its time and value, the time of the input change that caused it and the IOPATHs it
-    passed."""
+    passed. An x names the net whose drivers contend, or None when it comes from a floating net."""
     time_fs: int
     net: str
     value: str
     cause_fs: int
     steps: tuple
+    contended: str = None
 
 
 class Row(NamedTuple):
@@ -140,6 +142,10 @@ def evaluate(found, levels):
 
 
 def output_value(cell, levels):
+    """z, 0 or 1 of a cell's output, and x when any input is at z or x. The inverter's model gives that x; for a
+    gate with more inputs Icarus may give a level, which then fails as a miss."""
+    if any(level not in ("0", "1") for level in levels.values()):
+        return "x"
     if cell.three_state is not None and evaluate(cell.three_state, levels) == "1":
         return "z"
     return evaluate(cell.function, levels)
@@ -263,20 +269,28 @@ class Circuit:
 
     def play(self, held, changes, paths):
         """Output-port events after input changes [(time in fs, input, value)] from the steady held state, each
-        output change timed by the written IOPATH of the pin that moved it. Two pending events at one output and two
-        drivers of a net changing in the same fs raise; contention is returned as an event of x."""
+        output change timed by the written IOPATH of the pin that moved it. An x from contention names the
+        contended net; an x that a gate gives from a floating input names none.
+
+        A gate may change again while its change to x is pending, as the receiver does when the bus floats for
+        less than the receiver's delay. Icarus then schedules the new change at its own delay, but each scheduled
+        change sends the gate's newest value when it comes: the newest value comes out at the time of the pending
+        x, and the later change sends nothing new. The playback does the same. Any other change while one is
+        pending and two drivers of a net changing in the same fs raise."""
         nets, outputs = self.steady(held)
         queue, order, pending, events = [], 0, {}, []
+        contended, sources = {}, {}
 
         def receive(net, time, trail):
             nonlocal order
             for instance, pin in self.receivers[net]:
                 cell = self.cells[instance.cell]
-                new = output_value(cell, self.levels(instance, nets))
-                old = pending[instance.name][1] if instance.name in pending else outputs[instance.name]
+                levels = self.levels(instance, nets)
+                new = output_value(cell, levels)
+                old = pending[instance.name][0] if instance.name in pending else outputs[instance.name]
                 if new == old:
                     continue
-                if instance.name in pending:
+                if instance.name in pending and old != "x":
                     raise CheckError(f"{instance.name} changes again while its change to {old} is pending; the "
                                      f"playback cannot time a glitch")
                 condition, output, values = chosen_path(paths, instance, pin, nets)
@@ -287,40 +301,58 @@ class Circuit:
                     raise CheckError(f"{instance.name} {pin}: no written value for {old} to {new} in "
                                      f"{len(values)} values")
                 step = Step(instance.name, pin, output, condition, old + new, values[positions[(old, new)]])
-                pending[instance.name] = (time + step.value_fs, new)
-                heapq.heappush(queue, (time + step.value_fs, order, instance, new, (trail[0], trail[1] + (step,))))
+                source = next((contended[instance.pins[name]] for name, level in sorted(levels.items())
+                               if level == "x" and contended.get(instance.pins[name])), None)
+                scheduled = pending[instance.name][1] if instance.name in pending else 0
+                pending[instance.name] = (new, scheduled + 1, source)
+                heapq.heappush(queue, (time + step.value_fs, order, instance, (trail[0], trail[1] + (step,))))
                 order += 1
+
+        def mature():
+            time, _, instance, trail = heapq.heappop(queue)
+            newest, scheduled, source = pending.pop(instance.name)
+            if scheduled > 1:
+                pending[instance.name] = (newest, scheduled - 1, source)
+            outputs[instance.name], sources[instance.name] = newest, source
+            net = instance.pins[self.cells[instance.cell].output]
+            same = [entry for entry in queue if entry[0] == time and entry[2] is not instance and
+                    entry[2].pins[self.cells[entry[2].cell].output] == net]
+            if same:
+                raise CheckError(f"{instance.name} and {same[0][2].name} change net {net} in the same fs ({time}); "
+                                 f"the playback cannot order them")
+            value = resolve(outputs[driver.name] for driver in self.drivers[net])
+            if value == nets[net]:
+                return
+            nets[net] = value
+            contended[net] = self.contention(net, value, outputs, sources)
+            if net in self.netlist.outputs():
+                events.append(Event(time, net, value, trail[0], trail[1], contended[net]))
+            receive(net, time, trail)
 
         for time, name, value in changes:
             if name not in held:
                 raise CheckError(f"{name} is not an input of {self.netlist.top}")
             while queue and queue[0][0] < time:
-                self._mature(queue, pending, outputs, nets, events, receive)
+                mature()
             if nets[name] == value:
                 raise CheckError(f"input {name} is already {value} at {time} fs")
             nets[name] = value
             receive(name, time, (time, ()))
         while queue:
-            self._mature(queue, pending, outputs, nets, events, receive)
+            mature()
         return events
 
-    def _mature(self, queue, pending, outputs, nets, events, receive):
-        time, _, instance, value, trail = heapq.heappop(queue)
-        del pending[instance.name]
-        outputs[instance.name] = value
-        net = instance.pins[self.cells[instance.cell].output]
-        same = [entry for entry in queue if entry[0] == time and entry[2] is not instance and
-                entry[2].pins[self.cells[entry[2].cell].output] == net]
-        if same:
-            raise CheckError(f"{instance.name} and {same[0][2].name} change net {net} in the same fs ({time}); the "
-                             f"playback cannot order them")
-        value = resolve(outputs[driver.name] for driver in self.drivers[net])
-        if value == nets[net]:
-            return
-        nets[net] = value
-        if net in self.netlist.outputs():
-            events.append(Event(time, net, value, trail[0], trail[1]))
-        receive(net, time, trail)
+    def contention(self, net, value, outputs, sources):
+        """The net whose drivers contend behind a net's x: this net when its drivers give x beside a 0 or 1 or give
+        unequal values, else the contended net behind a driver's x; None for an x from a floating net and for 0, 1
+        and z."""
+        if value != "x":
+            return None
+        driven = [outputs[driver.name] for driver in self.drivers[net] if outputs[driver.name] != "z"]
+        if len(driven) > 1 and set(driven) != {"x"}:
+            return net
+        return next((sources[driver.name] for driver in self.drivers[net]
+                     if outputs[driver.name] == "x" and sources.get(driver.name)), None)
 
 
 # the test bench and its logs
@@ -445,9 +477,12 @@ def judge(phase, inputs, outputs, settled, circuit, paths, where):
             rows += found
             misses += missed
         for event in expected:
-            if event.net == net and event.value == "x":
+            if event.net == net and event.contended == net:
                 misses.append(f"phase {phase.number}: the drivers of {net} contend at {event.time_fs} fs; the "
                               f"stimulus must keep one driver off")
+            elif event.net == net and event.contended:
+                misses.append(f"phase {phase.number}: {net} goes to x at {event.time_fs} fs because the drivers of "
+                              f"{event.contended} contend; the stimulus must keep one driver off")
     return rows, misses
 
 
@@ -531,8 +566,11 @@ def check(liberty_path, verilog_folder, netlist_path, top, sdf_path, folder, tes
     """Rows of every compared output event, the misses, and the number of phases and SDF variants.
 
     The bench lists its phases; each phase is played on an SDF variant of its held state and every output event
-    after its input changes must come at the time of the written IOPATHs along its path, to 1 fs. A missing tool or
-    file, a garbled log, an SDF message, a glitch and a state without one written IOPATH raise CheckError."""
+    after its input changes must come at the time of the written IOPATHs along its path, to 1 fs. While both
+    drivers of the bus are off, the bus is z and the receiver's model gives x: that x is the model's truth, so it
+    is expected and timed like any other event. An x from contention and an x where a level is expected are
+    misses. A missing tool or file, a garbled log, an SDF message, a glitch and a state without one written IOPATH
+    raise CheckError."""
     for name, path in (("Liberty", liberty_path), ("test bench", testbench)):
         if not Path(path).is_file():
             raise CheckError(f"{path}: {name} missing")
@@ -586,10 +624,11 @@ def run(liberty_path, verilog_folder, netlist_path, top, sdf_path, folder, testb
         print(f"ubet: Icarus playback failed: {error}")
         return 1
 
-    print(f"{'phase':>5} {'input':8} {'net':6} {'to':2} {'SDF fs':>8} {'Icarus fs':>9} {'diff':>5}  path")
+    width = max([len("net"), *(len(row.net) for row in rows)])
+    print(f"{'phase':>5} {'input':8} {'net':{width}} {'to':2} {'SDF fs':>8} {'Icarus fs':>9} {'diff':>5}  path")
     for row in rows:
         path = " + ".join(step.label() for step in row.steps)
-        print(f"{row.phase:>5} {row.input:8} {row.net:6} {row.value:2} {row.expected_fs - row.cause_fs:>8} "
+        print(f"{row.phase:>5} {row.input:8} {row.net:{width}} {row.value:2} {row.expected_fs - row.cause_fs:>8} "
               f"{row.observed_fs - row.cause_fs:>9} {row.observed_fs - row.expected_fs:>+5}  {path}")
     for miss in misses:
         print(f"ubet: miss: {miss}")

@@ -30,6 +30,9 @@ term = 2.7
 chosen_off = 2.3
 term_off = 2.2
 bus_z = 12.4
+received = 1.6
 
+# the load on each output port beyond its wire: the far end of the bus and the receiver's fan-out
 [load_ff]
 bus_z = 5.0
+received = 4.0

@@ -8,14 +8,14 @@ module bus_tb;
   localparam SETTLE_NS = 10;
 
   reg a0, a1, select, b1, b2, c, enable, turn;
-  wire bus_z;
+  wire bus_z, received;
 
   reg [8 * 4096 - 1:0] sdf;
   reg [7:0] held;
   integer phase, moved, number;
 
   bus dut (.a0(a0), .a1(a1), .select(select), .b1(b1), .b2(b2), .c(c), .enable(enable), .turn(turn),
-           .bus_z(bus_z));
+           .bus_z(bus_z), .received(received));
 
   // Held inputs {a0, a1, select, b1, b2, c, enable, turn} and the moved input (0 is a0, 7 is turn).
   task pick(input integer which, output reg [7:0] state, output integer index);
@@ -39,7 +39,8 @@ module bus_tb;
       14: begin state = 8'b00000011; index = 6; end
       15: begin state = 8'b00000111; index = 6; end
       // turn to 1 and back: the bus handed between the drivers. The pair drive_chosen 0, drive_term 1 is left out
-      // because there drive_term's enable leads drive_chosen's disable (by 1.6 ps in tt) and the two contend.
+      // because there drive_term's enable comes close to drive_chosen's disable (9.1 ps after it in tt) and a faster
+      // enable makes the two contend.
       16: begin state = 8'b00000010; index = 7; end
       17: begin state = 8'b10000010; index = 7; end
       18: begin state = 8'b10000110; index = 7; end
@@ -91,6 +92,9 @@ module bus_tb;
   always @(enable) $display("%t enable %b", $realtime, enable);
   always @(turn) $display("%t turn %b", $realtime, turn);
   always @(bus_z) $display("%t bus_z %b", $realtime, bus_z);
+  // While both drivers are off, bus_z is z and the inverter's model gives x on received: the playback expects that
+  // x and times it like any other event. Any other x is a fault.
+  always @(received) $display("%t received %b", $realtime, received);
 
   initial begin
     $timeformat(-15, 0, "", 0);

@@ -31,10 +31,11 @@ the OpenSTA view; signoff judges the library. It also writes one Verilog model p
 specify block under `timescale 1ns/1fs`), whose delays are our lookup in the written Liberty at the point stated in
 `config/timing.toml`. `ubet sdf` writes SDF 3.0 of a netlist mapped with the library: each IOPATH is our lookup at
 its instance's input slew and external load, `COND` from `sdf_cond` on arcs with `when`, six delays on tri-state
-paths, in ns with six decimals. The project's example is the bus of `tests/cases/bus/` (`bus.v`, mapped by Yosys into
-`build/lib/tt/bus/bus_mapped.v`, in the environment of `bus.toml`); OpenSTA reads its SDF back and Icarus plays it. `lib/`
-holds a sample of the library (the full header and two cells) and the eleven Verilog models. The timed paths follow;
-what is not built yet is listed in `signoff/pending`.
+paths, in ns with six decimals. The project's example is the bus of `tests/cases/bus/` (`bus.v`, two tri-state
+drivers and the inverter that receives the bus, mapped by Yosys into `build/lib/tt/bus/bus_mapped.v`, in the
+environment of `bus.toml`); OpenSTA reads its SDF back and Icarus plays it. `lib/` holds a sample of the library
+(the full header and two cells) and the eleven Verilog models. The timed paths follow; what is not built yet is
+listed in `signoff/pending`.
 
 ## Set-up
 
