@@ -29,7 +29,8 @@ n-stack: $(VENV)/installed
 	$(UBET) library --corner tt --n-stack-only --workers $(WORKERS)
 
 # our checks on the library just written: Z capacitance, disable and power on fresh runs, then mapping, the
-# Verilog models, the OpenSTA view, the bus SDF read back by OpenSTA and its Icarus playback
+# Verilog models, the OpenSTA view, the bus SDF read back by OpenSTA and its Icarus playback, and the timed paths of
+# the bus, OpenSTA on the OpenSTA view against ngspice runs of the whole bus
 check: $(VENV)/installed
 	$(UBET) check z-capacitance --corner tt --workers $(WORKERS)
 	$(UBET) check disable --corner tt --workers $(WORKERS)
@@ -39,6 +40,7 @@ check: $(VENV)/installed
 	$(UBET) check sta-view --corner tt
 	$(UBET) check sdf --corner tt
 	$(UBET) check icarus --corner tt
+	$(UBET) check paths --corner tt --workers $(WORKERS)
 
 # signoff on both configurations; only SIGNOFF PASS, or OPEN with every miss on signoff/pending, lets make go on
 signoff: $(VENV)/installed
@@ -58,7 +60,8 @@ datasheet: $(VENV)/installed
 # committed views: the reports and the datasheet under doc/, and the Liberty sample and Verilog models under lib/,
 # from the last build
 report: $(VENV)/installed
-	$(UBET) report --corner tt --docs doc --signoff build/signoff/tristate/report.json
+	$(UBET) report --corner tt --docs doc --signoff build/signoff/tristate/report.json \
+	  --paths build/check/paths/tt/paths.json
 	$(UBET) datasheet --corner tt --workers $(WORKERS) --docs doc
 
 sample:

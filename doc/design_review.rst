@@ -135,7 +135,11 @@ Second review
      - high
      - Release 0.3: OpenSTA is judged on the Liberty alone, without SDF, on a view whose tri-state
        load indices are raised by each cell's own Z capacitance.
-     - Release 0.3; pending row ``ubet:paths:timed``
+     - ``ubet check paths`` in ``make check`` (``ubet.checks.paths``): OpenSTA on the OpenSTA view,
+       without SDF, within 10% of ngspice runs of the whole bus on every timed path, to ``bus_z`` and
+       through the receiver; OpenSTA on the library view is reported beside it (the timing report's
+       "Timed paths"). ``tests/test_paths.py`` (an error just past 10% fails, at the bus and at the
+       receiver's port)
    * - S2
      - CI falls back to a sample of cells when it grows past its budget, while ``make`` writes the
        whole library unchecked, so a cell that misses an unseen point can be released.
@@ -186,7 +190,9 @@ Third review: release 0.3
      - high
      - A disable path is timed in two parts: the bus run to the TE_B pin, then the disable bench at
        that slew with the convention's fixed load.
-     - release 0.3, not built yet; pending rows ``ubet:review:T2`` and ``ubet:paths:timed``
+     - ``ubet check paths``: the reference of a disable path is the bus run to the TE_B pin plus the
+       disable bench at that pin's slew with the convention's fixed load
+       (``ubet.timing.path_reference.measure``)
    * - T3
      - Icarus rounds each delay to its time precision before it sums a path: 69.862 + 82.593 ps
        plays as 70 + 83 ps at a 1 ps precision.
@@ -209,14 +215,19 @@ Third review: release 0.3
      - The second computation of ``ubet check sdf`` in ``make check``: OpenSTA's own delay of each
        IOPATH on the OpenSTA view within 0.5 ps of the SDF.
        ``tests/test_sdf_writer.py::test_the_slew_of_a_net_is_the_greatest_transition_in_either_order``;
-       ``tests/test_sdf_check.py::test_disable_transitions_merge_into_a_receivers_slew`` (row B13)
+       ``tests/test_sdf_check.py::test_disable_transitions_merge_into_a_receivers_slew`` (row B13).
+       ``ubet check paths`` times the paths with OpenSTA's own slews and reports, per set-up, its slew at
+       the receiver against the ngspice slew of the bus
    * - T5
      - Paths from ``turn`` hand the bus from one driver to the other through contention, which no
        arc describes.
      - medium
      - Such paths are timed to each driver's TE_B pin and its enable or disable arc; the handover
        is reported and not gated.
-     - release 0.3, not built yet; pending rows ``ubet:review:T5`` and ``ubet:paths:timed``
+     - ``ubet check paths``: a path from ``turn`` is timed to each driver's TE_B pin, then through the
+       disable bench or an enable run of the bus driven from that pin; the handover (both TE_B
+       crossings, the time both are on, the bus crossing or its greatest move) is in the timing
+       report and not gated. ``tests/test_paths.py::test_a_handover_by_hand``
    * - T6
      - Enable rise tables turn negative at slow TE_B slews; Icarus plays a negative path delay as
        0 with no message, and OpenSTA accepts it.

@@ -158,6 +158,8 @@ def test_an_unknown_key_fails_in_one_line(project, capsys):
     (r'^kind = "current"$', 'kind = "charge"', "[[disable_study.candidate]] 3 kind: 'charge' is not one of 'output', 'current'"),
     (r'^load = "table"\n', "", "[[disable_study.candidate]] 1 load: missing, as kind is 'output'"),
     (r"^\[grid\]\n", "[grid]\nextra = 1\n", "[grid] extra: unknown key"),
+    (r"^bound_pct = 10\.0\n", "", "[paths] bound_pct: missing"),
+    (r"^second_bound_pct = 2\.0$", "second_bound_pct = -2.0", "[paths] second_bound_pct: -2.0 is not a positive number"),
     (r"^temp = 25$", "temp = -40\nsupply = 1.2", "[[corner]] 1 supply: unknown key"),
     (r'^    \["cornerRES\.lib", "res_typ"\],$', '    ["cornerRES.lib"],',
      "[[corner]] 1 libraries: entry 3: ['cornerRES.lib'] does not hold 2 entries"),

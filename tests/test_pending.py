@@ -10,7 +10,7 @@ PENDING = ROOT / "signoff" / "pending"
 # signoff's arcs and reference, our unseen-point and kit median disable checks, and our Z capacitance, power,
 # mapping, Verilog, OpenSTA view, SDF and Icarus playback checks
 ACCURACY_CHECKS = ("arcs", "reference", "unseen", "kit-median", "z-capacitance", "power", "leakage", "energy",
-                   "mapping", "verilog", "sta-view", "sdf", "icarus")
+                   "mapping", "verilog", "sta-view", "sdf", "icarus", "paths")
 
 
 def keys(text):
@@ -43,9 +43,10 @@ def test_pending_names_no_accuracy_check():
 
 
 def test_rows_for_parts_not_built_are_allowed():
-    text = "# release 0.3\nubet:paths:timed                not built yet: release 0.3 timed paths\n"
-    assert keys(text) == ["ubet:paths:timed"]
+    text = "# later releases\nubet:corner:ss                  not built yet: ss timing corner\n"
+    assert keys(text) == ["ubet:corner:ss"]
     assert accuracy_rows(text) == []
+    assert accuracy_rows("ubet:paths:timed                made-up row\n") == ["ubet:paths:timed"]
 
 
 def test_an_item_may_hold_a_colon():
@@ -63,9 +64,10 @@ def test_an_item_may_hold_a_colon():
     "  ubet:Unseen:x                 made-up row, indented and capitalised",
     "ubet:sdf:bus                    made-up row",
     "ubet:icarus:playback            made-up row",
-], ids=["signoff-arcs", "unseen", "kit-median", "signoff-reference", "indented", "sdf", "icarus"])
+    "ubet:paths:timed                made-up row",
+], ids=["signoff-arcs", "unseen", "kit-median", "signoff-reference", "indented", "sdf", "icarus", "paths"])
 def test_a_row_naming_an_accuracy_check_is_caught(row):
-    text = f"# made-up list\nubet:paths:timed                not built yet\n{row}\n"
+    text = f"# made-up list\nubet:corner:ss                  not built yet\n{row}\n"
     assert accuracy_rows(text) == [row.split()[0]]
 
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from ubet import netlist as netlist_module
+from ubet.checks import opensta
 from ubet.checks import sdf as sdf_check
 from ubet.checks import sdf_file
 from ubet.checks.sdf import CheckError, Row
@@ -123,7 +124,7 @@ def test_rise_and_fall_exchanged_fails_in_opensta(tmp_path, capsys):
 
 
 def test_missing_tool_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(sdf_check.shutil, "which", lambda name: None)
+    monkeypatch.setattr(opensta.shutil, "which", lambda name: None)
     with pytest.raises(CheckError, match="not on PATH"):
         sdf_check.check(VIEW, NETLIST, TOP, ENVIRONMENT, SDF, tmp_path / "check", SCRIPT)
     assert sdf_check.run(VIEW, NETLIST, TOP, ENVIRONMENT, SDF, tmp_path / "run", SCRIPT) == 1
@@ -132,9 +133,9 @@ def test_missing_tool_fails(tmp_path, monkeypatch, capsys):
 
 def test_time_out_fails(tmp_path, monkeypatch):
     def late(command, **options):
-        raise sdf_check.subprocess.TimeoutExpired(command, options["timeout"])
-    monkeypatch.setattr(sdf_check.subprocess, "run", late)
-    with pytest.raises(CheckError, match=f"did not finish within {sdf_check.TIMEOUT_S} s"):
+        raise opensta.subprocess.TimeoutExpired(command, options["timeout"])
+    monkeypatch.setattr(opensta.subprocess, "run", late)
+    with pytest.raises(CheckError, match=f"did not finish within {opensta.TIMEOUT_S} s"):
         sdf_check.check(VIEW, NETLIST, TOP, ENVIRONMENT, SDF, tmp_path / "run", SCRIPT)
 
 
@@ -166,7 +167,7 @@ def test_opensta_arc_without_a_written_value_fails(netlist, arcs):
     ("(IOPATH A Y (0.066765) (0.063140))", "(IOPATH A Y (0.066765) (0.063140) (0.1))", "3 values"),
 ])
 def test_garbled_sdf_fails(tmp_path, monkeypatch, old, new, message):
-    monkeypatch.setattr(sdf_check.shutil, "which", lambda name: pytest.fail("OpenSTA must not run"))
+    monkeypatch.setattr(opensta.shutil, "which", lambda name: pytest.fail("OpenSTA must not run"))
     text = SDF.read_text()
     assert old in text
     sdf = tmp_path / "bus.sdf"

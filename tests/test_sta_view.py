@@ -10,6 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from ubet import kit
+from ubet.checks import opensta
 from ubet.checks import sta_view as view_check
 from ubet.checks.sta_view import CheckError, Row
 from ubet.timing import header as header_module
@@ -356,9 +357,9 @@ def test_garbled_report_fails(old, new, message):
 
 def test_warning_and_error_lines_are_found():
     text = "ubet: run 0 from A\nWarning 1294: view.lib line 427, port NOKIT not found.\nError: 1398 nokit\nDelay"
-    assert view_check.problems(text) == ["Warning 1294: view.lib line 427, port NOKIT not found.",
+    assert opensta.problems(text) == ["Warning 1294: view.lib line 427, port NOKIT not found.",
                                          "Error: 1398 nokit"]
-    assert view_check.problems(captured()) == []
+    assert opensta.problems(captured()) == []
 
 
 # the library's arcs and the points

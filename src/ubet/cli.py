@@ -60,6 +60,8 @@ def main(argv=None):
     report.add_argument("--corner", required=True)
     report.add_argument("--build", default="build")
     report.add_argument("--signoff", required=True, help="signoff's report.json of the run on the library")
+    report.add_argument("--paths", required=True, help="the record of `ubet check paths` on the library "
+                                                       "(build/check/paths/tt/paths.json)")
     report.add_argument("--docs", help="also write the reports into this folder (doc)")
 
     sdf = commands.add_parser("sdf", help="SDF of a mapped netlist from the written library; without --netlist, "
@@ -74,7 +76,7 @@ def main(argv=None):
 
     check = commands.add_parser("check", help="one of our own checks, with fresh runs")
     check.add_argument("kind", choices=("z-capacitance", "disable", "mapping", "power", "verilog", "sta-view", "sdf",
-                                        "icarus"))
+                                        "icarus", "paths"))
     check.add_argument("--corner", required=True)
     check.add_argument("--build", default="build/check", help="run folders of the check's own runs")
     check.add_argument("--library", default="build", help="build folder of the library under check")
@@ -296,8 +298,9 @@ def run_datasheet(arguments):
 
 
 def run_report(arguments):
-    """The timing report from the results of the last build, with the figures of signoff's run on its library."""
-    from ubet.views import signoff_figures
+    """The timing report from the results of the last build, with the figures of signoff's run on its library and
+    of our path check."""
+    from ubet.views import path_report, signoff_figures
 
     kit = kit_module.Kit()
     settings = library.load_config()
@@ -308,10 +311,11 @@ def run_report(arguments):
     figures = signoff_figures.read(arguments.signoff)
     enables = sorted({cells_module.tristate_cell(kit, name).enable for name in tristate})
     section = signoff_figures.render(figures, signoff_figures.classes(figures.items, tristate, enables))
+    timed = path_report.render(path_report.load(arguments.paths))
     folders = [build.results] + ([Path(arguments.docs)] if arguments.docs else [])
     for folder in folders:
         for path in (timing_report.write(folder / "timing_report.md" if folder != build.results
-                                         else folder / "report.md", data, build.header, section),
+                                         else folder / "report.md", data, build.header, section, timed),
                      timing_report.write_convention(folder / "disable_convention.md", data, build.header)):
             print(f"ubet: wrote {path}")
     return 0
@@ -328,6 +332,8 @@ def run_check(arguments):
         return run_view_check(arguments)
     if arguments.kind in ("sdf", "icarus"):
         return run_bus_check(arguments)
+    if arguments.kind == "paths":
+        return run_path_check(arguments)
     kit = kit_module.Kit()
     settings = library.load_config()
     corner = library.corner_of(arguments.corner, settings)
@@ -456,6 +462,34 @@ def run_bus_check(arguments):
                              folder)
     return icarus.run(library_build.liberty_path(written), library_build.verilog_folder(written), netlist, "bus", sdf,
                       folder)
+
+
+def run_path_check(arguments):
+    """Every timed path of the bus: OpenSTA on the OpenSTA view against ngspice runs of the whole bus."""
+    import json
+
+    from ubet.checks import paths
+
+    kit = kit_module.Kit()
+    settings = library.load_config()
+    corner = library.corner_of(arguments.corner, settings)
+    build = library.Build(kit, corner, settings, arguments.build, arguments.workers)
+    written = library.Build(kit, corner, settings, arguments.library, arguments.workers)
+    limits = settings["paths"]
+    folder = Path(arguments.build) / "paths" / corner.name
+    try:
+        record = paths.measure(build, written, library_build.bus_netlist_path(written), "bus",
+                               library_build.BUS_ENVIRONMENT, folder, limits)
+    except (ValueError, ngspice.RunError) as error:
+        print(f"ubet: path check failed: {error}")
+        return 1
+    verdict = paths.judged(record, limits["bound_pct"], limits["second_bound_pct"])
+    for line in paths.lines(record, verdict, limits["bound_pct"], limits["second_bound_pct"], record["receiver_pin"]):
+        print(line)
+    saved = paths.saved(record, verdict) | {"run": run_name([corner])}
+    (folder / "paths.json").write_text(json.dumps(saved, indent=1, default=str) + "\n")
+    print(f"ubet: wrote {folder / 'paths.json'}")
+    return 0 if verdict["passed"] else 1
 
 
 def run_disable_check(arguments, kit, corner, build):

@@ -132,6 +132,8 @@ TIMING = Table({
     "sta_view": Table({"slews_ns": ListOf(POSITIVE), "loads_pf_per_drive": ListOf(POSITIVE)},
                       paired=(("slews_ns", "loads_pf_per_drive"),)),
     "sample": Table({"cells": ListOf(TEXT)}),
+    "paths": Table({key: POSITIVE for key in (
+        "start_ns", "data_ns", "enable_ns", "settle_ns", "bound_pct", "second_bound_pct")}),
 })
 
 SCHEMAS = {"cells.toml": CELLS, "corners.toml": CORNERS, "timing.toml": TIMING}

@@ -1,15 +1,13 @@
 """Our SDF check: OpenSTA reads our SDF back, beside its own delay calculation on the OpenSTA view."""
 
 import re
-import shutil
-import subprocess
 from decimal import Decimal
 from pathlib import Path
 from typing import NamedTuple
 
 from ubet import environment as environment_module
 from ubet import netlist as netlist_module
-from ubet.checks import sdf_file
+from ubet.checks import opensta, sdf_file
 from ubet.checks.sdf_file import SdfFileError
 from ubet.environment import EnvironmentError
 from ubet.netlist import NetlistError
@@ -17,7 +15,6 @@ from ubet.timing import liberty_tables
 from ubet.timing.liberty_tables import LibertyTablesError
 
 SCRIPT = Path("sta/sdf.tcl")
-TIMEOUT_S = 600
 DIGITS = 6
 
 # OpenSTA's own delay must give the written value within this bound, either side; the bound itself passes.
@@ -55,7 +52,6 @@ UNANNOTATED = re.compile(rf"delay\s+({NAME})/({NAME}) -> ({NAME})/({NAME})(?: (\
 
 WHEN_LITERAL = re.compile(rf"(!?)({NAME})")
 COND_LITERAL = re.compile(rf"({NAME})\s*==\s*1'b([01])")
-PROBLEM_LINE = re.compile(r"\s*(warning|error)\b", re.IGNORECASE)
 
 
 class CheckError(ValueError):
@@ -262,11 +258,6 @@ def annotation_counts(lines, where):
     return Annotation(total, annotated, unannotated, missing)
 
 
-def problems(text):
-    """Lines of OpenSTA's output that are a warning or an error."""
-    return [line.strip() for line in text.splitlines() if PROBLEM_LINE.match(line)]
-
-
 def figures(arcs, where):
     """(instance, pin, output, condition, transition) -> (min, max) of a section of the report."""
     found = {}
@@ -409,10 +400,10 @@ def _order(row):
 # OpenSTA
 
 def tcl_word(value, where):
-    text = str(value)
-    if any(character in text for character in "{}\\\n"):
-        raise CheckError(f"{where}: {text!r} holds a character that a Tcl word in braces cannot hold")
-    return "{" + text + "}"
+    try:
+        return opensta.word(value, where)
+    except opensta.OpenStaError as error:
+        raise CheckError(str(error)) from None
 
 
 def write_inputs(folder, view_path, netlist_path, netlist, environment, sdf_path, pairs, script):
@@ -438,31 +429,20 @@ def write_inputs(folder, view_path, netlist_path, netlist, environment, sdf_path
 def run_sta(folder, tcl):
     """OpenSTA on the script: its output, parsed; a missing tool, a warning or error, a time-out or a non-zero exit
     raise CheckError."""
-    program = shutil.which("sta")
-    if program is None:
-        raise CheckError("sta (OpenSTA) is not on PATH")
     log = folder / "sdf_check.log"
     try:
-        completed = subprocess.run([program, "-no_init", "-no_splash", "-exit", str(tcl)], cwd=folder,
-                                   capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"{tcl}: OpenSTA did not finish within {TIMEOUT_S} s") from None
-    except OSError as error:
-        raise CheckError(f"OpenSTA could not be started: {error}") from None
-    log.write_text(completed.stdout + completed.stderr)
-    return read_output(completed.stdout, completed.stderr, completed.returncode, str(log))
+        stdout, stderr, returncode = opensta.execute(tcl, folder, log)
+    except opensta.OpenStaError as error:
+        raise CheckError(str(error)) from None
+    return read_output(stdout, stderr, returncode, str(log))
 
 
 def read_output(stdout, stderr, returncode, where):
     """OpenSTA's output, parsed; a warning or error line, a non-zero exit or text on stderr raise CheckError."""
-    found = problems(stdout + stderr)
-    if found:
-        raise CheckError(f"{where}: OpenSTA: " + " | ".join(found[:5]))
-    if returncode != 0:
-        raise CheckError(f"{where}: OpenSTA exited with {returncode}")
-    if stderr.strip():
-        raise CheckError(f"{where}: OpenSTA printed on stderr: {stderr.strip()[:200]!r}")
-    return parse(stdout, where)
+    try:
+        return parse(opensta.judge(stdout, stderr, returncode, where), where)
+    except opensta.OpenStaError as error:
+        raise CheckError(str(error)) from None
 
 
 # the check

@@ -2,18 +2,16 @@
 
 import math
 import re
-import shutil
-import subprocess
 from decimal import Decimal
 from pathlib import Path
 from typing import NamedTuple
 
+from ubet.checks import opensta
 from ubet.timing import grid, liberty_tables
 from ubet.timing.grid import GridError
 from ubet.timing.liberty_tables import LibertyTablesError
 
 SCRIPT = Path("sta/dcalc.tcl")
-TIMEOUT_S = 600
 PINS = ("A", "TE_B")
 OUTPUT = "Z"
 TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
@@ -56,7 +54,6 @@ TABLE_LINES = [re.compile(pattern) for pattern in (
     rf"{NUMBER} \|(\s+{NUMBER})+",
     r"\.+",
 )]
-PROBLEM_LINE = re.compile(r"warning|error", re.IGNORECASE)
 
 
 class CheckError(ValueError):
@@ -165,11 +162,6 @@ def _close(arc, place):
         missing = [key for key in ("delay", "slew") if arc[key] is None]
         if missing:
             raise CheckError(f"{place}: {arc['label']} has no {' or '.join(missing)}")
-
-
-def problems(text):
-    """Lines of OpenSTA's output that hold a warning or an error."""
-    return [line.strip() for line in text.splitlines() if PROBLEM_LINE.search(line)]
 
 
 # the library
@@ -299,10 +291,10 @@ def netlist(cell, top):
 
 
 def tcl_word(value, where):
-    text = str(value)
-    if any(character in text for character in "{}\\\n"):
-        raise CheckError(f"{where}: {text!r} holds a character that a Tcl word in braces cannot hold")
-    return "{" + text + "}"
+    try:
+        return opensta.word(value, where)
+    except opensta.OpenStaError as error:
+        raise CheckError(str(error)) from None
 
 
 def write_inputs(folder, name, liberty, runs, script):
@@ -323,27 +315,12 @@ def write_inputs(folder, name, liberty, runs, script):
 def run_sta(folder, name, liberty, runs, script):
     """OpenSTA on the view `name`: its report, parsed; a missing tool, a warning or error, a time-out or a
     non-zero exit raise CheckError."""
-    program = shutil.which("sta")
-    if program is None:
-        raise CheckError("sta (OpenSTA) is not on PATH")
     tcl = write_inputs(folder, name, liberty, runs, script)
     log = folder / f"{name}.log"
     try:
-        completed = subprocess.run([program, "-no_init", "-no_splash", "-exit", str(tcl)], cwd=folder,
-                                   capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"{tcl}: OpenSTA did not finish within {TIMEOUT_S} s") from None
-    except OSError as error:
-        raise CheckError(f"OpenSTA could not be started: {error}") from None
-    log.write_text(completed.stdout + completed.stderr)
-    found = problems(completed.stdout + completed.stderr)
-    if found:
-        raise CheckError(f"{log}: OpenSTA on {liberty}: " + " | ".join(found[:5]))
-    if completed.returncode != 0:
-        raise CheckError(f"{log}: OpenSTA exited with {completed.returncode}")
-    if completed.stderr.strip():
-        raise CheckError(f"{log}: OpenSTA printed on stderr: {completed.stderr.strip()[:200]!r}")
-    return parse(completed.stdout, str(log))
+        return parse(opensta.run(tcl, folder, log), str(log))
+    except opensta.OpenStaError as error:
+        raise CheckError(f"OpenSTA on {liberty}: {error}") from None
 
 
 # the check

@@ -1,0 +1,487 @@
+"""Our timed-path check: OpenSTA on the OpenSTA view, without SDF, against the ngspice reference of each path."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ubet import build as library_build
+from ubet import environment as environment_module
+from ubet import netlist as netlist_module
+from ubet.checks import bus_paths, opensta
+from ubet.timing import arcs, disable, library, liberty_tables, path_reference
+
+SCRIPT = Path("sta/paths.tcl")
+DIGITS = 6
+
+
+@dataclass(frozen=True)
+class Setup:
+    """How the bus is set up in OpenSTA for one path: which inputs case analysis holds (mode: those that reach a
+    driver's enable pin; held: every input but the path's start; none), and which arcs are taken out of timing
+    (held: each arc from a pin that the held levels keep constant, outside the bus drivers; held and drivers: the
+    same on the bus drivers too; off drivers: every arc of a driver that stays off; none)."""
+    name: str
+    cases: str
+    disable: str
+
+
+SETUPS = (
+    Setup("bus mode by case analysis", "mode", "none"),
+    Setup("every other input by case analysis", "held", "none"),
+    Setup("every other input by case analysis, the side arcs of the path's gates disabled", "held", "side"),
+    Setup("every other input by case analysis, arcs from held pins disabled", "held", "held"),
+    Setup("as the last, on the bus drivers too", "held", "held and drivers"),
+    Setup("no case analysis", "none", "none"),
+    Setup("bus mode by case analysis, off drivers disabled", "mode", "off drivers"),
+)
+
+# The check's set-up. OpenSTA 3.1.0 merges into a gate's output slew the slew of every arc into the gate, arcs from
+# pins that case analysis holds constant included, so the side arcs of the path's gates are disabled as well.
+CHECKED = SETUPS[2]
+
+NAME = r"[A-Za-z_][A-Za-z0-9_\[\]]*"
+NUMBER = rf"-?\d+\.\d{{{DIGITS}}}"
+MARKER = re.compile(r"ubet: path (\S+)")
+END = "ubet: end of report"
+# OpenSTA prints a slew of -INF at the pins of a net whose every driver arc is disabled
+PIN_LINE = re.compile(rf"\s+(?:({NUMBER}|-INF)\s+)?({NUMBER})\s+({NUMBER}) ([\^v]) ({NAME}(?:/{NAME})?) \(([^()]+)\)")
+MARKS = {"rise": "^", "fall": "v"}
+EXTERNAL = re.compile(rf"\s+({NUMBER})\s+({NUMBER}) ([\^v]) input external delay")
+ARRIVAL = re.compile(rf"\s+({NUMBER})\s+data arrival time")
+HEADINGS = (re.compile(r"Startpoint: .+"), re.compile(r"Endpoint: .+"), re.compile(r"Path Group: unconstrained"),
+            re.compile(r"Path Type: max"), re.compile(r"\s*Slew\s+Delay\s+Time\s+Description"), re.compile(r"-{20,}"),
+            re.compile(r"\(Path is unconstrained\)"), re.compile(r""))
+NO_PATH = "No paths found."
+EDGE_MARK = {True: "^", False: "v"}
+
+
+class PathCheckError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Report:
+    """One path as OpenSTA reports it: arrival (ns), the start and end edges, and the slew (ns) at each load pin."""
+    arrival_ns: float
+    start_rising: bool
+    end_rising: bool
+    slews: dict
+
+
+@dataclass(frozen=True)
+class Query:
+    """One report_checks of OpenSTA: an input edge through a driver pin to an end edge, with the case analysis and
+    the disabled arcs {(instance, from pin, to pin)} of its set-up, and the reference rows that it stands for."""
+    label: str
+    start: str
+    edge: str
+    through: str
+    end: str
+    rising: bool
+    cases: tuple
+    disabled: tuple
+    rows: tuple
+
+    @property
+    def key(self):
+        """The timed path: input edge, driver pin and end edge."""
+        return (self.start, self.edge, self.through, self.end, self.rising)
+
+
+@dataclass(frozen=True)
+class Timed:
+    """One timed path under one set-up: OpenSTA's worst arrival over its queries (ns) against the worst reference
+    over its rows, the query of that arrival, and OpenSTA's slew (ns) at each load pin of that query."""
+    key: tuple
+    kind: str
+    rows: tuple
+    arrival_ns: float
+    query: str
+    slews: dict
+
+    @property
+    def worst_row(self):
+        """The row of the greatest reference; the first of equal ones."""
+        chosen = None
+        for row in self.rows:
+            if chosen is None or row["reference_ns"] > chosen["reference_ns"]:
+                chosen = row
+        return chosen
+
+    @property
+    def reference_ns(self):
+        return self.worst_row["reference_ns"]
+
+    @property
+    def error_pct(self):
+        return 100.0 * (self.arrival_ns - self.reference_ns) / self.reference_ns
+
+    @property
+    def name(self):
+        start, edge, through, end, rising = self.key
+        return f"{start} {edge} via {through} to {end} {'rise' if rising else 'fall'}"
+
+
+# OpenSTA's side
+
+def queries(rows, setup, mode_inputs, held):
+    """The queries of a set-up: one per row where it holds every other input, else one per timed path and held
+    mode. held is the Held of the netlist."""
+    groups = {}
+    for row in rows:
+        path = row["path"]
+        if setup.cases == "held":
+            cases = tuple(path.state)
+        elif setup.cases == "mode":
+            cases = tuple((pin, level) for pin, level in path.state if pin in mode_inputs)
+        else:
+            cases = ()
+        if setup.disable == "side":
+            disabled = held.side(path)
+        elif setup.disable in ("held", "held and drivers"):
+            disabled = held.arcs(path, setup.disable == "held and drivers")
+        elif setup.disable == "off drivers":
+            disabled = held.off(path)
+        else:
+            disabled = ()
+        key = (path.start, path.edge, f"{path.driver.instance}/{path.driver.pin}", row["end"], row["rising"], cases,
+               disabled)
+        groups.setdefault(key + ((row["label"],) if setup.cases == "held" else ()), []).append(row)
+    return [Query(f"q{number}", *key[:7], tuple(members)) for number, (key, members) in enumerate(groups.items(), 1)]
+
+
+def entry(query):
+    """The Tcl list entry of paths.tcl: {label start edge through end end_edge cases disabled}."""
+    cases = " ".join(f"{{{pin} {level}}}" for pin, level in query.cases)
+    disabled = " ".join(f"{{{instance} {pin} {output}}}" for instance, pin, output in query.disabled)
+    return (f"{{{query.label} {query.start} {query.edge} {query.through} {query.end} "
+            f"{'rise' if query.rising else 'fall'} {{{cases}}} {{{disabled}}}}}")
+
+
+def write_tcl(folder, name, liberty, netlist_path, top, environment_tcl, chosen, script=SCRIPT):
+    tcl = folder / f"{name}.tcl"
+    tcl.write_text(f"set ubet_liberty {opensta.word(Path(liberty).resolve(), 'Liberty')}\n"
+                   f"set ubet_netlist {opensta.word(Path(netlist_path).resolve(), 'netlist')}\n"
+                   f"set ubet_top {opensta.word(top, 'top')}\n"
+                   f"set ubet_environment {opensta.word(Path(environment_tcl).resolve(), 'environment')}\n"
+                   f"set ubet_paths [list {' '.join(entry(query) for query in chosen)}]\n"
+                   f"source {opensta.word(Path(script).resolve(), 'script')}\n")
+    return tcl
+
+
+def parse(text, labels, where):
+    """label -> Report, or None where OpenSTA found no path; an unparsed line, a missing or repeated label, a path
+    without its arrival and a report without its end line raise PathCheckError."""
+    lines = text.splitlines()
+    if END not in lines:
+        raise PathCheckError(f"{where}: the report has no end line {END!r}")
+    lines = lines[:lines.index(END)]
+    blocks, current = {}, None
+    for number, line in enumerate(lines, 1):
+        marker = MARKER.fullmatch(line)
+        if marker:
+            current = marker.group(1)
+            if current in blocks:
+                raise PathCheckError(f"{where}:{number}: path {current} is reported twice")
+            blocks[current] = []
+        elif current is None:
+            if line.strip():
+                raise PathCheckError(f"{where}:{number}: unparsed line before the first path: {line!r}")
+        else:
+            blocks[current].append((number, line))
+    missing = [label for label in labels if label not in blocks]
+    if missing:
+        raise PathCheckError(f"{where}: no report of path {missing[0]}")
+    strangers = sorted(set(blocks) - set(labels))
+    if strangers:
+        raise PathCheckError(f"{where}: a report of path {strangers[0]}, which was not asked for")
+    return {label: block(blocks[label], f"{where}: path {label}") for label in labels}
+
+
+def block(lines, where):
+    texts = [line for _, line in lines]
+    if NO_PATH in texts:
+        if any(text.strip() and text != NO_PATH for text in texts):
+            raise PathCheckError(f"{where}: {NO_PATH!r} beside other lines")
+        return None
+    arrival, start, end, slews, delays, last = None, None, None, {}, [], None
+    for number, line in lines:
+        pin = PIN_LINE.fullmatch(line)
+        if pin:
+            slew, delay, time, edge, name, _ = pin.groups()
+            delays.append(float(delay))
+            last = float(time)
+            rising = edge == "^"
+            if start is None:
+                start = rising
+            end = rising
+            if "/" in name and slew is not None:
+                slews[name] = -float("inf") if slew == "-INF" else float(slew)
+            continue
+        found = ARRIVAL.fullmatch(line)
+        if found:
+            if arrival is not None:
+                raise PathCheckError(f"{where}: line {number}: a second arrival time")
+            arrival = float(found.group(1))
+            continue
+        external = EXTERNAL.fullmatch(line)
+        if external:
+            delays.append(float(external.group(1)))
+            continue
+        if any(heading.fullmatch(line) for heading in HEADINGS):
+            continue
+        raise PathCheckError(f"{where}: line {number}: unparsed line {line!r}")
+    if arrival is None or start is None:
+        raise PathCheckError(f"{where}: no arrival time or no pin line")
+    rounding = 0.5 * 10 ** -DIGITS * (len(delays) + 1)
+    if abs(last - arrival) > rounding or abs(sum(delays) - arrival) > rounding:
+        raise PathCheckError(f"{where}: the arrival {arrival} ns is not the sum of the delays {sum(delays):.6f} ns "
+                             f"and the time of the last pin {last} ns")
+    return Report(arrival, start, end, slews)
+
+
+# the judgement
+
+def timed(chosen, reports, where):
+    """The timed paths of a set-up's queries and OpenSTA's reports of them; a query with no path, or whose start or
+    end edge is not the one asked for, raises PathCheckError."""
+    groups = {}
+    for query in chosen:
+        report = reports.get(query.label)
+        if report is None:
+            raise PathCheckError(f"{where}: {query.label} {query.start} {query.edge} to {query.end}: OpenSTA finds no "
+                                 f"path")
+        if report.start_rising != (query.edge == "rise") or report.end_rising != query.rising:
+            raise PathCheckError(f"{where}: {query.label} {query.start} {query.edge} to {query.end}: OpenSTA reports "
+                                 f"{EDGE_MARK[report.start_rising]} to {EDGE_MARK[report.end_rising]}, the path is "
+                                 f"{MARKS[query.edge]} to {EDGE_MARK[query.rising]}")
+        for row in query.rows:
+            value = row.get("reference_ns")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise PathCheckError(f"{where}: {query.label} {query.start} {query.edge} to {query.end}: no "
+                                     f"reference, or one that is not a positive number: {value!r}")
+        groups.setdefault(query.key, []).append((query, report))
+    found = []
+    for key, members in groups.items():
+        query, report = members[0]
+        for other, other_report in members[1:]:
+            if other_report.arrival_ns > report.arrival_ns:
+                query, report = other, other_report
+        rows = tuple(row for member, _ in members for row in member.rows)
+        kinds = {row["path"].kind for row in rows}
+        if len(kinds) != 1:
+            raise PathCheckError(f"{where}: the rows of {key} are of kinds {sorted(kinds)}")
+        found.append(Timed(key, kinds.pop(), rows, report.arrival_ns, query.label, report.slews))
+    return found
+
+
+def worst(found):
+    """The timed path of the greatest |error|; the first of equal ones."""
+    chosen = None
+    for timed_path in found:
+        if chosen is None or abs(timed_path.error_pct) > abs(chosen.error_pct):
+            chosen = timed_path
+    if chosen is None:
+        raise PathCheckError("no path to judge")
+    return chosen
+
+
+def judge(found, bound_pct):
+    """(passed, worst timed path): the worst error over every path and end point must be within bound_pct either
+    way; the bound itself passes."""
+    chosen = worst(found)
+    return abs(chosen.error_pct) <= bound_pct, chosen
+
+
+# the check
+
+def bus_net(logic):
+    """The one net of the netlist with several drivers."""
+    found = [net for net, drivers in logic.drivers.items() if len(drivers) > 1]
+    if len(found) != 1:
+        raise PathCheckError(f"{logic.netlist.path}: {len(found)} nets with several drivers; the check times one bus")
+    return found[0]
+
+
+class Held:
+    """The arcs of a netlist that a path's held levels keep constant."""
+
+    def __init__(self, logic, bus):
+        self.logic = logic
+        self.bus = bus
+
+    def levels(self, path):
+        first, second = ("0", "1") if path.edge == "rise" else ("1", "0")
+        return (self.logic.values({**dict(path.state), path.start: first}),
+                self.logic.values({**dict(path.state), path.start: second}))
+
+    def arcs(self, path, with_drivers):
+        """(instance, pin, output) of every arc off the path from a pin whose net keeps its level across the path's
+        edge; the bus drivers' arcs only with_drivers. The path's own arcs are kept: an enabled driver takes the bus
+        from the other rail even where the held levels leave it at one."""
+        (before, _), (after, _) = self.levels(path)
+        drivers = {instance.name for instance in self.logic.drivers[self.bus]}
+        own = {(stage.instance, stage.pin) for stage in path.stages + path.receivers}
+        found = []
+        for instance in self.logic.netlist.instances:
+            if instance.name in drivers and not with_drivers:
+                continue
+            inputs, output = self.logic.functions[instance.cell]
+            found += [(instance.name, pin, output) for pin in inputs if (instance.name, pin) not in own
+                      and before[instance.pins[pin]] == after[instance.pins[pin]]]
+        return tuple(found)
+
+    def side(self, path):
+        """(instance, pin, output) of every arc into a gate of the path, the bus driver excepted, from a pin other
+        than the path's."""
+        found = []
+        for stage in path.stages[:-1]:
+            instance = self.logic.netlist.instance(stage.instance)
+            inputs, output = self.logic.functions[instance.cell]
+            found += [(stage.instance, pin, output) for pin in inputs if pin != stage.pin]
+        return tuple(found)
+
+    def off(self, path):
+        """(instance, pin, output) of every arc of a bus driver that is off before and after the path's edge."""
+        (_, before), (_, after) = self.levels(path)
+        found = []
+        for instance in self.logic.drivers[self.bus]:
+            if before[instance.name] == "z" and after[instance.name] == "z":
+                inputs, output = self.logic.functions[instance.cell]
+                found += [(instance.name, pin, output) for pin in inputs]
+        return tuple(found)
+
+
+def measure(build, written, netlist_path, top, environment_path, folder, settings):
+    """Every path and end point: the ngspice reference, OpenSTA under each set-up on the OpenSTA view and under the
+    check's set-up on the library view, the handovers, and the second computation."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    liberty, view = library_build.liberty_path(written), library_build.sta_view_path(written)
+    summary = library.read_json(written.results / "summary.json")
+    step = arcs.Step(**summary["step"])
+    convention = disable.Convention(**{key: value for key, value in summary["disable"]["convention"].items()
+                                       if key != "describe"})
+    netlist = netlist_module.read(netlist_path, top)
+    environment = environment_module.bind(environment_module.read(environment_path), netlist)
+    logic = bus_paths.Logic.of(netlist, liberty)
+    bus = bus_net(logic)
+    paths = bus_paths.find(logic, bus_paths.read_arcs(liberty, logic.functions), bus)
+    timing = path_reference.Timing(**{key: settings[key] for key in ("start_ns", "data_ns", "enable_ns", "settle_ns")})
+
+    rows, handovers, measured = path_reference.measure(build, logic, environment, paths, step, convention, timing,
+                                                       folder / "ngspice")
+    for number, row in enumerate(rows, 1):
+        row["label"] = f"r{number}"
+    environment_tcl = folder / "environment.tcl"
+    environment_tcl.write_text(environment_module.tcl(environment, netlist))
+    mode_inputs = logic.mode_inputs(bus)
+    held = Held(logic, bus)
+
+    def report(name, liberty_path, setup):
+        chosen = queries(rows, setup, mode_inputs, held)
+        tcl = write_tcl(folder, name, liberty_path, netlist_path, top, environment_tcl, chosen)
+        log = folder / f"{name}.log"
+        text = opensta.run(tcl, folder, log)
+        return timed(chosen, parse(text, [query.label for query in chosen], str(log)), str(log))
+
+    setups = {setup.name: report(f"view_setup{number}", view, setup) for number, setup in enumerate(SETUPS, 1)}
+    on_library = report("library", liberty, CHECKED)
+
+    pins = liberty_tables.read_pins(liberty, sorted(logic.functions))
+    data = [path for path in paths if path.kind == "data" and path.receivers]
+    second = path_reference.stage_sum(build, logic, environment, data[0], measured[data[0].run_key], pins, step,
+                                      folder / "ngspice" / "second")
+    receivers = {f"{stage.instance}/{stage.pin}" for path in paths for stage in path.receivers}
+    if len(receivers) != 1:
+        raise PathCheckError(f"{netlist_path}: {len(receivers)} receiver pins on {bus}; the check reports one")
+    return {"view": setups[CHECKED.name], "library": on_library, "setups": setups, "handovers": handovers,
+            "second": second, "bus": bus, "rows": rows, "receiver_pin": receivers.pop()}
+
+
+def judged(record, bound_pct, second_bound_pct):
+    """The record's verdicts: the worst timed path on the OpenSTA view within bound_pct, and the second computation
+    within second_bound_pct; each bound itself passes."""
+    view = record["view"]
+    passed, chosen = judge(view, bound_pct)
+    second = record["second"]
+    second_pct = 100.0 * (second["sum_ns"] - second["whole_ns"]) / second["whole_ns"]
+    return {"passed": passed and abs(second_pct) <= second_bound_pct, "paths_passed": passed, "worst": chosen,
+            "second_pct": second_pct, "second_passed": abs(second_pct) <= second_bound_pct, "bound_pct": bound_pct,
+            "second_bound_pct": second_bound_pct}
+
+
+def worst_by_end(found, bus):
+    """The worst timed path to the bus and the worst through a receiver."""
+    return (worst([timed_path for timed_path in found if timed_path.key[3] == bus]),
+            worst([timed_path for timed_path in found if timed_path.key[3] != bus]))
+
+
+def slew_error_pct(timed_path, receiver_pin):
+    """OpenSTA's slew at the receiver's input against the ngspice slew of the bus in the worst row."""
+    reference = timed_path.worst_row["bus_slew_ns"]
+    return 100.0 * (timed_path.slews[receiver_pin] - reference) / reference
+
+
+def lines(record, verdict, bound_pct, second_bound_pct, receiver_pin):
+    """The check's printed report."""
+    bus = record["bus"]
+    library = {timed_path.key: timed_path for timed_path in record["library"]}
+    out = [f"{'path':54} {'kind':12} {'runs':>4} {'ngspice ps':>10} {'view ps':>9} {'error':>7} {'library ps':>10} "
+           f"{'error':>7}"]
+    for timed_path in record["view"]:
+        other = library[timed_path.key]
+        out.append(f"{timed_path.name:54} {timed_path.kind:12} {len(timed_path.rows):4d} {1e3 * timed_path.reference_ns:10.2f} "
+                   f"{1e3 * timed_path.arrival_ns:9.2f} {timed_path.error_pct:+6.2f}% {1e3 * other.arrival_ns:10.2f} "
+                   f"{other.error_pct:+6.2f}%")
+    out.append("")
+    out.append(f"{'set-up':82} {'to bus':>8} {'receiver':>9} {'slew':>7}")
+    for name, found in record["setups"].items():
+        to_bus, through = worst_by_end(found, bus)
+        slews = [timed_path for timed_path in found if timed_path.key[3] != bus]
+        slew = max((slew_error_pct(timed_path, receiver_pin) for timed_path in slews), key=abs)
+        out.append(f"{name:82} {to_bus.error_pct:+7.2f}% {through.error_pct:+8.2f}% {slew:+6.1f}%")
+    out.append("")
+    out.append(f"{'handover':40} {'on ps':>7} {'off ps':>7} {'both on ps':>10}  bus")
+    for row in record["handovers"]:
+        label = f"{row['start']} {row['edge']}: {row['off']} to {row['on']}"
+        bus_text = (f"{row['bus_before']} to {row['bus_after']} at {1e3 * row['bus_ns']:.2f} ps" if "bus_ns" in row
+                    else f"holds {row['bus_after']}, moves {row['bus_move_mv']:.1f} mV")
+        out.append(f"{label:40} {1e3 * row['on_ns']:7.2f} {1e3 * row['off_ns']:7.2f} {row['overlap_ps']:10.2f}  {bus_text}")
+    out.append("")
+    second = record["second"]
+    out.append(f"ubet: second computation on {second['path']} to {second['end']}: the stages' arc benches sum to "
+               f"{1e3 * second['sum_ns']:.2f} ps, the bus run gives {1e3 * second['whole_ns']:.2f} ps "
+               f"({verdict['second_pct']:+.2f}%, bound {second_bound_pct:g}%)")
+    to_bus, through = worst_by_end(record["view"], bus)
+    library_bus, library_through = worst_by_end(record["library"], bus)
+    out.append(f"ubet: worst error on the OpenSTA view {to_bus.error_pct:+.2f}% to {bus} ({to_bus.name}), "
+               f"{through.error_pct:+.2f}% through the receiver ({through.name}); on the library "
+               f"{library_bus.error_pct:+.2f}% and {library_through.error_pct:+.2f}%")
+    if verdict["passed"]:
+        out.append(f"ubet: path check passed: {len(record['view'])} timed paths within {bound_pct:g}% on the OpenSTA "
+                   f"view ({CHECKED.name})")
+    else:
+        causes = []
+        if not verdict["paths_passed"]:
+            causes.append(f"{verdict['worst'].name} is {verdict['worst'].error_pct:+.2f}% off, bound {bound_pct:g}%")
+        if not verdict["second_passed"]:
+            causes.append(f"the second computation is {verdict['second_pct']:+.2f}% off, bound {second_bound_pct:g}%")
+        out.append("ubet: path check failed: " + "; ".join(causes))
+    return out
+
+
+def saved(record, verdict):
+    """The record as JSON for the timing report."""
+    def timed_rows(found):
+        return [{"path": timed_path.name, "kind": timed_path.kind, "runs": len(timed_path.rows), "end": timed_path.key[3],
+                 "reference_ns": timed_path.reference_ns, "arrival_ns": timed_path.arrival_ns, "error_pct": timed_path.error_pct,
+                 "slews_ns": timed_path.slews, "bus_slew_ns": timed_path.worst_row.get("bus_slew_ns")} for timed_path in found]
+    return {"bus": record["bus"], "setup": CHECKED.name, "receiver_pin": record["receiver_pin"],
+            "view": timed_rows(record["view"]),
+            "library": timed_rows(record["library"]),
+            "setups": {name: timed_rows(found) for name, found in record["setups"].items()},
+            "handovers": [{key: value for key, value in row.items() if key != "state"} | {"state": dict(row["state"])}
+                          for row in record["handovers"]],
+            "second": record["second"], "second_pct": verdict["second_pct"], "passed": verdict["passed"],
+            "bound_pct": verdict["bound_pct"], "second_bound_pct": verdict["second_bound_pct"]}

@@ -1,0 +1,404 @@
+"""Our timed-path check: OpenSTA's report read, paths paired with their references and judged, and the measures of the
+ngspice reference on waveforms whose crossings are known by hand."""
+
+import dataclasses
+import re
+
+import numpy as np
+import pytest
+
+from ubet.checks import paths
+from ubet.checks.bus_paths import Path, Stage
+from ubet.checks.paths import PathCheckError, Query
+from ubet.timing import path_reference
+from ubet.timing.arcs import Thresholds
+from ubet.timing.path_reference import ReferenceError, Run, Waves
+
+BOUND = 10.0
+
+REPORT = """ubet: path q1
+Startpoint: a0 (input port)
+Endpoint: bus_z (output port)
+Path Group: unconstrained
+Path Type: max
+
+       Slew       Delay        Time   Description
+----------------------------------------------------------------------------
+               0.000000    0.000000 ^ input external delay
+   0.081300    0.000000    0.000000 ^ a0 (in)
+   0.081300    0.000000    0.000000 ^ _2_/A0 (sg13g2_mux2_1)
+   0.042319    0.116356    0.116356 ^ _2_/X (sg13g2_mux2_1)
+   0.042319    0.000000    0.116356 ^ drive_chosen/A (sg13g2_ebufn_2)
+   0.122308    0.145536    0.261892 ^ drive_chosen/Z (sg13g2_ebufn_2)
+   0.122312    0.000000    0.261892 ^ receiver/A (sg13g2_inv_1)
+   0.039431    0.063653    0.325545 v receiver/Y (sg13g2_inv_1)
+   0.039431    0.000000    0.325545 v received (out)
+                           0.325545   data arrival time
+----------------------------------------------------------------------------
+(Path is unconstrained)
+
+
+ubet: path q2
+No paths found.
+ubet: end of report
+"""
+
+
+def stage(instance, pin, net, before, after, timing_type="combinational"):
+    return Stage(instance, "nokit_cell", pin, "Y", net, timing_type, "", before, after)
+
+
+def data_path(start="a0", edge="rise", state=(("enable", "1"), ("turn", "0"))):
+    return Path("data", start, edge, state, (stage("mux", "A0", "chosen", "0", "1"),
+                                               stage("drive", "A", "bus_z", "0", "1")),
+                (stage("receiver", "A", "received", "1", "0"),))
+
+
+def row(label, reference_ns, end="bus_z", rising=True, path=None, bus_slew_ns=0.1):
+    return {"label": label, "path": path or data_path(), "end": end, "rising": rising, "reference_ns": reference_ns,
+            "bus_slew_ns": bus_slew_ns}
+
+
+def report(arrival_ns, start_rising=True, end_rising=True):
+    return paths.Report(arrival_ns, start_rising, end_rising, {"receiver/A": 0.1})
+
+
+def query(label, rows, end="bus_z", rising=True):
+    path = rows[0]["path"]
+    return Query(label, path.start, path.edge, "drive/A", end, rising, (), (), tuple(rows))
+
+
+# OpenSTA's report
+
+def test_a_report_gives_each_path_its_arrival_edges_and_load_pin_slews():
+    found = paths.parse(REPORT, ["q1", "q2"], "case")
+    assert found["q2"] is None
+    assert found["q1"].arrival_ns == 0.325545
+    assert (found["q1"].start_rising, found["q1"].end_rising) == (True, False)
+    assert found["q1"].slews["receiver/A"] == 0.122312
+    assert found["q1"].slews["drive_chosen/Z"] == 0.122308
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("ubet: end of report\n", ""), "no end line"),
+    (lambda text: text.replace("   0.042319    0.116356    0.116356 ^ _2_/X", "   0.042319    0.11635x    0.116356 ^ _2_/X"),
+     "unparsed line"),
+    (lambda text: text.replace("Path Type: max", "Path Type: min"), "unparsed line"),
+    (lambda text: text.replace("ubet: path q2", "ubet: path q1"), "reported twice"),
+    (lambda text: text.replace("ubet: path q2\nNo paths found.\n", ""), "no report of path q2"),
+    (lambda text: text.replace("ubet: path q2", "ubet: path q3"), "no report of path q2"),
+    (lambda text: "stray text\n" + text, "unparsed line before the first path"),
+    (lambda text: text.replace("0.325545   data arrival time", "0.335545   data arrival time"),
+     "is not the sum of the delays"),
+    (lambda text: text.replace("                           0.325545   data arrival time\n", ""), "no arrival time"),
+])
+def test_a_garbled_report_fails(change, message):
+    with pytest.raises(PathCheckError, match=re.escape(message)):
+        paths.parse(change(REPORT), ["q1", "q2"], "case")
+
+
+def test_a_report_of_a_path_not_asked_for_fails():
+    with pytest.raises(PathCheckError, match="which was not asked for"):
+        paths.parse(REPORT, ["q1"], "case")
+
+
+# pairing and the bound
+
+@pytest.mark.parametrize("end, rising", [("bus_z", True), ("received", False)])
+@pytest.mark.parametrize("arrival, passed", [(0.10999, True), (0.11001, False), (0.09001, True), (0.08999, False)])
+def test_an_error_just_past_the_bound_fails_and_one_just_inside_passes(end, rising, arrival, passed):
+    rows = [row("r1", 0.1, end, rising)]
+    found = paths.timed([query("q1", rows, end, rising)], {"q1": report(arrival, True, rising)}, "case")
+    assert paths.judge(found, BOUND)[0] is passed
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_worst_path_is_found_in_either_order(order):
+    first = row("r1", 0.2, "bus_z", True)
+    second = row("r2", 0.3, "received", False, data_path("a1"))
+    queries = [query("q1", [first]), query("q2", [second], "received", False)]
+    reports = {"q1": report(0.21), "q2": report(0.28, True, False)}
+    if order:
+        queries.reverse()
+    passed, worst = paths.judge(paths.timed(queries, reports, "case"), BOUND)
+    assert passed and worst.key[3] == "received" and worst.error_pct == pytest.approx(-20.0 / 3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_path_is_judged_on_its_worst_run_and_openstas_worst_query(order):
+    slow, fast = row("r1", 0.25), row("r2", 0.2)
+    rows = [slow, fast] if order else [fast, slow]
+    queries = [query("q1", rows[:1]), query("q2", rows[1:])]
+    reports = {"q1": report(0.26 if order else 0.24), "q2": report(0.24 if order else 0.26)}
+    (found,) = paths.timed(queries, reports, "case")
+    assert found.reference_ns == 0.25 and found.arrival_ns == 0.26
+    assert found.error_pct == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("start_rising, end_rising", [(False, True), (True, False)])
+def test_a_path_whose_edge_is_swapped_is_caught(start_rising, end_rising):
+    rows = [row("r1", 0.2)]
+    with pytest.raises(PathCheckError, match="OpenSTA reports"):
+        paths.timed([query("q1", rows)], {"q1": report(0.2, start_rising, end_rising)}, "case")
+
+
+def test_a_query_without_a_path_fails():
+    with pytest.raises(PathCheckError, match="OpenSTA finds no path"):
+        paths.timed([query("q1", [row("r1", 0.2)])], {"q1": None}, "case")
+
+
+@pytest.mark.parametrize("value", [None, 0.0, -0.1, "0.2", True])
+def test_a_missing_or_garbled_reference_fails(value):
+    broken = row("r1", 0.2)
+    if value is None:
+        del broken["reference_ns"]
+    else:
+        broken["reference_ns"] = value
+    with pytest.raises(PathCheckError, match="no reference"):
+        paths.timed([query("q1", [broken])], {"q1": report(0.2)}, "case")
+
+
+def test_no_path_to_judge_fails():
+    with pytest.raises(PathCheckError, match="no path to judge"):
+        paths.judge([], BOUND)
+
+
+@pytest.mark.parametrize("sum_ns, passed", [(0.10199, True), (0.10201, False), (0.09801, True), (0.09799, False)])
+def test_the_second_computation_just_past_its_bound_fails(sum_ns, passed):
+    found = paths.timed([query("q1", [row("r1", 0.1)])], {"q1": report(0.1)}, "case")
+    record = {"view": found, "second": {"sum_ns": sum_ns, "whole_ns": 0.1}}
+    verdict = paths.judged(record, BOUND, 2.0)
+    assert verdict["passed"] is passed and verdict["paths_passed"]
+
+
+# the set-ups
+
+def test_the_set_ups_hold_their_inputs_and_disable_their_arcs():
+    class Held:
+        def side(self, path):
+            return (("mux", "S", "Y"),)
+
+        def arcs(self, path, with_drivers):
+            return (("other", "A", "Y"),) + ((("drive", "TE_B", "Y"),) if with_drivers else ())
+
+        def off(self, path):
+            return (("drive_off", "A", "Z"),)
+
+    rows = [row("r1", 0.2, path=data_path(state=(("a1", "0"), ("enable", "1"), ("turn", "0")))),
+            row("r2", 0.21, path=data_path(state=(("a1", "1"), ("enable", "1"), ("turn", "0"))))]
+    by_name = {setup.name: paths.queries(rows, setup, ["enable", "turn"], Held()) for setup in paths.SETUPS}
+    mode = by_name["bus mode by case analysis"]
+    assert len(mode) == 1 and mode[0].cases == (("enable", "1"), ("turn", "0")) and len(mode[0].rows) == 2
+    held = by_name["every other input by case analysis"]
+    assert [q.cases for q in held] == [rows[0]["path"].state, rows[1]["path"].state]
+    assert by_name[paths.CHECKED.name][0].disabled == (("mux", "S", "Y"),)
+    assert by_name["as the last, on the bus drivers too"][0].disabled == (("other", "A", "Y"), ("drive", "TE_B", "Y"))
+    assert by_name["no case analysis"][0].cases == ()
+    assert by_name["bus mode by case analysis, off drivers disabled"][0].disabled == (("drive_off", "A", "Z"),)
+    assert paths.entry(held[0]) == ("{q1 a0 rise drive/A bus_z rise {{a1 0} {enable 1} {turn 0}} {}}")
+    assert paths.entry(by_name[paths.CHECKED.name][0]).endswith("{{mux S Y}}}")
+
+
+# the reference's measures, by hand
+
+THRESHOLDS = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8, 0.6)
+
+
+def ramp_waves(start_s, duration_s, rising, vdd=1.2):
+    time = np.linspace(0.0, 2e-9, 2001)
+    level = np.clip((time - start_s) / duration_s, 0.0, 1.0)
+    return time, vdd * (level if rising else 1.0 - level)
+
+
+def test_a_crossing_and_a_slew_by_hand():
+    run = Run("case", {}, 0.1e-9, 2e-9)
+    waves = Waves(run, {"a": ramp_waves(0.3e-9, 0.5e-9, True), "b": ramp_waves(0.4e-9, 0.2e-9, False)}, THRESHOLDS,
+                  1.2, "case")
+    assert waves.crossing("a", True) == pytest.approx(0.55e-9, abs=1e-15)
+    assert waves.crossing("b", False) == pytest.approx(0.5e-9, abs=1e-15)
+    # 20 to 80% of a 0.5 ns ramp is 0.3 ns, over the derate of 0.6
+    assert waves.slew("a", True) == pytest.approx(0.5, abs=1e-9)
+    assert waves.slew("b", False) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_a_net_that_never_crosses_fails():
+    run = Run("case", {}, 0.1e-9, 2e-9)
+    waves = Waves(run, {"a": ramp_waves(0.3e-9, 0.5e-9, True)}, THRESHOLDS, 1.2, "case")
+    with pytest.raises(ReferenceError, match="case: a: no falling crossing"):
+        waves.crossing("a", False)
+    with pytest.raises(ReferenceError, match="no waveform of net nokit"):
+        waves.crossing("nokit", True)
+
+
+def test_a_wave_holds_its_moves_in_order():
+    assert path_reference.wave(0, [(1e-10, 5e-11, 1), (4e-10, 5e-11, 0)], 1.2) == [
+        0.0, 0.0, 1e-10, 0.0, 1.5e-10, 1.2, 4e-10, 1.2, 4.5e-10, 0.0, 1.0, 0.0]
+    with pytest.raises(ReferenceError, match="overlap"):
+        path_reference.wave(0, [(1e-10, 5e-11, 1), (1.2e-10, 5e-11, 0)], 1.2)
+
+
+def test_a_handover_by_hand():
+    class Logic:
+        class netlist:
+            instances = ()
+
+        drivers = {"bus": [type("I", (), {"name": "first"})(), type("I", (), {"name": "second"})()]}
+
+        def values(self, levels):
+            turn = levels["turn"]
+            return ({"bus": "0", "first_off": turn, "second_off": "1" if turn == "0" else "0"},
+                    {"first": "0" if turn == "0" else "z", "second": "z" if turn == "0" else "0"})
+
+    run = Run("case", {}, 0.1e-9, 2e-9)
+    waves = Waves(run, {"turn": ramp_waves(0.2e-9, 0.1e-9, True), "first_off": ramp_waves(0.3e-9, 0.1e-9, True),
+                        "second_off": ramp_waves(0.25e-9, 0.1e-9, False),
+                        "bus": (np.array([0.0, 0.5e-9, 0.6e-9, 2e-9]), np.array([0.0, 0.0, 0.012, 0.0]))},
+                  THRESHOLDS, 1.2, "case")
+    found = path_reference.handovers({("turn", "rise", (("enable", "1"),), "turn"): waves}, Logic(), "bus",
+                                     lambda instance: f"{instance.name}_off")
+    (handover,) = found
+    # turn crosses at 0.25 ns, second_off (going on) at 0.3 ns, first_off (going off) at 0.35 ns
+    assert handover["on"] == "second" and handover["off"] == "first"
+    assert handover["on_ns"] == pytest.approx(0.05, abs=1e-9)
+    assert handover["off_ns"] == pytest.approx(0.1, abs=1e-9)
+    assert handover["overlap_ps"] == pytest.approx(50.0, abs=1e-6)
+    assert handover["bus_move_mv"] == pytest.approx(12.0, abs=1e-6)
+
+
+# the report section
+
+def record():
+    def entry(path, end, reference, arrival, slew=0.1):
+        return {"path": path, "kind": "data", "runs": 2, "end": end, "reference_ns": reference, "arrival_ns": arrival,
+                "error_pct": 100.0 * (arrival - reference) / reference, "slews_ns": {"receiver/A": slew},
+                "bus_slew_ns": 0.08}
+    view = [entry("a0 rise via drive/A to bus_z rise", "bus_z", 0.2, 0.21),
+            entry("a0 rise via drive/A to received fall", "received", 0.3, 0.291)]
+    library = [entry("a0 rise via drive/A to bus_z rise", "bus_z", 0.2, 0.224),
+               entry("a0 rise via drive/A to received fall", "received", 0.3, 0.33)]
+    return {"run": "run of nokit", "bus": "bus_z", "setup": "checked", "receiver_pin": "receiver/A", "view": view,
+            "library": library, "setups": {"checked": view, "other": [entry("x", "bus_z", 0.2, 0.24), entry("y", "received", 0.3, 0.36, 0.12)]},
+            "handovers": [{"start": "turn", "edge": "rise", "on": "drive", "off": "other", "on_ns": 0.09,
+                           "off_ns": 0.115, "overlap_ps": 25.0, "bus_before": "0", "bus_after": "1", "bus_ns": 0.2236}],
+            "second": {"path": "a0 rise", "end": "received", "sum_ns": 0.3281, "whole_ns": 0.3271},
+            "second_pct": 0.3057, "bound_pct": 10.0, "second_bound_pct": 2.0, "passed": True}
+
+
+def test_the_report_section_gives_the_record_figures(tmp_path):
+    from ubet.views import path_report
+    path = tmp_path / "paths.json"
+    path.write_text(__import__("json").dumps(record()))
+    text = path_report.render(path_report.load(path))
+    assert "from the run of nokit" in text
+    assert "+5.00% to `bus_z` (a0 rise via drive/A to bus_z rise) and -3.00% through the receiver" in text
+    assert "the same set-up gives +12.00% and +10.00%" in text
+    assert "| a0 rise via drive/A to bus_z rise | data | 2 | 200.00 | 210.00 | +5.00% | 224.00 | +12.00% |" in text
+    # the other set-up: OpenSTA's 0.12 ns at receiver/A against the bus's 0.08 ns is +50%
+    assert "| other | +20.00% | +20.00% | +50.0% |" in text
+    assert "| turn rise | other | drive | 115.00 | 90.00 | 25.00 | 0 to 1 at 223.60 ps |" in text
+    assert "sum to 328.10 ps; the bus run gives 327.10 ps to `received` (+0.31%, bound 2%)" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("second"), "no second"),
+    (lambda data: data["view"][0].pop("arrival_ns"), "no arrival_ns"),
+    (lambda data: data["view"][0].update(error_pct="x"), "is not a number"),
+    (lambda data: data.update(view=[]), "no timed paths"),
+    (lambda data: data.update(setup="nokit"), "has no rows"),
+])
+def test_a_missing_or_garbled_record_fails(tmp_path, change, message):
+    from ubet.views import path_report
+    from ubet.views.timing_report import ReportError
+    data = record()
+    change(data)
+    path = tmp_path / "paths.json"
+    path.write_text(__import__("json").dumps(data))
+    with pytest.raises(ReportError, match=re.escape(message)):
+        path_report.load(path)
+    (tmp_path / "garbled.json").write_text("{")
+    with pytest.raises(ReportError, match="not JSON"):
+        path_report.load(tmp_path / "garbled.json")
+
+
+# the paths of the fixed bus views
+
+VIEWS = __import__("pathlib").Path(__file__).resolve().parent / "cases" / "bus_views"
+
+
+@pytest.fixture(scope="module")
+def bus():
+    from ubet import netlist
+    from ubet.checks import bus_paths
+    logic = bus_paths.Logic.of(netlist.read(VIEWS / "bus_mapped.v", "bus"), VIEWS / "ubet_tt.lib")
+    return logic, bus_paths.find(logic, bus_paths.read_arcs(VIEWS / "ubet_tt.lib", logic.functions), "bus_z")
+
+
+def test_every_path_of_the_bus_is_found(bus):
+    logic, found = bus
+    kinds = {}
+    for path in found:
+        kinds[path.kind] = kinds.get(path.kind, 0) + 1
+    # a0, a1 and select at two mux states each and both edges (12), b1 and b2 (4), c at three a21oi states (6);
+    # each driver on and off at 0 and 1 from enable (8), and handed over from turn (8)
+    assert kinds == {"data": 22, "enable": 4, "disable": 4, "turn-enable": 4, "turn-disable": 4}
+    assert logic.mode_inputs("bus_z") == ["enable", "turn"]
+    assert all(not path.receivers for path in found if "disable" in path.kind)
+    assert all([(s.instance, s.net) for s in path.receivers] == [("receiver", "received")]
+               for path in found if "disable" not in path.kind)
+    c_fall = [path for path in found if path.start == "c" and path.edge == "fall"]
+    assert sorted(path.stages[0].when for path in c_fall) == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    assert all((path.stages[0].before, path.stages[0].after, path.driver.after) == ("0", "1", "0") for path in c_fall)
+
+
+def test_a_turn_edge_is_split_at_each_drivers_enable_pin(bus):
+    _, found = bus
+    turn = [path for path in found if path.start == "turn" and path.edge == "rise"
+            and dict(path.state)["c"] == "0" and dict(path.state)["select"] == "0"]
+    assert {(path.kind, path.driver.instance, path.enable_pin) for path in turn} == {
+        ("turn-enable", "drive_term", "term_off"), ("turn-disable", "drive_chosen", "chosen_off")}
+    assert [s.instance for s in next(p for p in turn if p.kind == "turn-disable").stages] == ["_3_", "_5_",
+                                                                                              "drive_chosen"]
+
+
+def test_the_side_arcs_of_a_path_and_the_arcs_of_an_off_driver(bus):
+    logic, found = bus
+    held = paths.Held(logic, "bus_z")
+    a0 = next(path for path in found if path.start == "a0" and path.edge == "rise")
+    assert held.side(a0) == (("_2_", "A1", "X"), ("_2_", "S", "X"))
+    assert {arc[0] for arc in held.off(a0)} == {"drive_term"}
+    assert ("drive_chosen", "TE_B", "Z") not in held.arcs(a0, False)
+    assert ("drive_chosen", "TE_B", "Z") in held.arcs(a0, True)
+    assert ("_2_", "A0", "X") not in held.arcs(a0, True)
+
+
+@pytest.mark.skipif(__import__("shutil").which("sta") is None, reason="OpenSTA is not on PATH")
+def test_each_path_in_one_openSTA_run_equals_a_run_of_its_own(bus, tmp_path):
+    from ubet import environment, netlist
+    logic, found = bus
+    design = netlist.read(VIEWS / "bus_mapped.v", "bus")
+    bound = environment.bind(environment.read(VIEWS.parent / "bus" / "bus.toml"), design)
+    (tmp_path / "environment.tcl").write_text(environment.tcl(bound, design))
+    c_rise = [path for path in found if path.start == "c" and path.edge == "rise"]
+    rows = [row(f"r{n}", 0.2, path=path) for n, path in enumerate(c_rise, 1)]
+    # each row without and then with the side arcs disabled, so that only the disabled arcs change between two
+    # reports under the same case analysis
+    held = [setup for setup in paths.SETUPS if setup.cases == "held" and setup.disable == "none"][0]
+    chosen = []
+    for pair in zip(*(paths.queries(rows, setup, logic.mode_inputs("bus_z"), paths.Held(logic, "bus_z"))
+                      for setup in (held, paths.CHECKED))):
+        chosen += [dataclasses.replace(query, label=f"q{len(chosen) + number}") for number, query in enumerate(pair, 1)]
+
+    def arrivals(name, queries):
+        tcl = paths.write_tcl(tmp_path, name, VIEWS / "ubet_tt.sta.lib", VIEWS / "bus_mapped.v", "bus",
+                              tmp_path / "environment.tcl", queries)
+        text = paths.opensta.run(tcl, tmp_path, tmp_path / f"{name}.log")
+        return {label: found.arrival_ns for label, found in paths.parse(text, [q.label for q in queries],
+                                                                       name).items()}
+
+    together = arrivals("together", chosen)
+    alone = {}
+    for query in chosen:
+        alone.update(arrivals(f"alone_{query.label}", [query]))
+    assert together == alone
+    # with the side arcs of the a21oi taken out, the einvn sees the B1 arc's own fall slew, not that of A1 or A2
+    assert all(together[f"q{n}"] > together[f"q{n + 1}"] for n in (1, 3, 5))

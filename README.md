@@ -34,8 +34,10 @@ its instance's input slew and external load, `COND` from `sdf_cond` on arcs with
 paths, in ns with six decimals. The project's example is the bus of `tests/cases/bus/` (`bus.v`, two tri-state
 drivers and the inverter that receives the bus, mapped by Yosys into `build/lib/tt/bus/bus_mapped.v`, in the
 environment of `bus.toml`); OpenSTA reads its SDF back and Icarus plays it. `lib/` holds a sample of the library
-(the full header and two cells) and the eleven Verilog models. The timed paths follow; what is not built yet is
-listed in `signoff/pending`.
+(the full header and two cells) and the eleven Verilog models. `ubet check paths` times every path of the bus, to
+`bus_z` and on through the receiver, with OpenSTA on the OpenSTA view and with ngspice on the whole bus at transistor
+level; the worst error must be within 10% (see "For integrators" below). What is not built yet is listed in
+`signoff/pending`.
 
 ## Set-up
 
@@ -50,7 +52,8 @@ progress lines, and writes the device page, its PDF and one plot per method and 
 the time-step study and the timing report under `build/timing/tt/`. Each stage prints its run count and
 time. `make` then maps the bus and writes its SDF (`build/lib/tt/bus/`), runs our checks on what it wrote (`make check`: Z
 capacitance, disable arcs and power on fresh runs, Yosys mapping, the Verilog models (their text, and each model played in
-Icarus), the OpenSTA view, the SDF read back by OpenSTA and its Icarus playback) and signoff on both configurations (`make signoff`); it fails unless
+Icarus), the OpenSTA view, the SDF read back by OpenSTA and its Icarus playback, and the timed paths of the bus) and
+signoff on both configurations (`make signoff`); it fails unless
 every check passes and each signoff run ends in `SIGNOFF PASS`, or `SIGNOFF OPEN` with every miss on
 `signoff/pending`. Last, it writes the datasheet (`make datasheet`). `make test` runs the tests. `make page` rewrites the committed `doc/device_page.md` from a
 fresh run; after `make`, `make report` rewrites `doc/timing_report.md` and `doc/disable_convention.md` with
@@ -68,13 +71,43 @@ All named packages (numpy, scipy, matplotlib, liberty-parser, jinja2, pytest) ar
 | `$PDK_ROOT/ihp-sg13g2` | cells, models and the Process Specification |
 | `signoff` | the project's sign-off: `signoff run signoff/devices.toml` and `signoff run signoff/tristate.toml` |
 | Yosys | our mapping check of `tests/cases/bus/` with the written library |
-| OpenSTA 3.1.0 (`sta`) | our checks of the OpenSTA view (`report_dcalc` on one driver) and of the SDF (read back, and OpenSTA's own delay calculation beside it); Tcl under `sta/` |
+| OpenSTA 3.1.0 (`sta`) | our checks of the OpenSTA view (`report_dcalc` on one driver), of the SDF (read back, and OpenSTA's own delay calculation beside it) and of the timed paths (`report_checks` per path, `sta/paths.tcl`); Tcl under `sta/` |
 | Icarus Verilog 13 (`iverilog -gspecify`, `vvp`) | our Verilog check compiles each model and plays it through every path and edge that its function can excite, on a bench it writes under `build/check/verilog/tt/`; the playback of the bus with our models and SDF (`tests/cases/bus/bus_tb.v`) |
 
 Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 all that failed stands in `signoff/pending`.
 
-## SDF of your own netlist
+## For integrators
+
+Each tool reads its own file of the build (`build/lib/tt/`):
+
+| file | tool | use |
+|---|---|---|
+| `ubet_tt.lib` | Yosys, signoff, characterisation | mapping (`read_liberty -lib`, `abc -liberty`); the library that signoff judges |
+| `ubet_tt.sta.lib` | OpenSTA | static timing, with the set-up below |
+| `verilog/<cell>.v` | Icarus 13 (`iverilog -gspecify`, `vvp`) | simulation with the specify delays at the stated point |
+| `<top>.sdf` from `ubet sdf` | Icarus, OpenSTA | simulation with each instance's own delays (`$sdf_annotate` of a copy without `COND`); `read_sdf` in OpenSTA |
+
+For OpenSTA, read the OpenSTA view, the mapped netlist and the environment, and time each path of a bus mode:
+
+    read_liberty build/lib/tt/ubet_tt.sta.lib
+    read_verilog build/lib/tt/bus/bus_mapped.v
+    link_design bus
+    set_input_transition 0.0813 [get_ports a0]          ;# one per input, from bus.toml
+    set_load 0.0124 [get_nets bus_z]                    ;# the wire of each net, and the port loads
+    set_case_analysis 1 [get_ports enable]              ;# every input but the path's start, at its level
+    set_disable_timing -from S -to X [get_cells _2_]    ;# the side arcs of the path's own gates
+    report_checks -unconstrained -rise_from [get_ports a0] -through [get_pins drive_chosen/A] \
+      -rise_to [get_ports bus_z] -fields {slew input_pins} -digits 6
+
+This is the set-up of `ubet check paths` (`sta/paths.tcl`). Case analysis on every other input holds the bus mode
+(`enable` and `turn` pick the driver that is on) and the side inputs of the path. OpenSTA 3.1.0 gives a pin the
+greatest slew over every arc into it, arcs from pins held constant included, so the side arcs of the path's own gates
+are disabled as well. Do not disable the driver that is off: OpenSTA then leaves the bus without a slew. OpenSTA 3.1.0 kept
+the delays calculated before an arc was disabled when no case changed with it; call `sta::delays_invalid` before each
+report when the set-up changes between reports. The timing report gives every path against ngspice and each set-up tried.
+
+### SDF of your own netlist
 
 Map the design with the written library (Yosys `read_liberty -lib`, `abc -liberty`, then `write_verilog -noattr`), state
 its environment in a TOML file like `tests/cases/bus/bus.toml` (the input slew of each input port in ns, the wire
