@@ -1,10 +1,14 @@
-# Ubet: `make` builds the device page and the tt library, runs our checks and signoff on what it built, and
-# writes the datasheet; `make test` runs the tests.
+# Ubet: `make` builds the device page and the libraries of the tt, ss and ff corners, runs our checks and signoff on
+# what it built, and writes the datasheets; `make test` runs the tests.
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 WORKERS ?= $(shell nproc)
 UBET := $(BIN)/python -m ubet
+
+# tt first: the other corners keep the disable convention chosen there
+CORNERS := tt ss ff
+OTHER_CORNERS := ss ff
 
 all: device library check signoff datasheet
 
@@ -23,6 +27,9 @@ page: $(VENV)/installed
 library: $(VENV)/installed
 	$(UBET) library --corner tt --workers $(WORKERS)
 	$(UBET) sdf --corner tt
+	for corner in $(OTHER_CORNERS); do \
+	  $(UBET) library --corner $$corner --workers $(WORKERS) && $(UBET) sdf --corner $$corner || exit 1; \
+	done
 
 # the n-stack study alone, on the library of the last build (the library build runs it as its last stage)
 n-stack: $(VENV)/installed
@@ -32,20 +39,22 @@ n-stack: $(VENV)/installed
 # Verilog models, the OpenSTA view, the bus SDF read back by OpenSTA and its Icarus playback, and the timed paths of
 # the bus, OpenSTA on the OpenSTA view against ngspice runs of the whole bus
 check: $(VENV)/installed
-	$(UBET) check z-capacitance --corner tt --workers $(WORKERS)
-	$(UBET) check disable --corner tt --workers $(WORKERS)
-	$(UBET) check power --corner tt --workers $(WORKERS)
-	$(UBET) check mapping --corner tt
-	$(UBET) check verilog --corner tt
-	$(UBET) check sta-view --corner tt
-	$(UBET) check sdf --corner tt
-	$(UBET) check icarus --corner tt
-	$(UBET) check paths --corner tt --workers $(WORKERS)
+	for corner in $(CORNERS); do \
+	  $(UBET) check z-capacitance --corner $$corner --workers $(WORKERS) && \
+	  $(UBET) check disable --corner $$corner --workers $(WORKERS) && \
+	  $(UBET) check power --corner $$corner --workers $(WORKERS) && \
+	  $(UBET) check mapping --corner $$corner && \
+	  $(UBET) check verilog --corner $$corner && \
+	  $(UBET) check sta-view --corner $$corner && \
+	  $(UBET) check sdf --corner $$corner && \
+	  $(UBET) check icarus --corner $$corner && \
+	  $(UBET) check paths --corner $$corner --workers $(WORKERS) || exit 1; \
+	done
 
-# signoff on both configurations; only SIGNOFF PASS, or OPEN with every miss on signoff/pending, lets make go on
+# signoff on every configuration; only SIGNOFF PASS, or OPEN with every miss on signoff/pending, lets make go on
 signoff: $(VENV)/installed
 	@mkdir -p build
-	@status=0; for name in devices tristate; do \
+	@status=0; for name in devices tristate corners; do \
 	  signoff run signoff/$$name.toml > build/signoff-$$name.txt 2>&1; \
 	  cat build/signoff-$$name.txt; \
 	  verdict=$$(tail -n 1 build/signoff-$$name.txt); \
@@ -53,21 +62,25 @@ signoff: $(VENV)/installed
 	  *) echo "make: signoff $$name ended: $$verdict" >&2; status=1 ;; esac; \
 	done; exit $$status
 
-# the datasheet, with the second view of disable time on fresh runs
+# the datasheet of each corner, with the second view of disable time on fresh runs
 datasheet: $(VENV)/installed
-	$(UBET) datasheet --corner tt --workers $(WORKERS)
+	for corner in $(CORNERS); do \
+	  $(UBET) datasheet --corner $$corner --workers $(WORKERS) --to build/datasheet/$$corner || exit 1; \
+	done
 
 # committed views: the reports and the datasheet under doc/, and the Liberty sample and Verilog models under lib/,
 # from the last build
 report: $(VENV)/installed
 	$(UBET) report --corner tt --docs doc --signoff build/signoff/tristate/report.json \
-	  --paths build/check/paths/tt/paths.json
-	$(UBET) datasheet --corner tt --workers $(WORKERS) --docs doc
+	  --paths build/check/paths/tt/paths.json --corners-signoff build/signoff/corners/report.json
+	$(UBET) datasheet --corner tt --workers $(WORKERS) --to build/datasheet/tt --docs doc
 
 sample:
 	rm -rf lib/verilog
 	mkdir -p lib/verilog
-	cp build/lib/tt/ubet_tt_sample.lib lib/ubet_tt_sample.lib
+	for corner in $(CORNERS); do \
+	  if [ -f build/lib/$$corner/ubet_$${corner}_sample.lib ]; then cp build/lib/$$corner/ubet_$${corner}_sample.lib lib/; fi; \
+	done
 	cp build/lib/tt/verilog/*.v lib/verilog/
 
 test: $(VENV)/installed

@@ -50,7 +50,7 @@ def test_pending_keys_of_a_missing_file_fail(tmp_path):
 
 def test_absent_key_names_the_signoff_check():
     assert library_build.absent_key("sg13g2_ebufn_2", "tt") == "tristate:liberty:sg13g2_ebufn_2/tt/present"
-    assert library_build.absent_key("sg13g2_einvn_8", "ff") == "tristate:liberty:sg13g2_einvn_8/ff/present"
+    assert library_build.absent_key("sg13g2_einvn_8", "ff") == "corners:liberty:sg13g2_einvn_8/ff/present"
 
 
 # write_views

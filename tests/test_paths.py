@@ -402,3 +402,40 @@ def test_each_path_in_one_openSTA_run_equals_a_run_of_its_own(bus, tmp_path):
     assert together == alone
     # with the side arcs of the a21oi taken out, the einvn sees the B1 arc's own fall slew, not that of A1 or A2
     assert all(together[f"q{n}"] > together[f"q{n + 1}"] for n in (1, 3, 5))
+
+
+def test_the_capacitance_on_a_stage_by_hand(bus):
+    from ubet import environment, netlist
+    from ubet.timing import liberty_tables
+    logic, _ = bus
+    design = netlist.read(VIEWS / "bus_mapped.v", "bus")
+    bound = environment.bind(environment.read(VIEWS.parent / "bus" / "bus.toml"), design)
+    pins = liberty_tables.read_pins(VIEWS / "ubet_tt.lib", sorted(logic.functions))
+    # bus_z rising from drive_chosen: 12.4 fF of wire, 5 fF of port load, the receiver's A and drive_term's Z
+    by_hand = 0.0124 + 0.005 + pins["sg13g2_inv_1"]["A"]["rise_capacitance"] + \
+        pins["sg13g2_einvn_2"]["Z"]["rise_capacitance"]
+    assert path_reference.capacitance(design, bound, pins, logic, "bus_z", True, "drive_chosen") == \
+        pytest.approx(by_hand, rel=1e-12)
+    # chosen falling from the mux: 3.1 fF of wire and drive_chosen's A
+    assert path_reference.capacitance(design, bound, pins, logic, "chosen", False, "_2_") == \
+        pytest.approx(0.0031 + pins["sg13g2_ebufn_2"]["A"]["fall_capacitance"], rel=1e-12)
+
+
+def test_an_enable_run_is_led_in_by_the_same_driver(bus):
+    from ubet import environment, netlist
+    logic, found = bus
+    design = netlist.read(VIEWS / "bus_mapped.v", "bus")
+    bound = environment.bind(environment.read(VIEWS.parent / "bus" / "bus.toml"), design)
+    timing = path_reference.Timing(0.2, 0.6, 2.1, 2.5)
+    path = next(p for p in found if p.kind == "enable" and p.driver.instance == "drive_chosen"
+                and p.driver.after == "1")
+    run = path_reference.bus_run(path, logic, bound, THRESHOLDS, timing, 1.2)
+    # enable goes off at 0.2 ns and on 2.1 ns later, each a ramp of its slew over 0.6 (20-80% over the derate 0.6)
+    enable = run.waves["enable"]
+    duration = 0.1037 * 0.6 / 0.6 * 1e-9
+    assert enable[:2] == [0.0, 1.2] and enable[2:6] == [0.2e-9, 1.2, pytest.approx(0.2e-9 + duration), 0.0]
+    assert enable[6] == pytest.approx(2.3e-9) and enable[9] == 1.2
+    # the data input that takes drive_chosen to the other rail goes back 0.6 ns after, while the driver is off
+    moved = [net for net, wave in run.waves.items() if len(wave) > 4 and net != "enable"]
+    assert len(moved) == 1 and run.waves[moved[0]][2] == pytest.approx(0.8e-9)
+    assert run.edge_start == pytest.approx(2.3e-9) and run.stop == pytest.approx(4.8e-9)

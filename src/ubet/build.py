@@ -1,6 +1,7 @@
 """The library build of one corner: measure, judge, leave out what missed, write the views."""
 
 import json
+import shutil
 import sys
 from pathlib import Path
 
@@ -15,7 +16,9 @@ from ubet.views import liberty, sdf, sta_view, verilog
 
 PENDING = Path("signoff/pending")
 BUS_ENVIRONMENT = Path("tests/cases/bus/bus.toml")
-SIGNOFF_NAME = "tristate"
+# the signoff configuration of each corner's library: tristate.toml at tt, corners.toml at the others
+SIGNOFF_NAMES = {"tt": "tristate"}
+OTHER_CORNERS = "corners"
 
 ENERGY_NOTE = ("internal_power: the energy drawn from VDD from the input edge until the output settles, less the "
                "final state's leakage over that time, less the load's C VDD^2 on a rising output")
@@ -39,7 +42,11 @@ def characterise(build, names, run):
     study_tables, candidates, disable_info = measure.disable_study(build, tristate, step)
     kit = measure.kit_disable(build, tristate)
     convention, candidate_rows = choose_convention(study_tables, candidates, kit)
-    print(f"ubet: disable convention: {convention.name}", file=sys.stderr, flush=True)
+    chosen_at = build.config["disable_study"]["chosen_at"]
+    if build.corner.name != chosen_at:
+        convention = kept_convention(build, chosen_at, candidates)
+    print(f"ubet: disable convention: {convention.name}" + (f", as chosen at {chosen_at}"
+          if build.corner.name != chosen_at else ""), file=sys.stderr, flush=True)
     disables, disable_stage = measure.disable_tables(build, tristate, step, convention)
     direct, direct_stage = measure.disable_direct(build, tristate, step, convention)
     build.write_json("disable_direct.json", direct)
@@ -154,6 +161,18 @@ def choose_convention(study_tables, candidates, kit):
     return next(c for c in candidates if c.name == best["name"]), rows
 
 
+def kept_convention(build, corner, candidates):
+    """The convention that the build at `corner` chose, from its summary, which must exist."""
+    path = build.folder / "timing" / corner / "summary.json"
+    if not path.is_file():
+        raise LibraryError(f"{path}: missing; the disable convention is chosen at {corner}, so build {corner} first")
+    name = read_json(path).get("disable", {}).get("convention", {}).get("name")
+    found = [c for c in candidates if c.name == name]
+    if len(found) != 1:
+        raise LibraryError(f"{path}: convention {name!r} is not one of the candidates")
+    return found[0]
+
+
 def disable_checks_of(build, names, direct, library_path):
     """Our two disable checks on the written library: unseen points per cell, and the kit median."""
     checks = build.config["checks"]
@@ -189,7 +208,28 @@ def pending_keys(path=PENDING):
 
 def absent_key(cell, corner):
     """The signoff/pending key under which a cell left out of the library is listed."""
-    return f"{SIGNOFF_NAME}:liberty:{cell}/{corner}/present"
+    return f"{SIGNOFF_NAMES.get(corner, OTHER_CORNERS)}:liberty:{cell}/{corner}/present"
+
+
+def absent_corner_key(corner):
+    """The signoff/pending key under which a corner left out of the release is listed."""
+    return f"{SIGNOFF_NAMES.get(corner, OTHER_CORNERS)}:liberty:{corner}/present"
+
+
+def leave_out_corner(build, reason):
+    """The corner's views are taken away, and its summary says why, so that no command judges or ships them."""
+    shutil.rmtree(build.folder / "lib" / build.corner.name, ignore_errors=True)
+    summary = read_json(build.results / "summary.json")
+    summary["corner_left_out"] = reason
+    build.write_json("summary.json", summary)
+
+
+def corner_left_out(folder, corner):
+    """Why the corner's library build left the corner out, or None; a corner not built yet is not left out."""
+    path = Path(folder) / "timing" / corner / "summary.json"
+    if not path.is_file():
+        return None
+    return read_json(path).get("corner_left_out")
 
 
 def listed_absent(corner, names, path=PENDING):

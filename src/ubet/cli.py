@@ -62,6 +62,8 @@ def main(argv=None):
     report.add_argument("--signoff", required=True, help="signoff's report.json of the run on the library")
     report.add_argument("--paths", required=True, help="the record of `ubet check paths` on the library "
                                                        "(build/check/paths/tt/paths.json)")
+    report.add_argument("--corners-signoff", help="signoff's report.json of the run on the other corners' "
+                                                  "libraries; with it the report sets every corner built side by side")
     report.add_argument("--docs", help="also write the reports into this folder (doc)")
 
     sdf = commands.add_parser("sdf", help="SDF of a mapped netlist from the written library; without --netlist, "
@@ -159,6 +161,23 @@ def library_cells(kit):
     return kit.select(kit_module.load_cells(CELLS), liberty=True)
 
 
+def corner_verdict(name, reason):
+    """0 when the corner that was left out stands in signoff/pending, else 1; either way it says why."""
+    key = library_build.absent_corner_key(name)
+    if key in library_build.pending_keys():
+        print(f"ubet: corner {name} is left out of the release, and signoff/pending lists it ({key}): {reason}")
+        return 0
+    print(f"ubet: error: corner {name} is left out of the release and signoff/pending does not list {key}: {reason}",
+          file=sys.stderr)
+    return 1
+
+
+def left_out(folder, name):
+    """The verdict of a corner that its library build left out, or None for a corner that it kept."""
+    reason = library_build.corner_left_out(folder, name)
+    return None if reason is None else corner_verdict(name, reason)
+
+
 def run_library(arguments):
     kit = kit_module.Kit()
     settings = library.load_config()
@@ -204,9 +223,11 @@ def run_library(arguments):
 
     disable = summary.get("disable", {})
     if "kit_median" in disable and not disable["kit_median"]["passed"]:
-        print(f"ubet: error: the disable delays miss the kit median: {disable['kit_median']['overall_pct']:.1f}% "
-              f"over the library, bound {disable['kit_median']['bound_pct']:g}%", file=sys.stderr)
-        return 1
+        reason = (f"the disable delays miss the kit median: {disable['kit_median']['overall_pct']:.1f}% over the "
+                  f"library, bound {disable['kit_median']['bound_pct']:g}%, with the convention "
+                  f"{disable['convention']['name']}")
+        library_build.leave_out_corner(build, reason)
+        return corner_verdict(corner.name, reason)
 
     for cell, reasons in sorted(summary["left_out"].items()):
         print(f"ubet: left out {cell}: " + "; ".join(reasons))
@@ -247,6 +268,8 @@ def run_n_stack(build, corner):
 
 def run_sdf(arguments):
     """The SDF of a user's mapped netlist, or of the bus after mapping it."""
+    if (verdict := left_out(arguments.build, arguments.corner)) is not None:
+        return verdict
     kit = kit_module.Kit()
     settings = library.load_config()
     corner = library.corner_of(arguments.corner, settings)
@@ -274,6 +297,9 @@ def run_datasheet(arguments):
     """The second view of disable time on fresh runs, then the datasheet from the build's results."""
     from ubet.timing import arcs, second_view
     from ubet.views import datasheet
+
+    if (verdict := left_out(arguments.build, arguments.corner)) is not None:
+        return verdict
 
     kit = kit_module.Kit()
     settings = library.load_config()
@@ -312,17 +338,44 @@ def run_report(arguments):
     enables = sorted({cells_module.tristate_cell(kit, name).enable for name in tristate})
     section = signoff_figures.render(figures, signoff_figures.classes(figures.items, tristate, enables))
     timed = path_report.render(path_report.load(arguments.paths))
+    corners = corner_section(kit, settings, arguments, figures) if arguments.corners_signoff else None
     folders = [build.results] + ([Path(arguments.docs)] if arguments.docs else [])
     for folder in folders:
         for path in (timing_report.write(folder / "timing_report.md" if folder != build.results
-                                         else folder / "report.md", data, build.header, section, timed),
+                                         else folder / "report.md", data, build.header, section, timed, corners),
                      timing_report.write_convention(folder / "disable_convention.md", data, build.header)):
             print(f"ubet: wrote {path}")
     return 0
 
 
+def corner_section(kit, settings, arguments, figures):
+    """Every corner of config/timing.toml whose library was built, side by side: the report's corner first, with
+    its signoff figures, and the others with those of --corners-signoff."""
+    from ubet.views import corner_report, path_report, signoff_figures
+
+    others = signoff_figures.read(arguments.corners_signoff)
+    rows = []
+    for entry in settings["corner"]:
+        name = entry["name"]
+        folder = Path(arguments.build) / "timing" / name
+        if not (folder / "summary.json").is_file():
+            continue
+        summary = library.read_json(folder / "summary.json")
+        if "corner_left_out" in summary:
+            rows.append(corner_report.left_out_row(name, summary))
+            continue
+        paths = path_report.load(Path(arguments.build) / "check" / "paths" / name / "paths.json")
+        enables = sorted({cells_module.tristate_cell(kit, cell).enable for cell in summary["tristate"]})
+        rows.append(corner_report.corner_row(name, summary, figures if name == arguments.corner else others, paths,
+                                             enables))
+    return corner_report.render(rows)
+
+
 def run_check(arguments):
     from ubet.timing import capacitance
+
+    if (verdict := left_out(arguments.library, arguments.corner)) is not None:
+        return verdict
 
     if arguments.kind == "mapping":
         return run_mapping_check(arguments)
@@ -338,7 +391,9 @@ def run_check(arguments):
     settings = library.load_config()
     corner = library.corner_of(arguments.corner, settings)
     build = library.Build(kit, corner, settings, arguments.build, arguments.workers)
-    names = tristate_cells(kit)
+    written = library.Build(kit, corner, settings, arguments.library, arguments.workers)
+    summary = library.read_json(written.results / "summary.json")
+    names = [name for name in summary["cells"] if name in summary["tristate"]]
     if arguments.kind == "disable":
         return run_disable_check(arguments, kit, corner, build)
     z = ngspice.run_all(capacitance.z_jobs(kit, corner, names, build.folder), arguments.workers, "Z capacitance")

@@ -165,9 +165,9 @@ def table(head, rows):
     return lines
 
 
-def render(data, header, signoff=None, paths=None):
-    """The report; signoff is the rendered section of signoff's figures, when signoff has judged the library, and
-    paths that of the timed paths, when `ubet check paths` has timed them."""
+def render(data, header, signoff=None, paths=None, corners=None):
+    """The report; signoff is the rendered section of signoff's figures, when signoff has judged the library, paths
+    that of the timed paths, when `ubet check paths` has timed them, and corners that of every corner built."""
     summary, study, capacitance = data["summary"], data["study"], data["capacitance"]
     corner = need(summary, "corner", "summary")
     lines = [f"# Timing report, corner {corner}", "",
@@ -195,6 +195,8 @@ def render(data, header, signoff=None, paths=None):
     else:
         lines += ["## Timed paths", "", "The timed paths of this build have not been checked yet; `make report` "
                   "adds them after `make check`.", ""]
+    if corners:
+        lines += corners.rstrip("\n").splitlines() + [""]
     lines += stages(summary)
     return "\n".join(lines) + "\n"
 
@@ -386,8 +388,8 @@ def stages(summary):
             + table(("stage", "runs", "points", "seconds"), rows) + [""])
 
 
-def write(path, data, header, signoff=None, paths=None):
-    return put(path, render(data, header, signoff, paths))
+def write(path, data, header, signoff=None, paths=None, corners=None):
+    return put(path, render(data, header, signoff, paths, corners))
 
 
 def write_convention(path, data, header):
