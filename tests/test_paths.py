@@ -371,7 +371,6 @@ def test_the_side_arcs_of_a_path_and_the_arcs_of_an_off_driver(bus):
     assert ("_2_", "A0", "X") not in held.arcs(a0, True)
 
 
-@pytest.mark.skipif(__import__("shutil").which("sta") is None, reason="OpenSTA is not on PATH")
 def test_each_path_in_one_openSTA_run_equals_a_run_of_its_own(bus, tmp_path):
     from ubet import environment, netlist
     logic, found = bus

@@ -161,6 +161,12 @@ def library_cells(kit):
     return kit.select(kit_module.load_cells(CELLS), liberty=True)
 
 
+def timing_corner(name):
+    """The timing corner of that name and config/timing.toml, read once."""
+    settings = library.load_config()
+    return library.corner_of(name, settings), settings
+
+
 def corner_verdict(name, reason):
     """0 when the corner that was left out stands in signoff/pending, else 1; either way it says why."""
     key = library_build.absent_corner_key(name)
@@ -180,8 +186,7 @@ def left_out(folder, name):
 
 def run_library(arguments):
     kit = kit_module.Kit()
-    settings = library.load_config()
-    corner = library.corner_of(arguments.corner, settings)
+    corner, settings = timing_corner(arguments.corner)
     build = library.Build(kit, corner, settings, arguments.build, arguments.workers)
     facts = build.header
     print(f"ubet: header of {facts.library}: thresholds {facts.thresholds['input_threshold_pct_rise']:g}% "
@@ -246,7 +251,7 @@ def run_library(arguments):
 
 def run_n_stack(build, corner):
     """The n-stack study stage alone, on the written library and with the step and convention of the last build."""
-    from ubet.timing import arcs, disable, n_stack
+    from ubet.timing import arcs, n_stack
 
     summary = library.read_json(build.results / "summary.json")
     for key in ("written", "tristate", "step", "disable"):
@@ -255,8 +260,7 @@ def run_n_stack(build, corner):
     if "convention" not in summary["disable"]:
         raise library.LibraryError(f"{build.results / 'summary.json'}: no disable convention")
     names = [name for name in summary["written"] if name in summary["tristate"]]
-    convention = disable.Convention(**{key: value for key, value in summary["disable"]["convention"].items()
-                                       if key != "describe"})
+    convention = library.summary_convention(summary)
     build.write_inputs(names)
     record, _ = n_stack.study(build, names, arcs.Step(**summary["step"]), convention,
                                   library_build.liberty_path(build), run_name([corner]))
@@ -271,8 +275,7 @@ def run_sdf(arguments):
     if (verdict := left_out(arguments.build, arguments.corner)) is not None:
         return verdict
     kit = kit_module.Kit()
-    settings = library.load_config()
-    corner = library.corner_of(arguments.corner, settings)
+    corner, settings = timing_corner(arguments.corner)
     build = library.Build(kit, corner, settings, arguments.build, 1)
     own = [arguments.netlist, arguments.top, arguments.environment, arguments.to]
     if any(own) and not all(own):
@@ -302,8 +305,7 @@ def run_datasheet(arguments):
         return verdict
 
     kit = kit_module.Kit()
-    settings = library.load_config()
-    corner = library.corner_of(arguments.corner, settings)
+    corner, settings = timing_corner(arguments.corner)
     build = library.Build(kit, corner, settings, arguments.build, arguments.workers)
     summary = library.read_json(build.results / "summary.json")
     names = [name for name in summary["written"] if name in summary["tristate"]]
@@ -329,8 +331,7 @@ def run_report(arguments):
     from ubet.views import path_report, signoff_figures
 
     kit = kit_module.Kit()
-    settings = library.load_config()
-    corner = library.corner_of(arguments.corner, settings)
+    corner, settings = timing_corner(arguments.corner)
     build = library.Build(kit, corner, settings, arguments.build, 1)
     data = timing_report.load(build.results)
     tristate = data["summary"]["tristate"]
@@ -388,8 +389,7 @@ def run_check(arguments):
     if arguments.kind == "paths":
         return run_path_check(arguments)
     kit = kit_module.Kit()
-    settings = library.load_config()
-    corner = library.corner_of(arguments.corner, settings)
+    corner, settings = timing_corner(arguments.corner)
     build = library.Build(kit, corner, settings, arguments.build, arguments.workers)
     written = library.Build(kit, corner, settings, arguments.library, arguments.workers)
     summary = library.read_json(written.results / "summary.json")
@@ -420,8 +420,7 @@ def run_power_check(arguments):
     from ubet.timing import leakage, liberty_tables
 
     kit = kit_module.Kit()
-    settings = library.load_config()
-    corner = library.corner_of(arguments.corner, settings)
+    corner, settings = timing_corner(arguments.corner)
     build = library.Build(kit, corner, settings, arguments.build, arguments.workers)
     written = library.Build(kit, corner, build.config, arguments.library, arguments.workers)
     names = library.read_json(written.results / "summary.json")["written"]
@@ -481,8 +480,7 @@ def run_view_check(arguments):
     from ubet.checks import sta_view, verilog, verilog_playback
 
     kit = kit_module.Kit()
-    settings = library.load_config()
-    corner = library.corner_of(arguments.corner, settings)
+    corner, settings = timing_corner(arguments.corner)
     written = library.Build(kit, corner, settings, arguments.library, arguments.workers)
     summary = library.read_json(written.results / "summary.json")
     path = library_build.liberty_path(written)
@@ -506,8 +504,7 @@ def run_bus_check(arguments):
     from ubet.checks import sdf as sdf_check
 
     kit = kit_module.Kit()
-    settings = library.load_config()
-    corner = library.corner_of(arguments.corner, settings)
+    corner, settings = timing_corner(arguments.corner)
     written = library.Build(kit, corner, settings, arguments.library, 1)
     folder = Path(arguments.build) / arguments.kind / corner.name
     netlist = library_build.bus_netlist_path(written)
@@ -526,15 +523,16 @@ def run_path_check(arguments):
     from ubet.checks import paths
 
     kit = kit_module.Kit()
-    settings = library.load_config()
-    corner = library.corner_of(arguments.corner, settings)
+    corner, settings = timing_corner(arguments.corner)
     build = library.Build(kit, corner, settings, arguments.build, arguments.workers)
     written = library.Build(kit, corner, settings, arguments.library, arguments.workers)
     limits = settings["paths"]
     folder = Path(arguments.build) / "paths" / corner.name
     try:
-        record = paths.measure(build, written, library_build.bus_netlist_path(written), "bus",
-                               library_build.BUS_ENVIRONMENT, folder, limits)
+        record = paths.measure(build, library.read_json(written.results / "summary.json"),
+                               library_build.liberty_path(written), library_build.sta_view_path(written),
+                               library_build.bus_netlist_path(written), "bus", library_build.BUS_ENVIRONMENT, folder,
+                               limits)
     except (ValueError, ngspice.RunError) as error:
         print(f"ubet: path check failed: {error}")
         return 1
@@ -549,13 +547,12 @@ def run_path_check(arguments):
 
 def run_disable_check(arguments, kit, corner, build):
     """Our disable checks on the written library, with fresh direct runs at the unseen points."""
-    from ubet.timing import arcs, disable
+    from ubet.timing import arcs
 
     written = library.Build(kit, corner, build.config, arguments.library, arguments.workers)
     summary = library.read_json(written.results / "summary.json")
     names = [name for name in summary["written"] if name in summary["tristate"]]
-    convention = disable.Convention(**{key: value for key, value in summary["disable"]["convention"].items()
-                                       if key != "describe"})
+    convention = library.summary_convention(summary)
     step = arcs.Step(**summary["step"])
     build.write_inputs(names)
     direct, _ = library.disable_direct(build, names, step, convention)

@@ -4,11 +4,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ubet import build as library_build
 from ubet import environment as environment_module
 from ubet import netlist as netlist_module
 from ubet.checks import bus_paths, opensta
-from ubet.timing import arcs, disable, library, liberty_tables, path_reference
+from ubet.timing import arcs, library, liberty_tables, path_reference
 
 SCRIPT = Path("sta/paths.tcl")
 DIGITS = 6
@@ -45,7 +44,6 @@ MARKER = re.compile(r"ubet: path (\S+)")
 END = "ubet: end of report"
 # OpenSTA prints a slew of -INF at the pins of a net whose every driver arc is disabled
 PIN_LINE = re.compile(rf"\s+(?:({NUMBER}|-INF)\s+)?({NUMBER})\s+({NUMBER}) ([\^v]) ({NAME}(?:/{NAME})?) \(([^()]+)\)")
-MARKS = {"rise": "^", "fall": "v"}
 EXTERNAL = re.compile(rf"\s+({NUMBER})\s+({NUMBER}) ([\^v]) input external delay")
 ARRIVAL = re.compile(rf"\s+({NUMBER})\s+data arrival time")
 HEADINGS = (re.compile(r"Startpoint: .+"), re.compile(r"Endpoint: .+"), re.compile(r"Path Group: unconstrained"),
@@ -254,7 +252,7 @@ def timed(chosen, reports, where):
         if report.start_rising != (query.edge == "rise") or report.end_rising != query.rising:
             raise PathCheckError(f"{where}: {query.label} {query.start} {query.edge} to {query.end}: OpenSTA reports "
                                  f"{EDGE_MARK[report.start_rising]} to {EDGE_MARK[report.end_rising]}, the path is "
-                                 f"{MARKS[query.edge]} to {EDGE_MARK[query.rising]}")
+                                 f"{EDGE_MARK[query.edge == 'rise']} to {EDGE_MARK[query.rising]}")
         for row in query.rows:
             value = row.get("reference_ns")
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
@@ -352,25 +350,29 @@ class Held:
         return tuple(found)
 
 
-def measure(build, written, netlist_path, top, environment_path, folder, settings):
+def measure(build, summary, liberty, view, netlist_path, top, environment_path, folder, settings):
     """Every path and end point: the ngspice reference, OpenSTA under each set-up on the OpenSTA view and under the
-    check's set-up on the library view, the handovers, and the second computation."""
+    check's set-up on the library view, the handovers, and the second computation. summary is that of the library
+    build that wrote the Liberty at `liberty` and its OpenSTA view at `view`."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    liberty, view = library_build.liberty_path(written), library_build.sta_view_path(written)
-    summary = library.read_json(written.results / "summary.json")
     step = arcs.Step(**summary["step"])
-    convention = disable.Convention(**{key: value for key, value in summary["disable"]["convention"].items()
-                                       if key != "describe"})
+    convention = library.summary_convention(summary)
     netlist = netlist_module.read(netlist_path, top)
     environment = environment_module.bind(environment_module.read(environment_path), netlist)
     logic = bus_paths.Logic.of(netlist, liberty)
     bus = bus_net(logic)
     paths = bus_paths.find(logic, bus_paths.read_arcs(liberty, logic.functions), bus)
+    receivers = {f"{stage.instance}/{stage.pin}" for path in paths for stage in path.receivers}
+    if len(receivers) != 1:
+        raise PathCheckError(f"{netlist_path}: {len(receivers)} receiver pins on {bus}; the check reports one")
+    data = [path for path in paths if path.kind == "data" and path.receivers]
+    if not data:
+        raise PathCheckError(f"{netlist_path}: no data path through the receiver for the second computation")
     timing = path_reference.Timing(**{key: settings[key] for key in ("start_ns", "data_ns", "enable_ns", "settle_ns")})
 
-    rows, handovers, measured = path_reference.measure(build, logic, environment, paths, step, convention, timing,
-                                                       folder / "ngspice")
+    rows, handovers, measured = path_reference.measure(build, logic, environment, bus, paths, step, convention,
+                                                       timing, folder / "ngspice")
     for number, row in enumerate(rows, 1):
         row["label"] = f"r{number}"
     environment_tcl = folder / "environment.tcl"
@@ -389,12 +391,8 @@ def measure(build, written, netlist_path, top, environment_path, folder, setting
     on_library = report("library", liberty, CHECKED)
 
     pins = liberty_tables.read_pins(liberty, sorted(logic.functions))
-    data = [path for path in paths if path.kind == "data" and path.receivers]
     second = path_reference.stage_sum(build, logic, environment, data[0], measured[data[0].run_key], pins, step,
                                       folder / "ngspice" / "second")
-    receivers = {f"{stage.instance}/{stage.pin}" for path in paths for stage in path.receivers}
-    if len(receivers) != 1:
-        raise PathCheckError(f"{netlist_path}: {len(receivers)} receiver pins on {bus}; the check reports one")
     return {"view": setups[CHECKED.name], "library": on_library, "setups": setups, "handovers": handovers,
             "second": second, "bus": bus, "rows": rows, "receiver_pin": receivers.pop()}
 
@@ -431,9 +429,9 @@ def lines(record, verdict, bound_pct, second_bound_pct, receiver_pin):
            f"{'error':>7}"]
     for timed_path in record["view"]:
         other = library[timed_path.key]
-        out.append(f"{timed_path.name:54} {timed_path.kind:12} {len(timed_path.rows):4d} {1e3 * timed_path.reference_ns:10.2f} "
-                   f"{1e3 * timed_path.arrival_ns:9.2f} {timed_path.error_pct:+6.2f}% {1e3 * other.arrival_ns:10.2f} "
-                   f"{other.error_pct:+6.2f}%")
+        out.append(f"{timed_path.name:54} {timed_path.kind:12} {len(timed_path.rows):4d} "
+                   f"{1e3 * timed_path.reference_ns:10.2f} {1e3 * timed_path.arrival_ns:9.2f} "
+                   f"{timed_path.error_pct:+6.2f}% {1e3 * other.arrival_ns:10.2f} {other.error_pct:+6.2f}%")
     out.append("")
     out.append(f"{'set-up':82} {'to bus':>8} {'receiver':>9} {'slew':>7}")
     for name, found in record["setups"].items():
@@ -447,7 +445,8 @@ def lines(record, verdict, bound_pct, second_bound_pct, receiver_pin):
         label = f"{row['start']} {row['edge']}: {row['off']} to {row['on']}"
         bus_text = (f"{row['bus_before']} to {row['bus_after']} at {1e3 * row['bus_ns']:.2f} ps" if "bus_ns" in row
                     else f"holds {row['bus_after']}, moves {row['bus_move_mv']:.1f} mV")
-        out.append(f"{label:40} {1e3 * row['on_ns']:7.2f} {1e3 * row['off_ns']:7.2f} {row['overlap_ps']:10.2f}  {bus_text}")
+        out.append(f"{label:40} {1e3 * row['on_ns']:7.2f} {1e3 * row['off_ns']:7.2f} {row['overlap_ps']:10.2f}  "
+                   f"{bus_text}")
     out.append("")
     second = record["second"]
     out.append(f"ubet: second computation on {second['path']} to {second['end']}: the stages' arc benches sum to "
@@ -474,9 +473,10 @@ def lines(record, verdict, bound_pct, second_bound_pct, receiver_pin):
 def saved(record, verdict):
     """The record as JSON for the timing report."""
     def timed_rows(found):
-        return [{"path": timed_path.name, "kind": timed_path.kind, "runs": len(timed_path.rows), "end": timed_path.key[3],
-                 "reference_ns": timed_path.reference_ns, "arrival_ns": timed_path.arrival_ns, "error_pct": timed_path.error_pct,
-                 "slews_ns": timed_path.slews, "bus_slew_ns": timed_path.worst_row.get("bus_slew_ns")} for timed_path in found]
+        return [{"path": timed_path.name, "kind": timed_path.kind, "runs": len(timed_path.rows),
+                 "end": timed_path.key[3], "reference_ns": timed_path.reference_ns,
+                 "arrival_ns": timed_path.arrival_ns, "error_pct": timed_path.error_pct, "slews_ns": timed_path.slews,
+                 "bus_slew_ns": timed_path.worst_row.get("bus_slew_ns")} for timed_path in found]
     return {"bus": record["bus"], "setup": CHECKED.name, "receiver_pin": record["receiver_pin"],
             "view": timed_rows(record["view"]),
             "library": timed_rows(record["library"]),

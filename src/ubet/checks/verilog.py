@@ -101,17 +101,23 @@ def run(folder, liberty_path, cells, points):
         print(f"ubet: worst difference {row.difference_fs:+.3f} fs, {row.cell} {row.path} {row.transition}")
     faults = result.messages + [f"{row.cell} {row.path} {row.transition}: written {row.written:.6f} ns, lookup "
                                 f"{row.lookup:.6f} ns" for row in result.rows if not row.passed]
-    for fault in faults:
-        print(f"ubet: miss {fault}")
-    if not result.passed:
-        cause = "no delay checked"
-        if faults:
-            cause = faults[0] + (f" and {len(faults) - 1} more" if len(faults) > 1 else "")
-        print(f"ubet: Verilog check failed: {cause}")
+    if failed(result.passed, faults, "miss", "Verilog check", "no delay checked"):
         return 1
     print(f"ubet: Verilog check passed: {len(result.rows)} delays of {len(cells)} models equal the lookup at "
           f"{DECIMALS} decimals")
     return 0
+
+
+def failed(passed, faults, miss, name, nothing):
+    """Prints each fault after `miss`, and when the check did not pass, the line that says so with its first fault
+    (or `nothing` where there is none); True when it did not pass."""
+    for fault in faults:
+        print(f"ubet: {miss} {fault}")
+    if passed:
+        return False
+    cause = faults[0] + (f" and {len(faults) - 1} more" if len(faults) > 1 else "") if faults else nothing
+    print(f"ubet: {name} failed: {cause}")
+    return True
 
 
 def worst(rows):

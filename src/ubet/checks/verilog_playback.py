@@ -135,13 +135,7 @@ def run(folder, liberty_path, cells, points, run_folder):
         print(f"ubet: playback worst difference {row.difference_fs:+.3f} fs, {row.cell} {row.path} {row.transition}")
     faults = result.messages + [f"{row.cell} {row.path} {row.transition}: played {row.played_fs} fs, lookup "
                                 f"{row.lookup:.{DECIMALS}f} ns" for row in result.rows if not row.passed]
-    for fault in faults:
-        print(f"ubet: playback miss {fault}")
-    if not result.passed:
-        cause = "no delay played"
-        if faults:
-            cause = faults[0] + (f" and {len(faults) - 1} more" if len(faults) > 1 else "")
-        print(f"ubet: Verilog playback failed: {cause}")
+    if text_check.failed(result.passed, faults, "playback miss", "Verilog playback", "no delay played"):
         return 1
     edges = len({(row.cell, row.path, row.transition) for row in result.rows})
     unplayed = ""

@@ -32,7 +32,7 @@ print @v{{ source }}[pwl]
 {% endfor -%}
 tran {{ run.print_step }} {{ run.stop }} 0 {{ max_step }}
 rusage traniter
-wrdata run{{ loop.index0 }}.txt{% for node in watched %} v({{ node }}){% endfor %}
+wrdata point{{ loop.index0 }}.txt{% for node in watched %} v({{ node }}){% endfor %}
 destroy all
 {% endfor %}
 quit

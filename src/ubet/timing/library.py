@@ -326,6 +326,12 @@ def read_json(path):
 
 # disable arcs
 
+def summary_convention(summary):
+    """The disable convention that a build's summary records."""
+    return disable.Convention(**{key: value for key, value in summary["disable"]["convention"].items()
+                                 if key != "describe"})
+
+
 def disable_setup(build):
     bench = disable.Bench(**build.config["disable"])
     return bench, disable.conventions(build.config)

@@ -7,7 +7,7 @@ from ubet import decks, ngspice
 from ubet.timing import arcs as arcs_module
 from ubet.timing import cells as cells_module
 from ubet.timing import library, waveform
-from ubet.timing.arcs import DIGITS, FOREVER, Point, instant, iterations, stop_time
+from ubet.timing.arcs import DIGITS, FOREVER, Point, instant, stop_time
 
 TEMPLATE = "path.sp.j2"
 RAILS = {"VDD": "vdd", "VSS": "vss"}
@@ -101,19 +101,18 @@ def last_breakpoint(run):
 
 def simulate(folder, spiceinit, circuit, runs, step, vdd, header_file, netlists, title):
     """One ngspice run over the runs; returns the waveforms of each run as {node: (time, voltage)}."""
-    text = deck(circuit, runs, step, vdd, header_file, netlists, title)
-    folder = ngspice.prepare(folder, spiceinit, {"deck.sp": text})
-    stdout = ngspice.execute(folder)
-    where = str(folder / "deck.sp")
-    for source in circuit.sources:
-        ngspice.compare_vector_echo(stdout, f"@v{source}[pwl]", [run.waves[source] for run in runs], where)
-    iterations(stdout, len(runs), where)
+    def check(stdout, where):
+        for source in circuit.sources:
+            ngspice.compare_vector_echo(stdout, f"@v{source}[pwl]", [run.waves[source] for run in runs], where)
+
+    folder, _ = arcs_module.simulate(folder, spiceinit, deck(circuit, runs, step, vdd, header_file, netlists, title),
+                                     check, len(runs))
     columns = ["time"] + [f"v({name})" for name in circuit.nodes]
     found = []
     for index in range(len(runs)):
-        data = ngspice.read_wrdata(folder / f"run{index}.txt", columns)
+        data = ngspice.read_wrdata(folder / f"point{index}.txt", columns)
         found.append({name: (data["time"], data[f"v({name})"]) for name in circuit.nodes})
-        (folder / f"run{index}.txt").unlink()
+    arcs_module.discard_waveforms(folder, len(runs))
     return found
 
 
@@ -178,6 +177,12 @@ def flip_for(logic, driver, levels, start):
     raise ReferenceError(f"no input moves {driver} between 0 and 1 at {levels}")
 
 
+def waves_of(levels, moves, vdd):
+    """PWL lists of nets held at levels, with moves {net: [(start ns, duration ns, level)]}."""
+    return {node(net): wave(int(level), [(s * 1e-9, d * 1e-9, t) for s, d, t in moves.get(net, [])], vdd)
+            for net, level in levels.items()}
+
+
 def bus_run(path, logic, environment, thresholds, timing, vdd):
     """The run of one path key: the start input's edge with every other input held; an enable edge is led in by
     the same driver taking the bus to the other rail, the enable going off and the data going to its level."""
@@ -195,9 +200,7 @@ def bus_run(path, logic, environment, thresholds, timing, vdd):
         moves = {path.start: [(start_ns, thresholds.ramp(slews[path.start], first == "1"), int(first)),
                               (edge_start, thresholds.ramp(slews[path.start], second == "1"), int(second))],
                  flip: [(start_ns + timing.data_ns, thresholds.ramp(slews[flip], on[flip] == "1"), int(on[flip]))]}
-    waves = {node(pin): wave(int(level), [(s * 1e-9, d * 1e-9, t) for s, d, t in moves.get(pin, [])], vdd)
-             for pin, level in levels.items()}
-    return Run(path.name, waves, edge_start * 1e-9, (edge_start + timing.settle_ns) * 1e-9)
+    return Run(path.name, waves_of(levels, moves, vdd), edge_start * 1e-9, (edge_start + timing.settle_ns) * 1e-9)
 
 
 def stage_run(path, logic, environment, thresholds, timing, vdd, slew_ns, enable_nets):
@@ -218,9 +221,8 @@ def stage_run(path, logic, environment, thresholds, timing, vdd, slew_ns, enable
              flip: [(start_ns + timing.data_ns, thresholds.ramp(environment.input_slew_ns[flip], after[flip] == "1"),
                      int(after[flip]))]}
     held = {**levels, **{net: nets[net] for net in enable_nets if net != pin}, pin: on}
-    waves = {node(net): wave(int(level), [(s * 1e-9, d * 1e-9, t) for s, d, t in moves.get(net, [])], vdd)
-             for net, level in held.items()}
-    return Run(f"{path.name} from {pin}", waves, edge_start * 1e-9, (edge_start + timing.settle_ns) * 1e-9)
+    return Run(f"{path.name} from {pin}", waves_of(held, moves, vdd), edge_start * 1e-9,
+               (edge_start + timing.settle_ns) * 1e-9)
 
 
 def disable_point(path, slew_ns, load_pf):
@@ -228,7 +230,7 @@ def disable_point(path, slew_ns, load_pf):
     return Point("rise" if path.driver.before == "0" else "fall", slew_ns, load_pf)
 
 
-def measure(build, logic, environment, paths, step, convention, timing, folder):
+def measure(build, logic, environment, bus, paths, step, convention, timing, folder):
     """The reference of every path at each of its end points, with the parts that it sums, and the handover of
     each turn run. build is the check's corner build, with its kit, corner, header thresholds and run inputs."""
     def enable_net(instance):
@@ -263,7 +265,7 @@ def measure(build, logic, environment, paths, step, convention, timing, folder):
     turned = [path for path in paths if path.kind == "turn-enable"]
     staged = {}
     if turned:
-        enable_nets = sorted({enable_net(instance) for instance in logic.drivers[bus_of(paths)]})
+        enable_nets = sorted({enable_net(instance) for instance in logic.drivers[bus]})
         parts = [to_enable_pin(path) for path in turned]
         stage_runs = [stage_run(path, logic, environment, thresholds, timing, vdd, slew, enable_nets)
                       for path, (_, slew) in zip(turned, parts)]
@@ -286,7 +288,6 @@ def measure(build, logic, environment, paths, step, convention, timing, folder):
             benched[path] = result["conventions"][convention.name]["delay_ns"]
 
     rows = []
-    bus = bus_of(paths)
     for path in paths:
         waves = measured[path.run_key]
         start = waves.crossing(path.start, path.edge == "rise")
@@ -308,13 +309,6 @@ def measure(build, logic, environment, paths, step, convention, timing, folder):
                 row["reference_ns"] = row["to_pin_ns"] + row["from_pin_ns"]
             rows.append(row)
     return rows, handovers(measured, logic, bus, enable_net), measured
-
-
-def bus_of(paths):
-    nets = {path.driver.net for path in paths}
-    if len(nets) != 1:
-        raise ReferenceError(f"the paths end on {len(nets)} bus nets, not one")
-    return nets.pop()
 
 
 def enable_rising(path):
