@@ -30,7 +30,8 @@ FIRST_LINE = re.compile(r"// (?P<cell>\S+) from (?P<liberty>\S+): delays at inpu
 MODULE = re.compile(r"^module\s+(\w+)\s*\(([^()]*)\)\s*;", re.M)
 DECLARATION = re.compile(r"^\s*(input|output)\s+(\w+)\s*;", re.M)
 SPECIFY = re.compile(r"^\s*specify\s*$(.*?)^\s*endspecify\s*$", re.M | re.S)
-PATH = re.compile(r"(?:if \((?P<condition>[^()]+)\) )?\((?P<input>\w+) => (?P<output>\w+)\) = \((?P<delays>[^()]*)\);")
+PATH = re.compile(r"(?:if \((?P<condition>[^()]+)\) |(?P<ifnone>ifnone ))?\((?P<input>\w+) => (?P<output>\w+)\) = "
+                  r"\((?P<delays>[^()]*)\);")
 DELAY = re.compile(r"-?\d+\.\d{6}")
 
 
@@ -62,9 +63,10 @@ def check(folder, liberty_path, cells, points):
 
     A model passes when it compiles in Icarus 13 with -gspecify -Wall and prints nothing, its first line states
     the point, the point lies inside every delay table of the cell and off its grid, every arc has its path and
-    every path an arc, and each delay equals our bilinear lookup at the point to the six written decimals. The
-    Verilog text is parsed here, not by the writer. A missing or garbled file, an unparsed line of the specify
-    block and a missing iverilog fail.
+    every path an arc, each pin whose paths are all conditional has one ifnone path and no other pin has one, and
+    each delay equals our bilinear lookup at the point to the six written decimals; an ifnone delay is the greatest
+    lookup of its position over the pin's conditional paths. The Verilog text is parsed here, not by the writer. A
+    missing or garbled file, an unparsed line of the specify block and a missing iverilog fail.
     """
     if isinstance(cells, str) or not cells:
         return Result(False, [], [f"cells {cells!r} is not a non-empty list of names"])
@@ -165,6 +167,7 @@ def judge(path, cell, read, points, liberty_name, program):
         messages += port_faults(text, path, read)
         written = written_paths(text, path)
         expected, placement = expected_paths(cell, read, slew, load)
+        expected |= ifnone_paths(cell, expected)
     except VerilogCheckError as error:
         return [], messages + [str(error)]
     messages += placement
@@ -172,6 +175,9 @@ def judge(path, cell, read, points, liberty_name, program):
     rows = []
     for key, lookups in expected.items():
         label = path_label(key[0], read["output"], key[1])
+        if key not in written and key[1] is None:
+            messages.append(f"{path}: no path {label} for its conditional Liberty arcs")
+            continue
         if key not in written:
             messages.append(f"{path}: no path {label} for its Liberty arcs")
             continue
@@ -188,7 +194,10 @@ def judge(path, cell, read, points, liberty_name, program):
                 messages.append(f"{path}: {label} {transition} is negative, {text_value} ns")
             rows.append(Row(cell, label, transition, value, lookup, text_value == f"{lookup + 0.0:.{DECIMALS}f}"))
     for key in written:
-        if key not in expected:
+        if key not in expected and key[1] is None:
+            messages.append(f"{path}: path {path_label(key[0], written[key][0], key[1])} is on a pin whose Liberty "
+                            f"arcs are not all conditional")
+        elif key not in expected:
             messages.append(f"{path}: path {path_label(key[0], written[key][0], key[1])} has no Liberty arc")
     return rows, messages
 
@@ -258,7 +267,8 @@ def port_faults(text, path, read):
 
 
 def written_paths(text, path):
-    """(input, condition) -> (output, delay texts) of the one specify block; any other line raises."""
+    """(input, condition) -> (output, delay texts) of the one specify block, with the condition "" on an
+    unconditional path and None on an ifnone path; any other line raises."""
     blocks = SPECIFY.findall(text)
     if len(blocks) != 1:
         raise VerilogCheckError(f"{path}: {len(blocks)} specify blocks, expected 1")
@@ -271,7 +281,7 @@ def written_paths(text, path):
         delays = [value.strip() for value in match.group("delays").split(",")] if match else []
         if not match or not all(DELAY.fullmatch(value) for value in delays):
             raise VerilogCheckError(f"{path}: unparsed line in the specify block: {line!r}")
-        key = (match.group("input"), match.group("condition") or "")
+        key = (match.group("input"), None if match.group("ifnone") else match.group("condition") or "")
         if key in written:
             raise VerilogCheckError(f"{path}: path {line!r} is given twice")
         written[key] = (match.group("output"), delays)
@@ -279,6 +289,9 @@ def written_paths(text, path):
 
 
 def path_label(pin, output, condition):
+    """The path as written; the condition None gives the ifnone path."""
+    if condition is None:
+        return f"ifnone ({pin} => {output})"
     return (f"if ({condition}) " if condition else "") + f"({pin} => {output})"
 
 
@@ -317,6 +330,24 @@ def expected_paths(cell, read, slew, load):
             raise VerilogCheckError(f"{cell}: the arcs of {label} ({', '.join(sorted(kinds))}) have no path form")
         expected[key] = {transition: lookups[(kind, edge)] for transition, kind, edge in order}
     return expected, faults
+
+
+def ifnone_paths(cell, expected):
+    """(input, None) -> {transition: greatest lookup over that input's conditional paths} of each input whose
+    paths of expected_paths are all conditional."""
+    grouped = {}
+    for (pin, condition), lookups in expected.items():
+        grouped.setdefault(pin, []).append((condition, lookups))
+    found = {}
+    for pin, paths in grouped.items():
+        if any(not condition for condition, _ in paths):
+            continue
+        transitions = list(paths[0][1])
+        if any(list(lookups) != transitions for _, lookups in paths):
+            raise VerilogCheckError(f"{cell}: the conditional paths of {pin} do not carry the same transitions")
+        found[(pin, None)] = {transition: max(lookups[transition] for _, lookups in paths)
+                              for transition in transitions}
+    return found
 
 
 def lookup(table, slew, load, where, faults):

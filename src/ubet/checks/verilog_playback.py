@@ -32,14 +32,16 @@ class PlaybackError(ValueError):
 
 
 class Model(NamedTuple):
-    """A cell as the Liberty gives it: input pins, output, function and three_state as expressions, and
-    (pin, condition) -> (condition as {(pin, level)}, {transition: lookup in ns}) of every path."""
+    """A cell as the Liberty gives it: input pins, output, function and three_state as expressions,
+    (pin, condition) -> (condition as {(pin, level)}, {transition: lookup in ns}) of every path, and
+    pin -> {transition: greatest lookup over its conditional paths} of each pin whose paths are all conditional."""
     cell: str
     inputs: tuple
     output: str
     function: object
     three_state: object
     paths: dict
+    ifnone: dict
 
 
 class Flip(NamedTuple):
@@ -90,9 +92,12 @@ def check(folder, liberty_path, cells, points, run_folder):
 
     Each cell gets a bench in run_folder that moves one input at a time, every GAP_NS ns, so that every path of
     the Liberty sees each output transition its function can excite, under every side state that its condition
-    allows. A model passes when every edge that moves the output gives exactly one event of the right level at
-    our lookup rounded to 1 fs, every other edge gives none, every input and every path's transition is played,
-    and Icarus and vvp print nothing else. A missing or garbled model, Liberty or tool fails.
+    allows. A cell with conditional paths then plays its x case: a side input named in a condition goes to x where
+    the function still gives a known output, and the path's pin moves out and back, which Icarus must time by the
+    ifnone path at the greatest lookup of the pin's conditional paths. A model passes when every edge that moves
+    the output gives exactly one event of the right level at our lookup rounded to 1 fs, every other edge gives
+    none, every input, every path's transition and the x case are played, and Icarus and vvp print nothing else. A
+    missing or garbled model, Liberty or tool, and a cell with conditional paths but no x case, fail.
     """
     if isinstance(cells, str) or not cells:
         return Result(False, [], [f"cells {cells!r} is not a non-empty list of names"])
@@ -141,8 +146,10 @@ def run(folder, liberty_path, cells, points, run_folder):
     unplayed = ""
     if any(row.transition in TRI_STATE for row in result.rows):
         unplayed = "; 01 and 10 of a tri-state path are not played, as no enable edge moves the output between 0 and 1"
+    ifnone = [row for row in result.rows if row.path.startswith("ifnone ")]
+    cases = f"; {len(ifnone)} of them ifnone delays, played with a side input at x" if ifnone else ""
     print(f"ubet: Verilog playback passed: {len(result.rows)} delays on {edges} path edges of {len(cells)} models "
-          f"played in Icarus at the lookup to 1 fs{unplayed}")
+          f"played in Icarus at the lookup to 1 fs{cases}{unplayed}")
     return 0
 
 
@@ -170,11 +177,18 @@ def model_of(cell, read, pins, points):
                 raise PlaybackError(f"{cell}: {label} {transition}: the lookup {value!r} ns cannot be timed in a "
                                     f"gap of {GAP_NS} ns")
         paths[(pin, condition)] = (literals, lookups)
-    return Model(cell, inputs, output, function, three_state, paths)
+    ifnone = {pin: lookups for (pin, _), lookups in text_check.ifnone_paths(cell, expected).items()}
+    return Model(cell, inputs, output, function, three_state, paths, ifnone)
 
 
 def output_of(model, levels):
-    return bus_playback.output_value(model, levels)
+    """The output at the pin levels; a pin at x gives the output that the function gives at both its levels, or
+    x where they differ."""
+    unknown = [name for name in model.inputs if levels[name] == "x"]
+    if not unknown:
+        return bus_playback.output_value(model, levels)
+    found = {output_of(model, dict(levels, **{unknown[0]: level})) for level in "01"}
+    return found.pop() if len(found) == 1 else "x"
 
 
 def flipped(level):
@@ -215,8 +229,47 @@ def walk(model, chosen):
     return start, edges
 
 
+def x_case(model):
+    """(levels before the pin moves, pin, side input) of the x case, or None where there is none: the first pin in
+    pin order with an ifnone path and the first side input named in its conditions that, at x, holds no condition
+    of the pin and leaves the output known and moved by the pin, at the first such state of the other inputs."""
+    for pin in model.inputs:
+        if pin not in model.ifnone:
+            continue
+        conditions = [literals for (own, _), (literals, _) in model.paths.items() if own == pin]
+        named = {name for literals in conditions for name, _ in literals}
+        for side in [name for name in model.inputs if name in named]:
+            others = [name for name in model.inputs if name not in (pin, side)]
+            for values in itertools.product("01", repeat=len(others)):
+                state = dict(zip(others, values), **{side: "x"})
+                if any(all(state[name] == str(level) for name, level in literals) for literals in conditions):
+                    continue
+                for start in "01":
+                    levels = {name: start if name == pin else state[name] for name in model.inputs}
+                    before = output_of(model, levels)
+                    after = output_of(model, dict(levels, **{pin: flipped(start)}))
+                    if "x" not in (before, after) and before != after:
+                        return levels, pin, side
+    return None
+
+
+def x_edges(model, levels, case):
+    """The edges from levels to the x case: the known pins move one at a time in pin order, the side input goes
+    to x, and the pin moves out and back."""
+    wanted, pin, side = case
+    edges = [(name, wanted[name]) for name in model.inputs if name != side and levels[name] != wanted[name]]
+    return edges + [(side, "x"), (pin, flipped(wanted[pin])), (pin, wanted[pin])]
+
+
+def ending(start, edges):
+    levels = dict(start)
+    levels.update(edges)
+    return levels
+
+
 def schedule(model, start, edges):
-    """Flips of the edges, one every GAP_NS ns from GAP_NS, and the faults of changes that no one path times."""
+    """Flips of the edges, one every GAP_NS ns from GAP_NS, and the faults of changes that no one path times. A
+    change where no condition of the pin holds and an input is at x is timed by the pin's ifnone path."""
     levels, flips, faults = dict(start), [], []
     for number, (pin, level) in enumerate(edges, 1):
         before = output_of(model, levels)
@@ -227,19 +280,21 @@ def schedule(model, start, edges):
             held = [entry for entry, (literals, _) in model.paths.items()
                     if entry[0] == pin and all(levels[name] == str(value) for name, value in literals)]
             state = " ".join(f"{name}={levels[name]}" for name in model.inputs)
-            if len(held) != 1:
+            if not held and pin in model.ifnone and "x" in levels.values():
+                key, lookups, kind = (pin, None), model.ifnone[pin], "ifnone path"
+            elif len(held) == 1:
+                key, lookups, kind = held[0], model.paths[held[0]][1], "path"
+            else:
                 faults.append(f"{model.cell}: {pin} to {level} moves {model.output} from {before} to {after} at "
                               f"{state}, where {len(held)} Liberty paths hold, expected 1")
-            else:
-                key = held[0]
-                lookups = model.paths[key][1]
+            if key is not None:
                 transition = before + after
                 if "rise" in lookups:
                     transition = {"01": "rise", "10": "fall"}.get(transition, transition)
                 lookup = lookups.get(transition)
                 if lookup is None:
                     faults.append(f"{model.cell}: {pin} to {level} moves {model.output} from {before} to {after} "
-                                  f"at {state}, which its path has no delay for")
+                                  f"at {state}, which its {kind} has no delay for")
                     key = transition = None
         flips.append(Flip(number, number * GAP_NS * NS_TO_FS, pin, level, before, after, key, transition, lookup))
     return flips, faults
@@ -273,6 +328,9 @@ def play(path, model, folder, compiler, simulator):
     if not chosen:
         raise PlaybackError(f"{model.cell}: no edge of any path moves {model.output}")
     start, edges = walk(model, chosen)
+    case = x_case(model)
+    if case is not None:
+        edges += x_edges(model, ending(start, edges), case)
     flips, messages = schedule(model, start, edges)
 
     source = folder / f"{model.cell}_playback.v"
@@ -362,8 +420,9 @@ def judge(model, start, flips, outputs, where):
 
 
 def coverage(model, rows, written):
-    """Faults of the stimulus: an input without a played delay, a transition of a path that was not played, and a
-    written path that is no Liberty path."""
+    """Faults of the stimulus: an input without a played delay, a transition of a path that was not played, a
+    cell with ifnone paths but no x case or with its x case unplayed, and a written path that is no Liberty path
+    or an ifnone path on a pin whose paths are not all conditional."""
     faults = [f"{model.cell}: input {pin} has no played delay" for pin in model.inputs
               if pin not in {row.pin for row in rows}]
     played = {(row.path, row.transition) for row in rows}
@@ -372,8 +431,30 @@ def coverage(model, rows, written):
         asked = COMBINATIONAL if set(lookups) == set(COMBINATIONAL) else TRI_STATE
         faults += [f"{model.cell}: {label} {transition} is not played" for transition in asked
                    if (label, transition) not in played]
+    faults += x_coverage(model, played)
     for (pin, condition), (output, _) in written.items():
-        if (pin, condition) not in model.paths:
-            label = text_check.path_label(pin, output, condition)
+        label = text_check.path_label(pin, output, condition)
+        if condition is None and pin not in model.ifnone:
+            faults.append(f"{model.cell}: written path {label} is not played: {pin} has Liberty paths that are not "
+                          f"all conditional")
+        elif condition is not None and (pin, condition) not in model.paths:
             faults.append(f"{model.cell}: written path {label} is not played: it is no Liberty path")
     return faults
+
+
+def x_coverage(model, played):
+    """Faults of the x case: none where the cell has no ifnone path, else its two transitions must be played."""
+    if not model.ifnone:
+        return []
+    case = x_case(model)
+    if case is None:
+        return [f"{model.cell}: no x case: no side input named in a condition leaves {model.output} known at x "
+                f"while a pin with conditional paths moves it"]
+    levels, pin, _ = case
+    before, after = output_of(model, levels), output_of(model, dict(levels, **{pin: flipped(levels[pin])}))
+    transitions = [before + after, after + before]
+    if "rise" in model.ifnone[pin]:
+        transitions = [{"01": "rise", "10": "fall"}[transition] for transition in transitions]
+    label = text_check.path_label(pin, model.output, None)
+    return [f"{model.cell}: {label} {transition} is not played" for transition in transitions
+            if (label, transition) not in played]
