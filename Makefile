@@ -24,11 +24,14 @@ device: $(VENV)/installed
 page: $(VENV)/installed
 	$(UBET) device --workers $(WORKERS) --page doc/device_page.md
 
+# each corner's library, then each bus mapped with it, its SDF and its OpenSTA mode files
 library: $(VENV)/installed
 	$(UBET) library --corner tt --workers $(WORKERS)
 	$(UBET) sdf --corner tt
+	$(UBET) sta-modes --corner tt
 	for corner in $(OTHER_CORNERS); do \
-	  $(UBET) library --corner $$corner --workers $(WORKERS) && $(UBET) sdf --corner $$corner || exit 1; \
+	  $(UBET) library --corner $$corner --workers $(WORKERS) && $(UBET) sdf --corner $$corner && \
+	  $(UBET) sta-modes --corner $$corner || exit 1; \
 	done
 
 # the n-stack study alone, on the library of the last build (the library build runs it as its last stage)
@@ -36,8 +39,8 @@ n-stack: $(VENV)/installed
 	$(UBET) library --corner tt --n-stack-only --workers $(WORKERS)
 
 # our checks on the library just written: Z capacitance, disable and power on fresh runs, then mapping, the
-# Verilog models, the OpenSTA view, the bus SDF read back by OpenSTA and its Icarus playback, and the timed paths of
-# the bus, OpenSTA on the OpenSTA view against ngspice runs of the whole bus
+# Verilog models, the OpenSTA view, the SDF of each bus read back by OpenSTA, the Icarus playback of the bus, and the
+# timed paths of both buses, OpenSTA on the OpenSTA view against ngspice runs of the whole bus
 check: $(VENV)/installed
 	for corner in $(CORNERS); do \
 	  $(UBET) check z-capacitance --corner $$corner --workers $(WORKERS) && \

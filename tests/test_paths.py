@@ -184,19 +184,59 @@ def test_the_set_ups_hold_their_inputs_and_disable_their_arcs():
         def off(self, path):
             return (("drive_off", "A", "Z"),)
 
+    class Drivers:
+        def detached(self, driver):
+            return (("bus_z", "drive_off/Z"),)
+
+        def load(self, driver, rising):
+            return ("bus_z", 0.0181 if rising else 0.0177, 0.0124)
+
     rows = [row("r1", 0.2, path=data_path(state=(("a1", "0"), ("enable", "1"), ("turn", "0")))),
             row("r2", 0.21, path=data_path(state=(("a1", "1"), ("enable", "1"), ("turn", "0"))))]
-    by_name = {setup.name: paths.queries(rows, setup, ["enable", "turn"], Held()) for setup in paths.SETUPS}
+    by_name = {setup.name: paths.queries(rows, setup, ["enable", "turn"], Held(), Drivers())
+               for setup in paths.SETUPS}
     mode = by_name["bus mode by case analysis"]
     assert len(mode) == 1 and mode[0].cases == (("enable", "1"), ("turn", "0")) and len(mode[0].rows) == 2
     held = by_name["every other input by case analysis"]
     assert [q.cases for q in held] == [rows[0]["path"].state, rows[1]["path"].state]
-    assert by_name[paths.CHECKED.name][0].disabled == (("mux", "S", "Y"),)
+    side = by_name["every other input by case analysis, the side arcs of the path's gates disabled"]
+    assert side[0].disabled == (("mux", "S", "Y"),) and side[0].detached == () and side[0].load == ()
     assert by_name["as the last, on the bus drivers too"][0].disabled == (("other", "A", "Y"), ("drive", "TE_B", "Y"))
     assert by_name["no case analysis"][0].cases == ()
     assert by_name["bus mode by case analysis, off drivers disabled"][0].disabled == (("drive_off", "A", "Z"),)
-    assert paths.entry(held[0]) == ("{q1 a0 rise drive/A bus_z rise {{a1 0} {enable 1} {turn 0}} {}}")
-    assert paths.entry(by_name[paths.CHECKED.name][0]).endswith("{{mux S Y}}}")
+    checked = by_name[paths.CHECKED.name]
+    assert [q.cases for q in checked] == [q.cases for q in held] and checked[0].disabled == (("mux", "S", "Y"),)
+    assert checked[0].detached == (("bus_z", "drive_off/Z"),) and checked[0].load == ("bus_z", 0.0181, 0.0124)
+    assert paths.entry(held[0]) == "{q1 a0 rise drive/A bus_z rise {{a1 0} {enable 1} {turn 0}} {} {} {}}"
+    assert paths.entry(checked[0]).endswith("{{mux S Y}} {{bus_z drive_off/Z}} {bus_z 0.0181 0.0124}}")
+
+
+def test_a_set_up_with_one_driver_needs_the_drivers():
+    with pytest.raises(PathCheckError, match="no Z capacitances of the bus drivers"):
+        paths.queries([row("r1", 0.2)], paths.CHECKED, ["enable", "turn"], None)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_an_enable_and_a_handover_on_one_edge_are_two_timed_paths(order):
+    enable = data_path("enable")
+    enable = dataclasses.replace(enable, kind="enable", state=(("park", "0"),))
+    turn = dataclasses.replace(enable, kind="turn-enable", state=(("park", "1"),))
+    rows = [row("r1", 0.2, path=enable), row("r2", 0.25, path=turn)]
+    if order:
+        rows.reverse()
+    found = paths.queries(rows, paths.SETUPS[5], ["enable", "park"], None)
+    assert len(found) == 2 and {q.kind for q in found} == {"enable", "turn-enable"}
+    timed = paths.timed(found, {q.label: report(0.22) for q in found}, "case")
+    assert sorted((t.kind, t.reference_ns) for t in timed) == [("enable", 0.2), ("turn-enable", 0.25)]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_least_reference_of_a_path_in_either_order(order):
+    rows = [row("r1", 0.25), row("r2", 0.2)]
+    if order:
+        rows.reverse()
+    (found,) = paths.timed([query("q1", rows)], {"q1": report(0.24)}, "case")
+    assert found.least_reference_ns == 0.2 and found.reference_ns == 0.25
 
 
 # the reference's measures, by hand
@@ -265,23 +305,52 @@ def test_a_handover_by_hand():
     assert handover["bus_move_mv"] == pytest.approx(12.0, abs=1e-6)
 
 
+def test_a_driver_that_stays_off_takes_no_part_in_a_handover():
+    class Logic:
+        class netlist:
+            instances = ()
+
+        drivers = {"bus": [type("I", (), {"name": name})() for name in ("first", "second", "third")]}
+
+        def values(self, levels):
+            turn = levels["turn"]
+            return ({"bus": "0", "first_off": turn, "second_off": "1" if turn == "0" else "0", "third_off": "1"},
+                    {"first": "0" if turn == "0" else "z", "second": "z" if turn == "0" else "0", "third": "z"})
+
+    run = Run("case", {}, 0.1e-9, 2e-9)
+    waves = Waves(run, {"turn": ramp_waves(0.2e-9, 0.1e-9, True), "first_off": ramp_waves(0.3e-9, 0.1e-9, True),
+                        "second_off": ramp_waves(0.25e-9, 0.1e-9, False),
+                        "bus": (np.array([0.0, 2e-9]), np.array([0.0, 0.0]))},
+                  THRESHOLDS, 1.2, "case")
+    (handover,) = path_reference.handovers({("turn", "rise", (("enable", "1"),), "turn"): waves}, Logic(), "bus",
+                                           lambda instance: f"{instance.name}_off")
+    assert (handover["on"], handover["off"]) == ("second", "first")
+
+
 # the report section
 
-def record():
-    def entry(path, end, reference, arrival, slew=0.1):
-        return {"path": path, "kind": "data", "runs": 2, "end": end, "reference_ns": reference, "arrival_ns": arrival,
+def bus_record(design="bus", shift=0.0):
+    def entry(path, end, reference, arrival, slew=0.1, least=None):
+        return {"path": path, "kind": "data", "runs": 2, "end": end, "reference_ns": reference,
+                "least_reference_ns": reference if least is None else least, "arrival_ns": arrival,
                 "error_pct": 100.0 * (arrival - reference) / reference, "slews_ns": {"receiver/A": slew},
                 "bus_slew_ns": 0.08}
-    view = [entry("a0 rise via drive/A to bus_z rise", "bus_z", 0.2, 0.21),
-            entry("a0 rise via drive/A to received fall", "received", 0.3, 0.291)]
+    view = [entry("a0 rise via drive/A to bus_z rise", "bus_z", 0.2, 0.21 + shift, least=0.19),
+            entry("a0 rise via drive/A to received fall", "received", 0.3, 0.291, least=0.294)]
     library = [entry("a0 rise via drive/A to bus_z rise", "bus_z", 0.2, 0.224),
                entry("a0 rise via drive/A to received fall", "received", 0.3, 0.33)]
-    return {"run": "run of nokit", "bus": "bus_z", "setup": "checked", "receiver_pin": "receiver/A", "view": view,
-            "library": library, "setups": {"checked": view, "other": [entry("x", "bus_z", 0.2, 0.24), entry("y", "received", 0.3, 0.36, 0.12)]},
+    return {"design": design, "bus": "bus_z", "receiver_pin": "receiver/A", "view": view, "library": library,
+            "setups": {"checked": view, "other": [entry("x", "bus_z", 0.2, 0.24),
+                                                  entry("y", "received", 0.3, 0.36, 0.12)]},
             "handovers": [{"start": "turn", "edge": "rise", "on": "drive", "off": "other", "on_ns": 0.09,
                            "off_ns": 0.115, "overlap_ps": 25.0, "bus_before": "0", "bus_after": "1", "bus_ns": 0.2236}],
             "second": {"path": "a0 rise", "end": "received", "sum_ns": 0.3281, "whole_ns": 0.3271},
             "second_pct": 0.3057, "bound_pct": 10.0, "second_bound_pct": 2.0, "passed": True}
+
+
+def record():
+    return {"run": "run of nokit", "setup": "checked", "bound_pct": 10.0, "passed": True,
+            "buses": [bus_record(), bus_record("mixed_bus", 0.004)]}
 
 
 def test_the_report_section_gives_the_record_figures(tmp_path):
@@ -289,22 +358,41 @@ def test_the_report_section_gives_the_record_figures(tmp_path):
     path = tmp_path / "paths.json"
     path.write_text(__import__("json").dumps(record()))
     text = path_report.render(path_report.load(path))
-    assert "from the run of nokit" in text
+    assert "from the run of nokit" in text and "(`bus`, `mixed_bus`, in `tests/cases/`)" in text
+    assert "### Bus `bus`" in text and "### Bus `mixed_bus`" in text
     assert "+5.00% to `bus_z` (a0 rise via drive/A to bus_z rise) and -3.00% through the receiver" in text
+    assert "+7.00% to `bus_z` (a0 rise via drive/A to bus_z rise)" in text
     assert "the same set-up gives +12.00% and +10.00%" in text
+    # 0.19 to 0.2 ns is the greater move, 5.26%, against 0.294 to 0.3 ns, 2.04%
+    assert "by up to 5.26% (a0 rise via drive/A to bus_z rise, data, 190.00 to 200.00 ps)" in text
     assert "| a0 rise via drive/A to bus_z rise | data | 2 | 200.00 | 210.00 | +5.00% | 224.00 | +12.00% |" in text
-    # the other set-up: OpenSTA's 0.12 ns at receiver/A against the bus's 0.08 ns is +50%
-    assert "| other | +20.00% | +20.00% | +50.0% |" in text
+    # the other set-up: OpenSTA's 0.12 ns at receiver/A against the bus's 0.08 ns is +50%, on both buses
+    assert "| other | +20.00% | +20.00% | +50.0% | +20.00% | +20.00% | +50.0% |" in text
+    assert "| checked (the check's) | +5.00% | -3.00% | +25.0% | +7.00% | -3.00% | +25.0% |" in text
     assert "| turn rise | other | drive | 115.00 | 90.00 | 25.00 | 0 to 1 at 223.60 ps |" in text
     assert "sum to 328.10 ps; the bus run gives 327.10 ps to `received` (+0.31%, bound 2%)" in text
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_greatest_move_of_a_reference_in_either_order(order):
+    from ubet.views import path_report
+    rows = bus_record()["view"]
+    if order:
+        rows.reverse()
+    chosen, move = path_report.spread(rows)
+    assert chosen["end"] == "bus_z" and move == pytest.approx(100.0 / 19)
+
+
 @pytest.mark.parametrize("change, message", [
-    (lambda data: data.pop("second"), "no second"),
-    (lambda data: data["view"][0].pop("arrival_ns"), "no arrival_ns"),
-    (lambda data: data["view"][0].update(error_pct="x"), "is not a number"),
-    (lambda data: data.update(view=[]), "no timed paths"),
+    (lambda data: data["buses"][0].pop("second"), "no second"),
+    (lambda data: data["buses"][1]["view"][0].pop("arrival_ns"), "no arrival_ns"),
+    (lambda data: data["buses"][0]["view"][0].pop("least_reference_ns"), "no least_reference_ns"),
+    (lambda data: data["buses"][0]["view"][0].update(error_pct="x"), "is not a number"),
+    (lambda data: data["buses"][0].update(view=[]), "no timed paths"),
     (lambda data: data.update(setup="nokit"), "has no rows"),
+    (lambda data: data.update(buses=[]), "no bus"),
+    (lambda data: data.pop("buses"), "no buses"),
+    (lambda data: data["buses"][1]["setups"].pop("other"), "not timed under the same set-ups"),
 ])
 def test_a_missing_or_garbled_record_fails(tmp_path, change, message):
     from ubet.views import path_report
@@ -318,6 +406,16 @@ def test_a_missing_or_garbled_record_fails(tmp_path, change, message):
     (tmp_path / "garbled.json").write_text("{")
     with pytest.raises(ReportError, match="not JSON"):
         path_report.load(tmp_path / "garbled.json")
+
+
+def test_the_record_of_every_bus_passes_only_when_each_does():
+    first, second = bus_record(), dict(bus_record("mixed_bus"), passed=False)
+    assert paths.combined([first])["passed"] is True
+    for order in ([first, second], [second, first]):
+        combined = paths.combined(order)
+        assert combined["passed"] is False and combined["setup"] == paths.CHECKED.name
+    with pytest.raises(PathCheckError, match="no bus was timed"):
+        paths.combined([])
 
 
 # the paths of the fixed bus views
@@ -338,15 +436,20 @@ def test_every_path_of_the_bus_is_found(bus):
     kinds = {}
     for path in found:
         kinds[path.kind] = kinds.get(path.kind, 0) + 1
-    # a0, a1 and select at two mux states each and both edges (12), b1 and b2 (4), c at three a21oi states (6);
-    # each driver on and off at 0 and 1 from enable (8), and handed over from turn (8)
-    assert kinds == {"data": 22, "enable": 4, "disable": 4, "turn-enable": 4, "turn-disable": 4}
+    # a0, a1 and select at two mux states each and both edges (12), b1 and b2 (4), c at three a21oi states (6),
+    # each at both data levels of the driver that stays off (44); each driver on and off at 0 and 1 from enable, at
+    # both data levels of the other (16); handed over from turn, where no driver stays off (8)
+    assert kinds == {"data": 44, "enable": 8, "disable": 8, "turn-enable": 4, "turn-disable": 4}
+    a0_rise = [path for path in found if path.start == "a0" and path.edge == "rise"]
+    assert sorted((dict(path.state)["a1"], logic.values({**dict(path.state), "a0": "0"})[0]["term"])
+                  for path in a0_rise) == [("0", "0"), ("0", "1"), ("1", "0"), ("1", "1")]
     assert logic.mode_inputs("bus_z") == ["enable", "turn"]
     assert all(not path.receivers for path in found if "disable" in path.kind)
     assert all([(s.instance, s.net) for s in path.receivers] == [("receiver", "received")]
                for path in found if "disable" not in path.kind)
     c_fall = [path for path in found if path.start == "c" and path.edge == "fall"]
-    assert sorted(path.stages[0].when for path in c_fall) == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    assert sorted(path.stages[0].when for path in c_fall) == ["!A1&!A2", "!A1&!A2", "!A1&A2", "!A1&A2", "A1&!A2",
+                                                              "A1&!A2"]
     assert all((path.stages[0].before, path.stages[0].after, path.driver.after) == ("0", "1", "0") for path in c_fall)
 
 
@@ -382,9 +485,11 @@ def test_each_path_in_one_openSTA_run_equals_a_run_of_its_own(bus, tmp_path):
     # each row without and then with the side arcs disabled, so that only the disabled arcs change between two
     # reports under the same case analysis
     held = [setup for setup in paths.SETUPS if setup.cases == "held" and setup.disable == "none"][0]
+    side = [setup for setup in paths.SETUPS if setup.cases == "held" and setup.disable == "side"
+            and setup.drivers == "all"][0]
     chosen = []
     for pair in zip(*(paths.queries(rows, setup, logic.mode_inputs("bus_z"), paths.Held(logic, "bus_z"))
-                      for setup in (held, paths.CHECKED))):
+                      for setup in (held, side))):
         chosen += [dataclasses.replace(query, label=f"q{len(chosen) + number}") for number, query in enumerate(pair, 1)]
 
     def arrivals(name, queries):

@@ -3,6 +3,7 @@
 import json
 import shutil
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from ubet import kit as kit_module
@@ -16,6 +17,7 @@ from ubet.views import liberty, sdf, sta_view, verilog
 
 PENDING = Path("signoff/pending")
 BUS_ENVIRONMENT = Path("tests/cases/bus/bus.toml")
+MIXED_BUS_ENVIRONMENT = Path("tests/cases/mixed_bus/mixed_bus.toml")
 # the signoff configuration of each corner's library: tristate.toml at tt, corners.toml at the others
 SIGNOFF_NAMES = {"tt": "tristate"}
 OTHER_CORNERS = "corners"
@@ -391,18 +393,38 @@ def write_views(build, run=None):
     return path, summary, misses
 
 
-# the bus: its mapped netlist and SDF
+# the buses: their mapped netlists, SDF and OpenSTA modes
 
-def bus_folder(build):
-    return lib_folder(build) / "bus"
+@dataclass(frozen=True)
+class Bus:
+    """A bus design of the project: its Verilog, top module, named tri-state drivers and environment."""
+    design: Path
+    top: str
+    drivers: dict
+    environment: Path
 
 
-def bus_netlist_path(build):
-    return bus_folder(build) / f"{mapping.BUS_TOP}_mapped.v"
+# The bus of the SDF, Icarus and path checks, and a bus whose off drivers are weaker than the one that is on, which
+# the path check times too (design review T8).
+BUS = Bus(mapping.BUS, mapping.BUS_TOP, mapping.BUS_DRIVERS, BUS_ENVIRONMENT)
+MIXED_BUS = Bus(mapping.MIXED_BUS, mapping.MIXED_BUS_TOP, mapping.MIXED_BUS_DRIVERS, MIXED_BUS_ENVIRONMENT)
+BUSES = (BUS, MIXED_BUS)
 
 
-def bus_sdf_path(build):
-    return bus_folder(build) / f"{mapping.BUS_TOP}.sdf"
+def bus_folder(build, bus=BUS):
+    return lib_folder(build) / bus.top
+
+
+def bus_netlist_path(build, bus=BUS):
+    return bus_folder(build, bus) / f"{bus.top}_mapped.v"
+
+
+def bus_sdf_path(build, bus=BUS):
+    return bus_folder(build, bus) / f"{bus.top}.sdf"
+
+
+def bus_modes_folder(build, bus=BUS):
+    return bus_folder(build, bus) / "modes"
 
 
 def sdf_header(build):
@@ -425,14 +447,13 @@ def version():
         raise LibraryError("the ubet package is not installed, so the SDF cannot name its version") from None
 
 
-def map_bus(build):
-    """Yosys maps tests/cases/bus/bus.v with the written library; the structural netlist is kept as
-    bus_mapped.v."""
-    folder = build.folder / "runs" / build.corner.name / "bus_mapping"
-    result = mapping.check(liberty_path(build), mapping.BUS, mapping.BUS_TOP, mapping.BUS_DRIVERS, folder)
+def map_bus(build, bus=BUS):
+    """Yosys maps a bus design with the written library; the structural netlist is kept as <top>_mapped.v."""
+    folder = build.folder / "runs" / build.corner.name / f"{bus.top}_mapping"
+    result = mapping.check(liberty_path(build), bus.design, bus.top, bus.drivers, folder)
     if not result.passed:
-        raise LibraryError(f"{mapping.BUS}: not mapped with {liberty_path(build)}: " + "; ".join(result.messages))
-    target = bus_netlist_path(build)
+        raise LibraryError(f"{bus.design}: not mapped with {liberty_path(build)}: " + "; ".join(result.messages))
+    target = bus_netlist_path(build, bus)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text((folder / mapping.STRUCTURAL).read_text())
     return target
@@ -443,4 +464,32 @@ def write_sdf(build, netlist_path, top, environment_path, target):
     try:
         return sdf.write(target, netlist_path, top, environment_path, liberty_path(build), sdf_header(build))
     except sdf.SdfError as error:
+        raise LibraryError(str(error)) from None
+
+
+def write_sta_modes(view_path, netlist_path, top, environment_path, target, corner, run):
+    """One OpenSTA file per bus mode of a mapped netlist, with the set-up that our path check gates, read on the
+    OpenSTA view at view_path; returns their paths."""
+    from ubet import environment as environment_module
+    from ubet import netlist as netlist_module
+    from ubet.checks import bus_paths, paths
+    from ubet.views import sta_modes
+
+    try:
+        netlist = netlist_module.read(netlist_path, top)
+        environment = environment_module.bind(environment_module.read(environment_path), netlist)
+        logic = bus_paths.Logic.of(netlist, view_path)
+        bus = paths.bus_net(logic)
+        if bus not in netlist.outputs():
+            raise LibraryError(f"{netlist_path}: bus net {bus} is not an output port of {top}; OpenSTA times the "
+                               f"paths of a mode to output ports")
+        found = bus_paths.find(logic, bus_paths.read_arcs(view_path, logic.functions), bus)
+        pins = liberty_tables.read_pins(view_path, sorted(logic.functions))
+        drivers = paths.Drivers(logic, bus, pins, environment.wire(bus))
+        entries = paths.mode_files(logic, bus, paths.end_rows(found, bus), drivers)
+        return sta_modes.write(target, entries, bus, top, view_path, netlist_path,
+                               environment_module.tcl(environment, netlist).splitlines(), str(environment_path),
+                               corner, run)
+    except (netlist_module.NetlistError, environment_module.EnvironmentError, bus_paths.PathError,
+            paths.PathCheckError, sta_modes.ModesError, liberty_tables.LibertyTablesError) as error:
         raise LibraryError(str(error)) from None

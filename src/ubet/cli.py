@@ -67,14 +67,12 @@ def main(argv=None):
     report.add_argument("--docs", help="also write the reports into this folder (doc)")
 
     sdf = commands.add_parser("sdf", help="SDF of a mapped netlist from the written library; without --netlist, "
-                                          "the bus of tests/cases/bus, mapped by Yosys first")
-    sdf.add_argument("--corner", required=True)
-    sdf.add_argument("--build", default="build")
-    sdf.add_argument("--netlist", help="a structural netlist mapped with the library (Yosys write_verilog -noattr)")
-    sdf.add_argument("--top", help="its top module")
-    sdf.add_argument("--environment", help="its environment: input slews, wire capacitances, output loads (as "
-                                           "tests/cases/bus/bus.toml)")
-    sdf.add_argument("--to", help="the SDF file to write")
+                                          "each of the project's buses, mapped by Yosys first")
+    netlist_arguments(sdf, "the SDF file to write")
+
+    modes = commands.add_parser("sta-modes", help="OpenSTA set-up of each bus mode of a mapped netlist, one Tcl file "
+                                                  "per mode; without --netlist, the project's buses after `ubet sdf`")
+    netlist_arguments(modes, "the folder of the mode files")
 
     check = commands.add_parser("check", help="one of our own checks, with fresh runs")
     check.add_argument("kind", choices=("z-capacitance", "disable", "mapping", "power", "verilog", "sta-view", "sdf",
@@ -102,11 +100,24 @@ def main(argv=None):
             return run_check(arguments)
         if arguments.command == "sdf":
             return run_sdf(arguments)
+        if arguments.command == "sta-modes":
+            return run_sta_modes(arguments)
     except (kit_module.KitError, ngspice.RunError, vth.ExtractionError, device_page.PageError,
             library.LibraryError, header.HeaderError, ValueError) as error:
         print(f"ubet: error: {error}", file=sys.stderr)
         return 1
     return 2
+
+
+def netlist_arguments(parser, target):
+    """The corner, build and user's netlist options of a command that writes views of a mapped netlist."""
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--netlist", help="a structural netlist mapped with the library (Yosys write_verilog -noattr)")
+    parser.add_argument("--top", help="its top module")
+    parser.add_argument("--environment", help="its environment: input slews, wire capacitances, output loads (as "
+                                              "tests/cases/bus/bus.toml)")
+    parser.add_argument("--to", help=target)
 
 
 def chosen_cells(kit):
@@ -270,22 +281,33 @@ def run_n_stack(build, corner):
     return 0
 
 
+def user_netlist(arguments):
+    """(netlist, top, environment, target) of a user's netlist, or None for the project's buses."""
+    own = [arguments.netlist, arguments.top, arguments.environment, arguments.to]
+    if any(own) and not all(own):
+        raise ValueError("--netlist, --top, --environment and --to go together")
+    return own if arguments.netlist else None
+
+
 def run_sdf(arguments):
-    """The SDF of a user's mapped netlist, or of the bus after mapping it."""
+    """The SDF of a user's mapped netlist, or of each of the project's buses after mapping it."""
     if (verdict := left_out(arguments.build, arguments.corner)) is not None:
         return verdict
     kit = kit_module.Kit()
     corner, settings = timing_corner(arguments.corner)
     build = library.Build(kit, corner, settings, arguments.build, 1)
-    own = [arguments.netlist, arguments.top, arguments.environment, arguments.to]
-    if any(own) and not all(own):
-        raise ValueError("--netlist, --top, --environment and --to go together")
-    if arguments.netlist:
-        netlist, top, environment, target = arguments.netlist, arguments.top, arguments.environment, arguments.to
-    else:
-        netlist = library_build.map_bus(build)
+    own = user_netlist(arguments)
+    if own:
+        return sdf_of(build, *own)
+    status = 0
+    for bus in library_build.BUSES:
+        netlist = library_build.map_bus(build, bus)
         print(f"ubet: wrote {netlist}")
-        top, environment, target = "bus", library_build.BUS_ENVIRONMENT, library_build.bus_sdf_path(build)
+        status = max(status, sdf_of(build, netlist, bus.top, bus.environment, library_build.bus_sdf_path(build, bus)))
+    return status
+
+
+def sdf_of(build, netlist, top, environment, target):
     path, timing, misses = library_build.write_sdf(build, netlist, top, environment, target)
     for miss in misses:
         print(f"ubet: SDF refused: {miss['path']} {miss['position']} is {miss['value_ns']:.6f} ns")
@@ -293,6 +315,27 @@ def run_sdf(arguments):
         print(f"ubet: error: {target} not written: {len(misses)} negative values", file=sys.stderr)
         return 1
     print(f"ubet: wrote {path}: {len(timing.paths)} IOPATHs of {len({p.instance for p in timing.paths})} instances")
+    return 0
+
+
+def run_sta_modes(arguments):
+    """The OpenSTA set-up of each bus mode of a user's mapped netlist, or of each of the project's mapped buses."""
+    if (verdict := left_out(arguments.build, arguments.corner)) is not None:
+        return verdict
+    kit = kit_module.Kit()
+    corner, settings = timing_corner(arguments.corner)
+    build = library.Build(kit, corner, settings, arguments.build, 1)
+    run = library_build.sdf_header(build)["run"]
+    own = user_netlist(arguments)
+    jobs = [own] if own else [(library_build.bus_netlist_path(build, bus), bus.top, bus.environment,
+                               library_build.bus_modes_folder(build, bus)) for bus in library_build.BUSES]
+    for netlist, top, environment, target in jobs:
+        if not Path(netlist).is_file():
+            raise ValueError(f"{netlist}: netlist missing" + ("" if own else "; `ubet sdf` maps the project's buses"))
+        written = library_build.write_sta_modes(library_build.sta_view_path(build), netlist, top, environment,
+                                                target, corner.name, run)
+        for path in written:
+            print(f"ubet: wrote {path}")
     return 0
 
 
@@ -499,7 +542,8 @@ def run_view_check(arguments):
 
 
 def run_bus_check(arguments):
-    """The bus SDF read back by OpenSTA beside its own delay calculation, or played back in Icarus."""
+    """Each bus SDF read back by OpenSTA beside its own delay calculation, or the bus of its testbench played back in
+    Icarus."""
     from ubet.checks import icarus
     from ubet.checks import sdf as sdf_check
 
@@ -507,17 +551,23 @@ def run_bus_check(arguments):
     corner, settings = timing_corner(arguments.corner)
     written = library.Build(kit, corner, settings, arguments.library, 1)
     folder = Path(arguments.build) / arguments.kind / corner.name
-    netlist = library_build.bus_netlist_path(written)
-    sdf = library_build.bus_sdf_path(written)
     if arguments.kind == "sdf":
-        return sdf_check.run(library_build.sta_view_path(written), netlist, "bus", library_build.BUS_ENVIRONMENT, sdf,
-                             folder)
-    return icarus.run(library_build.liberty_path(written), library_build.verilog_folder(written), netlist, "bus", sdf,
+        status = 0
+        for bus in library_build.BUSES:
+            print(f"ubet: SDF of {bus.top}")
+            status = max(status, sdf_check.run(library_build.sta_view_path(written),
+                                               library_build.bus_netlist_path(written, bus), bus.top, bus.environment,
+                                               library_build.bus_sdf_path(written, bus), folder / bus.top))
+        return status
+    bus = library_build.BUS
+    return icarus.run(library_build.liberty_path(written), library_build.verilog_folder(written),
+                      library_build.bus_netlist_path(written, bus), bus.top, library_build.bus_sdf_path(written, bus),
                       folder)
 
 
 def run_path_check(arguments):
-    """Every timed path of the bus: OpenSTA on the OpenSTA view against ngspice runs of the whole bus."""
+    """Every timed path of each of the project's buses: OpenSTA on the OpenSTA view against ngspice runs of the whole
+    bus, under the one set-up that the check gates on every bus."""
     import json
 
     from ubet.checks import paths
@@ -528,21 +578,31 @@ def run_path_check(arguments):
     written = library.Build(kit, corner, settings, arguments.library, arguments.workers)
     limits = settings["paths"]
     folder = Path(arguments.build) / "paths" / corner.name
-    try:
-        record = paths.measure(build, library.read_json(written.results / "summary.json"),
-                               library_build.liberty_path(written), library_build.sta_view_path(written),
-                               library_build.bus_netlist_path(written), "bus", library_build.BUS_ENVIRONMENT, folder,
-                               limits)
-    except (ValueError, ngspice.RunError) as error:
-        print(f"ubet: path check failed: {error}")
-        return 1
-    verdict = paths.judged(record, limits["bound_pct"], limits["second_bound_pct"])
-    for line in paths.lines(record, verdict, limits["bound_pct"], limits["second_bound_pct"], record["receiver_pin"]):
-        print(line)
-    saved = paths.saved(record, verdict) | {"run": run_name([corner])}
+    summary = library.read_json(written.results / "summary.json")
+    records = []
+    for bus in library_build.BUSES:
+        print(f"ubet: timed paths of {bus.top}")
+        try:
+            record = paths.measure(build, summary, library_build.liberty_path(written),
+                                   library_build.sta_view_path(written), library_build.bus_netlist_path(written, bus),
+                                   bus.top, bus.environment, folder / bus.top, limits)
+        except (ValueError, ngspice.RunError) as error:
+            print(f"ubet: path check failed: {bus.top}: {error}")
+            return 1
+        verdict = paths.judged(record, limits["bound_pct"], limits["second_bound_pct"])
+        for line in paths.lines(record, verdict, limits["bound_pct"], limits["second_bound_pct"],
+                                record["receiver_pin"]):
+            print(line)
+        records.append(paths.saved(record, verdict))
+    saved = paths.combined(records) | {"run": run_name([corner])}
     (folder / "paths.json").write_text(json.dumps(saved, indent=1, default=str) + "\n")
     print(f"ubet: wrote {folder / 'paths.json'}")
-    return 0 if verdict["passed"] else 1
+    if not saved["passed"]:
+        print(f"ubet: path check failed: " + "; ".join(f"{record['design']} misses" for record in records
+                                                       if not record["passed"]))
+        return 1
+    print(f"ubet: path check passed on {', '.join(record['design'] for record in records)} ({paths.CHECKED.name})")
+    return 0
 
 
 def run_disable_check(arguments, kit, corner, build):

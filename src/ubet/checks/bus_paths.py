@@ -134,8 +134,11 @@ class Logic:
 
 def find(logic, arcs, bus):
     """Every distinct path of the netlist to the bus net: for each input, edge and level of the other inputs, the
-    paths that the edge moves, one per distinct chain of arcs (instance, pin, when) and bus move, the first in the
-    order of the held levels. arcs: cell -> read_arcs entry with each when as a function of levels, or None."""
+    paths that the edge moves, one per distinct chain of arcs (instance, pin, when), bus move and data level of each
+    driver that stays off, the first in the order of the held levels. An off driver's data level changes the load
+    that it puts on the bus and no arc of the path, so a static timer, which reads one Z capacitance per edge for
+    either level, is held to the slower of them. arcs: cell -> read_arcs entry with each when as a function of
+    levels, or None."""
     netlist = logic.netlist
     drivers = logic.drivers[bus]
     if len(drivers) < 2:
@@ -148,9 +151,25 @@ def find(logic, arcs, bus):
             for edge in EDGES:
                 for path in paths_of(logic, arcs, bus, start, edge, state):
                     key = (path.kind, path.start, path.edge, path.driver.before, path.driver.after,
-                           tuple((s.instance, s.pin, s.when) for s in path.stages + path.receivers))
+                           tuple((s.instance, s.pin, s.when) for s in path.stages + path.receivers),
+                           off_data(logic, bus, start, edge, state))
                     found.setdefault(key, path)
     return list(found.values())
+
+
+def off_data(logic, bus, start, edge, state):
+    """(driver, data pin, level) of each driver of the bus that is off before and after the edge, at the levels
+    before it."""
+    first, second = ("0", "1") if edge == "rise" else ("1", "0")
+    nets, outputs_before = logic.values({**dict(state), start: first})
+    _, outputs_after = logic.values({**dict(state), start: second})
+    found = []
+    for instance in logic.drivers[bus]:
+        if outputs_before[instance.name] == "z" and outputs_after[instance.name] == "z":
+            inputs, _ = logic.functions[instance.cell]
+            enables = logic.enables.get(instance.cell, ())
+            found += [(instance.name, pin, nets[instance.pins[pin]]) for pin in inputs if pin not in enables]
+    return tuple(found)
 
 
 def paths_of(logic, arcs, bus, start, edge, state):

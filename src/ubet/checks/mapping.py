@@ -14,6 +14,9 @@ from liberty.parser import parse_liberty
 BUS = Path("tests/cases/bus/bus.v")
 BUS_TOP = "bus"
 BUS_DRIVERS = {"drive_chosen": "sg13g2_ebufn_2", "drive_term": "sg13g2_einvn_2"}
+MIXED_BUS = Path("tests/cases/mixed_bus/mixed_bus.v")
+MIXED_BUS_TOP = "mixed_bus"
+MIXED_BUS_DRIVERS = {"drive_chosen": "sg13g2_ebufn_4", "drive_other": "sg13g2_einvn_4", "drive_weak": "sg13g2_einvn_2"}
 SMALLEST = ("sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_nand2_1")
 
 LIBRARY = "library.lib"

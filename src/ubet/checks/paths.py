@@ -1,5 +1,6 @@
 """Our timed-path check: OpenSTA on the OpenSTA view, without SDF, against the ngspice reference of each path."""
 
+import itertools
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,12 +17,15 @@ DIGITS = 6
 @dataclass(frozen=True)
 class Setup:
     """How the bus is set up in OpenSTA for one path: which inputs case analysis holds (mode: those that reach a
-    driver's enable pin; held: every input but the path's start; none), and which arcs are taken out of timing
-    (held: each arc from a pin that the held levels keep constant, outside the bus drivers; held and drivers: the
-    same on the bus drivers too; off drivers: every arc of a driver that stays off; none)."""
+    driver's enable pin; held: every input but the path's start; none), which arcs are taken out of timing (side:
+    the arcs into the path's gates from their other pins; held: each arc from a pin that the held levels keep
+    constant, outside the bus drivers; held and drivers: the same on the bus drivers too; off drivers: every arc of
+    a driver that stays off; none), and which drivers stay on the bus (all, or one: the path's own, every other
+    driver disconnected and its Z capacitance with the driver off put on the bus as load)."""
     name: str
     cases: str
     disable: str
+    drivers: str = "all"
 
 
 SETUPS = (
@@ -32,11 +36,15 @@ SETUPS = (
     Setup("as the last, on the bus drivers too", "held", "held and drivers"),
     Setup("no case analysis", "none", "none"),
     Setup("bus mode by case analysis, off drivers disabled", "mode", "off drivers"),
+    Setup("one driver on the bus: as the third, every other driver disconnected and its Z capacitance put on the bus",
+          "held", "side", "one"),
 )
 
-# The check's set-up. OpenSTA 3.1.0 merges into a gate's output slew the slew of every arc into the gate, arcs from
-# pins that case analysis holds constant included, so the side arcs of the path's gates are disabled as well.
-CHECKED = SETUPS[2]
+# The check's set-up, on every bus. OpenSTA 3.1.0 merges into a gate's output slew the slew of every arc into the
+# gate, arcs from pins that case analysis holds constant included, so the side arcs of the path's gates are disabled;
+# it also gives the bus the greatest slew of all its drivers, an off one included, so each bus mode is timed with one
+# driver on the net (design review T8).
+CHECKED = SETUPS[7]
 
 NAME = r"[A-Za-z_][A-Za-z0-9_\[\]]*"
 NUMBER = rf"-?\d+\.\d{{{DIGITS}}}"
@@ -68,8 +76,10 @@ class Report:
 
 @dataclass(frozen=True)
 class Query:
-    """One report_checks of OpenSTA: an input edge through a driver pin to an end edge, with the case analysis and
-    the disabled arcs {(instance, from pin, to pin)} of its set-up, and the reference rows that it stands for."""
+    """One report_checks of OpenSTA: an input edge through a driver pin to an end edge, with the case analysis, the
+    disabled arcs {(instance, from pin, to pin)}, the driver pins taken off the bus and the bus load of its set-up
+    ((net, pF for the path's edge, pF of the wire alone), or () where the set-up keeps every driver), and the reference
+    rows that it stands for."""
     label: str
     start: str
     edge: str
@@ -79,11 +89,15 @@ class Query:
     cases: tuple
     disabled: tuple
     rows: tuple
+    detached: tuple = ()
+    load: tuple = ()
+    kind: str = ""
 
     @property
     def key(self):
-        """The timed path: input edge, driver pin and end edge."""
-        return (self.start, self.edge, self.through, self.end, self.rising)
+        """The timed path: input edge, driver pin, end edge and kind; one edge may enable a driver in one state of
+        the other inputs and take the bus over from another driver in the next."""
+        return (self.start, self.edge, self.through, self.end, self.rising, self.kind)
 
 
 @dataclass(frozen=True)
@@ -111,20 +125,27 @@ class Timed:
         return self.worst_row["reference_ns"]
 
     @property
+    def least_reference_ns(self):
+        return min(row["reference_ns"] for row in self.rows)
+
+    @property
     def error_pct(self):
         return 100.0 * (self.arrival_ns - self.reference_ns) / self.reference_ns
 
     @property
     def name(self):
-        start, edge, through, end, rising = self.key
+        start, edge, through, end, rising, _ = self.key
         return f"{start} {edge} via {through} to {end} {'rise' if rising else 'fall'}"
 
 
 # OpenSTA's side
 
-def queries(rows, setup, mode_inputs, held):
+def queries(rows, setup, mode_inputs, held, drivers=None):
     """The queries of a set-up: one per row where it holds every other input, else one per timed path and held
-    mode. held is the Held of the netlist."""
+    mode. held is the Held of the netlist, and drivers its Drivers, which a set-up with one driver on the bus
+    needs."""
+    if setup.drivers == "one" and drivers is None:
+        raise PathCheckError(f"set-up {setup.name!r}: no Z capacitances of the bus drivers")
     groups = {}
     for row in rows:
         path = row["path"]
@@ -142,18 +163,24 @@ def queries(rows, setup, mode_inputs, held):
             disabled = held.off(path)
         else:
             disabled = ()
+        detached, load = ((drivers.detached(path.driver.instance), drivers.load(path.driver.instance,
+                                                                                 path.driver.rising))
+                          if setup.drivers == "one" else ((), ()))
         key = (path.start, path.edge, f"{path.driver.instance}/{path.driver.pin}", row["end"], row["rising"], cases,
-               disabled)
+               disabled, detached, load, path.kind)
         groups.setdefault(key + ((row["label"],) if setup.cases == "held" else ()), []).append(row)
-    return [Query(f"q{number}", *key[:7], tuple(members)) for number, (key, members) in enumerate(groups.items(), 1)]
+    return [Query(f"q{number}", *key[:7], tuple(members), *key[7:10])
+            for number, (key, members) in enumerate(groups.items(), 1)]
 
 
 def entry(query):
-    """The Tcl list entry of paths.tcl: {label start edge through end end_edge cases disabled}."""
+    """The Tcl list entry of paths.tcl: {label start edge through end end_edge cases disabled detached load}."""
     cases = " ".join(f"{{{pin} {level}}}" for pin, level in query.cases)
     disabled = " ".join(f"{{{instance} {pin} {output}}}" for instance, pin, output in query.disabled)
+    detached = " ".join(f"{{{net} {pin}}}" for net, pin in query.detached)
+    load = " ".join(f"{value!r}" if isinstance(value, float) else value for value in query.load)
     return (f"{{{query.label} {query.start} {query.edge} {query.through} {query.end} "
-            f"{'rise' if query.rising else 'fall'} {{{cases}}} {{{disabled}}}}}")
+            f"{'rise' if query.rising else 'fall'} {{{cases}}} {{{disabled}}} {{{detached}}} {{{load}}}}}")
 
 
 def write_tcl(folder, name, liberty, netlist_path, top, environment_tcl, chosen, script=SCRIPT):
@@ -350,6 +377,123 @@ class Held:
         return tuple(found)
 
 
+class Drivers:
+    """The drivers of a bus and the load that each presents while it is off: its Z pin's rise and fall capacitance
+    (pF) in the Liberty that OpenSTA reads. With one driver on the bus, every other driver is taken off the net and
+    its capacitance for the path's edge is put on the net with the wire."""
+
+    def __init__(self, logic, bus, pins, wire_pf):
+        self.bus = bus
+        self.wire_pf = wire_pf
+        self.outputs = {}
+        for instance in logic.drivers[bus]:
+            output = logic.functions[instance.cell][1]
+            entry = pins.get(instance.cell, {}).get(output)
+            if entry is None or entry.get("three_state") is None:
+                raise PathCheckError(f"{instance.name}: {instance.cell} {output} is not a three-state pin of the "
+                                     f"Liberty")
+            self.outputs[instance.name] = (output, entry["rise_capacitance"], entry["fall_capacitance"])
+
+    def others(self, driver):
+        if driver not in self.outputs:
+            raise PathCheckError(f"{driver} is not a driver of {self.bus}")
+        return [name for name in self.outputs if name != driver]
+
+    def detached(self, driver):
+        """(net, pin) of every other driver's output."""
+        return tuple((self.bus, f"{name}/{self.outputs[name][0]}") for name in self.others(driver))
+
+    def capacitance(self, driver, rising):
+        """The Z capacitance of every other driver for the edge (pF)."""
+        return sum(self.outputs[name][1 if rising else 2] for name in self.others(driver))
+
+    def load(self, driver, rising):
+        """(bus, its wire and every other driver's Z capacitance for the edge, its wire alone), in pF."""
+        return (self.bus, self.wire_pf + self.capacitance(driver, rising), self.wire_pf)
+
+
+@dataclass(frozen=True)
+class Mode:
+    """A bus mode: the one driver on, and the levels of the mode pins that hold it there; name labels its file."""
+    driver: str
+    levels: tuple
+    name: str
+
+
+def modes(logic, bus):
+    """The modes of a bus: for each driver that some levels of the mode pins put alone on the bus, the pins whose
+    level is the same at all those levels, where the levels are every combination of the other pins, and else one
+    mode per combination. A bus whose drivers are all off or all on together is refused."""
+    inputs = logic.mode_inputs(bus)
+    others = {pin: "0" for pin in logic.netlist.inputs() if pin not in inputs}
+    drivers = [instance.name for instance in logic.drivers[bus]]
+    alone = {}
+    for levels in itertools.product(bus_paths.LEVELS, repeat=len(inputs)):
+        _, outputs = logic.values({**others, **dict(zip(inputs, levels))})
+        on = [name for name in drivers if outputs[name] in bus_paths.LEVELS]
+        if len(on) == 1:
+            alone.setdefault(on[0], []).append(levels)
+    if not alone:
+        raise PathCheckError(f"{bus}: its drivers {', '.join(drivers)} are all off or all on at every level of "
+                             f"{', '.join(inputs) or 'its inputs'}; a bus mode has one driver on")
+    found = []
+    for driver in [name for name in drivers if name in alone]:
+        own = alone[driver]
+        fixed = [number for number, _ in enumerate(inputs) if len({levels[number] for levels in own}) == 1]
+        if len(own) == 2 ** (len(inputs) - len(fixed)):
+            found.append(Mode(driver, tuple((inputs[number], own[0][number]) for number in fixed), driver))
+        else:
+            found += [Mode(driver, tuple(zip(inputs, levels)), f"{driver}_{number}")
+                      for number, levels in enumerate(own, 1)]
+    return found
+
+
+def on_levels(path):
+    """The input levels of a path on the side of its edge where its driver is on."""
+    first, second = ("0", "1") if path.edge == "rise" else ("1", "0")
+    return {**dict(path.state), path.start: first if path.kind in ("disable", "turn-disable") else second}
+
+
+def mode_of(found, path):
+    """The one mode of `found` whose driver and levels are those of the path where its driver is on."""
+    levels = on_levels(path)
+    matched = [mode for mode in found if mode.driver == path.driver.instance
+               and all(levels[pin] == level for pin, level in mode.levels)]
+    if len(matched) != 1:
+        raise PathCheckError(f"{path.name}: {len(matched)} bus modes hold its driver on")
+    return matched[0]
+
+
+def end_rows(found, bus):
+    """One row per timed path and end point, labelled r1, r2 and so on, in the order of the reference's rows."""
+    rows = [{"path": path, "end": net, "rising": rising} for path in found for net, rising in path.ends(bus)]
+    for number, row in enumerate(rows, 1):
+        row["label"] = f"r{number}"
+    return rows
+
+
+def mode_files(logic, bus, rows, drivers):
+    """The check's set-up of every row, grouped by bus mode, as the OpenSTA mode files of ubet.views.sta_modes take
+    it: per mode its driver, pins, the driver pins taken off the bus, the bus load per edge and its paths."""
+    found = modes(logic, bus)
+    chosen = queries(rows, CHECKED, logic.mode_inputs(bus), Held(logic, bus), drivers)
+    grouped = {mode: [] for mode in found}
+    for query in chosen:
+        path = query.rows[0]["path"]
+        mode = mode_of(found, path)
+        fixed = dict(mode.levels)
+        moved = [pin for pin, level in query.cases if pin in fixed and fixed[pin] != level]
+        if moved:
+            raise PathCheckError(f"{path.name}: holds {moved[0]} at another level than its mode {mode.name}")
+        grouped[mode].append({"label": query.label, "description": f"{path.name} to {query.end}",
+                              "start": query.start, "edge": query.edge, "through": query.through, "end": query.end,
+                              "end_edge": "rise" if query.rising else "fall", "cases": query.cases,
+                              "disabled": query.disabled, "bus_edge": "rise" if path.driver.rising else "fall"})
+    return [{"mode": mode, "detached": drivers.detached(mode.driver), "others": drivers.others(mode.driver),
+             "load": {edge: drivers.load(mode.driver, edge == "rise")[1] for edge in ("rise", "fall")},
+             "paths": members} for mode, members in grouped.items()]
+
+
 def measure(build, summary, liberty, view, netlist_path, top, environment_path, folder, settings):
     """Every path and end point: the ngspice reference, OpenSTA under each set-up on the OpenSTA view and under the
     check's set-up on the library view, the handovers, and the second computation. summary is that of the library
@@ -373,28 +517,34 @@ def measure(build, summary, liberty, view, netlist_path, top, environment_path, 
 
     rows, handovers, measured = path_reference.measure(build, logic, environment, bus, paths, step, convention,
                                                        timing, folder / "ngspice")
-    for number, row in enumerate(rows, 1):
-        row["label"] = f"r{number}"
+    labelled = end_rows(paths, bus)
+    if [(row["path"], row["end"], row["rising"]) for row in rows] != \
+            [(row["path"], row["end"], row["rising"]) for row in labelled]:
+        raise PathCheckError(f"{netlist_path}: the reference's rows are not one per path and end point in order")
+    for row, own in zip(rows, labelled):
+        row["label"] = own["label"]
     environment_tcl = folder / "environment.tcl"
     environment_tcl.write_text(environment_module.tcl(environment, netlist))
     mode_inputs = logic.mode_inputs(bus)
     held = Held(logic, bus)
+    pins = liberty_tables.read_pins(liberty, sorted(logic.functions))
+    view_drivers = Drivers(logic, bus, liberty_tables.read_pins(view, sorted(logic.functions)), environment.wire(bus))
 
-    def report(name, liberty_path, setup):
-        chosen = queries(rows, setup, mode_inputs, held)
+    def report(name, liberty_path, setup, drivers):
+        chosen = queries(rows, setup, mode_inputs, held, drivers)
         tcl = write_tcl(folder, name, liberty_path, netlist_path, top, environment_tcl, chosen)
         log = folder / f"{name}.log"
         text = opensta.run(tcl, folder, log)
         return timed(chosen, parse(text, [query.label for query in chosen], str(log)), str(log))
 
-    setups = {setup.name: report(f"view_setup{number}", view, setup) for number, setup in enumerate(SETUPS, 1)}
-    on_library = report("library", liberty, CHECKED)
+    setups = {setup.name: report(f"view_setup{number}", view, setup, view_drivers)
+              for number, setup in enumerate(SETUPS, 1)}
+    on_library = report("library", liberty, CHECKED, Drivers(logic, bus, pins, environment.wire(bus)))
 
-    pins = liberty_tables.read_pins(liberty, sorted(logic.functions))
     second = path_reference.stage_sum(build, logic, environment, data[0], measured[data[0].run_key], pins, step,
                                       folder / "ngspice" / "second")
-    return {"view": setups[CHECKED.name], "library": on_library, "setups": setups, "handovers": handovers,
-            "second": second, "bus": bus, "rows": rows, "receiver_pin": receivers.pop()}
+    return {"design": top, "view": setups[CHECKED.name], "library": on_library, "setups": setups,
+            "handovers": handovers, "second": second, "bus": bus, "rows": rows, "receiver_pin": receivers.pop()}
 
 
 def judged(record, bound_pct, second_bound_pct):
@@ -457,16 +607,16 @@ def lines(record, verdict, bound_pct, second_bound_pct, receiver_pin):
     out.append(f"ubet: worst error on the OpenSTA view {to_bus.error_pct:+.2f}% to {bus} ({to_bus.name}), "
                f"{through.error_pct:+.2f}% through the receiver ({through.name}); on the library "
                f"{library_bus.error_pct:+.2f}% and {library_through.error_pct:+.2f}%")
+    design = record["design"]
     if verdict["passed"]:
-        out.append(f"ubet: path check passed: {len(record['view'])} timed paths within {bound_pct:g}% on the OpenSTA "
-                   f"view ({CHECKED.name})")
+        out.append(f"ubet: {design}: {len(record['view'])} timed paths within {bound_pct:g}% on the OpenSTA view")
     else:
         causes = []
         if not verdict["paths_passed"]:
             causes.append(f"{verdict['worst'].name} is {verdict['worst'].error_pct:+.2f}% off, bound {bound_pct:g}%")
         if not verdict["second_passed"]:
             causes.append(f"the second computation is {verdict['second_pct']:+.2f}% off, bound {second_bound_pct:g}%")
-        out.append("ubet: path check failed: " + "; ".join(causes))
+        out.append(f"ubet: {design}: path check missed: " + "; ".join(causes))
     return out
 
 
@@ -475,9 +625,10 @@ def saved(record, verdict):
     def timed_rows(found):
         return [{"path": timed_path.name, "kind": timed_path.kind, "runs": len(timed_path.rows),
                  "end": timed_path.key[3], "reference_ns": timed_path.reference_ns,
+                 "least_reference_ns": timed_path.least_reference_ns,
                  "arrival_ns": timed_path.arrival_ns, "error_pct": timed_path.error_pct, "slews_ns": timed_path.slews,
                  "bus_slew_ns": timed_path.worst_row.get("bus_slew_ns")} for timed_path in found]
-    return {"bus": record["bus"], "setup": CHECKED.name, "receiver_pin": record["receiver_pin"],
+    return {"design": record["design"], "bus": record["bus"], "receiver_pin": record["receiver_pin"],
             "view": timed_rows(record["view"]),
             "library": timed_rows(record["library"]),
             "setups": {name: timed_rows(found) for name, found in record["setups"].items()},
@@ -485,3 +636,11 @@ def saved(record, verdict):
                           for row in record["handovers"]],
             "second": record["second"], "second_pct": verdict["second_pct"], "passed": verdict["passed"],
             "bound_pct": verdict["bound_pct"], "second_bound_pct": verdict["second_bound_pct"]}
+
+
+def combined(records):
+    """The record of every bus: each bus's own, the set-up that the check gates on all of them, and the verdict."""
+    if not records:
+        raise PathCheckError("no bus was timed")
+    return {"setup": CHECKED.name, "bound_pct": records[0]["bound_pct"], "buses": records,
+            "passed": all(record["passed"] for record in records)}

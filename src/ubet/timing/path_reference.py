@@ -331,6 +331,8 @@ def handovers(measured, logic, bus, enable_net):
         after, outputs_after = logic.values(levels_of(state, start, second))
         crossings = {}
         for instance in logic.drivers[bus]:
+            if outputs_before[instance.name] == outputs_after[instance.name]:
+                continue
             net = enable_net(instance)
             role = "on" if outputs_before[instance.name] == "z" else "off"
             crossings[role] = (instance.name, net, waves.crossing(net, after[net] == "1"))

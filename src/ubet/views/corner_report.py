@@ -16,12 +16,10 @@ def corner_row(name, summary, figures, paths, enables):
     items = [item for item in figures.items if item.corner == name]
     tristate = [cell for cell in need(summary, "written", where) if cell in need(summary, "tristate", where)]
     disable = need(need(summary, "disable", where), "kit_median", f"{where} disable")
-    bus = paths["bus"]
     return {"name": name, "run": need(summary, "run", where), "written": len(summary["written"]),
             "median": medians[0], "signoff": figures, "classes": signoff_figures.classes(items, tristate, enables),
             "disable": disable, "paths": paths,
-            "to_bus": path_report.worst(paths["view"], lambda row: row["end"] == bus),
-            "through": path_report.worst(paths["view"], lambda row: row["end"] != bus)}
+            "buses": [(bus["design"], *path_report.worst_ends(bus["view"], bus["bus"])) for bus in paths["buses"]]}
 
 
 def left_out_row(name, summary):
@@ -36,15 +34,16 @@ def render(rows):
              "ss and ff keep the disable convention chosen at tt. The kit median is signoff's, of our delay and slew "
              "tables against the kit's tables of the same corner (plain netlist); the disable kit median is our "
              "check's, of the written disable delays against the kit's; the timed paths are OpenSTA on the OpenSTA "
-             "view against ngspice, the worst to the bus and through the receiver.", ""]
+             "view against ngspice under the check's set-up, the worst of each bus to the bus and through the "
+             "receiver.", ""]
     kept = [row for row in rows if "left_out" not in row]
-    lines += table(("corner", "cells", "library run", "signoff", "kit median", "disable kit median", "worst path to bus",
-                    "worst path through receiver"),
+    lines += table(("corner", "cells", "library run", "signoff", "kit median", "disable kit median", "worst paths"),
                    [(row["name"], row["written"], row["run"], f"`{row['signoff'].name}` {row['signoff'].verdict}",
                      f"{number(row['median'].value_pct, 'median'):.2f}% (at most {row['median'].bound_pct:g}%)",
                      f"{number(row['disable']['overall_pct'], 'disable'):.1f}% (at most "
                      f"{number(row['disable']['bound_pct'], 'disable'):g}%)",
-                     f"{row['to_bus']['error_pct']:+.2f}%", f"{row['through']['error_pct']:+.2f}%") for row in kept])
+                     "; ".join(f"`{design}` {to_bus['error_pct']:+.2f}% to bus, {through['error_pct']:+.2f}% through "
+                               f"receiver" for design, to_bus, through in row["buses"])) for row in kept])
     lines += [""] + [f"Corner {row['name']} is left out of the release, and signoff/pending lists it: {row['left_out']} "
                      f"(the {row['run']})." for row in rows if "left_out" in row]
     lines += ["", "The timed paths of each corner come from `ubet check paths` at that corner: " +

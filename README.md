@@ -39,10 +39,14 @@ specify block under `timescale 1ns/1fs`), whose delays are our lookup in the wri
 its instance's input slew and external load, `COND` from `sdf_cond` on arcs with `when`, six delays on tri-state
 paths, in ns with six decimals. The project's example is the bus of `tests/cases/bus/` (`bus.v`, two tri-state
 drivers and the inverter that receives the bus, mapped by Yosys into `build/lib/tt/bus/bus_mapped.v`, in the
-environment of `bus.toml`); OpenSTA reads its SDF back and Icarus plays it. `lib/` holds a sample of the library
-(the full header and two cells) and the eleven Verilog models. `ubet check paths` times every path of the bus, to
-`bus_z` and on through the receiver, with OpenSTA on the OpenSTA view and with ngspice on the whole bus at transistor
-level; the worst error must be within 10% (see "For integrators" below). What is not built yet is listed in
+environment of `bus.toml`); OpenSTA reads its SDF back and Icarus plays it. A second bus, `tests/cases/mixed_bus/`,
+has three drivers of unequal strength: an `sg13g2_ebufn_4` and an `sg13g2_einvn_4` hand the bus over, and an
+`sg13g2_einvn_2` holds it while both are off, so in either direction of the handover a weaker driver is off. `lib/`
+holds a sample of the library (the full header and two cells) and the eleven Verilog models, each with an `ifnone`
+path wherever its paths are conditional. `ubet check paths` times every path of both buses, to the bus and on through
+the receiver, with OpenSTA on the OpenSTA view and with ngspice on the whole bus at transistor level, each bus mode
+with one driver on the net; the worst error must be within 10% on every path (see "For integrators" below).
+`ubet sta-modes` writes that OpenSTA set-up for a user's netlist. What is not built yet is listed in
 `signoff/pending`.
 
 ## Set-up
@@ -56,10 +60,11 @@ On a fresh machine, from the repository root:
 progress lines, and writes the device page, its PDF and one plot per method and corner under
 `build/device/`. It then builds the tt library: `build/lib/tt/ubet_tt.lib`, with the measured records,
 the time-step study and the timing report under `build/timing/tt/`, and the ss and ff libraries after it. Each stage
-prints its run count and time. `make` maps the bus and writes its SDF at each corner (`build/lib/<corner>/bus/`),
-runs our checks on what each corner wrote (`make check`: Z
+prints its run count and time. `make` maps both buses and writes their SDF and OpenSTA mode files at each corner
+(`build/lib/<corner>/<bus>/`), runs our checks on what each corner wrote (`make check`: Z
 capacitance, disable arcs and power on fresh runs, Yosys mapping, the Verilog models (their text, and each model played in
-Icarus), the OpenSTA view, the SDF read back by OpenSTA and its Icarus playback, and the timed paths of the bus) and
+Icarus), the OpenSTA view, the SDF of each bus read back by OpenSTA, the Icarus playback of the bus, and the timed
+paths of both buses) and
 signoff on every configuration (`make signoff`: `devices`, `tristate` at tt, and `corners` at ss and ff); it fails
 unless
 every check passes and each signoff run ends in `SIGNOFF PASS`, or `SIGNOFF OPEN` with every miss on
@@ -79,7 +84,7 @@ All named packages (numpy, scipy, matplotlib, liberty-parser, jinja2, pytest) ar
 | `$PDK_ROOT/ihp-sg13g2` | cells, models and the Process Specification |
 | `signoff` | the project's sign-off: `signoff run signoff/devices.toml` and `signoff run signoff/tristate.toml` |
 | Yosys | our mapping check of `tests/cases/bus/` with the written library |
-| OpenSTA 3.1.0 (`sta`) | our checks of the OpenSTA view (`report_dcalc` on one driver), of the SDF (read back, and OpenSTA's own delay calculation beside it) and of the timed paths (`report_checks` per path, `sta/paths.tcl`); Tcl under `sta/` |
+| OpenSTA 3.1.0 (`sta`) | our checks of the OpenSTA view (`report_dcalc` on one driver), of the SDF (read back, and OpenSTA's own delay calculation beside it) and of the timed paths (`report_checks` per path, `sta/paths.tcl`); Tcl under `sta/`, and the bus mode files that `ubet sta-modes` writes from `src/ubet/templates/sta_mode.tcl.j2` |
 | Icarus Verilog 13 (`iverilog -gspecify`, `vvp`) | our Verilog check compiles each model and plays it through every path and edge that its function can excite, on a bench it writes under `build/check/verilog/tt/`; the playback of the bus with our models and SDF (`tests/cases/bus/bus_tb.v`) |
 
 Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -95,25 +100,27 @@ Each tool reads its own file of the build (`build/lib/tt/`):
 | `ubet_tt.sta.lib` | OpenSTA | static timing, with the set-up below |
 | `verilog/<cell>.v` | Icarus 13 (`iverilog -gspecify`, `vvp`) | simulation with the specify delays at the stated point |
 | `<top>.sdf` from `ubet sdf` | Icarus, OpenSTA | simulation with each instance's own delays (`$sdf_annotate` of a copy without `COND`); `read_sdf` in OpenSTA |
+| `<bus>_<driver>.tcl` from `ubet sta-modes` | OpenSTA | the set-up of each bus mode, with one driver on the bus |
 
-For OpenSTA, read the OpenSTA view, the mapped netlist and the environment, and time each path of a bus mode:
+For OpenSTA, write the set-up of each bus mode of your mapped netlist and its environment (the TOML file described
+under "SDF of your own netlist" below) and source each file in `sta`:
 
-    read_liberty build/lib/tt/ubet_tt.sta.lib
-    read_verilog build/lib/tt/bus/bus_mapped.v
-    link_design bus
-    set_input_transition 0.0813 [get_ports a0]          ;# one per input, from bus.toml
-    set_load 0.0124 [get_nets bus_z]                    ;# the wire of each net, and the port loads
-    set_case_analysis 1 [get_ports enable]              ;# every input but the path's start, at its level
-    set_disable_timing -from S -to X [get_cells _2_]    ;# the side arcs of the path's own gates
-    report_checks -unconstrained -rise_from [get_ports a0] -through [get_pins drive_chosen/A] \
-      -rise_to [get_ports bus_z] -fields {slew input_pins} -digits 6
+    ubet sta-modes --corner tt --netlist mapped.v --top TOP --environment TOP.toml --to DIR
+    sta -exit DIR/bus_z_drive_chosen.tcl
 
-This is the set-up of `ubet check paths` (`sta/paths.tcl`). Case analysis on every other input holds the bus mode
-(`enable` and `turn` pick the driver that is on) and the side inputs of the path. OpenSTA 3.1.0 gives a pin the
-greatest slew over every arc into it, arcs from pins held constant included, so the side arcs of the path's own gates
-are disabled as well. Do not disable the driver that is off: OpenSTA then leaves the bus without a slew. OpenSTA 3.1.0 kept
-the delays calculated before an arc was disabled when no case changed with it; call `sta::delays_invalid` before each
-report when the set-up changes between reports. The timing report gives every path against ngspice and each set-up tried.
+One file is written per bus mode, named after the bus net and the driver that is on. Each file reads the OpenSTA
+view, the netlist and the environment, holds the mode's pins by case analysis, takes every other driver off the bus
+(`disconnect_pin`) and puts its Z capacitance with the driver off on the net as load, because that is the load it
+presents; OpenSTA 3.1.0 otherwise gives the bus the greatest slew of all its drivers, an off one included (design
+review T8). OpenSTA takes no rise or fall load on a net, so the procedure `ubet_path` in each file sets the bus load
+for each path's edge; it also holds every other input by case analysis and disables the side arcs of the path's own
+gates, since OpenSTA gives a pin the greatest slew over every arc into it. Each timed path of the mode is one call of
+`ubet_path`, which prints `report_checks` for it; call it for further paths. This is the set-up that `ubet check paths`
+gates on every bus, and a test runs OpenSTA on the files written for the project's bus and gets the check's own
+arrivals. The bus net must be an output port of the top, as OpenSTA times a path to a port. The paths are found by
+trying every level of every other input, which suits the netlist of a bus macro, not a whole chip. A bus whose drivers
+are all off or all on together has no mode and is refused. For the project's buses, `make` writes the files under
+`build/lib/<corner>/<bus>/modes/`. The timing report gives every path against ngspice and each set-up tried.
 
 ### SDF of your own netlist
 
@@ -140,7 +147,7 @@ the file with `COND`.
 | `config/` | cell selection, device corners, timing corners, grid, bench and time-step candidates; every key is checked by `src/ubet/config.py` before a command runs, and a missing, unknown or mistyped key fails in one line naming the file, the table and the key |
 | `sta/` | Tcl scripts for OpenSTA |
 | `signoff/` | signoff configuration and the pending list |
-| `tests/` | tests; `tests/cases/bus/` holds the bus, its environment and its Icarus testbench; `tests/faults/` holds deliberate test-bug patches |
+| `tests/` | tests; `tests/cases/bus/` holds the bus, its environment and its Icarus testbench, `tests/cases/mixed_bus/` the second bus and its environment; `tests/faults/` holds deliberate test-bug patches, and a test checks that each applies to the tree without fuzz |
 | `doc/` | design review, the device page and the timing report (both generated) |
 | `lib/` | the committed samples of the tt and ss Liberty (ff is left out of the release) and the tt Verilog models, generated by `ubet library` and copied by `make sample` |
 | `bench/` | the benchmark of the library build against the ngspice solve time |
@@ -153,8 +160,9 @@ rewrites the views from those results without new runs. Its last stage, the n-st
 and last slew of each written rising disable table with the rule's pull resistor, which must repeat the written
 entries, and with the resistor sized on the n stack, into `build/timing/<corner>/n_stack.json`, from which the
 reports take their figures; `ubet library --n-stack-only` (`make n-stack`) reruns that stage alone on the written
-library. `ubet sdf --corner tt` maps the bus and writes
-`build/lib/<corner>/bus/bus_mapped.v` and `bus.sdf`. `ubet check z-capacitance|disable|power --corner tt` run our
-own checks on fresh runs, and `ubet check mapping|verilog|sta-view|sdf|icarus --corner tt` judge the written views
+library. `ubet sdf --corner tt` maps each bus and writes
+`build/lib/<corner>/<bus>/<bus>_mapped.v` and `<bus>.sdf` for each of the two buses, and `ubet sta-modes --corner tt`
+writes their OpenSTA mode files under `build/lib/<corner>/<bus>/modes/`. `ubet check z-capacitance|disable|power
+--corner tt` run our own checks on fresh runs, and `ubet check mapping|verilog|sta-view|sdf|icarus --corner tt` judge the written views
 with Yosys, Icarus and OpenSTA. `ubet report --corner tt --signoff build/signoff/tristate/report.json` rewrites the timing
 report with signoff's figures. `.ci/run` is the CI job.
