@@ -4,7 +4,7 @@ Design review
 The plan of Ubet was reviewed twice before release 0.1. The first review simulated each finding
 (R1 to R11); the second read the plan and the SG13G2 Process Specification and simulated nothing
 (cases S1 to S3). A third review read the release 0.3 plan after release 0.2 had landed and ran each
-case on the written library (T1 to T6). Each row gives the failing case, its severity, the fix or the reason for none,
+case on the written library (T1 to T6); two corrections followed release 0.3 (T7 and T8). Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. A row for a later release names that release and stands on
 ``signoff/pending`` until it is built.
 
@@ -240,6 +240,48 @@ Third review: release 0.3
        ``test_a_negative_written_delay_fails``; ``tests/test_library.py::test_verilog_misses_must_be_listed``.
        SDF: ``tests/test_sdf_writer.py::test_a_negative_value_is_refused_and_listed``
 
+Corrections after release 0.3
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T7
+     - The plan let the paths through the receiver take a wider bound of up to 20% with a measured
+       reason. That eases the 10% gate for the very paths where OpenSTA is furthest off: on a probe
+       bus with an enabled ``sg13g2_ebufn_4`` and an off ``sg13g2_einvn_2``, OpenSTA 3.1.0 gave the
+       receiver the off driver's slew and the enable path through the receiver was 16.2% slow.
+     - high
+     - One 10% bound for every path, to the bus and through the receiver; each set-up tried is
+       measured on every path, and the design is never changed to make a path agree.
+     - ``ubet check paths`` in ``make check`` (``[paths] bound_pct`` on every path of every bus,
+       ``ubet.checks.paths.judge``); ``tests/test_paths.py::test_an_error_just_past_the_bound_fails_and_one_just_inside_passes``
+       at the bus and at the receiver
+   * - T8
+     - The check's set-up (every other input by case analysis, the side arcs of the path's gates
+       disabled) meets 10% on the project's bus, whose two drivers are both drive 2. Where an off
+       driver is weaker than the one that is on, OpenSTA gives the bus and the receiver the off
+       driver's slew. On ``tests/cases/mixed_bus/`` that set-up gave the receiver paths +21.14% at tt
+       and +23.55% at ss, with the receiver's slew 134.6% and 124.8% above the bus's (path check
+       runs of 2026-12-23 14:34 and 14:37 UTC).
+     - high
+     - A bus mode is timed with one driver on the net: every other driver is taken off the bus
+       (``disconnect_pin``) and its Z capacitance with the driver off, for the path's edge, is put on
+       the net as load. The design and its loads are unchanged. The check gates this set-up on both
+       buses: +5.59% through the receiver at tt and +5.83% at ss on ``mixed_bus``. ``ubet sta-modes``
+       writes the same set-up for a user's netlist, one Tcl file per bus mode.
+     - ``ubet check paths`` on ``tests/cases/bus/`` and ``tests/cases/mixed_bus/`` at every corner of
+       the release, with the set-up table of both in the timing report;
+       ``tests/test_sta_modes.py::test_opensta_on_the_written_tcl_of_the_project_bus_gives_the_checks_own_arrivals``,
+       ``test_a_net_with_two_off_drivers_gets_both_capacitances_by_edge``,
+       ``test_a_bus_whose_drivers_are_all_off_or_all_on_is_refused_in_one_line``
+
 Found while building
 --------------------
 
@@ -367,3 +409,31 @@ Found while building
      - The SDF writer merges disable transitions by the same rule.
      - ``tests/test_sdf_check.py::test_disable_transitions_merge_into_a_receivers_slew``, on
        ``tests/cases/sdf_receiver/`` with OpenSTA's second computation
+   * - B14
+     - The path finder kept one run per chain of arcs, at the first levels of the other inputs, so
+       an off driver's data input stayed at one level. That level changes the load that the off
+       driver puts on the bus and no arc of the path, while OpenSTA reads one Z capacitance per
+       edge, the larger over both levels. On ``tests/cases/mixed_bus/`` the ``sg13g2_einvn_2`` rising
+       the bus with the ``sg13g2_ebufn_4`` and ``sg13g2_einvn_4`` off at data 0 read +16.11% at tt and
+       +16.97% at ss (path check runs of 2026-12-23 13:34 and 14:30 UTC). To the bus's 50% crossing
+       the ``sg13g2_einvn_4`` at data 0 drew the charge of 4.97 fF, against 10.71 fF over the whole
+       swing, and the ``sg13g2_ebufn_4`` at data 0 that of 9.7 fF (an ngspice run of 2026-12-23 of the
+       three drivers at tt with a current probe on each off Z pin).
+     - high
+     - A timed path is held to the slowest ngspice run over both data levels of each driver that
+       stays off, besides the levels that sensitise other arcs; the timing report gives the largest
+       move of a reference over its runs. With it the same path reads +4.92% at tt and at ss, its
+       reference 155.64 ps against 140.65 ps at the other data levels at tt (path check runs of
+       2026-12-23 14:34 and 14:37 UTC).
+     - ``tests/test_paths.py::test_every_path_of_the_bus_is_found`` (each path at both data levels
+       of the driver that stays off), ``test_a_path_is_judged_on_its_worst_run_and_openstas_worst_query``;
+       ``ubet check paths``
+   * - B15
+     - On a bus of three drivers one edge of ``enable`` enables a driver while the third is off and
+       hands the bus over from the third in the next state of ``park``: the path check merged the
+       enable and the turn-enable run into one timed path and stopped, and the handover report took
+       the driver that stays off for the one going on.
+     - medium
+     - A timed path is also keyed by its kind, and a handover takes only the two drivers that move.
+     - ``tests/test_paths.py::test_an_enable_and_a_handover_on_one_edge_are_two_timed_paths``,
+       ``test_a_driver_that_stays_off_takes_no_part_in_a_handover``
