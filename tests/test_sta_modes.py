@@ -255,7 +255,8 @@ def test_files_of_modes_that_are_gone_are_taken_away(tmp_path):
                                                                       ["other.tcl"])
 
 
-def test_the_command_takes_the_four_options_together(capsys):
+@pytest.mark.parametrize("command", ["sta-modes", "sdf"])
+def test_the_command_takes_the_four_options_together(capsys, tmp_path, command):
     from ubet import cli
-    assert cli.main(["sta-modes", "--corner", "tt", "--netlist", str(THREE[0])]) == 1
+    assert cli.main([command, "--corner", "tt", "--build", str(tmp_path), "--netlist", str(THREE[0])]) == 1
     assert "--netlist, --top, --environment and --to go together" in capsys.readouterr().err

@@ -291,12 +291,12 @@ def user_netlist(arguments):
 
 def run_sdf(arguments):
     """The SDF of a user's mapped netlist, or of each of the project's buses after mapping it."""
+    own = user_netlist(arguments)
     if (verdict := left_out(arguments.build, arguments.corner)) is not None:
         return verdict
     kit = kit_module.Kit()
     corner, settings = timing_corner(arguments.corner)
     build = library.Build(kit, corner, settings, arguments.build, 1)
-    own = user_netlist(arguments)
     if own:
         return sdf_of(build, *own)
     status = 0
@@ -320,13 +320,13 @@ def sdf_of(build, netlist, top, environment, target):
 
 def run_sta_modes(arguments):
     """The OpenSTA set-up of each bus mode of a user's mapped netlist, or of each of the project's mapped buses."""
+    own = user_netlist(arguments)
     if (verdict := left_out(arguments.build, arguments.corner)) is not None:
         return verdict
     kit = kit_module.Kit()
     corner, settings = timing_corner(arguments.corner)
     build = library.Build(kit, corner, settings, arguments.build, 1)
     run = library_build.sdf_header(build)["run"]
-    own = user_netlist(arguments)
     jobs = [own] if own else [(library_build.bus_netlist_path(build, bus), bus.top, bus.environment,
                                library_build.bus_modes_folder(build, bus)) for bus in library_build.BUSES]
     for netlist, top, environment, target in jobs:
