@@ -24,8 +24,8 @@ foreach path $ubet_paths {
     disconnect_pin $net [get_pins $pin]
   }
   if {$load ne {}} {
-    lassign $load net capacitance wire
-    set_load $capacitance [get_nets $net]
+    lassign $load load_net capacitance wire
+    set_load $capacitance [get_nets $load_net]
   }
   # Every path is calculated afresh: OpenSTA 3.1.0 kept the delays calculated before an arc was disabled when no
   # case changed with it (the einvn after two disabled a21oi arcs stayed 10 ps late).
@@ -46,7 +46,7 @@ foreach path $ubet_paths {
     connect_pin $net [get_pins $pin]
   }
   if {$load ne {}} {
-    set_load $wire [get_nets $net]
+    set_load $wire [get_nets $load_net]
   }
 }
 puts "ubet: end of report"

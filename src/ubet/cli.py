@@ -598,7 +598,7 @@ def run_path_check(arguments):
     (folder / "paths.json").write_text(json.dumps(saved, indent=1, default=str) + "\n")
     print(f"ubet: wrote {folder / 'paths.json'}")
     if not saved["passed"]:
-        print(f"ubet: path check failed: " + "; ".join(f"{record['design']} misses" for record in records
+        print("ubet: path check failed: " + "; ".join(f"{record['design']} misses" for record in records
                                                        if not record["passed"]))
         return 1
     print(f"ubet: path check passed on {', '.join(record['design'] for record in records)} ({paths.CHECKED.name})")

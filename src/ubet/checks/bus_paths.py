@@ -149,10 +149,11 @@ def find(logic, arcs, bus):
         for levels in itertools.product(LEVELS, repeat=len(others)):
             state = tuple(zip(others, levels))
             for edge in EDGES:
-                for path in paths_of(logic, arcs, bus, start, edge, state):
+                moved = paths_of(logic, arcs, bus, start, edge, state)
+                data = off_data(logic, bus, start, edge, state) if moved else ()
+                for path in moved:
                     key = (path.kind, path.start, path.edge, path.driver.before, path.driver.after,
-                           tuple((s.instance, s.pin, s.when) for s in path.stages + path.receivers),
-                           off_data(logic, bus, start, edge, state))
+                           tuple((s.instance, s.pin, s.when) for s in path.stages + path.receivers), data)
                     found.setdefault(key, path)
     return list(found.values())
 
