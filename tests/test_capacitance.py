@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TIMING_TOML = ROOT / "config" / "timing.toml"
 SHIPPED = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 VDD = 1.2
+THRESHOLDS = {"rise": 0.5, "fall": 0.5}
 TAIL = capacitance.SETTLE_TAIL_NS * 1e-9
 
 # Plain capacitors behind the tri-state port order. The 1 Tohm resistor gives Z a DC path in the
@@ -35,6 +36,7 @@ CAPACITOR_CELL = TristateCell("capacitors", ("Z", "A", "TE_B", "VDD", "VSS"), "Z
                               inverting=False, enable_active_low=True, drive=2)
 HAND_PF = {"A": 0.005, "TE_B": 0.007, "Z": 0.011}
 HAND_TOLERANCE = 1e-6
+THRESHOLD_TOLERANCE = 1e-3
 
 # Largest differences from the AC integral in the pincap runs of 2026-12-22 on all six cells, A swept
 # with the driver on and TE_B at A = 0: A 0.0094%, TE_B 2.71% (_8 cells; 2.14% on the _2 cells), where
@@ -192,6 +194,86 @@ def test_garbled_waveform_fails(damage):
         capacitance.charge_capacitance(time, voltage, current, start, end, TAIL, "here")
 
 
+# charge to the delay threshold
+
+def two_slopes(start, end, below_f, above_f, stop=3e-9):
+    """A linear edge from 0.1 to 1.1 ns into a capacitance of below_f under VDD/2 and above_f over it."""
+    time = np.arange(0.0, stop + 1e-15, 2e-12)
+    voltage = start + (end - start) * np.clip((time - 0.1e-9) / 1e-9, 0.0, 1.0)
+    inside = (time > 0.1e-9) & (time < 1.1e-9)
+    slope = np.where(inside, (end - start) / 1e-9, 0.0)
+    return time, voltage, -np.where(voltage < 0.5 * VDD, below_f, above_f) * slope
+
+
+@pytest.mark.parametrize("start, end, first", [(0.0, VDD, 3e-15), (VDD, 0.0, 8e-15)], ids=["rise", "fall"])
+def test_charge_to_the_threshold_is_that_of_the_first_half_alone(start, end, first):
+    """Hand figure: 3 fF under VDD/2 and 8 fF over it; up to 50% an edge sees only the side it starts on, and the
+    full swing their mean, 5.5 fF."""
+    time, voltage, current = two_slopes(start, end, 3e-15, 8e-15)
+    half = capacitance.threshold_capacitance(time, voltage, current, start, end, 0.5, "here")
+    full = capacitance.charge_capacitance(time, voltage, current, start, end, TAIL, "here")
+    assert half == pytest.approx(first, rel=2e-3)
+    assert full == pytest.approx(5.5e-15, rel=2e-3)
+
+
+def test_charge_to_a_threshold_off_the_sample_grid_is_interpolated():
+    """A 10 fF capacitor to 30% of the swing: the crossing lies between samples; Q / (0.3 VDD) stays 10 fF."""
+    time, voltage, current = two_slopes(0.0, VDD, 10e-15, 10e-15)
+    value = capacitance.threshold_capacitance(time, voltage, current, 0.0, VDD, 0.3001, "here")
+    assert value == pytest.approx(10e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0, -0.1, 1.5, math.nan, "0.5", None, True])
+def test_threshold_outside_the_swing_or_garbled_fails(fraction):
+    time, voltage, current = two_slopes(0.0, VDD, 3e-15, 8e-15)
+    with pytest.raises(CapacitanceError, match="here"):
+        capacitance.threshold_capacitance(time, voltage, current, 0.0, VDD, fraction, "here")
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "time order", "zero swing", "swapped edge"])
+def test_garbled_waveform_fails_at_the_threshold(damage):
+    time, voltage, current = two_slopes(0.0, VDD, 3e-15, 8e-15)
+    start, end = 0.0, VDD
+    if damage == "nan":
+        voltage[200] = math.nan
+    elif damage == "short":
+        voltage = voltage[:-1]
+    elif damage == "time order":
+        time[50], time[51] = time[51], time[50]
+    elif damage == "zero swing":
+        end = 0.0
+    else:
+        start, end = VDD, 0.0
+    with pytest.raises(CapacitanceError, match="here"):
+        capacitance.threshold_capacitance(time, voltage, current, start, end, 0.5, "here")
+
+
+@pytest.mark.parametrize("fraction, rising, part", [(0.5, True, slice(0, 241)), (0.5, False, slice(240, 481)),
+                                                     (0.25, True, slice(0, 121)), (0.75, False, slice(360, 481))])
+def test_threshold_part_of_the_sweep(fraction, rising, part):
+    assert capacitance.threshold_part(481, fraction, rising, "here") == part
+
+
+@pytest.mark.parametrize("fraction", [0.3001, 0.5 + 1 / 480, 0.0, 1.0, "0.5"], ids=["off-level", "odd-level", "rail",
+                                                                               "other-rail", "text"])
+def test_threshold_off_an_even_sweep_level_fails(fraction):
+    with pytest.raises(CapacitanceError, match="here"):
+        capacitance.threshold_part(481, fraction, True, "here")
+
+
+def test_ac_integral_to_the_threshold_is_that_of_its_half():
+    """C(V) = 2 fF + 5 fF V / VDD on the sweep levels of the deck: 3.25 fF from 0 to VDD/2, 5.75 fF from VDD/2 to
+    VDD, against 4.5 fF over the whole swing."""
+    levels, _ = capacitance.sweep_levels(VDD)
+    currents = ac_currents(2e-15 + 5e-15 * levels / VDD)
+    rise = capacitance.threshold_part(len(levels), 0.5, True, "here")
+    fall = capacitance.threshold_part(len(levels), 0.5, False, "here")
+    below, _ = capacitance.ac_capacitance(levels[rise], currents[rise], capacitance.FREQUENCY, "here")
+    above, _ = capacitance.ac_capacitance(levels[fall], currents[fall], capacitance.FREQUENCY, "here")
+    assert below == pytest.approx(3.25e-15, rel=1e-12)
+    assert above == pytest.approx(5.75e-15, rel=1e-12)
+
+
 # AC integral
 
 def ac_currents(curve, frequency=capacitance.FREQUENCY):
@@ -316,8 +398,9 @@ def test_missing_pin_results_fail(results):
         capacitance.pin_record(results)
 
 
-def z_results(rise, fall, ac=(0.005, 0.005)):
-    levels = {str(level): {"rise_pf": rise[level], "fall_pf": fall[level], "ac_pf": ac[level]} for level in (0, 1)}
+def z_results(rise, fall, full=((0.004, 0.006), (0.007, 0.003))):
+    levels = {str(level): {"rise_pf": rise[level], "fall_pf": fall[level], "rise_full_swing_pf": full[0][level],
+                           "fall_full_swing_pf": full[1][level]} for level in (0, 1)}
     return {"cell": "case", "a_levels": levels}
 
 
@@ -329,11 +412,25 @@ def test_z_record_takes_the_larger_over_a_levels_and_their_mean(rise, fall):
         "capacitance_pf": pytest.approx(0.0055, rel=1e-12)}
 
 
+@pytest.mark.parametrize("full", [((0.004, 0.006), (0.007, 0.003)), ((0.006, 0.004), (0.003, 0.007))],
+                         ids=["rise-high-at-1", "rise-high-at-0"])
+def test_full_swing_figures_take_the_larger_over_a_levels(full):
+    assert capacitance.z_full_swing(z_results((0.0045, 0.0057), (0.0053, 0.0049), full)) == {
+        "rise": 0.006, "fall": 0.007}
+
+
+def test_full_swing_figure_missing_fails():
+    results = z_results((0.0045, 0.0057), (0.0053, 0.0049))
+    results["a_levels"]["1"].pop("fall_full_swing_pf")
+    with pytest.raises(CapacitanceError, match="no fall_full_swing_pf figure at data level 1"):
+        capacitance.z_full_swing(results)
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda r: r["a_levels"].pop("1"), r"data levels \['0'\]"),
     (lambda r: r["a_levels"].update({"2": r["a_levels"]["0"]}), "data levels"),
     (lambda r: r["a_levels"].update({1: r["a_levels"].pop("1")}), "data levels"),
-    (lambda r: r["a_levels"]["0"].pop("fall_pf"), "no fall figure at data level 0"),
+    (lambda r: r["a_levels"]["0"].pop("fall_pf"), "no fall_pf figure at data level 0"),
     (lambda r: r["a_levels"]["1"].update({"rise_pf": "x"}), "is not a number"),
     (lambda r: r["a_levels"]["1"].update({"rise_pf": math.inf}), "is not a finite number"),
     (lambda r: r["a_levels"]["1"].update({"fall_pf": -0.005}), "is not a positive capacitance"),
@@ -352,7 +449,7 @@ def test_incomplete_or_garbled_z_results_fail(change, message):
 def test_jobs_put_runs_and_inputs_under_the_build_folder(tmp_path, real_kit, corner):
     cells = ["sg13g2_ebufn_2", "sg13g2_einvn_4"]
     pins = capacitance.pin_jobs(real_kit, corner, cells, tmp_path)
-    zs = capacitance.z_jobs(real_kit, corner, cells, tmp_path)
+    zs = capacitance.z_jobs(real_kit, corner, cells, tmp_path, THRESHOLDS)
     assert list(pins) == list(zs) == cells
     for name in cells:
         assert pins[name].args[0] == tmp_path / "runs" / "tt" / name / "pincap"
@@ -363,14 +460,15 @@ def test_jobs_put_runs_and_inputs_under_the_build_folder(tmp_path, real_kit, cor
 
 
 def test_jobs_refuse_a_cell_that_is_not_a_kit_cell(tmp_path, real_kit, corner):
-    for jobs in (capacitance.pin_jobs, capacitance.z_jobs):
-        with pytest.raises(KitError, match="nokit is not a cell of"):
-            jobs(real_kit, corner, ["nokit"], tmp_path)
+    with pytest.raises(KitError, match="nokit is not a cell of"):
+        capacitance.pin_jobs(real_kit, corner, ["nokit"], tmp_path)
+    with pytest.raises(KitError, match="nokit is not a cell of"):
+        capacitance.z_jobs(real_kit, corner, ["nokit"], tmp_path, THRESHOLDS)
 
 
 def test_z_jobs_refuse_a_logic_cell(tmp_path, real_kit, corner):
     with pytest.raises(KitError, match="tri-state primitives"):
-        capacitance.z_jobs(real_kit, corner, ["sg13g2_inv_1"], tmp_path)
+        capacitance.z_jobs(real_kit, corner, ["sg13g2_inv_1"], tmp_path, THRESHOLDS)
 
 
 def test_pin_plan_of_a_three_input_cell_holds_every_state_of_the_other_two(real_kit):
@@ -404,7 +502,14 @@ def test_pin_record_of_three_pins_needs_four_states_each():
 
 def test_z_measurement_refuses_an_unknown_enable_level(tmp_path, real_kit, corner):
     with pytest.raises(CapacitanceError, match="enable level 2 is not 0 or 1"):
-        capacitance.measure_z(tmp_path / "run", ebufn_2(), corner, "h", "n", real_kit.spiceinit_path, enable_level=2)
+        capacitance.measure_z(tmp_path / "run", ebufn_2(), corner, "h", "n", real_kit.spiceinit_path, THRESHOLDS,
+                              enable_level=2)
+
+
+@pytest.mark.parametrize("thresholds", [{"rise": 0.5}, None, {"rise": 0.5, "fall": 0.5, "both": 0.5}])
+def test_z_measurement_refuses_thresholds_without_rise_and_fall(tmp_path, real_kit, corner, thresholds):
+    with pytest.raises(CapacitanceError, match="do not give rise and fall"):
+        capacitance.measure_z(tmp_path / "run", ebufn_2(), corner, "h", "n", real_kit.spiceinit_path, thresholds)
 
 
 # ngspice: plain capacitors, hand values
@@ -418,7 +523,8 @@ def capacitor_runs(tmp_path_factory, real_kit, corner):
     netlist.write_text(CAPACITORS)
     pins = capacitance.measure_pins(folder / "pincap", CAPACITOR_CELL, corner, header, netlist,
                                     real_kit.spiceinit_path, second=[("A", 0), ("TE_B", 1)])
-    z = capacitance.measure_z(folder / "zcap", CAPACITOR_CELL, corner, header, netlist, real_kit.spiceinit_path)
+    z = capacitance.measure_z(folder / "zcap", CAPACITOR_CELL, corner, header, netlist, real_kit.spiceinit_path,
+                              THRESHOLDS)
     return folder, pins, z
 
 
@@ -439,9 +545,14 @@ def test_capacitor_z_by_charge_and_by_ac_equals_the_hand_value(capacitor_runs):
     _, _, z = capacitor_runs
     assert z["enable_level"] == 1
     for level in ("0", "1"):
-        for key in ("rise_pf", "fall_pf", "ac_pf"):
+        for key in ("rise_full_swing_pf", "fall_full_swing_pf", "ac_rise_pf", "ac_fall_pf", "ac_full_swing_pf"):
             assert z["a_levels"][level][key] == pytest.approx(HAND_PF["Z"], rel=HAND_TOLERANCE), (level, key)
-    assert capacitance.z_record(z)["capacitance_pf"] == pytest.approx(HAND_PF["Z"], rel=HAND_TOLERANCE)
+
+        # The trapezoidal sum loses half the first step's charge after the ramp's corner, where the current
+        # jumps; over the full swing the corner at the end gives it back, up to the threshold nothing does.
+        for key in ("rise_pf", "fall_pf"):
+            assert z["a_levels"][level][key] == pytest.approx(HAND_PF["Z"], rel=THRESHOLD_TOLERANCE), (level, key)
+    assert capacitance.z_record(z)["capacitance_pf"] == pytest.approx(HAND_PF["Z"], rel=THRESHOLD_TOLERANCE)
 
 
 def test_capacitor_runs_echo_every_altered_source(capacitor_runs):
@@ -449,6 +560,8 @@ def test_capacitor_runs_echo_every_altered_source(capacitor_runs):
     stdout = (folder / "stdout.txt").read_text()
     assert len(re.findall(r"^tran_swing_a = ", stdout, re.M)) == 8
     assert len(re.findall(r"^ac_current = ", stdout, re.M)) == 2 * (capacitance.SWEEP_INTERVALS + 1)
+    assert len(re.findall(r"^ac_level = ", stdout, re.M)) == 2 * (capacitance.SWEEP_INTERVALS + 1)
+    assert len(re.findall(r"^ac_held_level_te_b = ", stdout, re.M)) == 1
     assert (folder / "stderr.txt").read_text().strip() == ""
 
 

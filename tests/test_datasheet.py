@@ -341,8 +341,9 @@ def test_statistics_in_both_orders(values):
 @pytest.mark.parametrize("order", [1, -1], ids=["one order", "other order"])
 def test_each_check_takes_its_worst_row_in_either_order(order):
     z = datasheet.z_check({"z_check": {"bound_ff": 1.5, "passed": True, "rows": [
-        {"cell": "case_ebufn_2", "a_level": "0", "edge": "rise", "difference_ff": 0.2},
-        {"cell": "case_einvn_2", "a_level": "1", "edge": "fall", "difference_ff": -0.7}][::order]}})
+        {"cell": "case_ebufn_2", "a_level": "0", "edge": "rise", "difference_ff": 0.2, "written": True},
+        {"cell": "case_einvn_2", "a_level": "1", "edge": "fall", "difference_ff": -0.7, "written": True},
+        {"cell": "case_einvn_2", "a_level": "0", "edge": "fall", "difference_ff": -2.9, "written": False}][::order]}})
     assert (z.worst, z.at) == ("-0.700 fF", "case_einvn_2 A=1 fall")
 
     worst = {"edge": "rise", "figure": "delay", "slew_ns": 0.05, "load_pf": 0.007}

@@ -136,13 +136,14 @@ def test_write_views_writes_the_cells_of_the_summary(tmp_path):
 
 # only what passed is written (second review, case 2)
 
-def z_row(cell, passed):
+def z_row(cell, passed, written=True):
     return {"cell": cell, "a_level": "1", "edge": "fall", "transient_ff": 5.2 if passed else 9.4, "ac_ff": 5.0,
-            "difference_ff": 0.2 if passed else 4.4, "bound_ff": 1.5, "passed": passed}
+            "difference_ff": 0.2 if passed else 4.4, "bound_ff": 1.5, "written": written, "passed": passed}
 
 
 def test_cell_with_a_planted_z_miss_is_left_out_of_the_library_and_must_be_listed(tmp_path):
-    left_out = library_build.left_out_of({}, [z_row("case_einvn_2", True), z_row("case_ebufn_2", False)], [])
+    rows = [z_row("case_einvn_2", True), z_row("case_ebufn_2", False), z_row("case_einvn_2", False, written=False)]
+    left_out = library_build.left_out_of({}, rows, [])
     assert left_out == {"case_ebufn_2": ["Z capacitance A=1 fall: 9.400 fF against 5.000 fF by AC, +4.400 fF "
                                          "(bound 1.5 fF)"]}
     written = [name for name in ("case_ebufn_2", "case_einvn_2") if name not in left_out]

@@ -63,9 +63,13 @@ def results():
     worst = {"setting": "cheap", "cell": CELL, "group": "combinational", "edge": "rise", "corner_point": "fastest",
              "figure": "transition", "reference_ps": 100.0, "value_ps": 100.4}
     z_rows = [{"cell": CELL, "a_level": level, "edge": edge, "transient_ff": t, "ac_ff": ac,
-               "difference_ff": t - ac, "bound_ff": 1.5, "passed": True}
-              for level, edge, t, ac in (("0", "rise", 4.5, 4.7), ("0", "fall", 4.9, 4.7),
-                                         ("1", "rise", 5.7, 5.6), ("1", "fall", 5.3, 5.6))]
+               "difference_ff": t - ac, "bound_ff": 1.5, "written": written, "passed": abs(t - ac) <= 1.5}
+              for level, edge, t, ac, written in (("0", "rise", 5.5, 5.7, True), ("0", "fall", 3.2, 5.1, False),
+                                                  ("1", "rise", 3.9, 4.6, False), ("1", "fall", 6.3, 6.6, True))]
+    z = {CELL: {"a_levels": {"0": {"rise_full_swing_pf": 0.0045, "fall_full_swing_pf": 0.0049,
+                                   "ac_full_swing_pf": 0.0047},
+                             "1": {"rise_full_swing_pf": 0.0057, "fall_full_swing_pf": 0.0053,
+                                   "ac_full_swing_pf": 0.0056}}}}
     edges = [{"pin": pin, "edge": edge, "state": f"{other}=0", "capacitance_pf": value}
              for pin, other, edge, value in (("A", "TE_B", "rise", 0.0033), ("A", "TE_B", "fall", 0.0034),
                                              ("TE_B", "A", "rise", 0.0061), ("TE_B", "A", "fall", 0.0063))]
@@ -83,7 +87,7 @@ def results():
                   "candidates": [{"name": "cheap", "options": "method=trap", "max_step_ps": 50.0, "passed": True,
                                   "iterations": 100, "seconds": 1.0, "worst": worst}]},
         "capacitance": {"pins": {CELL: {"edges": edges, "second": second}},
-                        "z_check": {"bound_ff": 1.5, "passed": True, "rows": z_rows}},
+                        "z": z, "z_check": {"bound_ff": 1.5, "passed": True, "rows": z_rows}},
         "disable_direct": {CELL: direct_points()},
         "n_stack": json.loads(N_STACK_CASE.read_text()),
     }
@@ -118,10 +122,18 @@ def test_step_study_error_is_computed_by_hand(folder, header):
 
 
 def test_z_bound_paragraph_uses_the_largest_difference_and_the_smallest_ac(folder, header):
-    # differences 0.2, 0.2, 0.1, 0.3 fF; smallest AC 4.7 fF, half of it 2.35 fF
+    # written rows: differences -0.2 and -0.3 fF, AC 5.7 and 6.6 fF; the rows not written differ by -1.9 and -0.7 fF
     text = timing_report.render(timing_report.load(folder), header)
-    assert "The largest difference in this run is 0.300 fF, 1.200 fF under the bound" in text
-    assert "the smallest AC figure is 4.700 fF, so the bound is under half of it (2.350 fF)" in text
+    assert "The largest difference there in this run is 0.300 fF, 1.200 fF under the bound" in text
+    assert "the smallest written AC figure is 5.700 fF, so the bound is under half of it (2.850 fF)" in text
+    assert "their largest difference in this run is 1.900 fF" in text
+
+
+def test_z_table_gives_both_figures_of_every_cell_level_and_edge(folder, header):
+    text = timing_report.render(timing_report.load(folder), header)
+    assert "| nokit_ebufn_2 | 0 | rise | 5.500 | 5.700 | -0.200 | 4.500 | 4.700 | pass |" in text
+    assert "| nokit_ebufn_2 | 0 | fall | 3.200 | 5.100 | -1.900 | 4.900 | 4.700 | not written |" in text
+    assert "| nokit_ebufn_2 | 1 | fall | 6.300 | 6.600 | -0.300 | 5.300 | 5.600 | pass |" in text
 
 
 def test_pin_second_simulation_percentages_by_hand(folder, header):

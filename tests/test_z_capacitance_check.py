@@ -21,31 +21,44 @@ TEMPLATE = ROOT / "src" / "ubet" / "templates" / "zcap.sp.j2"
 FAULT = ROOT / "tests" / "faults" / "z_capacitance_driver_on.patch"
 BOUND = 1.5
 CELL = "sg13g2_ebufn_2"
+THRESHOLDS = {"rise": 0.5, "fall": 0.5}
 with open(TIMING_TOML, "rb") as handle:
     BOUND_FF = tomllib.load(handle)["checks"]["z_capacitance_bound_ff"]
 
 
-def result(rise=(5.0, 5.0), fall=(5.0, 5.0), ac=(5.0, 5.0), cell="case_a"):
-    """Figures given in fF, stored in pF as the measurement stores them."""
+def result(rise=(5.0, 5.0), fall=(5.0, 5.0), ac=(5.0, 5.0), ac_fall=None, cell="case_a"):
+    """Figures given in fF, stored in pF as the measurement stores them; ac holds both edges unless ac_fall is
+    given."""
+    ac_fall = ac if ac_fall is None else ac_fall
     return {"cell": cell, "a_levels": {str(level): {"rise_pf": 1e-3 * rise[level], "fall_pf": 1e-3 * fall[level],
-                                                    "ac_pf": 1e-3 * ac[level]} for level in (0, 1)}}
+                                                    "ac_rise_pf": 1e-3 * ac[level], "ac_fall_pf": 1e-3 * ac_fall[level]}
+                                       for level in (0, 1)}}
 
 
 def failing(rows):
     return [(row.cell, row.a_level, row.edge) for row in rows if not row.passed]
 
 
+def written(rows):
+    return [(row.cell, row.a_level, row.edge) for row in rows if row.written]
+
+
 # rows
 
 def test_rows_are_in_ff_in_cell_level_and_edge_order():
     rows, passed = z_capacitance.check({"case_b": result(cell="case_b"),
-                                        "case_a": result(rise=(5.2, 4.6), fall=(4.9, 5.3), ac=(5.0, 4.8))}, BOUND)
+                                        "case_a": result(rise=(5.2, 4.6), fall=(4.9, 5.3), ac=(5.0, 4.8),
+                                                         ac_fall=(5.1, 4.7))}, BOUND)
     assert passed
     assert [(row.cell, row.a_level, row.edge) for row in rows] == [
         (cell, level, edge) for cell in ("case_a", "case_b") for level in ("0", "1") for edge in ("rise", "fall")]
-    assert rows[0] == Row("case_a", "0", "rise", pytest.approx(5.2), pytest.approx(5.0), pytest.approx(0.2), 1.5, True)
-    assert rows[3] == Row("case_a", "1", "fall", pytest.approx(5.3), pytest.approx(4.8), pytest.approx(0.5), 1.5, True)
-    assert rows[2].difference_ff == pytest.approx(-0.2)
+    assert rows[0] == Row("case_a", "0", "rise", pytest.approx(5.2), pytest.approx(5.0), pytest.approx(0.2), 1.5,
+                          True, True)
+    assert rows[3] == Row("case_a", "1", "fall", pytest.approx(5.3), pytest.approx(4.7), pytest.approx(0.6), 1.5,
+                          True, True)
+    assert rows[1].difference_ff == pytest.approx(-0.2) and not rows[1].written
+    assert written(rows) == [("case_a", "0", "rise"), ("case_a", "1", "fall"), ("case_b", "0", "rise"),
+                             ("case_b", "0", "fall"), ("case_b", "1", "rise"), ("case_b", "1", "fall")]
 
 
 @pytest.mark.parametrize("level", [0, 1])
@@ -53,11 +66,17 @@ def test_rows_are_in_ff_in_cell_level_and_edge_order():
 @pytest.mark.parametrize("sign", [1.0, -1.0], ids=["above", "below"])
 @pytest.mark.parametrize("factor, passes", [(0.999, True), (1.001, False)], ids=["inside", "past"])
 def test_bound_on_each_edge_and_level(level, edge, sign, factor, passes):
-    figures = {"rise": [5.0, 5.0], "fall": [5.0, 5.0]}
-    figures[edge][level] = 5.0 + sign * factor * BOUND
-    rows, passed = z_capacitance.check({"case_a": result(rise=figures["rise"], fall=figures["fall"])}, BOUND)
+    # the other level of that edge is smaller, so the moved row is the written one
+    transient = {"rise": [5.0, 5.0], "fall": [5.0, 5.0]}
+    transient[edge][1 - level] = 3.0
+    ac = {"rise": [5.0, 5.0], "fall": [5.0, 5.0]}
+    ac[edge][level] = 5.0 - sign * factor * BOUND
+    rows, passed = z_capacitance.check({"case_a": result(rise=transient["rise"], fall=transient["fall"],
+                                                         ac=ac["rise"], ac_fall=ac["fall"])}, BOUND)
     assert passed is passes
-    assert failing(rows) == ([] if passes else [("case_a", str(level), edge)])
+    assert ("case_a", str(level), edge) in written(rows)
+    assert ("case_a", str(1 - level), edge) not in written(rows)
+    assert [key for key in failing(rows) if key in written(rows)] == ([] if passes else [("case_a", str(level), edge)])
 
 
 @pytest.mark.parametrize("order", ["a fails", "b fails"])
@@ -85,31 +104,48 @@ def test_unequal_levels_in_both_orders_fail_only_the_missed_level(missed):
     assert failing(rows) == [("case_a", missed, "rise")]
 
 
+@pytest.mark.parametrize("order", ["larger at 0", "larger at 1"])
+def test_only_the_level_of_the_larger_figure_is_gated(order):
+    """The smaller level lies 3 fF under its AC figure, as a lagging internal node leaves it, and is not written."""
+    rise, ac = ((7.0, 3.0), (6.5, 6.0)) if order == "larger at 0" else ((3.0, 7.0), (6.0, 6.5))
+    rows, passed = z_capacitance.check({"case_a": result(rise=rise, ac=ac, fall=(6.0, 6.0), ac_fall=(6.0, 6.0))},
+                                       BOUND)
+    larger, smaller = ("0", "1") if order == "larger at 0" else ("1", "0")
+    assert passed
+    assert ("case_a", larger, "rise") in written(rows) and ("case_a", smaller, "rise") not in written(rows)
+    assert failing(rows) == [("case_a", smaller, "rise")]
+
+
+def test_equal_figures_at_both_levels_are_both_gated():
+    rows, passed = z_capacitance.check({"case_a": result(rise=(7.0, 7.0), ac=(7.0, 5.0), ac_fall=(5.0, 5.0))}, BOUND)
+    assert not passed
+    assert ("case_a", "1", "rise") in written(rows)
+    assert failing(rows) == [("case_a", "1", "rise")]
+
+
 def test_driver_left_on_fails_although_the_mean_of_rise_and_fall_equals_the_ac_figure():
     rows, passed = z_capacitance.check({"case_a": result(rise=(6.6, 5.0), fall=(3.4, 5.0))}, BOUND)
     assert not passed
-    assert failing(rows) == [("case_a", "0", "rise"), ("case_a", "0", "fall")]
+    assert [key for key in failing(rows) if key in written(rows)] == [("case_a", "0", "rise")]
 
 
 @pytest.mark.parametrize("factor, passes", [(1.001, True), (0.999, False)], ids=["above", "under"])
 def test_ac_figure_must_exceed_twice_the_bound(factor, passes):
     value = 2.0 * BOUND * factor
-    rows, passed = z_capacitance.check({"case_a": result(rise=(value, 5.0), fall=(value, 5.0), ac=(value, 5.0))},
-                                       BOUND)
+    rows, passed = z_capacitance.check({"case_a": result(rise=(value, 0.5 * value), fall=(value, 0.5 * value),
+                                                         ac=(value, 5.0))}, BOUND)
     assert passed is passes
-    assert failing(rows) == ([] if passes else [("case_a", "0", "rise"), ("case_a", "0", "fall")])
+    assert [key for key in failing(rows) if key in written(rows)] == (
+        [] if passes else [("case_a", "0", "rise"), ("case_a", "0", "fall")])
 
 
-@pytest.mark.parametrize("figures, missed", [
-    ({"rise": (-0.1, 5.0)}, [("case_a", "0", "rise")]),
-    ({"fall": (5.0, -0.1)}, [("case_a", "1", "fall")]),
-    ({"rise": (0.0, 5.0)}, [("case_a", "0", "rise")]),
-    ({"ac": (5.0, -5.0), "rise": (5.0, -5.0), "fall": (5.0, -5.0)}, [("case_a", "1", "rise"), ("case_a", "1", "fall")]),
-], ids=["negative-rise", "negative-fall", "zero-rise", "negative-ac"])
-def test_negative_figures_fail(figures, missed):
+@pytest.mark.parametrize("figures", [
+    {"rise": (-0.1, 5.0)}, {"fall": (5.0, -0.1)}, {"rise": (0.0, 5.0)},
+    {"ac": (5.0, -5.0), "rise": (5.0, -5.0), "fall": (5.0, -5.0)}, {"ac": (5.0, -5.0)},
+], ids=["negative-rise", "negative-fall", "zero-rise", "negative-ac", "negative-ac-not-written"])
+def test_negative_figures_fail_on_any_row(figures):
     rows, passed = z_capacitance.check({"case_a": result(**figures)}, BOUND)
     assert not passed
-    assert failing(rows) == missed
 
 
 # missing and garbled input
@@ -120,18 +156,19 @@ def test_negative_figures_fail(figures, missed):
     (lambda r: r["a_levels"].update({"2": r["a_levels"]["0"]}), r"case_a: unknown A levels \['2'\]"),
     (lambda r: r["a_levels"]["0"].pop("fall_pf"), "case_a A=0: no fall figure"),
     (lambda r: r["a_levels"]["1"].pop("rise_pf"), "case_a A=1: no rise figure"),
-    (lambda r: r["a_levels"]["1"].pop("ac_pf"), "case_a A=1: no ac figure"),
+    (lambda r: r["a_levels"]["1"].pop("ac_rise_pf"), "case_a A=1: no ac_rise figure"),
+    (lambda r: r["a_levels"]["0"].pop("ac_fall_pf"), "case_a A=0: no ac_fall figure"),
     (lambda r: r["a_levels"]["0"].update({"rise_pf": "5 fF"}), "case_a A=0 rise: '5 fF' is not a number"),
     (lambda r: r["a_levels"]["0"].update({"fall_pf": None}), "case_a A=0 fall: None is not a number"),
-    (lambda r: r["a_levels"]["1"].update({"ac_pf": math.nan}), "case_a A=1 ac: nan is not a finite number"),
+    (lambda r: r["a_levels"]["1"].update({"ac_fall_pf": math.nan}), "case_a A=1 ac_fall: nan is not a finite number"),
     (lambda r: r["a_levels"]["1"].update({"rise_pf": math.inf}), "case_a A=1 rise: inf is not a finite number"),
     (lambda r: r["a_levels"]["1"].update({"rise_pf": True}), "case_a A=1 rise: True is not a number"),
     (lambda r: r["a_levels"].update({"1": [5.0, 5.0, 5.0]}), "case_a A=1: .* is not a dict of figures"),
     (lambda r: r["a_levels"].clear(), "case_a: no figures at A level 0, 1"),
     (lambda r: r.pop("a_levels"), "case_a: no A levels"),
     (lambda r: r.update({"cell": "nokit"}), "case_a: the result is of 'nokit'"),
-], ids=["no-level-1", "number-key", "extra-level", "no-fall", "no-rise", "no-ac", "text", "none", "nan", "inf",
-        "bool", "list", "no-levels", "absent", "other-cell"])
+], ids=["no-level-1", "number-key", "extra-level", "no-fall", "no-rise", "no-ac-rise", "no-ac-fall", "text", "none",
+        "nan", "inf", "bool", "list", "no-levels", "absent", "other-cell"])
 def test_missing_or_garbled_result_fails(change, message):
     bad = result()
     change(bad)
@@ -166,7 +203,7 @@ def cell_inputs(tmp_path_factory):
 def measure(cell_inputs, name, enable_level=None):
     build, real_kit, corner, cell, header, netlist = cell_inputs
     return capacitance.measure_z(build / name, cell, corner, header, netlist, real_kit.spiceinit_path,
-                                 enable_level=enable_level)
+                                 THRESHOLDS, enable_level=enable_level)
 
 
 def report(rows):
@@ -178,8 +215,8 @@ def test_driver_off_passes_with_the_stated_bound(cell_inputs):
     results = measure(cell_inputs, "off")
     rows, passed = z_capacitance.check({CELL: results}, BOUND_FF)
     assert passed, report(rows)
-    assert len(rows) == 4
-    smallest = min(min(row.transient_ff, row.ac_ff) for row in rows)
+    assert len(rows) == 4 and len([row for row in rows if row.written]) == 2
+    smallest = min(min(row.transient_ff, row.ac_ff) for row in rows if row.written)
     assert BOUND_FF < 0.5 * smallest, report(rows)
 
 
@@ -208,4 +245,4 @@ def test_driver_on_patch_applies_and_fails_the_check(cell_inputs, tmp_path, monk
     assert "\nvenable te_b 0 dc 0\n" in (cell_inputs[0] / "patched" / "deck.sp").read_text()
     rows, passed = z_capacitance.check({CELL: results}, BOUND_FF)
     assert not passed
-    assert all(not row.passed for row in rows), report(rows)
+    assert all(not row.passed for row in rows if row.written), report(rows)

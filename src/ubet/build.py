@@ -128,9 +128,9 @@ def z_check(build, z):
     bound = build.config["checks"]["z_capacitance_bound_ff"]
     rows, passed = z_capacitance.check(z, bound)
 
-    # the bound must stay under half the smallest Z capacitance, taken by AC so that a driver left on
+    # the bound must stay under half the smallest written Z capacitance, taken by AC so that a driver left on
     # cannot lower it
-    smallest = min(row.ac_ff for row in rows)
+    smallest = min(row.ac_ff for row in rows if row.written)
     bound_holds = bound < 0.5 * smallest
     return {"bound_ff": bound, "smallest_ac_ff": smallest, "bound_holds": bound_holds,
             "passed": passed and bound_holds, "rows": [row._asdict() for row in rows]}
@@ -254,7 +254,7 @@ def left_out_of(listed, z_rows, results):
     for name, reason in listed.items():
         left_out.setdefault(name, []).append(f"listed in signoff/pending: {reason}")
     for row in z_rows:
-        if not row["passed"]:
+        if row["written"] and not row["passed"]:
             left_out.setdefault(row["cell"], []).append(
                 f"Z capacitance A={row['a_level']} {row['edge']}: {row['transient_ff']:.3f} fF against "
                 f"{row['ac_ff']:.3f} fF by AC, {row['difference_ff']:+.3f} fF (bound {row['bound_ff']} fF)")

@@ -439,12 +439,15 @@ def run_check(arguments):
     names = [name for name in summary["cells"] if name in summary["tristate"]]
     if arguments.kind == "disable":
         return run_disable_check(arguments, kit, corner, build)
-    z = ngspice.run_all(capacitance.z_jobs(kit, corner, names, build.folder), arguments.workers, "Z capacitance")
+    z = ngspice.run_all(capacitance.z_jobs(kit, corner, names, build.folder, library.z_thresholds(build)),
+                        arguments.workers, "Z capacitance")
     check = library_build.z_check(build, z)
+    print("Z capacitance from the rail to the delay threshold; only the A level written for an edge is gated")
     print(f"{'cell':16} {'A':>2} {'edge':5} {'transient fF':>13} {'AC fF':>8} {'difference':>11}  result")
     for row in check["rows"]:
+        result = ("pass" if row["passed"] else "MISS") if row["written"] else "not written"
         print(f"{row['cell']:16} {row['a_level']:>2} {row['edge']:5} {row['transient_ff']:13.3f} "
-              f"{row['ac_ff']:8.3f} {row['difference_ff']:+11.3f}  {'pass' if row['passed'] else 'MISS'}")
+              f"{row['ac_ff']:8.3f} {row['difference_ff']:+11.3f}  {result}")
     if not check["bound_holds"]:
         print(f"ubet: Z capacitance check failed: the {check['bound_ff']} fF bound is not under half the "
               f"smallest AC figure, {check['smallest_ac_ff']:.3f} fF")

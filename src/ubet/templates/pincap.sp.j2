@@ -48,21 +48,22 @@ alter eswing_{{ pin }} gain = 0
 alter vlevel_{{ pin }} acmag = {{ 1 if pin == sweep.driven else 0 }}
 {% if pin != sweep.driven -%}
 alter vlevel_{{ pin }} dc = {{ sweep.levels[pin] }}
+let ac_held_level_{{ pin }} = @vlevel_{{ pin }}[dc]
+print ac_held_level_{{ pin }}
 {% endif -%}
+let ac_swing_{{ pin }} = @eswing_{{ pin }}[gain]
+print ac_swing_{{ pin }}
+let ac_magnitude_{{ pin }} = @vlevel_{{ pin }}[acmag]
+print ac_magnitude_{{ pin }}
 {% endfor -%}
+* only the driven level moves in the loop: each echo there costs about as much as the AC analysis
 let k = 0
 while k < {{ sweep_count }}
   let level = sweep_levels[k]
   alter vlevel_{{ sweep.driven }} dc = level
   ac lin 1 {{ frequency }} {{ frequency }}
-{%- for pin in pins %}
-  let ac_level_{{ pin }} = @vlevel_{{ pin }}[dc]
-  print ac_level_{{ pin }}
-  let ac_swing_{{ pin }} = @eswing_{{ pin }}[gain]
-  print ac_swing_{{ pin }}
-  let ac_magnitude_{{ pin }} = @vlevel_{{ pin }}[acmag]
-  print ac_magnitude_{{ pin }}
-{%- endfor %}
+  let ac_level = @vlevel_{{ sweep.driven }}[dc]
+  print ac_level
   let ac_current = imag(i(vlevel_{{ sweep.driven }}))
   print ac_current
   let k = k + 1

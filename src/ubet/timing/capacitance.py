@@ -190,12 +190,9 @@ def cumulative_charge(time, current):
     return -np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
 
 
-def charge_capacitance(time, voltage, current, start, end, tail, where):
-    """Q / (end - start), Q integrated over the whole window by the trapezoidal rule.
-
-    The window must be settled: the charge of its last tail (s) must equal that of the tail before
-    within SETTLE_FRACTION of Q, so a steady leakage or driver current passes and a moving one fails.
-    """
+def samples(time, voltage, current, start, end, where):
+    """The waveform as float arrays, refused when short, unequal, not finite, not increasing in time, or off the
+    planned start and end levels."""
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
     current = np.asarray(current, dtype=float)
@@ -211,6 +208,16 @@ def charge_capacitance(time, voltage, current, start, end, tail, where):
     for label, value, wanted in (("starts", float(voltage[0]), start), ("ends", float(voltage[-1]), end)):
         if abs(value - wanted) > LEVEL_TOLERANCE_V:
             raise CapacitanceError(f"{where}: the driven pin {label} at {value!r} V, the plan has {wanted!r} V")
+    return time, voltage, current
+
+
+def charge_capacitance(time, voltage, current, start, end, tail, where):
+    """Q / (end - start), Q integrated over the whole window by the trapezoidal rule.
+
+    The window must be settled: the charge of its last tail (s) must equal that of the tail before
+    within SETTLE_FRACTION of Q, so a steady leakage or driver current passes and a moving one fails.
+    """
+    time, voltage, current = samples(time, voltage, current, start, end, where)
     if time[-1] - time[0] < 2.0 * tail:
         raise CapacitanceError(f"{where}: the window of {time[-1] - time[0]!r} s is shorter than two tails")
 
@@ -222,6 +229,27 @@ def charge_capacitance(time, voltage, current, start, end, tail, where):
         raise CapacitanceError(f"{where}: not settled: {last!r} C in the last {tail!r} s after {previous!r} C "
                                f"in the one before, of {total!r} C in all")
     return total / (end - start)
+
+
+def threshold_capacitance(time, voltage, current, start, end, fraction, where):
+    """Q / (threshold - start): Q from the start of the window to the first crossing of the threshold, the level
+    fraction of the way from start to end, where a delay is read."""
+    fraction = figure(fraction, f"{where}: threshold")
+    if not 0.0 < fraction < 1.0:
+        raise CapacitanceError(f"{where}: threshold {fraction!r} of the swing is not between 0 and 1")
+    time, voltage, current = samples(time, voltage, current, start, end, where)
+    level = start + fraction * (end - start)
+
+    # the first sample at or past the threshold, towards the end level
+    past = np.nonzero((voltage - level) * np.sign(end - start) >= 0.0)[0]
+    index = int(past[0])
+    if index == 0:
+        raise CapacitanceError(f"{where}: the driven pin starts past the threshold {level!r} V")
+    share = (level - voltage[index - 1]) / (voltage[index] - voltage[index - 1])
+    crossing = float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+    charge = cumulative_charge(time, current)
+    return float(np.interp(crossing, time, charge)) / (level - start)
 
 
 def ac_capacitance(levels, currents, frequency, where):
@@ -250,6 +278,20 @@ def ac_capacitance(levels, currents, frequency, where):
     return fine, coarse
 
 
+def threshold_part(count, fraction, rising, where):
+    """The slice of the sweep levels from the starting rail of an edge to its threshold, fraction of VDD.
+
+    The threshold must fall on an even level, so that the every-other-level integral ends there too.
+    """
+    fraction = figure(fraction, f"{where}: threshold")
+    intervals = count - 1
+    index = round(fraction * intervals)
+    if not 0.0 < fraction < 1.0 or abs(index - fraction * intervals) > 1e-9 or index % 2:
+        raise CapacitanceError(f"{where}: threshold {fraction!r} of the swing is not an even level of "
+                               f"{intervals} intervals")
+    return slice(0, index + 1) if rising else slice(index, count)
+
+
 # --- runs -------------------------------------------------------------------------------------
 
 def deck(template, title, cell, header, netlist, vdd, pins, edges, sweeps, ramp_ns, **extra):
@@ -270,8 +312,12 @@ def seconds(nanoseconds):
     return f"{nanoseconds * 1e-9:.12g}"
 
 
-def simulate(folder, text, spiceinit, pins, edges, sweeps, vdd):
-    """Run one deck; the charge capacitance of every edge and the AC integrals of every sweep, in F."""
+def simulate(folder, text, spiceinit, pins, edges, sweeps, vdd, thresholds=None):
+    """Run one deck; the charge capacitance of every edge and the AC currents of every sweep.
+
+    Returns charges (F) by edge name, and currents (A) by sweep name, one per sweep level. With thresholds
+    (fractions of the swing by edge name), charges also holds (name, "threshold") figures up to that threshold.
+    """
     folder = ngspice.prepare(folder, spiceinit, {"deck.sp": text})
     stdout = ngspice.execute(folder)
     where = str(folder / "deck.sp")
@@ -280,12 +326,13 @@ def simulate(folder, text, spiceinit, pins, edges, sweeps, vdd):
         ngspice.compare_echo(stdout, f"tran_level_{pin}", [point.levels[pin] for point in edges], where)
         ngspice.compare_echo(stdout, f"tran_swing_{pin}", [point.swings[pin] for point in edges], where)
     levels, _ = sweep_levels(vdd)
+    ngspice.compare_echo(stdout, "ac_level", [level for _ in sweeps for level in levels], where)
     for pin in pins:
-        planned = [level if pin == sweep.driven else sweep.levels[pin] for sweep in sweeps for level in levels]
-        ngspice.compare_echo(stdout, f"ac_level_{pin}", planned, where)
-        ngspice.compare_echo(stdout, f"ac_swing_{pin}", [0.0] * len(planned), where)
-        ngspice.compare_echo(stdout, f"ac_magnitude_{pin}",
-                             [1.0 if pin == sweep.driven else 0.0 for sweep in sweeps for _ in levels], where)
+        ngspice.compare_echo(stdout, f"ac_held_level_{pin}",
+                             [sweep.levels[pin] for sweep in sweeps if pin != sweep.driven], where)
+        ngspice.compare_echo(stdout, f"ac_swing_{pin}", [0.0] * len(sweeps), where)
+        ngspice.compare_echo(stdout, f"ac_magnitude_{pin}", [1.0 if pin == sweep.driven else 0.0 for sweep in sweeps],
+                             where)
 
     charges = {}
     columns = ["time"] + [name for pin in pins for name in (f"v({pin})", f"i(vlevel_{pin})")]
@@ -295,18 +342,24 @@ def simulate(folder, text, spiceinit, pins, edges, sweeps, vdd):
             if pin != point.driven and np.any(np.abs(data[f"v({pin})"] - point.levels[pin]) > LEVEL_TOLERANCE_V):
                 raise CapacitanceError(f"{where}: {point.name}: pin {pin} leaves its level of "
                                        f"{point.levels[pin]!r} V")
-        charges[point.name] = charge_capacitance(
-            data["time"], data[f"v({point.driven})"], data[f"i(vlevel_{point.driven})"], point.start, point.end,
-            SETTLE_TAIL_NS * 1e-9, f"{where}: {point.name}")
+        waveform = (data["time"], data[f"v({point.driven})"], data[f"i(vlevel_{point.driven})"])
+        charges[point.name] = charge_capacitance(*waveform, point.start, point.end, SETTLE_TAIL_NS * 1e-9,
+                                                 f"{where}: {point.name}")
+        if thresholds is not None:
+            charges[(point.name, "threshold")] = threshold_capacitance(
+                *waveform, point.start, point.end, thresholds[point.edge], f"{where}: {point.name}")
 
     currents = ngspice.echoed(stdout, "ac_current")
     if len(currents) != len(sweeps) * len(levels):
         raise CapacitanceError(f"{where}: {len(currents)} AC currents, the plan has {len(sweeps) * len(levels)}")
-    integrals = {}
-    for index, sweep in enumerate(sweeps):
-        part = currents[index * len(levels):(index + 1) * len(levels)]
-        integrals[sweep.name] = ac_capacitance(levels, part, FREQUENCY, f"{where}: {sweep.name}")
-    return charges, integrals
+    swept = {sweep.name: np.asarray(currents[index * len(levels):(index + 1) * len(levels)], dtype=float)
+             for index, sweep in enumerate(sweeps)}
+    return charges, swept
+
+
+def integrals(levels, swept, where):
+    """The AC integral over the whole swing of each sweep, (every level, every other level) in F."""
+    return {name: ac_capacitance(levels, currents, FREQUENCY, f"{where}: {name}") for name, currents in swept.items()}
 
 
 def measure_pins(folder, cell, corner, header, netlist, spiceinit, second=()):
@@ -316,7 +369,8 @@ def measure_pins(folder, cell, corner, header, netlist, spiceinit, second=()):
     pins, edges, sweeps = pin_plan(cell, vdd, second)
     text = deck("pincap.sp.j2", f"pincap {cell.name} {corner.name}", cell, header, netlist, vdd, pins, edges,
                 sweeps, PIN_RAMP_NS, load=f"{load * 1e-12!r}")
-    charges, integrals = simulate(folder, text, spiceinit, pins, edges, sweeps, vdd)
+    charges, swept = simulate(folder, text, spiceinit, pins, edges, sweeps, vdd)
+    whole = integrals(sweep_levels(vdd)[0], swept, str(folder / "deck.sp"))
     return {
         "cell": cell.name,
         "corner": corner.name,
@@ -326,32 +380,50 @@ def measure_pins(folder, cell, corner, header, netlist, spiceinit, second=()):
                    "other_level": point.other_level, "capacitance_pf": charges[point.name] * 1e12}
                   for point in edges],
         "second": [{"pin": sweep.pin, "state": sweep.label, "other_pin": sweep.other,
-                    "other_level": sweep.other_level, "ac_capacitance_pf": integrals[sweep.name][0] * 1e12,
-                    "ac_coarse_capacitance_pf": integrals[sweep.name][1] * 1e12} for sweep in sweeps],
+                    "other_level": sweep.other_level, "ac_capacitance_pf": whole[sweep.name][0] * 1e12,
+                    "ac_coarse_capacitance_pf": whole[sweep.name][1] * 1e12} for sweep in sweeps],
     }
 
 
-def measure_z(folder, cell, corner, header, netlist, spiceinit, enable_level=None):
-    """Charge capacitance of Z on each edge and its AC integral, at each data level, enable at enable_level.
+def measure_z(folder, cell, corner, header, netlist, spiceinit, thresholds, enable_level=None):
+    """Z capacitance on each edge at each data level, enable at enable_level (default: the cell's off level).
 
-    enable_level (0 or 1) defaults to the cell's off level.
+    thresholds maps rise and fall to the delay threshold of the output, a fraction of VDD. The written figure
+    of an edge is the charge from the starting rail to that threshold over that part of the swing; the full
+    swing's figure is kept beside it, and each has its AC integral over the same part of the swing.
     """
     vdd = corner.vdd
     if enable_level is None:
         enable_level = cell.enable_off
     if isinstance(enable_level, bool) or enable_level not in LEVELS:
         raise CapacitanceError(f"{cell.name}: enable level {enable_level!r} is not 0 or 1")
+    if not isinstance(thresholds, dict) or sorted(thresholds) != sorted(EDGES):
+        raise CapacitanceError(f"{cell.name}: thresholds {thresholds!r} do not give rise and fall")
+    fractions = {"rise": thresholds["rise"], "fall": 1.0 - figure(thresholds["fall"], f"{cell.name}: fall threshold")}
     pins, edges, sweeps = z_plan(cell, vdd)
     text = deck("zcap.sp.j2", f"zcap {cell.name} {corner.name}", cell, header, netlist, vdd, pins, edges, sweeps,
                 Z_RAMP_NS, enable=node(cell.enable), enable_level=repr(enable_level * vdd))
-    charges, integrals = simulate(folder, text, spiceinit, pins, edges, sweeps, vdd)
-    levels = {}
+    charges, swept = simulate(folder, text, spiceinit, pins, edges, sweeps, vdd, fractions)
+    where = str(folder / "deck.sp")
+    levels, _ = sweep_levels(vdd)
+    whole = integrals(levels, swept, where)
+
+    figures = {}
     for level in LEVELS:
-        figures = {f"{point.edge}_pf": charges[point.name] * 1e12 for point in edges if point.other_level == level}
-        fine, coarse = next(integrals[sweep.name] for sweep in sweeps if sweep.other_level == level)
-        levels[str(level)] = {**figures, "ac_pf": fine * 1e12, "ac_coarse_pf": coarse * 1e12}
+        sweep = next(sweep for sweep in sweeps if sweep.other_level == level)
+        entry = {}
+        for point in (point for point in edges if point.other_level == level):
+            part = threshold_part(len(levels), thresholds[point.edge], point.edge == "rise", where)
+            fine, coarse = ac_capacitance(levels[part], swept[sweep.name][part], FREQUENCY,
+                                          f"{where}: {sweep.name} {point.edge} to the threshold")
+            entry.update({f"{point.edge}_pf": charges[(point.name, "threshold")] * 1e12,
+                          f"{point.edge}_full_swing_pf": charges[point.name] * 1e12,
+                          f"ac_{point.edge}_pf": fine * 1e12, f"ac_{point.edge}_coarse_pf": coarse * 1e12})
+        entry.update({"ac_full_swing_pf": whole[sweep.name][0] * 1e12,
+                      "ac_full_swing_coarse_pf": whole[sweep.name][1] * 1e12})
+        figures[str(level)] = entry
     return {"cell": cell.name, "corner": corner.name, "vdd_v": vdd, "enable_level": enable_level,
-            "a_levels": levels}
+            "thresholds": dict(thresholds), "a_levels": figures}
 
 
 # --- jobs and records -------------------------------------------------------------------------
@@ -389,13 +461,14 @@ def pin_jobs(kit, corner, cells, build):
     return jobs
 
 
-def z_jobs(kit, corner, cells, build):
+def z_jobs(kit, corner, cells, build, thresholds):
+    """thresholds: the output delay threshold of rise and fall, fractions of VDD, from the library header."""
     jobs = {}
     for name in cells:
         cell = tristate_cell(kit, name)
         header, netlist = inputs(kit, corner, name, build)
         folder = Path(build) / "runs" / corner.name / name / "zcap"
-        jobs[name] = partial(measure_z, folder, cell, corner, header, netlist, kit.spiceinit_path)
+        jobs[name] = partial(measure_z, folder, cell, corner, header, netlist, kit.spiceinit_path, thresholds)
     return jobs
 
 
@@ -442,7 +515,18 @@ def valid_label(text):
 
 
 def z_record(results):
-    """Rise and fall: the larger over the data levels; capacitance: their mean."""
+    """Rise and fall at the delay threshold: the larger over the data levels; capacitance: their mean."""
+    largest = z_largest(results, "pf")
+    return {"direction": "output", "capacitance_pf": 0.5 * (largest["rise"] + largest["fall"]),
+            "rise_capacitance_pf": largest["rise"], "fall_capacitance_pf": largest["fall"]}
+
+
+def z_full_swing(results):
+    """The full swing's figure of rise and fall, the larger over the data levels, in pF."""
+    return z_largest(results, "full_swing_pf")
+
+
+def z_largest(results, suffix):
     where = f"Z capacitance of {results.get('cell', '?')}" if isinstance(results, dict) else "Z capacitance"
     levels = results.get("a_levels") if isinstance(results, dict) else None
     expected = [str(level) for level in LEVELS]
@@ -454,9 +538,9 @@ def z_record(results):
         values = []
         for level in expected:
             entry = levels[level]
-            if not isinstance(entry, dict) or f"{name}_pf" not in entry:
-                raise CapacitanceError(f"{where}: no {name} figure at data level {level}")
-            values.append(positive(entry[f"{name}_pf"], f"{where}: {name} at data level {level}"))
+            key = f"{name}_{suffix}"
+            if not isinstance(entry, dict) or key not in entry:
+                raise CapacitanceError(f"{where}: no {key} figure at data level {level}")
+            values.append(positive(entry[key], f"{where}: {key} at data level {level}"))
         largest[name] = max(values)
-    return {"direction": "output", "capacitance_pf": 0.5 * (largest["rise"] + largest["fall"]),
-            "rise_capacitance_pf": largest["rise"], "fall_capacitance_pf": largest["fall"]}
+    return largest

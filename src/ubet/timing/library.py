@@ -232,11 +232,16 @@ def capacitances(build, names, tristate):
     jobs = {("pins", name): job for name, job in capacitance.pin_jobs(build.kit, build.corner, names,
                                                                          build.folder).items()}
     jobs.update({("z", name): job for name, job in capacitance.z_jobs(build.kit, build.corner, tristate,
-                                                                         build.folder).items()})
+                                                                         build.folder, z_thresholds(build)).items()})
     results = run_stage(stage, jobs, build.workers, lambda r: (1, points_of(r)))
     pins = {name: results[("pins", name)] for name in names}
     z = {name: results[("z", name)] for name in tristate}
     return pins, z, stage
+
+
+def z_thresholds(build):
+    """The output delay thresholds of the header, where the Z capacitance is read."""
+    return {"rise": build.thresholds.output_rise, "fall": build.thresholds.output_fall}
 
 
 def leakages(build, names):

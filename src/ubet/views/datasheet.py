@@ -514,10 +514,12 @@ def gaps_ps(points, edge=None):
 def z_check(capacitance):
     where = "capacitance.json z_check"
     check = need(capacitance, "z_check", "capacitance.json")
-    rows = entries(need(check, "rows", where), f"{where} rows")
+    rows = [row for row in entries(need(check, "rows", where), f"{where} rows") if field(row, "written", where, flag)]
+    if not rows:
+        raise DatasheetError(f"{where}: no written row")
     worst = max(rows, key=lambda row: (abs(field(row, "difference_ff", where)), field(row, "cell", where, text),
                                        str(need(row, "a_level", where)), field(row, "edge", where, text)))
-    return Check("Z capacitance", "rise and fall Q/VDD against the AC integral, each A level",
+    return Check("Z capacitance", "written rise and fall, rail to threshold against the AC integral over that part",
                  f"{worst['difference_ff']:+.3f} fF", f"{worst['cell']} A={worst['a_level']} {worst['edge']}",
                  f"{field(check, 'bound_ff', where, positive):g} fF", field(check, "passed", where, flag),
                  "library run")

@@ -344,32 +344,51 @@ def pins(capacitance):
 
 def z_capacitance(capacitance):
     check = need(capacitance, "z_check", "capacitance.json")
-    rows, smallest, largest = [], None, 0.0
+    results = need(capacitance, "z", "capacitance.json")
+    rows, smallest, largest, lagging = [], None, 0.0, 0.0
     for row in need(check, "rows", "capacitance.json z_check"):
         where = f"z_check {row.get('cell')}"
         transient = number(row["transient_ff"], where)
         difference = number(row["difference_ff"], where)
         ac = number(row["ac_ff"], where)
-        smallest = ac if smallest is None else min(smallest, ac)
-        largest = max(largest, abs(difference))
-        rows.append((row["cell"], row["a_level"], row["edge"], f"{transient:.3f}", f"{number(row['ac_ff'], where):.3f}",
-                     f"{difference:+.3f}", "pass" if row["passed"] else "MISS"))
-    if smallest is None:
+        figures = need(need(need(results, row["cell"], "capacitance.json z"), "a_levels", where), row["a_level"],
+                       where)
+        full = 1e3 * number(need(figures, f"{row['edge']}_full_swing_pf", where), where)
+        full_ac = 1e3 * number(need(figures, "ac_full_swing_pf", where), where)
+        if row["written"]:
+            smallest = ac if smallest is None else min(smallest, ac)
+            largest = max(largest, abs(difference))
+            result = "pass" if row["passed"] else "MISS"
+        else:
+            lagging = max(lagging, abs(difference))
+            result = "not written"
+        rows.append((row["cell"], row["a_level"], row["edge"], f"{transient:.3f}", f"{ac:.3f}", f"{difference:+.3f}",
+                     f"{full:.3f}", f"{full_ac:.3f}", result))
+    if not rows:
         raise ReportError("capacitance.json z_check: no rows")
+    if smallest is None:
+        raise ReportError("capacitance.json z_check: no written row")
     bound = number(check["bound_ff"], "z_check bound")
     lines = ["## Z capacitance with the driver off", "",
-             "TE_B high, each level of A, a 1 ns ramp drives Z rail to rail and C = Q/VDD, rise and fall. The AC "
-             "integral over the swing at each A level is the second method; rise and fall are each compared with "
-             "it before any mean or maximum. Liberty takes the larger over the A levels for rise_capacitance and "
-             "fall_capacitance, and their mean for capacitance. Figures in fF.", ""]
-    lines += table(("cell", "A", "edge", "transient", "AC", "difference", "check"), rows)
-    lines += ["", f"The bound is {bound:g} fF. The largest difference in this run is {largest:.3f} fF, "
-                  f"{bound - largest:.3f} fF under the bound, and the smallest AC figure is {smallest:.3f} fF, so "
-                  f"the bound is {'under' if bound < 0.5 * smallest else 'NOT under'} half of it "
-                  f"({0.5 * smallest:.3f} fF): a factor of 2 in any figure moves it by more than the bound. With "
-                  "the driver on, the ramp also carries the driver's current, which moves the rise and the fall "
-                  "figure apart from the AC integral in opposite senses. Result: "
-                  f"{'every row passes' if check['passed'] else 'a row MISSES'}.", ""]
+             "TE_B high, each level of A, a 1 ns ramp drives Z rail to rail. The written figure of an edge is the "
+             "charge from the starting rail to the output delay threshold of the header, divided by that part of "
+             "the swing, since a delay is read at that crossing; Liberty takes the larger over the A levels for "
+             "rise_capacitance and fall_capacitance, and their mean for capacitance. The second method is the "
+             "1 MHz AC integral over the same part of the swing at the same A level. The full swing's figure, "
+             "C = Q/VDD, and its AC integral stay beside them. Figures in fF.", ""]
+    lines += table(("cell", "A", "edge", "to threshold", "AC", "difference", "full swing", "AC full swing", "check"),
+                   rows)
+    lines += ["", f"The bound is {bound:g} fF on the written rows. The largest difference there in this run is "
+                  f"{largest:.3f} fF, {bound - largest:.3f} fF under the bound, and the smallest written AC figure "
+                  f"is {smallest:.3f} fF, so the bound is {'under' if bound < 0.5 * smallest else 'NOT under'} "
+                  f"half of it ({0.5 * smallest:.3f} fF): a factor of 2 in any written figure moves it by more than "
+                  "the bound. With the driver on, the ramp also carries the driver's current, which moves the rise "
+                  "and the fall figure apart from the AC integral in opposite senses. Result: "
+                  f"{'every written row passes' if check['passed'] else 'a written row MISSES'}.", "",
+              "The rows not written are not gated. At that A level the transistor next to Z is off when the edge "
+              "starts, and the node behind it follows Z only late and with a lag on a 1 ns ramp, while the AC "
+              "integral holds every node at its DC level; their largest difference in this run is "
+              f"{lagging:.3f} fF.", ""]
     return lines
 
 
