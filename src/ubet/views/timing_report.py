@@ -5,6 +5,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from ubet.timing.capacitance import SWEEP_INTERVALS
+
 GROUPS = ("combinational", "three_state_enable")
 EDGES = ("rise", "fall")
 # the record of the n-stack study stage of `ubet library` (ubet.timing.n_stack), beside summary.json
@@ -336,8 +338,8 @@ def pins(capacitance):
     lines = ["## Pin capacitance", "",
              "A and TE_B by charge over swing (a 0.1 ns 20-80% ramp, Z loaded with the smallest table load), "
              "rise and fall at each level of the other input; Liberty takes the larger over those levels. The "
-             "second simulation integrates the 1 MHz AC capacitance over the swing in 5 mV steps, at one state per "
-             "pin. Figures in fF.", ""]
+             f"second simulation integrates the 1 MHz AC capacitance over the swing in {SWEEP_INTERVALS} equal steps, "
+             "at one state per pin. Figures in fF.", ""]
     lines += table(("cell", "pin", "state", "rise", "fall", "AC", "rise - AC %", "fall - AC %"), rows)
     return lines + [""]
 
