@@ -40,7 +40,7 @@ n-stack: $(VENV)/installed
 
 # our checks on the library just written: Z capacitance, disable and power on fresh runs, then mapping, the
 # Verilog models, the OpenSTA view, the SDF of each bus read back by OpenSTA, the Icarus playback of the bus, and the
-# timed paths of both buses, OpenSTA on the OpenSTA view against ngspice runs of the whole bus
+# timed paths of each bus, OpenSTA on the OpenSTA view against ngspice runs of the whole bus
 check: $(VENV)/installed
 	for corner in $(CORNERS); do \
 	  $(UBET) check z-capacitance --corner $$corner --workers $(WORKERS) && \

@@ -273,11 +273,12 @@ Corrections after release 0.3
      - high
      - A bus mode is timed with one driver on the net: every other driver is taken off the bus
        (``disconnect_pin``) and its Z capacitance with the driver off, for the path's edge, is put on
-       the net as load. The design and its loads are unchanged. The check gates this set-up on both
-       buses: +5.59% through the receiver at tt and +5.83% at ss on ``mixed_bus``. ``ubet sta-modes``
+       the net as load. The design and its loads are unchanged. The check gates this set-up on every
+       bus: +5.59% through the receiver at tt and +5.83% at ss on ``mixed_bus``. ``ubet sta-modes``
        writes the same set-up for a user's netlist, one Tcl file per bus mode.
-     - ``ubet check paths`` on ``tests/cases/bus/`` and ``tests/cases/mixed_bus/`` at every corner of
-       the release, with the set-up table of both in the timing report;
+     - ``ubet check paths`` on ``tests/cases/bus/``, ``tests/cases/mixed_bus/`` and
+       ``tests/cases/weak_bus/`` at every corner of the release, with the set-up table of all three in
+       the timing report;
        ``tests/test_sta_modes.py::test_opensta_on_the_written_tcl_of_the_project_bus_gives_the_checks_own_arrivals``,
        ``test_a_net_with_two_off_drivers_gets_both_capacitances_by_edge``,
        ``test_a_bus_whose_drivers_are_all_off_or_all_on_is_refused_in_one_line``

@@ -21,7 +21,8 @@ def test_each_corner_gives_its_figures_and_runs():
     rows = [corner_report.corner_row(corner, summary(corner), figures, record(), ["TE_B"]) for corner in ("tt", "ss")]
     text = corner_report.render(rows)
     assert ("| tt | 2 | run of nokit at tt | `library` OPEN | 6.26% (at most 25%) | 12.7% (at most 25%) | `bus` "
-            "+5.00% to bus, -3.00% through receiver; `mixed_bus` +7.00% to bus, -3.00% through receiver |") in text
+            "+5.00% to bus, -3.00% through receiver; `mixed_bus` +7.00% to bus, -3.00% through receiver; `weak_bus` "
+            "+9.50% to bus, -3.00% through receiver |") in text
     assert "| ss | 2 | run of nokit at ss |" in text and "8.50% (at most 25%)" in text
     assert "tt: the run of nokit; ss: the run of nokit." in text
     assert "### Worst arcs error per class" in text

@@ -7,7 +7,10 @@ from pathlib import Path
 
 import pytest
 
+from ubet import build as library_build
 from ubet import cli
+from ubet import environment as environment_module
+from ubet import netlist as netlist_module
 from ubet.checks import mapping
 from ubet.checks.mapping import MappingError
 
@@ -75,6 +78,25 @@ def test_the_receiver_comes_through_by_name(tmp_path):
     assert receiver["connections"]["A"] == module["ports"]["bus_z"]["bits"]
     assert receiver["connections"]["Y"] == module["ports"]["received"]["bits"]
     assert module["ports"]["received"]["direction"] == "output"
+
+
+@pytest.mark.parametrize("bus", library_build.BUSES, ids=lambda bus: bus.top)
+def test_each_bus_maps_and_its_environment_states_the_mapped_netlist(tmp_path, bus):
+    result = mapping.check(CELLS, ROOT / bus.design, bus.top, bus.drivers, tmp_path / "run")
+    assert result.passed, result.messages
+    assert set(result.cells) <= ELEVEN
+    netlist = netlist_module.read(tmp_path / "run" / mapping.STRUCTURAL, bus.top)
+    environment_module.bind(environment_module.read(ROOT / bus.environment), netlist)
+
+
+def test_the_weak_bus_has_the_weakest_driver_on_and_the_largest_off(tmp_path):
+    bus = library_build.WEAK_BUS
+    result = mapping.check(CELLS, ROOT / bus.design, bus.top, bus.drivers, tmp_path / "run")
+    assert result.passed, result.messages
+    assert sorted(bus.drivers.values()) == ["sg13g2_ebufn_8", "sg13g2_einvn_2", "sg13g2_einvn_8"]
+    module = mapping.read_netlist(tmp_path / "run" / mapping.NETLIST, bus.top)
+    assert module["cells"]["drive_chosen"]["connections"]["TE_B"] == module["ports"]["enable_b"]["bits"]
+    assert module["cells"]["receiver"]["type"] == "sg13g2_buf_1"
 
 
 @pytest.mark.parametrize("cell", mapping.SMALLEST)

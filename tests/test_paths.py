@@ -350,7 +350,7 @@ def bus_record(design="bus", shift=0.0):
 
 def record():
     return {"run": "run of nokit", "setup": "checked", "bound_pct": 10.0, "passed": True,
-            "buses": [bus_record(), bus_record("mixed_bus", 0.004)]}
+            "buses": [bus_record(), bus_record("mixed_bus", 0.004), bus_record("weak_bus", 0.009)]}
 
 
 def test_the_report_section_gives_the_record_figures(tmp_path):
@@ -358,17 +358,21 @@ def test_the_report_section_gives_the_record_figures(tmp_path):
     path = tmp_path / "paths.json"
     path.write_text(__import__("json").dumps(record()))
     text = path_report.render(path_report.load(path))
-    assert "from the run of nokit" in text and "(`bus`, `mixed_bus`, in `tests/cases/`)" in text
-    assert "### Bus `bus`" in text and "### Bus `mixed_bus`" in text
+    assert "from the run of nokit" in text and "(`bus`, `mixed_bus`, `weak_bus`, in `tests/cases/`)" in text
+    assert all(f"### Bus `{name}`" in text for name in ("bus", "mixed_bus", "weak_bus"))
     assert "+5.00% to `bus_z` (a0 rise via drive/A to bus_z rise) and -3.00% through the receiver" in text
     assert "+7.00% to `bus_z` (a0 rise via drive/A to bus_z rise)" in text
+    assert "+9.50% to `bus_z` (a0 rise via drive/A to bus_z rise)" in text
     assert "the same set-up gives +12.00% and +10.00%" in text
     # 0.19 to 0.2 ns is the greater move, 5.26%, against 0.294 to 0.3 ns, 2.04%
     assert "by up to 5.26% (a0 rise via drive/A to bus_z rise, data, 190.00 to 200.00 ps)" in text
     assert "| a0 rise via drive/A to bus_z rise | data | 2 | 200.00 | 210.00 | +5.00% | 224.00 | +12.00% |" in text
-    # the other set-up: OpenSTA's 0.12 ns at receiver/A against the bus's 0.08 ns is +50%, on both buses
-    assert "| other | +20.00% | +20.00% | +50.0% | +20.00% | +20.00% | +50.0% |" in text
-    assert "| checked (the check's) | +5.00% | -3.00% | +25.0% | +7.00% | -3.00% | +25.0% |" in text
+    # the other set-up: OpenSTA's 0.12 ns at receiver/A against the bus's 0.08 ns is +50%, on every bus
+    assert "| set-up | `bus` to bus | through receiver | receiver slew | `mixed_bus` to bus |" in text
+    assert "| `weak_bus` to bus | through receiver | receiver slew |" in text
+    assert "| other | +20.00% | +20.00% | +50.0% | +20.00% | +20.00% | +50.0% | +20.00% | +20.00% | +50.0% |" in text
+    assert ("| checked (the check's) | +5.00% | -3.00% | +25.0% | +7.00% | -3.00% | +25.0% | +9.50% | -3.00% "
+            "| +25.0% |") in text
     assert "| turn rise | other | drive | 115.00 | 90.00 | 25.00 | 0 to 1 at 223.60 ps |" in text
     assert "sum to 328.10 ps; the bus run gives 327.10 ps to `received` (+0.31%, bound 2%)" in text
 

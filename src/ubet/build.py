@@ -18,6 +18,7 @@ from ubet.views import liberty, sdf, sta_view, verilog
 PENDING = Path("signoff/pending")
 BUS_ENVIRONMENT = Path("tests/cases/bus/bus.toml")
 MIXED_BUS_ENVIRONMENT = Path("tests/cases/mixed_bus/mixed_bus.toml")
+WEAK_BUS_ENVIRONMENT = Path("tests/cases/weak_bus/weak_bus.toml")
 # the signoff configuration of each corner's library: tristate.toml at tt, corners.toml at the others
 SIGNOFF_NAMES = {"tt": "tristate"}
 OTHER_CORNERS = "corners"
@@ -404,11 +405,13 @@ class Bus:
     environment: Path
 
 
-# The bus of the SDF, Icarus and path checks, and a bus whose off drivers are weaker than the one that is on, which
-# the path check times too (design review T8).
+# The bus of the SDF, Icarus and path checks; a bus whose off drivers are weaker than the one that is on (design
+# review T8); and a bus whose driver on is the weakest, beside the largest buffer and inverter off. The path check
+# times all three.
 BUS = Bus(mapping.BUS, mapping.BUS_TOP, mapping.BUS_DRIVERS, BUS_ENVIRONMENT)
 MIXED_BUS = Bus(mapping.MIXED_BUS, mapping.MIXED_BUS_TOP, mapping.MIXED_BUS_DRIVERS, MIXED_BUS_ENVIRONMENT)
-BUSES = (BUS, MIXED_BUS)
+WEAK_BUS = Bus(mapping.WEAK_BUS, mapping.WEAK_BUS_TOP, mapping.WEAK_BUS_DRIVERS, WEAK_BUS_ENVIRONMENT)
+BUSES = (BUS, MIXED_BUS, WEAK_BUS)
 
 
 def bus_folder(build, bus=BUS):

@@ -17,6 +17,10 @@ BUS_DRIVERS = {"drive_chosen": "sg13g2_ebufn_2", "drive_term": "sg13g2_einvn_2"}
 MIXED_BUS = Path("tests/cases/mixed_bus/mixed_bus.v")
 MIXED_BUS_TOP = "mixed_bus"
 MIXED_BUS_DRIVERS = {"drive_chosen": "sg13g2_ebufn_4", "drive_other": "sg13g2_einvn_4", "drive_weak": "sg13g2_einvn_2"}
+WEAK_BUS = Path("tests/cases/weak_bus/weak_bus.v")
+WEAK_BUS_TOP = "weak_bus"
+WEAK_BUS_DRIVERS = {"drive_chosen": "sg13g2_einvn_2", "drive_buffer": "sg13g2_ebufn_8",
+                    "drive_inverter": "sg13g2_einvn_8"}
 SMALLEST = ("sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_nand2_1")
 
 LIBRARY = "library.lib"
