@@ -350,7 +350,7 @@ def bus_record(design="bus", shift=0.0):
 
 def record():
     return {"run": "run of nokit", "setup": "checked", "bound_pct": 10.0, "passed": True,
-            "buses": [bus_record(), bus_record("mixed_bus", 0.004), bus_record("weak_bus", 0.009)]}
+            "buses": [bus_record(), bus_record("mixed_bus", 0.004), dict(bus_record("weak_bus", 0.009), handovers=[])]}
 
 
 def test_the_report_section_gives_the_record_figures(tmp_path):
@@ -374,6 +374,8 @@ def test_the_report_section_gives_the_record_figures(tmp_path):
     assert ("| checked (the check's) | +5.00% | -3.00% | +25.0% | +7.00% | -3.00% | +25.0% | +9.50% | -3.00% "
             "| +25.0% |") in text
     assert "| turn rise | other | drive | 115.00 | 90.00 | 25.00 | 0 to 1 at 223.60 ps |" in text
+    assert "Handovers of `mixed_bus`" in text and "Handovers of `weak_bus`" not in text
+    assert "No input edge of `weak_bus` hands the bus from one driver to another." in text
     assert "sum to 328.10 ps; the bus run gives 327.10 ps to `received` (+0.31%, bound 2%)" in text
 
 
@@ -397,6 +399,8 @@ def test_the_greatest_move_of_a_reference_in_either_order(order):
     (lambda data: data.update(buses=[]), "no bus"),
     (lambda data: data.pop("buses"), "no buses"),
     (lambda data: data["buses"][1]["setups"].pop("other"), "not timed under the same set-ups"),
+    (lambda data: data["buses"][2].pop("handovers"), "weak_bus: no handovers"),
+    (lambda data: data["buses"][2].update(handovers="x"), "handovers 'x' is not a list"),
 ])
 def test_a_missing_or_garbled_record_fails(tmp_path, change, message):
     from ubet.views import path_report

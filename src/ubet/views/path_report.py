@@ -24,6 +24,8 @@ def load(path):
             need(bus, key, place)
         for name in ("view", "library"):
             rows(bus[name], f"{place} {name}")
+        if not isinstance(bus["handovers"], list):
+            raise ReportError(f"{place}: handovers {bus['handovers']!r} is not a list")
         for name, found in bus["setups"].items():
             rows(found, f"{place} set-up {name}")
         if record["setup"] not in bus["setups"]:
@@ -156,18 +158,7 @@ def bus_section(bus):
                      f"{1e3 * row['arrival_ns']:.2f}", f"{row['error_pct']:+.2f}%",
                      f"{1e3 * library[row['path'], row['kind']]['arrival_ns']:.2f}",
                      f"{library[row['path'], row['kind']]['error_pct']:+.2f}%") for row in bus["view"]])
-    lines += ["", f"Handovers of `{name}`: the TE_B pin of the driver going on and of the one going off cross at the "
-              "times below after the input edge; the both-on column is the time between, where both pins hold their "
-              "drivers on (negative where both hold them off). The bus column gives its 50% crossing, or its "
-              "greatest move where it keeps its level.", ""]
-    handovers = []
-    for row in bus["handovers"]:
-        moved_text = (f"{row['bus_before']} to {row['bus_after']} at {1e3 * number(row['bus_ns'], 'handover'):.2f} ps"
-                      if "bus_ns" in row else
-                      f"holds {row['bus_after']}, moves {number(row['bus_move_mv'], 'handover'):.1f} mV")
-        handovers.append((f"{row['start']} {row['edge']}", row["off"], row["on"], f"{1e3 * row['off_ns']:.2f}",
-                          f"{1e3 * row['on_ns']:.2f}", f"{row['overlap_ps']:.2f}", moved_text))
-    lines += table(("edge", "off", "on", "off at ps", "on at ps", "both on ps", "bus"), handovers)
+    lines += [""] + handover_lines(name, bus["handovers"])
     second = bus["second"]
     lines += ["", f"Second computation: the stages of {second['path']} on their arc benches, each at the slew that "
               f"the bus run gives at its input and at the capacitance on its output, sum to "
@@ -176,3 +167,20 @@ def bus_section(bus):
               f"({number(bus['second_pct'], 'second'):+.2f}%, bound {number(bus['second_bound_pct'], 'second'):g}%).",
               ""]
     return lines
+
+
+def handover_lines(name, found):
+    if not found:
+        return [f"No input edge of `{name}` hands the bus from one driver to another."]
+    lines = [f"Handovers of `{name}`: the TE_B pin of the driver going on and of the one going off cross at the times "
+             "below after the input edge; the both-on column is the time between, where both pins hold their drivers "
+             "on (negative where both hold them off). The bus column gives its 50% crossing, or its greatest move "
+             "where it keeps its level.", ""]
+    handovers = []
+    for row in found:
+        moved_text = (f"{row['bus_before']} to {row['bus_after']} at {1e3 * number(row['bus_ns'], 'handover'):.2f} ps"
+                      if "bus_ns" in row else
+                      f"holds {row['bus_after']}, moves {number(row['bus_move_mv'], 'handover'):.1f} mV")
+        handovers.append((f"{row['start']} {row['edge']}", row["off"], row["on"], f"{1e3 * row['off_ns']:.2f}",
+                          f"{1e3 * row['on_ns']:.2f}", f"{row['overlap_ps']:.2f}", moved_text))
+    return lines + table(("edge", "off", "on", "off at ps", "on at ps", "both on ps", "bus"), handovers)
