@@ -166,9 +166,77 @@ def test_no_path_to_judge_fails():
 @pytest.mark.parametrize("sum_ns, passed", [(0.10199, True), (0.10201, False), (0.09801, True), (0.09799, False)])
 def test_the_second_computation_just_past_its_bound_fails(sum_ns, passed):
     found = paths.timed([query("q1", [row("r1", 0.1)])], {"q1": report(0.1)}, "case")
-    record = {"view": found, "second": {"sum_ns": sum_ns, "whole_ns": 0.1}}
+    record = {"view": found, "second": {"sum_ns": sum_ns, "whole_ns": 0.1}, "contention": []}
     verdict = paths.judged(record, BOUND, 2.0)
     assert verdict["passed"] is passed and verdict["paths_passed"]
+
+
+# contention on the bus
+
+SHARED = paths.Contention("bus_z", ("drive", "idle"), ((("enable_b", "0"), ("sel", "0")),
+                                                       (("enable_b", "0"), ("sel", "1"))))
+
+
+def timed_record(contention=()):
+    """A record of one bus whose paths and second computation are within their bounds."""
+    to_bus = row("r1", 0.2)
+    through = row("r2", 0.3, "received", False)
+    queries = [query("q1", [to_bus]), query("q2", [through], "received", False)]
+    found = paths.timed(queries, {"q1": report(0.205), "q2": report(0.297, True, False)}, "case")
+    return {"design": "bus", "bus": "bus_z", "receiver_pin": "receiver/A", "view": found, "library": found,
+            "setups": {paths.CHECKED.name: found}, "handovers": [], "rows": [to_bus, through],
+            "second": {"path": "a0 rise", "end": "received", "sum_ns": 0.3001, "whole_ns": 0.3},
+            "contention": list(contention)}
+
+
+def test_a_contention_names_its_drivers_and_every_level_in_one_line():
+    assert SHARED.line == "ubet: contention on bus_z: drive and idle on together at enable_b=0 sel=0, enable_b=0 sel=1"
+    three = paths.Contention("bus_z", ("drive_a", "drive_b", "drive_c"), ((("enable", "1"),),))
+    assert three.line == "ubet: contention on bus_z: drive_a, drive_b and drive_c on together at enable=1"
+
+
+def test_contention_on_a_bus_fails_the_path_check():
+    clear = timed_record()
+    verdict = paths.judged(clear, BOUND, 2.0)
+    assert verdict["passed"] and verdict["contention_passed"]
+    assert paths.lines(clear, verdict, BOUND, 2.0, "receiver/A")[-1] == \
+        "ubet: bus: 2 timed paths within 10% on the OpenSTA view"
+    assert paths.saved(clear, verdict)["contention"] == []
+
+    contended = timed_record([SHARED])
+    verdict = paths.judged(contended, BOUND, 2.0)
+    assert not verdict["passed"] and not verdict["contention_passed"]
+    assert verdict["paths_passed"] and verdict["second_passed"]
+    assert paths.lines(contended, verdict, BOUND, 2.0, "receiver/A")[-1] == \
+        "ubet: bus: path check missed: contention on bus_z: drive and idle on together at 2 levels"
+    saved = paths.saved(contended, verdict)
+    assert saved["passed"] is False
+    assert saved["contention"] == [{"drivers": ["drive", "idle"], "levels": [{"enable_b": "0", "sel": "0"},
+                                                                             {"enable_b": "0", "sel": "1"}]}]
+
+
+def test_a_record_without_its_contention_fails():
+    record = timed_record()
+    del record["contention"]
+    with pytest.raises(KeyError, match="contention"):
+        paths.judged(record, BOUND, 2.0)
+
+
+@pytest.mark.parametrize("name, said, refused", [
+    ("shared_enable", ["ubet: contention on bus_z: drive and idle on together at enable_b=0 sel=0, enable_b=0 sel=1"],
+     "bus_z: drivers drive and idle are never alone on the bus at any level of enable_b, sel"),
+    ("never_alone", ["ubet: contention on bus_z: drive_b and drive_c on together at enable=1 turn=1 park=1"],
+     "bus_z: driver drive_c is never alone on the bus at any level of enable, turn, park"),
+])
+def test_a_driver_never_alone_is_refused_before_any_run(tmp_path, name, said, refused):
+    cases = VIEWS.parent / "sta_modes"
+    lines = []
+    with pytest.raises(PathCheckError) as raised:
+        paths.measure(None, {}, VIEWS / "ubet_tt.lib", VIEWS / "ubet_tt.sta.lib", cases / f"{name}.v", name,
+                      cases / f"{name}.toml", tmp_path / "paths", {}, say=lines.append)
+    assert lines == said
+    assert str(raised.value).startswith(refused) and "\n" not in str(raised.value)
+    assert not (tmp_path / "paths").exists()
 
 
 # the set-ups

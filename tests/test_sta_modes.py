@@ -260,3 +260,121 @@ def test_the_command_takes_the_four_options_together(capsys, tmp_path, command):
     from ubet import cli
     assert cli.main([command, "--corner", "tt", "--build", str(tmp_path), "--netlist", str(THREE[0])]) == 1
     assert "--netlist, --top, --environment and --to go together" in capsys.readouterr().err
+
+
+# contention on the bus
+
+SHARED = (CASES / "sta_modes" / "shared_enable.v", "shared_enable", CASES / "sta_modes" / "shared_enable.toml")
+NEVER = (CASES / "sta_modes" / "never_alone.v", "never_alone", CASES / "sta_modes" / "never_alone.toml")
+CONTENDED = (CASES / "sta_modes" / "contention.v", "contention", CASES / "sta_modes" / "contention.toml")
+ONE_HOT = (CASES / "sta_modes" / "one_hot.v", "one_hot", CASES / "sta_modes" / "one_hot.toml")
+
+
+def said_and_written(case, folder):
+    path, top, environment_path = case
+    said = []
+    files = build.write_sta_modes(VIEW, path, top, environment_path, folder, "tt", RUN, say=said.append)
+    return said, [file.name for file in files]
+
+
+@pytest.mark.parametrize("case, said, refused", [
+    (SHARED, ["ubet: contention on bus_z: drive and idle on together at enable_b=0 sel=0, enable_b=0 sel=1"],
+     "bus_z: drivers drive and idle are never alone on the bus at any level of enable_b, sel; a bus mode has one "
+     "driver on"),
+    (NEVER, ["ubet: contention on bus_z: drive_b and drive_c on together at enable=1 turn=1 park=1"],
+     "bus_z: driver drive_c is never alone on the bus at any level of enable, turn, park; a bus mode has one driver "
+     "on"),
+], ids=["shared enable", "never alone"])
+def test_a_driver_never_alone_is_refused_in_one_line_after_its_contention(tmp_path, case, said, refused):
+    path, top, environment_path = case
+    lines = []
+    with pytest.raises(LibraryError) as raised:
+        build.write_sta_modes(VIEW, path, top, environment_path, tmp_path / "modes", "tt", RUN, say=lines.append)
+    assert lines == said and str(raised.value) == refused
+    assert not (tmp_path / "modes").exists()
+
+
+def test_contention_at_some_levels_is_said_and_every_mode_written(tmp_path):
+    said, written = said_and_written(CONTENDED, tmp_path / "modes")
+    assert said == ["ubet: contention on bus_z: drive_a and drive_c on together at enable=1 turn=0 park=1",
+                    "ubet: contention on bus_z: drive_b and drive_c on together at enable=1 turn=1 park=1"]
+    assert written == ["bus_z_drive_a.tcl", "bus_z_drive_b.tcl", "bus_z_drive_c.tcl"]
+    _, _, logic, _ = bus_of(CONTENDED)
+    assert paths.modes(logic, "bus_z") == [Mode("drive_a", (("enable", "1"), ("turn", "0"), ("park", "0")), "drive_a"),
+                                           Mode("drive_b", (("enable", "1"), ("turn", "1"), ("park", "0")), "drive_b"),
+                                           Mode("drive_c", (("enable", "0"), ("park", "1")), "drive_c")]
+
+
+def test_a_decoded_one_hot_bus_says_no_contention(tmp_path):
+    said, written = said_and_written(ONE_HOT, tmp_path / "modes")
+    assert said == [] and written == [f"bus_z_drive_{number}.tcl" for number in range(4)]
+    _, _, logic, _ = bus_of(ONE_HOT)
+    assert paths.contention(logic, "bus_z") == []
+    assert paths.modes(logic, "bus_z") == [Mode(f"drive_{number}", (("sel0", str(number % 2)),
+                                                                    ("sel1", str(number // 2))), f"drive_{number}")
+                                           for number in range(4)]
+
+
+def test_the_project_bus_and_three_drivers_say_no_contention(tmp_path):
+    said, _ = said_and_written(BUS, tmp_path / "bus")
+    assert said == []
+    said, _ = said_and_written(THREE, tmp_path / "three")
+    assert said == []
+
+
+@pytest.mark.parametrize("case", [CONTENDED, ONE_HOT], ids=["contention", "one hot"])
+def test_opensta_on_the_written_tcl_of_a_contended_or_one_hot_bus_gives_the_checks_own_arrivals(tmp_path, case):
+    require_opensta()
+    written = reports(write(case, tmp_path / "modes"), tmp_path)
+    own = checked(case, tmp_path)
+    assert own and sorted(written) == sorted(own) and all(written[label] == own[label] for label in own)
+
+
+# the command
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A project folder with the configuration and a tt build whose OpenSTA view is the fixed one."""
+    shutil.copytree(ROOT / "config", tmp_path / "config")
+    summary = tmp_path / "build" / "timing" / "tt" / "summary.json"
+    summary.parent.mkdir(parents=True)
+    summary.write_text('{"corner": "tt", "run": "run of nokit", "step": {"name": "nokit"}}\n')
+    (tmp_path / "build" / "lib" / "tt").mkdir(parents=True)
+    shutil.copyfile(VIEW, tmp_path / "build" / "lib" / "tt" / "ubet_tt.sta.lib")
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def sta_modes_of(case, folder):
+    path, top, environment_path = case
+    from ubet import cli
+    return cli.main(["sta-modes", "--corner", "tt", "--build", "build", "--netlist", str(path), "--top", top,
+                     "--environment", str(environment_path), "--to", str(folder)])
+
+
+def test_the_command_says_the_contention_and_writes_every_mode(project, capsys):
+    assert sta_modes_of(CONTENDED, project / "modes") == 0
+    found = capsys.readouterr()
+    assert found.err == ""
+    assert found.out.splitlines() == [
+        "ubet: contention on bus_z: drive_a and drive_c on together at enable=1 turn=0 park=1",
+        "ubet: contention on bus_z: drive_b and drive_c on together at enable=1 turn=1 park=1",
+    ] + [f"ubet: wrote {project / 'modes' / f'bus_z_drive_{name}.tcl'}" for name in "abc"]
+
+
+def test_the_command_fails_on_a_driver_never_alone_in_one_line_that_names_it(project, capsys):
+    assert sta_modes_of(SHARED, project / "modes") == 1
+    found = capsys.readouterr()
+    assert found.out == "ubet: contention on bus_z: drive and idle on together at enable_b=0 sel=0, enable_b=0 sel=1\n"
+    assert found.err == ("ubet: error: bus_z: drivers drive and idle are never alone on the bus at any level of "
+                         "enable_b, sel; a bus mode has one driver on\n")
+    assert not (project / "modes").exists()
+
+
+def test_the_command_on_a_one_hot_bus_says_no_contention(project, capsys):
+    assert sta_modes_of(ONE_HOT, project / "modes") == 0
+    assert "contention" not in capsys.readouterr().out
+

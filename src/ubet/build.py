@@ -467,9 +467,10 @@ def write_sdf(build, netlist_path, top, environment_path, target):
         raise LibraryError(str(error)) from None
 
 
-def write_sta_modes(view_path, netlist_path, top, environment_path, target, corner, run):
+def write_sta_modes(view_path, netlist_path, top, environment_path, target, corner, run, say=print):
     """One OpenSTA file per bus mode of a mapped netlist, with the set-up that our path check gates, read on the
-    OpenSTA view at view_path; returns their paths."""
+    OpenSTA view at view_path; returns their paths. Each set of drivers on the bus together is said first, one line
+    each, and the modes that exist are written; a driver that is never alone on the bus is refused."""
     from ubet import environment as environment_module
     from ubet import netlist as netlist_module
     from ubet.checks import bus_paths, paths
@@ -483,6 +484,8 @@ def write_sta_modes(view_path, netlist_path, top, environment_path, target, corn
         if bus not in netlist.outputs():
             raise LibraryError(f"{netlist_path}: bus net {bus} is not an output port of {top}; OpenSTA times the "
                                f"paths of a mode to output ports")
+        for clash in paths.contention(logic, bus):
+            say(clash.line)
         found = bus_paths.find(logic, bus_paths.read_arcs(view_path, logic.functions), bus)
         pins = liberty_tables.read_pins(view_path, sorted(logic.functions))
         drivers = paths.Drivers(logic, bus, pins, environment.wire(bus))

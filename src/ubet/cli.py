@@ -319,7 +319,9 @@ def sdf_of(build, netlist, top, environment, target):
 
 
 def run_sta_modes(arguments):
-    """The OpenSTA set-up of each bus mode of a user's mapped netlist, or of each of the project's mapped buses."""
+    """The OpenSTA set-up of each bus mode of a user's mapped netlist, or of each of the project's mapped buses. Each
+    set of drivers on a bus together is said, one line each, and the modes that exist are written; a driver that is
+    never alone on its bus fails the command."""
     own = user_netlist(arguments)
     if (verdict := left_out(arguments.build, arguments.corner)) is not None:
         return verdict

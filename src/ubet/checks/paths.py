@@ -420,21 +420,64 @@ class Mode:
     name: str
 
 
-def modes(logic, bus):
-    """The modes of a bus: for each driver that some levels of the mode pins put alone on the bus, the pins whose
-    level is the same at all those levels, where the levels are every combination of the other pins, and else one
-    mode per combination. A bus whose drivers are all off or all on together is refused."""
+@dataclass(frozen=True)
+class Contention:
+    """Two or more drivers of a bus on together: their names, and every level of the mode pins, ((pin, level), ...),
+    at which they are the drivers on."""
+    bus: str
+    drivers: tuple
+    levels: tuple
+
+    @property
+    def line(self):
+        """One line naming the drivers and every level at which they are on together."""
+        levels = ", ".join(" ".join(f"{pin}={level}" for pin, level in entry) for entry in self.levels)
+        return f"ubet: contention on {self.bus}: {listed(self.drivers)} on together at {levels}"
+
+
+def listed(names):
+    """a, b and c."""
+    return ", ".join(names[:-1]) + (" and " if len(names) > 1 else "") + names[-1]
+
+
+def survey(logic, bus):
+    """(mode pins, drivers, {driver: [levels at which it is alone on the bus]}, {(drivers on together): [levels]}),
+    over every level of the mode pins with every other input at 0, each list in the order of the levels."""
     inputs = logic.mode_inputs(bus)
     others = {pin: "0" for pin in logic.netlist.inputs() if pin not in inputs}
     drivers = [instance.name for instance in logic.drivers[bus]]
-    alone = {}
+    alone, together = {}, {}
     for levels in itertools.product(bus_paths.LEVELS, repeat=len(inputs)):
         _, outputs = logic.values({**others, **dict(zip(inputs, levels))})
         on = [name for name in drivers if outputs[name] in bus_paths.LEVELS]
         if len(on) == 1:
             alone.setdefault(on[0], []).append(levels)
+        elif len(on) > 1:
+            together.setdefault(tuple(on), []).append(levels)
+    return inputs, drivers, alone, together
+
+
+def contention(logic, bus):
+    """Every set of drivers of the bus that some levels of the mode pins put on together, with those levels: one
+    Contention per set, in the order of the levels where each set is first on."""
+    inputs, _, _, together = survey(logic, bus)
+    return [Contention(bus, on, tuple(tuple(zip(inputs, levels)) for levels in found))
+            for on, found in together.items()]
+
+
+def modes(logic, bus):
+    """The modes of a bus: for each driver that some levels of the mode pins put alone on the bus, the pins whose
+    level is the same at all those levels, where the levels are every combination of the other pins, and else one
+    mode per combination. A bus whose drivers are all off or all on together, and a bus with a driver that is never
+    alone on it, are refused in one line."""
+    inputs, drivers, alone, _ = survey(logic, bus)
     if not alone:
         raise PathCheckError(f"{bus}: its drivers {', '.join(drivers)} are all off or all on at every level of "
+                             f"{', '.join(inputs) or 'its inputs'}; a bus mode has one driver on")
+    never = [name for name in drivers if name not in alone]
+    if never:
+        raise PathCheckError(f"{bus}: {'drivers' if len(never) > 1 else 'driver'} {listed(never)} "
+                             f"{'are' if len(never) > 1 else 'is'} never alone on the bus at any level of "
                              f"{', '.join(inputs) or 'its inputs'}; a bus mode has one driver on")
     found = []
     for driver in [name for name in drivers if name in alone]:
@@ -494,18 +537,24 @@ def mode_files(logic, bus, rows, drivers):
              "paths": members} for mode, members in grouped.items()]
 
 
-def measure(build, summary, liberty, view, netlist_path, top, environment_path, folder, settings):
+def measure(build, summary, liberty, view, netlist_path, top, environment_path, folder, settings, say=print):
     """Every path and end point: the ngspice reference, OpenSTA under each set-up on the OpenSTA view and under the
     check's set-up on the library view, the handovers, and the second computation. summary is that of the library
-    build that wrote the Liberty at `liberty` and its OpenSTA view at `view`."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    step = arcs.Step(**summary["step"])
-    convention = library.summary_convention(summary)
+    build that wrote the Liberty at `liberty` and its OpenSTA view at `view`. Each set of drivers on the bus together
+    is said first, one line each, and kept in the record; a driver that is never alone on the bus is refused."""
     netlist = netlist_module.read(netlist_path, top)
     environment = environment_module.bind(environment_module.read(environment_path), netlist)
     logic = bus_paths.Logic.of(netlist, liberty)
     bus = bus_net(logic)
+    clashes = contention(logic, bus)
+    for clash in clashes:
+        say(clash.line)
+    modes(logic, bus)
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    step = arcs.Step(**summary["step"])
+    convention = library.summary_convention(summary)
     paths = bus_paths.find(logic, bus_paths.read_arcs(liberty, logic.functions), bus)
     receivers = {f"{stage.instance}/{stage.pin}" for path in paths for stage in path.receivers}
     if len(receivers) != 1:
@@ -544,19 +593,23 @@ def measure(build, summary, liberty, view, netlist_path, top, environment_path, 
     second = path_reference.stage_sum(build, logic, environment, data[0], measured[data[0].run_key], pins, step,
                                       folder / "ngspice" / "second")
     return {"design": top, "view": setups[CHECKED.name], "library": on_library, "setups": setups,
-            "handovers": handovers, "second": second, "bus": bus, "rows": rows, "receiver_pin": receivers.pop()}
+            "handovers": handovers, "second": second, "bus": bus, "rows": rows, "receiver_pin": receivers.pop(),
+            "contention": clashes}
 
 
 def judged(record, bound_pct, second_bound_pct):
-    """The record's verdicts: the worst timed path on the OpenSTA view within bound_pct, and the second computation
-    within second_bound_pct; each bound itself passes."""
+    """The record's verdicts: the worst timed path on the OpenSTA view within bound_pct, the second computation
+    within second_bound_pct, each bound itself passing, and no level of the mode pins at which two drivers are on
+    together: the project's buses hand over without contention."""
     view = record["view"]
     passed, chosen = judge(view, bound_pct)
     second = record["second"]
     second_pct = 100.0 * (second["sum_ns"] - second["whole_ns"]) / second["whole_ns"]
-    return {"passed": passed and abs(second_pct) <= second_bound_pct, "paths_passed": passed, "worst": chosen,
-            "second_pct": second_pct, "second_passed": abs(second_pct) <= second_bound_pct, "bound_pct": bound_pct,
-            "second_bound_pct": second_bound_pct}
+    second_passed = abs(second_pct) <= second_bound_pct
+    clear = not record["contention"]
+    return {"passed": passed and second_passed and clear, "paths_passed": passed, "worst": chosen,
+            "second_pct": second_pct, "second_passed": second_passed, "contention_passed": clear,
+            "bound_pct": bound_pct, "second_bound_pct": second_bound_pct}
 
 
 def worst_by_end(found, bus):
@@ -616,6 +669,10 @@ def lines(record, verdict, bound_pct, second_bound_pct, receiver_pin):
             causes.append(f"{verdict['worst'].name} is {verdict['worst'].error_pct:+.2f}% off, bound {bound_pct:g}%")
         if not verdict["second_passed"]:
             causes.append(f"the second computation is {verdict['second_pct']:+.2f}% off, bound {second_bound_pct:g}%")
+        if not verdict["contention_passed"]:
+            causes.append(f"contention on {bus}: " + "; ".join(
+                f"{listed(clash.drivers)} on together at {len(clash.levels)} "
+                f"{'level' if len(clash.levels) == 1 else 'levels'}" for clash in record["contention"]))
         out.append(f"ubet: {design}: path check missed: " + "; ".join(causes))
     return out
 
@@ -634,7 +691,10 @@ def saved(record, verdict):
             "setups": {name: timed_rows(found) for name, found in record["setups"].items()},
             "handovers": [{key: value for key, value in row.items() if key != "state"} | {"state": dict(row["state"])}
                           for row in record["handovers"]],
-            "second": record["second"], "second_pct": verdict["second_pct"], "passed": verdict["passed"],
+            "second": record["second"], "second_pct": verdict["second_pct"],
+            "contention": [{"drivers": list(clash.drivers), "levels": [dict(levels) for levels in clash.levels]}
+                           for clash in record["contention"]],
+            "passed": verdict["passed"],
             "bound_pct": verdict["bound_pct"], "second_bound_pct": verdict["second_bound_pct"]}
 
 

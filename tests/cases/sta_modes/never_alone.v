@@ -1,0 +1,60 @@
+// Three tri-state drivers of the fixed bus views' cells on bus_z, in the form that Yosys writes: drive_a and drive_b
+// hand the bus over by turn while enable is high, and drive_c is on while drive_b is on and park is high, so it is
+// never alone on the bus.
+module never_alone(a, b, c, enable, turn, park, bus_z, received);
+  input a;
+  input b;
+  input c;
+  input enable;
+  input turn;
+  input park;
+  output bus_z;
+  output received;
+  wire a_off;
+  wire b_off;
+  wire c_off;
+  wire _0_;
+  wire _1_;
+  sg13g2_inv_1 _2_ (
+    .A(turn),
+    .Y(_0_)
+  );
+  sg13g2_inv_1 _3_ (
+    .A(b_off),
+    .Y(_1_)
+  );
+  sg13g2_nand2_1 _4_ (
+    .A(enable),
+    .B(_0_),
+    .Y(a_off)
+  );
+  sg13g2_nand2_1 _5_ (
+    .A(enable),
+    .B(turn),
+    .Y(b_off)
+  );
+  sg13g2_nand2_1 _6_ (
+    .A(_1_),
+    .B(park),
+    .Y(c_off)
+  );
+  sg13g2_ebufn_2 drive_a (
+    .A(a),
+    .TE_B(a_off),
+    .Z(bus_z)
+  );
+  sg13g2_einvn_2 drive_b (
+    .A(b),
+    .TE_B(b_off),
+    .Z(bus_z)
+  );
+  sg13g2_einvn_2 drive_c (
+    .A(c),
+    .TE_B(c_off),
+    .Z(bus_z)
+  );
+  sg13g2_inv_1 receiver (
+    .A(bus_z),
+    .Y(received)
+  );
+endmodule
