@@ -24,14 +24,17 @@ device: $(VENV)/installed
 page: $(VENV)/installed
 	$(UBET) device --workers $(WORKERS) --page doc/device_page.md
 
-# each corner's library, then each bus mapped with it, its SDF and its OpenSTA mode files
+# each corner's library, then each bus mapped with it, its SDF and its OpenSTA mode files; a corner left out of the
+# release has no library, so its buses are not asked for
 library: $(VENV)/installed
 	$(UBET) library --corner tt --workers $(WORKERS)
 	$(UBET) sdf --corner tt
 	$(UBET) sta-modes --corner tt
 	for corner in $(OTHER_CORNERS); do \
-	  $(UBET) library --corner $$corner --workers $(WORKERS) && $(UBET) sdf --corner $$corner && \
-	  $(UBET) sta-modes --corner $$corner || exit 1; \
+	  $(UBET) library --corner $$corner --workers $(WORKERS) || exit 1; \
+	  if test -f build/lib/$$corner/ubet_$$corner.lib; then \
+	    $(UBET) sdf --corner $$corner && $(UBET) sta-modes --corner $$corner || exit 1; \
+	  fi; \
 	done
 
 # the n-stack study alone, on the library of the last build (the library build runs it as its last stage)

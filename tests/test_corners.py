@@ -106,7 +106,6 @@ def left_out_project(project, listed):
 
 @pytest.mark.parametrize("argv", [["check", "mapping", "--corner", "ff", "--library", "build"],
                                   ["check", "paths", "--corner", "ff", "--library", "build", "--build", "build/check"],
-                                  ["sdf", "--corner", "ff", "--build", "build"],
                                   ["datasheet", "--corner", "ff", "--build", "build"]])
 def test_a_corner_left_out_and_listed_is_said_and_passes(project, capsys, argv):
     left_out_project(project, True)

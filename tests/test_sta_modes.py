@@ -1,8 +1,10 @@
 """The OpenSTA set-up of each bus mode: the modes of a bus, the load of its off drivers by edge, the written Tcl, and
 OpenSTA on that Tcl against the path check's own arrivals."""
 
+import os
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -378,3 +380,64 @@ def test_the_command_on_a_one_hot_bus_says_no_contention(project, capsys):
     assert sta_modes_of(ONE_HOT, project / "modes") == 0
     assert "contention" not in capsys.readouterr().out
 
+
+# a corner left out of the release
+
+def left_out(project, listed):
+    (project / "signoff").mkdir()
+    (project / "signoff" / "pending").write_text(
+        "corners:liberty:ff/present    the disable delays miss the kit median\n" if listed else "# nothing\n")
+    summary = project / "build" / "timing" / "ff" / "summary.json"
+    summary.parent.mkdir(parents=True)
+    summary.write_text('{"corner": "ff", "corner_left_out": "the disable delays miss the kit median: 49.1%"}\n')
+
+
+@pytest.mark.parametrize("listed, row", [
+    (True, "signoff/pending lists it (corners:liberty:ff/present)"),
+    (False, "signoff/pending does not list corners:liberty:ff/present")], ids=["listed", "not listed"])
+@pytest.mark.parametrize("command, what", [("sdf", "SDF"), ("sta-modes", "mode file")])
+@pytest.mark.parametrize("own", [False, True], ids=["project buses", "user netlist"])
+def test_a_user_who_asks_for_a_corner_left_out_gets_a_failure_naming_its_pending_row(project, capsys, listed, row,
+                                                                                     command, what, own):
+    from ubet import cli
+    left_out(project, listed)
+    argv = [command, "--corner", "ff", "--build", "build"]
+    if own:
+        argv += ["--netlist", str(THREE[0]), "--top", "three_drivers", "--environment", str(THREE[2]), "--to",
+                 str(project / "out")]
+    assert cli.main(argv) == 1
+    found = capsys.readouterr()
+    assert found.out == ""
+    assert found.err == (f"ubet: error: corner ff is left out of the release, and {row}: the disable delays miss the "
+                         f"kit median: 49.1%; no {what} written\n")
+    assert not (project / "out").exists()
+
+
+@pytest.mark.parametrize("argv", [["check", "paths", "--corner", "ff", "--library", "build", "--build", "build/check"],
+                                  ["check", "sdf", "--corner", "ff", "--library", "build"]])
+def test_the_checks_keep_their_listed_verdict_for_a_corner_left_out(project, capsys, argv):
+    from ubet import cli
+    left_out(project, True)
+    assert cli.main(argv) == 0
+    assert capsys.readouterr().out == ("ubet: corner ff is left out of the release, and signoff/pending lists it "
+                                       "(corners:liberty:ff/present): the disable delays miss the kit median: 49.1%\n")
+
+
+def test_the_build_asks_for_the_buses_of_a_corner_only_where_its_library_was_written(tmp_path):
+    """The library recipe of the Makefile, with a stand-in for ubet that writes the ss library and leaves ff out."""
+    if shutil.which("make") is None:
+        pytest.fail("make is not on PATH")
+    (tmp_path / "pyproject.toml").write_text("")
+    (tmp_path / "venv").mkdir()
+    (tmp_path / "venv" / "installed").write_text("")
+    os.utime(tmp_path / "pyproject.toml", (0, 0))
+    stand_in = tmp_path / "ubet.sh"
+    stand_in.write_text('echo "$@" >> calls\n'
+                        'if [ "$1 $3" = "library ss" ]; then mkdir -p build/lib/ss && touch build/lib/ss/ubet_ss.lib; fi\n')
+    done = subprocess.run(["make", "-f", str(ROOT / "Makefile"), "library", "VENV=venv", f"UBET=sh {stand_in}",
+                           "WORKERS=1"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "calls").read_text().splitlines() == [
+        "library --corner tt --workers 1", "sdf --corner tt", "sta-modes --corner tt",
+        "library --corner ss --workers 1", "sdf --corner ss", "sta-modes --corner ss",
+        "library --corner ff --workers 1"]

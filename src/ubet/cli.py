@@ -195,6 +195,20 @@ def left_out(folder, name):
     return None if reason is None else corner_verdict(name, reason)
 
 
+def refused_corner(folder, name, what):
+    """1 for a user who asks for views of a corner that its library build left out, with one line that names its
+    row on signoff/pending, or None for a corner that it kept. The build itself asks only for corners it wrote."""
+    reason = library_build.corner_left_out(folder, name)
+    if reason is None:
+        return None
+    key = library_build.absent_corner_key(name)
+    listed = (f"signoff/pending lists it ({key})" if key in library_build.pending_keys()
+              else f"signoff/pending does not list {key}")
+    print(f"ubet: error: corner {name} is left out of the release, and {listed}: {reason}; no {what} written",
+          file=sys.stderr)
+    return 1
+
+
 def run_library(arguments):
     kit = kit_module.Kit()
     corner, settings = timing_corner(arguments.corner)
@@ -292,7 +306,7 @@ def user_netlist(arguments):
 def run_sdf(arguments):
     """The SDF of a user's mapped netlist, or of each of the project's buses after mapping it."""
     own = user_netlist(arguments)
-    if (verdict := left_out(arguments.build, arguments.corner)) is not None:
+    if (verdict := refused_corner(arguments.build, arguments.corner, "SDF")) is not None:
         return verdict
     kit = kit_module.Kit()
     corner, settings = timing_corner(arguments.corner)
@@ -323,7 +337,7 @@ def run_sta_modes(arguments):
     set of drivers on a bus together is said, one line each, and the modes that exist are written; a driver that is
     never alone on its bus fails the command."""
     own = user_netlist(arguments)
-    if (verdict := left_out(arguments.build, arguments.corner)) is not None:
+    if (verdict := refused_corner(arguments.build, arguments.corner, "mode file")) is not None:
         return verdict
     kit = kit_module.Kit()
     corner, settings = timing_corner(arguments.corner)
