@@ -1,8 +1,10 @@
 """The OpenSTA set-up of each bus mode: the modes of a bus, the load of its off drivers by edge, the written Tcl, and
 OpenSTA on that Tcl against the path check's own arrivals."""
 
+import os
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -260,3 +262,182 @@ def test_the_command_takes_the_four_options_together(capsys, tmp_path, command):
     from ubet import cli
     assert cli.main([command, "--corner", "tt", "--build", str(tmp_path), "--netlist", str(THREE[0])]) == 1
     assert "--netlist, --top, --environment and --to go together" in capsys.readouterr().err
+
+
+# contention on the bus
+
+SHARED = (CASES / "sta_modes" / "shared_enable.v", "shared_enable", CASES / "sta_modes" / "shared_enable.toml")
+NEVER = (CASES / "sta_modes" / "never_alone.v", "never_alone", CASES / "sta_modes" / "never_alone.toml")
+CONTENDED = (CASES / "sta_modes" / "contention.v", "contention", CASES / "sta_modes" / "contention.toml")
+ONE_HOT = (CASES / "sta_modes" / "one_hot.v", "one_hot", CASES / "sta_modes" / "one_hot.toml")
+
+
+def said_and_written(case, folder):
+    path, top, environment_path = case
+    said = []
+    files = build.write_sta_modes(VIEW, path, top, environment_path, folder, "tt", RUN, say=said.append)
+    return said, [file.name for file in files]
+
+
+@pytest.mark.parametrize("case, said, refused", [
+    (SHARED, ["ubet: contention on bus_z: drive and idle on together at enable_b=0 sel=0, enable_b=0 sel=1"],
+     "bus_z: drivers drive and idle are never alone on the bus at any level of enable_b, sel; a bus mode has one "
+     "driver on"),
+    (NEVER, ["ubet: contention on bus_z: drive_b and drive_c on together at enable=1 turn=1 park=1"],
+     "bus_z: driver drive_c is never alone on the bus at any level of enable, turn, park; a bus mode has one driver "
+     "on"),
+], ids=["shared enable", "never alone"])
+def test_a_driver_never_alone_is_refused_in_one_line_after_its_contention(tmp_path, case, said, refused):
+    path, top, environment_path = case
+    lines = []
+    with pytest.raises(LibraryError) as raised:
+        build.write_sta_modes(VIEW, path, top, environment_path, tmp_path / "modes", "tt", RUN, say=lines.append)
+    assert lines == said and str(raised.value) == refused
+    assert not (tmp_path / "modes").exists()
+
+
+def test_contention_at_some_levels_is_said_and_every_mode_written(tmp_path):
+    said, written = said_and_written(CONTENDED, tmp_path / "modes")
+    assert said == ["ubet: contention on bus_z: drive_a and drive_c on together at enable=1 turn=0 park=1",
+                    "ubet: contention on bus_z: drive_b and drive_c on together at enable=1 turn=1 park=1"]
+    assert written == ["bus_z_drive_a.tcl", "bus_z_drive_b.tcl", "bus_z_drive_c.tcl"]
+    _, _, logic, _ = bus_of(CONTENDED)
+    assert paths.modes(logic, "bus_z") == [Mode("drive_a", (("enable", "1"), ("turn", "0"), ("park", "0")), "drive_a"),
+                                           Mode("drive_b", (("enable", "1"), ("turn", "1"), ("park", "0")), "drive_b"),
+                                           Mode("drive_c", (("enable", "0"), ("park", "1")), "drive_c")]
+
+
+def test_a_decoded_one_hot_bus_says_no_contention(tmp_path):
+    said, written = said_and_written(ONE_HOT, tmp_path / "modes")
+    assert said == [] and written == [f"bus_z_drive_{number}.tcl" for number in range(4)]
+    _, _, logic, _ = bus_of(ONE_HOT)
+    assert paths.contention(logic, "bus_z") == []
+    assert paths.modes(logic, "bus_z") == [Mode(f"drive_{number}", (("sel0", str(number % 2)),
+                                                                    ("sel1", str(number // 2))), f"drive_{number}")
+                                           for number in range(4)]
+
+
+def test_the_project_bus_and_three_drivers_say_no_contention(tmp_path):
+    said, _ = said_and_written(BUS, tmp_path / "bus")
+    assert said == []
+    said, _ = said_and_written(THREE, tmp_path / "three")
+    assert said == []
+
+
+@pytest.mark.parametrize("case", [CONTENDED, ONE_HOT], ids=["contention", "one hot"])
+def test_opensta_on_the_written_tcl_of_a_contended_or_one_hot_bus_gives_the_checks_own_arrivals(tmp_path, case):
+    require_opensta()
+    written = reports(write(case, tmp_path / "modes"), tmp_path)
+    own = checked(case, tmp_path)
+    assert own and sorted(written) == sorted(own) and all(written[label] == own[label] for label in own)
+
+
+# the command
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A project folder with the configuration and a tt build whose OpenSTA view is the fixed one."""
+    shutil.copytree(ROOT / "config", tmp_path / "config")
+    summary = tmp_path / "build" / "timing" / "tt" / "summary.json"
+    summary.parent.mkdir(parents=True)
+    summary.write_text('{"corner": "tt", "run": "run of nokit", "step": {"name": "nokit"}}\n')
+    (tmp_path / "build" / "lib" / "tt").mkdir(parents=True)
+    shutil.copyfile(VIEW, tmp_path / "build" / "lib" / "tt" / "ubet_tt.sta.lib")
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def sta_modes_of(case, folder):
+    path, top, environment_path = case
+    from ubet import cli
+    return cli.main(["sta-modes", "--corner", "tt", "--build", "build", "--netlist", str(path), "--top", top,
+                     "--environment", str(environment_path), "--to", str(folder)])
+
+
+def test_the_command_says_the_contention_and_writes_every_mode(project, capsys):
+    assert sta_modes_of(CONTENDED, project / "modes") == 0
+    found = capsys.readouterr()
+    assert found.err == ""
+    assert found.out.splitlines() == [
+        "ubet: contention on bus_z: drive_a and drive_c on together at enable=1 turn=0 park=1",
+        "ubet: contention on bus_z: drive_b and drive_c on together at enable=1 turn=1 park=1",
+    ] + [f"ubet: wrote {project / 'modes' / f'bus_z_drive_{name}.tcl'}" for name in "abc"]
+
+
+def test_the_command_fails_on_a_driver_never_alone_in_one_line_that_names_it(project, capsys):
+    assert sta_modes_of(SHARED, project / "modes") == 1
+    found = capsys.readouterr()
+    assert found.out == "ubet: contention on bus_z: drive and idle on together at enable_b=0 sel=0, enable_b=0 sel=1\n"
+    assert found.err == ("ubet: error: bus_z: drivers drive and idle are never alone on the bus at any level of "
+                         "enable_b, sel; a bus mode has one driver on\n")
+    assert not (project / "modes").exists()
+
+
+def test_the_command_on_a_one_hot_bus_says_no_contention(project, capsys):
+    assert sta_modes_of(ONE_HOT, project / "modes") == 0
+    assert "contention" not in capsys.readouterr().out
+
+
+# a corner left out of the release
+
+def left_out(project, listed):
+    (project / "signoff").mkdir()
+    (project / "signoff" / "pending").write_text(
+        "corners:liberty:ff/present    the disable delays miss the kit median\n" if listed else "# nothing\n")
+    summary = project / "build" / "timing" / "ff" / "summary.json"
+    summary.parent.mkdir(parents=True)
+    summary.write_text('{"corner": "ff", "corner_left_out": "the disable delays miss the kit median: 49.1%"}\n')
+
+
+@pytest.mark.parametrize("listed, row", [
+    (True, "signoff/pending lists it (corners:liberty:ff/present)"),
+    (False, "signoff/pending does not list corners:liberty:ff/present")], ids=["listed", "not listed"])
+@pytest.mark.parametrize("command, what", [("sdf", "SDF"), ("sta-modes", "mode file")])
+@pytest.mark.parametrize("own", [False, True], ids=["project buses", "user netlist"])
+def test_a_user_who_asks_for_a_corner_left_out_gets_a_failure_naming_its_pending_row(project, capsys, listed, row,
+                                                                                     command, what, own):
+    from ubet import cli
+    left_out(project, listed)
+    argv = [command, "--corner", "ff", "--build", "build"]
+    if own:
+        argv += ["--netlist", str(THREE[0]), "--top", "three_drivers", "--environment", str(THREE[2]), "--to",
+                 str(project / "out")]
+    assert cli.main(argv) == 1
+    found = capsys.readouterr()
+    assert found.out == ""
+    assert found.err == (f"ubet: error: corner ff is left out of the release, and {row}: the disable delays miss the "
+                         f"kit median: 49.1%; no {what} written\n")
+    assert not (project / "out").exists()
+
+
+@pytest.mark.parametrize("argv", [["check", "paths", "--corner", "ff", "--library", "build", "--build", "build/check"],
+                                  ["check", "sdf", "--corner", "ff", "--library", "build"]])
+def test_the_checks_keep_their_listed_verdict_for_a_corner_left_out(project, capsys, argv):
+    from ubet import cli
+    left_out(project, True)
+    assert cli.main(argv) == 0
+    assert capsys.readouterr().out == ("ubet: corner ff is left out of the release, and signoff/pending lists it "
+                                       "(corners:liberty:ff/present): the disable delays miss the kit median: 49.1%\n")
+
+
+def test_the_build_asks_for_the_buses_of_a_corner_only_where_its_library_was_written(tmp_path):
+    """The library recipe of the Makefile, with a stand-in for ubet that writes the ss library and leaves ff out."""
+    if shutil.which("make") is None:
+        pytest.fail("make is not on PATH")
+    (tmp_path / "pyproject.toml").write_text("")
+    (tmp_path / "venv").mkdir()
+    (tmp_path / "venv" / "installed").write_text("")
+    os.utime(tmp_path / "pyproject.toml", (0, 0))
+    stand_in = tmp_path / "ubet.sh"
+    stand_in.write_text('echo "$@" >> calls\n'
+                        'if [ "$1 $3" = "library ss" ]; then mkdir -p build/lib/ss && touch build/lib/ss/ubet_ss.lib; fi\n')
+    done = subprocess.run(["make", "-f", str(ROOT / "Makefile"), "library", "VENV=venv", f"UBET=sh {stand_in}",
+                           "WORKERS=1"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "calls").read_text().splitlines() == [
+        "library --corner tt --workers 1", "sdf --corner tt", "sta-modes --corner tt",
+        "library --corner ss --workers 1", "sdf --corner ss", "sta-modes --corner ss",
+        "library --corner ff --workers 1"]
