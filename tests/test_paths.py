@@ -195,22 +195,22 @@ def test_a_contention_names_its_drivers_and_every_level_in_one_line():
     assert three.line == "ubet: contention on bus_z: drive_a, drive_b and drive_c on together at enable=1"
 
 
-def test_contention_on_a_bus_fails_the_path_check():
+def test_contention_on_a_bus_is_named_and_not_timed():
     clear = timed_record()
     verdict = paths.judged(clear, BOUND, 2.0)
-    assert verdict["passed"] and verdict["contention_passed"]
+    assert verdict["passed"] and verdict["contended_levels"] == 0
     assert paths.lines(clear, verdict, BOUND, 2.0, "receiver/A")[-1] == \
         "ubet: bus: 2 timed paths within 10% on the OpenSTA view"
     assert paths.saved(clear, verdict)["contention"] == []
 
     contended = timed_record([SHARED])
     verdict = paths.judged(contended, BOUND, 2.0)
-    assert not verdict["passed"] and not verdict["contention_passed"]
-    assert verdict["paths_passed"] and verdict["second_passed"]
-    assert paths.lines(contended, verdict, BOUND, 2.0, "receiver/A")[-1] == \
-        "ubet: bus: path check missed: contention on bus_z: drive and idle on together at 2 levels"
+    assert verdict["passed"] and verdict["contended_levels"] == 2
+    assert paths.lines(contended, verdict, BOUND, 2.0, "receiver/A")[-2:] == [
+        "ubet: bus: not timed at 2 levels of the mode pins, where drive and idle are on together",
+        "ubet: bus: 2 timed paths within 10% on the OpenSTA view"]
     saved = paths.saved(contended, verdict)
-    assert saved["passed"] is False
+    assert saved["passed"] is True
     assert saved["contention"] == [{"drivers": ["drive", "idle"], "levels": [{"enable_b": "0", "sel": "0"},
                                                                              {"enable_b": "0", "sel": "1"}]}]
 
@@ -619,3 +619,41 @@ def test_an_enable_run_is_led_in_by_the_same_driver(bus):
     moved = [net for net, wave in run.waves.items() if len(wave) > 4 and net != "enable"]
     assert len(moved) == 1 and run.waves[moved[0]][2] == pytest.approx(0.8e-9)
     assert run.edge_start == pytest.approx(2.3e-9) and run.stop == pytest.approx(4.8e-9)
+
+
+# the second computation's run
+
+class Crossings:
+    """Waves stand-in: the crossing time of each (net, rising), in s."""
+
+    def __init__(self, times):
+        self.times = times
+
+    def crossing(self, net, rising):
+        return self.times[(net, rising)]
+
+
+def second_case(order):
+    """Three data paths: two runs of one chain at the off driver's data levels (300 and 340 ps to the receiver),
+    and a slower run of another chain, which is never taken."""
+    fast = data_path(state=(("b", "0"), ("enable", "1")))
+    slow = data_path(state=(("b", "1"), ("enable", "1")))
+    other = Path("data", "a1", "rise", (("b", "0"),), fast.stages, fast.receivers)
+    measured = {fast.run_key: Crossings({("a0", True): 1e-9, ("received", False): 1.30e-9}),
+                slow.run_key: Crossings({("a0", True): 1e-9, ("received", False): 1.34e-9}),
+                other.run_key: Crossings({("a1", True): 1e-9, ("received", False): 1.90e-9})}
+    data = [fast, slow, other] if order == "fast first" else [slow, fast, other]
+    return data, measured, slow
+
+
+@pytest.mark.parametrize("order", ["fast first", "slow first"])
+def test_the_second_computation_takes_the_slowest_run_of_the_first_chain(order):
+    data, measured, slow = second_case(order)
+    assert paths.slowest_alike(data, measured) == slow
+
+
+def test_the_second_computation_needs_the_run_of_its_path():
+    data, measured, slow = second_case("fast first")
+    del measured[slow.run_key]
+    with pytest.raises(KeyError):
+        paths.slowest_alike(data, measured)

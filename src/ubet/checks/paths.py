@@ -590,25 +590,42 @@ def measure(build, summary, liberty, view, netlist_path, top, environment_path, 
               for number, setup in enumerate(SETUPS, 1)}
     on_library = report("library", liberty, CHECKED, Drivers(logic, bus, pins, environment.wire(bus)))
 
-    second = path_reference.stage_sum(build, logic, environment, data[0], measured[data[0].run_key], pins, step,
+    chosen = slowest_alike(data, measured)
+    second = path_reference.stage_sum(build, logic, environment, chosen, measured[chosen.run_key], pins, step,
                                       folder / "ngspice" / "second")
     return {"design": top, "view": setups[CHECKED.name], "library": on_library, "setups": setups,
             "handovers": handovers, "second": second, "bus": bus, "rows": rows, "receiver_pin": receivers.pop(),
             "contention": clashes}
 
 
+def slowest_alike(data, measured):
+    """The second computation's path: of the runs of the first data path's chain of arcs, which differ in the levels
+    of the other inputs, the slowest to the chain's last end point. Its stage benches load the bus with each off
+    driver's written Z capacitance, the larger over its data levels, so the bus run must be the one at those levels."""
+    first = data[0]
+    alike = [path for path in data if (path.start, path.edge, path.stages, path.receivers) ==
+             (first.start, first.edge, first.stages, first.receivers)]
+
+    def delay(path):
+        end = path.receivers[-1]
+        waves = measured[path.run_key]
+        return waves.crossing(end.net, end.rising) - waves.crossing(path.start, path.edge == "rise")
+
+    return max(alike, key=lambda path: (delay(path), path.name))
+
+
 def judged(record, bound_pct, second_bound_pct):
-    """The record's verdicts: the worst timed path on the OpenSTA view within bound_pct, the second computation
-    within second_bound_pct, each bound itself passing, and no level of the mode pins at which two drivers are on
-    together: the project's buses hand over without contention."""
+    """The record's verdicts: the worst timed path on the OpenSTA view within bound_pct, and the second computation
+    within second_bound_pct; each bound itself passes. Levels of the mode pins at which two or more drivers are on
+    together are counted: they are named and not timed, since no delay of one driver holds there."""
     view = record["view"]
     passed, chosen = judge(view, bound_pct)
     second = record["second"]
     second_pct = 100.0 * (second["sum_ns"] - second["whole_ns"]) / second["whole_ns"]
     second_passed = abs(second_pct) <= second_bound_pct
-    clear = not record["contention"]
-    return {"passed": passed and second_passed and clear, "paths_passed": passed, "worst": chosen,
-            "second_pct": second_pct, "second_passed": second_passed, "contention_passed": clear,
+    contended = sum(len(clash.levels) for clash in record["contention"])
+    return {"passed": passed and second_passed, "paths_passed": passed, "worst": chosen,
+            "second_pct": second_pct, "second_passed": second_passed, "contended_levels": contended,
             "bound_pct": bound_pct, "second_bound_pct": second_bound_pct}
 
 
@@ -661,6 +678,10 @@ def lines(record, verdict, bound_pct, second_bound_pct, receiver_pin):
                f"{through.error_pct:+.2f}% through the receiver ({through.name}); on the library "
                f"{library_bus.error_pct:+.2f}% and {library_through.error_pct:+.2f}%")
     design = record["design"]
+    for clash in record["contention"]:
+        out.append(f"ubet: {design}: not timed at {len(clash.levels)} "
+                   f"{'level' if len(clash.levels) == 1 else 'levels'} of the mode pins, where "
+                   f"{listed(clash.drivers)} are on together")
     if verdict["passed"]:
         out.append(f"ubet: {design}: {len(record['view'])} timed paths within {bound_pct:g}% on the OpenSTA view")
     else:
@@ -669,10 +690,6 @@ def lines(record, verdict, bound_pct, second_bound_pct, receiver_pin):
             causes.append(f"{verdict['worst'].name} is {verdict['worst'].error_pct:+.2f}% off, bound {bound_pct:g}%")
         if not verdict["second_passed"]:
             causes.append(f"the second computation is {verdict['second_pct']:+.2f}% off, bound {second_bound_pct:g}%")
-        if not verdict["contention_passed"]:
-            causes.append(f"contention on {bus}: " + "; ".join(
-                f"{listed(clash.drivers)} on together at {len(clash.levels)} "
-                f"{'level' if len(clash.levels) == 1 else 'levels'}" for clash in record["contention"]))
         out.append(f"ubet: {design}: path check missed: " + "; ".join(causes))
     return out
 
