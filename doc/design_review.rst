@@ -4,7 +4,7 @@ Design review
 The plan of Ubet was reviewed twice before release 0.1. The first review simulated each finding
 (R1 to R11); the second read the plan and the SG13G2 Process Specification and simulated nothing
 (cases S1 to S3). A third review read the release 0.3 plan after release 0.2 had landed and ran each
-case on the written library (T1 to T6); two corrections followed release 0.3 (T7 and T8). Each row gives the failing case, its severity, the fix or the reason for none,
+case on the written library (T1 to T6); four corrections followed release 0.3 (T7 to T10). Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. A row for a later release names that release and stands on
 ``signoff/pending`` until it is built.
 
@@ -282,6 +282,52 @@ Corrections after release 0.3
        ``tests/test_sta_modes.py::test_opensta_on_the_written_tcl_of_the_project_bus_gives_the_checks_own_arrivals``,
        ``test_a_net_with_two_off_drivers_gets_both_capacitances_by_edge``,
        ``test_a_bus_whose_drivers_are_all_off_or_all_on_is_refused_in_one_line``
+   * - T9
+     - A bus whose enabled driver is the weakest on the net: ``tests/cases/weak_bus/``, an
+       ``sg13g2_einvn_2`` on, an ``sg13g2_ebufn_8`` and an ``sg13g2_einvn_8`` off, 25 fF beyond the
+       pins, an ``sg13g2_buf_1`` receiver. On the library of the CI run of commit 5e2073a, where the
+       Z capacitance was the charge of a full swing over VDD, the enable path from ``enable_b``
+       falling to the bus falling read -12.54% at tt and -12.11% at ss, 221.19 against 252.90 ps at
+       tt. When an off driver's data input holds the transistor next to Z on, the node behind it
+       follows Z through the first half of the swing and stops a threshold from the rail, so it loads
+       the 50% crossing more than the full swing shows: ``sg13g2_ebufn_8`` at A=1 falling draws
+       24.60 fF from the rail to 50%, against 19.19 fF over the full swing.
+     - high
+     - The Z capacitance of each edge is the charge from the starting rail to the header's delay
+       threshold over that part of the swing, at each data level, the larger written; the full
+       swing's figure stays beside it in the timing report. The second computation is the AC
+       integral over the same part of the swing at the written level, within the 1.5 fF bound. At
+       the other level the transistor next to Z is off when the edge starts and the node behind it
+       lags the 1 ns ramp, so that row lies up to 3.97 fF under the AC integral (``sg13g2_ebufn_8``
+       A=1 rise at tt); it is reported and not gated. The path check's second computation takes the
+       slowest run of its data path, where the off drivers sit at their written levels: at the first
+       run, with the ``sg13g2_ebufn_8`` at the lower level, it read +6.62% on ``weak_bus`` at tt,
+       and the change was made after that miss was seen. The same enable path reads -3.72% at tt.
+     - ``ubet check paths`` on ``tests/cases/weak_bus/`` at every corner of the release;
+       ``ubet check z-capacitance``;
+       ``tests/test_capacitance.py::test_charge_to_the_threshold_is_that_of_the_first_half_alone``,
+       ``test_ac_integral_to_the_threshold_is_that_of_its_half``,
+       ``tests/test_z_capacitance_check.py::test_only_the_level_of_the_larger_figure_is_gated``,
+       ``test_driver_on_patch_applies_and_fails_the_check``,
+       ``tests/test_paths.py::test_the_second_computation_takes_the_slowest_run_of_the_first_chain``
+   * - T10
+     - ``ubet sta-modes`` and the path check dropped every level of the mode pins at which two
+       drivers are on, without a word: a netlist whose two drivers share one enable got the third
+       driver's mode file alone, with exit 0. Asked for a corner left out of the release,
+       ``ubet sta-modes`` wrote nothing and also exited 0.
+     - medium
+     - Every set of drivers on together is named in one line with its levels, which are not timed;
+       a driver that is never alone on its bus is refused in one line that names it, and nothing is
+       written. ``ubet sdf`` and ``ubet sta-modes`` end with exit 1 for a corner left out of the
+       release, naming its row in ``signoff/pending``; ``make`` asks for the buses of a corner only
+       where its library was written.
+     - ``tests/test_sta_modes.py::test_a_driver_never_alone_is_refused_in_one_line_after_its_contention``
+       (a shared enable, and a driver whose on levels lie inside another's),
+       ``test_contention_at_some_levels_is_said_and_every_mode_written``,
+       ``test_a_decoded_one_hot_bus_says_no_contention``,
+       ``test_a_user_who_asks_for_a_corner_left_out_gets_a_failure_naming_its_pending_row``,
+       ``test_the_build_asks_for_the_buses_of_a_corner_only_where_its_library_was_written``;
+       ``tests/test_paths.py::test_contention_on_a_bus_is_named_and_not_timed``
 
 Found while building
 --------------------

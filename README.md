@@ -15,7 +15,9 @@ Release 0.2 is the tt library: `ubet library --corner tt` writes Liberty at the 
 cannot map logic. Arcs are combinational (with `when` and `sdf_cond` wherever a pin has more than one
 sensitising state), three_state_enable and three_state_disable; every cell has pin capacitance,
 `leakage_power` per input state and `internal_power` per arc, and the tri-state outputs carry their Z
-capacitance with the driver off. Disable delays follow the convention chosen by the study in
+capacitance with the driver off: for each edge, the charge from the starting rail to the header's delay threshold
+over that part of the swing, the larger over the data levels, since a delay is read at that crossing (design review
+T9); the full swing's figure stays beside it in the timing report. Disable delays follow the convention chosen by the study in
 `doc/disable_convention.md`. The header follows the conventions of the kit's `sg13g2_stdcell_typ_1p20V_25C`
 Liberty; every table comes from our own runs on grids refined until the interpolation between points holds.
 The same cells are characterised at the slow and fast timing corners, ss (`mos_ss`, 1.08 V, 125 C) and ff
@@ -123,8 +125,12 @@ gates, since OpenSTA gives a pin the greatest slew over every arc into it. Each 
 gates on every bus, and a test runs OpenSTA on the files written for the project's bus and gets the check's own
 arrivals. The bus net must be an output port of the top, as OpenSTA times a path to a port. The paths are found by
 trying every level of every other input, which suits the netlist of a bus macro, not a whole chip. A bus whose drivers
-are all off or all on together has no mode and is refused. For the project's buses, `make` writes the files under
-`build/lib/<corner>/<bus>/modes/`. The timing report gives every path against ngspice and each set-up tried.
+are all off or all on together has no mode and is refused. Every set of drivers that some levels of the mode pins put
+on the bus together is named in one line with those levels (`ubet: contention on bus_z: ...`); those levels have no
+mode and are not timed, here or by `ubet check paths`. A driver that is never alone on its bus is refused in one
+line that names it, and nothing is written. Asked for a corner that is left out of the release, `ubet sta-modes` and
+`ubet sdf` write nothing and end with exit 1, naming its row in `signoff/pending`. For the project's buses, `make`
+writes the files under `build/lib/<corner>/<bus>/modes/`. The timing report gives every path against ngspice and each set-up tried.
 
 ### SDF of your own netlist
 
