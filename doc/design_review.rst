@@ -298,11 +298,13 @@ Corrections after release 0.3
        swing's figure stays beside it in the timing report. The second computation is the AC
        integral over the same part of the swing at the written level, within the 1.5 fF bound. At
        the other level the transistor next to Z is off when the edge starts and the node behind it
-       lags the 1 ns ramp, so that row lies up to 3.97 fF under the AC integral (``sg13g2_ebufn_8``
-       A=1 rise at tt); it is reported and not gated. The path check's second computation takes the
-       slowest run of its data path, where the off drivers sit at their written levels: at the first
-       run, with the ``sg13g2_ebufn_8`` at the lower level, it read +6.62% on ``weak_bus`` at tt,
-       and the change was made after that miss was seen. The same enable path reads -3.72% at tt.
+       lags the 1 ns ramp, so that row lies under the AC integral, by up to 3.97 fF at tt and 5.46 fF
+       at ss (``sg13g2_ebufn_8`` A=1 rise, capacitance stage of the CI run of commit 8bb6d8e); it is
+       reported and not gated. The path check's second computation takes the slowest run of its data
+       path, where the off drivers sit at their written levels: at the first run, with the
+       ``sg13g2_ebufn_8`` at the lower level, it read +6.62% on ``weak_bus`` at tt, and the change
+       was made after that miss was seen. With both changes the same enable path reads -3.72% at tt
+       (path check runs of 2026-12-23 21:52 and 21:55 UTC on the tt library of that CI run).
      - ``ubet check paths`` on ``tests/cases/weak_bus/`` at every corner of the release;
        ``ubet check z-capacitance``;
        ``tests/test_capacitance.py::test_charge_to_the_threshold_is_that_of_the_first_half_alone``,
