@@ -413,12 +413,19 @@ def bus_record(design="bus", shift=0.0):
             "handovers": [{"start": "turn", "edge": "rise", "on": "drive", "off": "other", "on_ns": 0.09,
                            "off_ns": 0.115, "overlap_ps": 25.0, "bus_before": "0", "bus_after": "1", "bus_ns": 0.2236}],
             "second": {"path": "a0 rise", "end": "received", "sum_ns": 0.3281, "whole_ns": 0.3271},
-            "second_pct": 0.3057, "bound_pct": 10.0, "second_bound_pct": 2.0, "passed": True}
+            "second_pct": 0.3057, "bound_pct": 10.0, "second_bound_pct": 2.0, "contention": [], "passed": True}
+
+
+WEAK_CONTENTION = [{"drivers": ["drive_buffer", "drive_chosen"],
+                    "levels": [{"enable_b": "0", "buffer_enable_b": "0", "inverter_enable_b": "1"}]},
+                   {"drivers": ["drive_buffer", "drive_inverter"],
+                    "levels": [{"enable_b": "1", "buffer_enable_b": "0", "inverter_enable_b": "0"}]}]
 
 
 def record():
     return {"run": "run of nokit", "setup": "checked", "bound_pct": 10.0, "passed": True,
-            "buses": [bus_record(), bus_record("mixed_bus", 0.004), dict(bus_record("weak_bus", 0.009), handovers=[])]}
+            "buses": [bus_record(), bus_record("mixed_bus", 0.004),
+                      dict(bus_record("weak_bus", 0.009), handovers=[], contention=WEAK_CONTENTION)]}
 
 
 def test_the_report_section_gives_the_record_figures(tmp_path):
@@ -445,6 +452,10 @@ def test_the_report_section_gives_the_record_figures(tmp_path):
     assert "Handovers of `mixed_bus`" in text and "Handovers of `weak_bus`" not in text
     assert "No input edge of `weak_bus` hands the bus from one driver to another." in text
     assert "sum to 328.10 ps; the bus run gives 327.10 ps to `received` (+0.31%, bound 2%)" in text
+    assert text.count("Not timed: the levels of the mode pins") == 1
+    assert "two or more drivers of `weak_bus` are on together" in text
+    assert "| drive_buffer, drive_chosen | enable_b=0 buffer_enable_b=0 inverter_enable_b=1 |" in text
+    assert "| drive_buffer, drive_inverter | enable_b=1 buffer_enable_b=0 inverter_enable_b=0 |" in text
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -469,6 +480,10 @@ def test_the_greatest_move_of_a_reference_in_either_order(order):
     (lambda data: data["buses"][1]["setups"].pop("other"), "not timed under the same set-ups"),
     (lambda data: data["buses"][2].pop("handovers"), "weak_bus: no handovers"),
     (lambda data: data["buses"][2].update(handovers="x"), "handovers 'x' is not a list"),
+    (lambda data: data["buses"][0].pop("contention"), "bus: no contention"),
+    (lambda data: data["buses"][2].update(contention="x"), "contention 'x' is not a list"),
+    (lambda data: data["buses"][2]["contention"][0].update(drivers=["drive_buffer"]), "two or more drivers"),
+    (lambda data: data["buses"][2]["contention"][1].update(levels=[]), "two or more drivers and their levels"),
 ])
 def test_a_missing_or_garbled_record_fails(tmp_path, change, message):
     from ubet.views import path_report

@@ -5,7 +5,7 @@ from pathlib import Path
 from ubet.views.timing_report import ReportError, need, number, read, table
 
 BUS_KEYS = ("design", "bus", "view", "library", "setups", "handovers", "second", "second_pct", "bound_pct",
-            "second_bound_pct", "receiver_pin", "passed")
+            "second_bound_pct", "receiver_pin", "contention", "passed")
 
 
 def load(path):
@@ -26,6 +26,7 @@ def load(path):
             rows(bus[name], f"{place} {name}")
         if not isinstance(bus["handovers"], list):
             raise ReportError(f"{place}: handovers {bus['handovers']!r} is not a list")
+        contention(bus["contention"], place)
         for name, found in bus["setups"].items():
             rows(found, f"{place} set-up {name}")
         if record["setup"] not in bus["setups"]:
@@ -159,6 +160,12 @@ def bus_section(bus):
                      f"{1e3 * library[row['path'], row['kind']]['arrival_ns']:.2f}",
                      f"{library[row['path'], row['kind']]['error_pct']:+.2f}%") for row in bus["view"]])
     lines += [""] + handover_lines(name, bus["handovers"])
+    clashes = contention(bus["contention"], name)
+    if clashes:
+        lines += ["", f"Not timed: the levels of the mode pins at which two or more drivers of `{name}` are on "
+                  "together, where no delay of one driver holds."]
+        lines += [""] + table(("drivers on together", "levels"),
+                              [(", ".join(drivers), "; ".join(levels)) for drivers, levels in clashes])
     second = bus["second"]
     lines += ["", f"Second computation: the stages of {second['path']} on their arc benches, each at the slew that "
               f"the bus run gives at its input and at the capacitance on its output, sum to "
@@ -167,6 +174,21 @@ def bus_section(bus):
               f"({number(bus['second_pct'], 'second'):+.2f}%, bound {number(bus['second_bound_pct'], 'second'):g}%).",
               ""]
     return lines
+
+
+def contention(found, where):
+    """(drivers, levels as text) of each set of drivers on the bus together."""
+    if not isinstance(found, list):
+        raise ReportError(f"{where}: contention {found!r} is not a list")
+    clashes = []
+    for entry in found:
+        drivers = entry.get("drivers") if isinstance(entry, dict) else None
+        levels = entry.get("levels") if isinstance(entry, dict) else None
+        if (not isinstance(drivers, list) or len(drivers) < 2 or not isinstance(levels, list) or not levels
+                or not all(isinstance(level, dict) and level for level in levels)):
+            raise ReportError(f"{where}: contention entry {entry!r} does not give two or more drivers and their levels")
+        clashes.append((drivers, [" ".join(f"{pin}={value}" for pin, value in level.items()) for level in levels]))
+    return clashes
 
 
 def handover_lines(name, found):
