@@ -176,3 +176,27 @@ writes their OpenSTA mode files under `build/lib/<corner>/<bus>/modes/`. `ubet c
 --corner tt` run our own checks on fresh runs, and `ubet check mapping|verilog|sta-view|sdf|icarus --corner tt` judge the written views
 with Yosys, Icarus and OpenSTA. `ubet report --corner tt --signoff build/signoff/tristate/report.json` rewrites the timing
 report with signoff's figures. `.ci/run` is the CI job.
+
+## CI budget
+
+`.ci/run` must end within 40 minutes on two cores. Its run on a clean clone of commit ccb46de, with `CI=true`, an
+empty HOME, `taskset -c 0,1` and nothing else running on the machine, took 2101 s:
+
+| part | seconds |
+|---|---|
+| install and `make test` (2574 tests) | 173 |
+| device page | 29 |
+| library, SDF and mode files of tt, ss and ff | 411, 443, 517 |
+| our checks of tt, ss and ff (ff is left out and says so) | 267 |
+| signoff on devices, tristate and corners | 165 |
+| datasheets of tt, ss and ff | 96 |
+
+The arc tables are the largest stage (239, 281 and 369 s for 16,010, 13,476 and 18,386 points), then the capacitance
+stage (87, 74 and 72 s) and the time-step study (54 to 57 s). The capacitance stage had taken 429, 408 and 338 s in
+the CI run of commit 5e2073a on the same host, with other work beside it. Nearly all of that time was the echo of
+every pin's level, swing and AC magnitude at each of the 481 levels of each AC sweep: one Z deck of
+`sg13g2_ebufn_8` at tt spent 1.2 s in its four transients and 38.9 s in its two AC sweeps, 10.1 s with only the
+driven level and the current echoed per level, and 9.3 s with no echo at all (single runs on one core on
+2026-12-23). The decks now echo the driven level and the current per level, and the held pins once per sweep. The transient window and step, the 481 sweep
+levels, which resolve the Miller peaks of the input pins, and the one run per cell and kind were kept: the two
+workers of the stage ended 4 s apart at tt in the CI run of commit 8bb6d8e.
