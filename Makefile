@@ -6,9 +6,7 @@ BIN := $(VENV)/bin
 WORKERS ?= $(shell nproc)
 UBET := $(BIN)/python -m ubet
 
-# tt first: the other corners keep the disable convention chosen there
 CORNERS := tt ss ff
-OTHER_CORNERS := ss ff
 
 all: device library check signoff datasheet
 
@@ -24,13 +22,15 @@ device: $(VENV)/installed
 page: $(VENV)/installed
 	$(UBET) device --workers $(WORKERS) --page doc/device_page.md
 
-# each corner's library, then each bus mapped with it, its SDF and its OpenSTA mode files; a corner left out of the
-# release has no library, so its buses are not asked for
+# the step and disable convention studies of every corner, the one disable convention chosen from them, then each
+# corner's library and each bus mapped with it, its SDF and its OpenSTA mode files; a corner left out of the release
+# has no library, so its buses are not asked for
 library: $(VENV)/installed
-	$(UBET) library --corner tt --workers $(WORKERS)
-	$(UBET) sdf --corner tt
-	$(UBET) sta-modes --corner tt
-	for corner in $(OTHER_CORNERS); do \
+	for corner in $(CORNERS); do \
+	  $(UBET) study --corner $$corner --workers $(WORKERS) || exit 1; \
+	done
+	$(UBET) convention
+	for corner in $(CORNERS); do \
 	  $(UBET) library --corner $$corner --workers $(WORKERS) || exit 1; \
 	  if test -f build/lib/$$corner/ubet_$$corner.lib; then \
 	    $(UBET) sdf --corner $$corner && $(UBET) sta-modes --corner $$corner || exit 1; \

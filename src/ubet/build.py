@@ -10,6 +10,7 @@ from ubet import kit as kit_module
 from ubet import ngspice
 from ubet.checks import disable as disable_checks
 from ubet.checks import mapping, power, z_capacitance
+from ubet.timing import convention as conventions
 from ubet.timing import leakage, liberty_tables, n_stack
 from ubet.timing import library as measure
 from ubet.timing.library import LibraryError, Stage, read_json
@@ -34,7 +35,13 @@ def characterise(build, names, run):
     on that Liberty, and a summary."""
     tristate = [name for name in names if build.kit.is_tristate(name)]
     build.write_inputs(sorted(set(names) | set(build.config["study"]["cells"])))
-    step, study_data = measure.study(build)
+    step, study_data = measure.read_study(build)
+    convention, chosen_record, own_study = conventions.chosen(build.folder, build.corner.name)
+    if own_study["step"] != step.__dict__ or own_study["cells"] != tristate:
+        raise LibraryError(f"the disable study of {build.corner.name} ran with step {own_study['step']['name']} on "
+                           f"{own_study['cells']}, the build with {step.name} on {tristate}; run `ubet study` again")
+    print(f"ubet: disable convention: {convention.name}, chosen over {', '.join(chosen_record['corners'])}",
+          file=sys.stderr, flush=True)
     pins, z, capacitance_stage = measure.capacitances(build, names, tristate)
     check = z_check(build, z)
     build.write_json("capacitance.json", {"pins": pins, "z": z, "z_check": check})
@@ -42,14 +49,6 @@ def characterise(build, names, run):
     build.write_json("leakage.json", leaks)
     groups, arc_stage = measure.arc_tables(build, names, step)
 
-    study_tables, candidates, disable_info = measure.disable_study(build, tristate, step)
-    kit = measure.kit_disable(build, tristate)
-    convention, candidate_rows = choose_convention(study_tables, candidates, kit)
-    chosen_at = build.config["disable_study"]["chosen_at"]
-    if build.corner.name != chosen_at:
-        convention = kept_convention(build, chosen_at, candidates)
-    print(f"ubet: disable convention: {convention.name}" + (f", as chosen at {chosen_at}"
-          if build.corner.name != chosen_at else ""), file=sys.stderr, flush=True)
     disables, disable_stage = measure.disable_tables(build, tristate, step, convention)
     direct, direct_stage = measure.disable_direct(build, tristate, step, convention)
     build.write_json("disable_direct.json", direct)
@@ -79,21 +78,26 @@ def characterise(build, names, run):
         "rows": leakage_rows, "bound_pct": build.config["checks"]["leakage_second_bound_pct"]}})
     stages = [{"name": s.name, "runs": s.runs, "points": s.points, "seconds": s.seconds}
               for s in (Stage("step study", study_data["runs"], study_data["points"], study_data["wall_seconds"]),
-                        capacitance_stage, leakage_stage, arc_stage, disable_info["stage"], disable_stage,
+                        capacitance_stage, leakage_stage, arc_stage, Stage(**own_study["stage"]), disable_stage,
                         direct_stage)]
     summary = {"run": run, "corner": build.corner.name, "cells": names, "tristate": tristate,
                "groups": {name: sorted(key for cell, key in groups if cell == name) for name in names},
                "written": [name for name in names if name not in left_out], "left_out": left_out,
                "step": step.__dict__, "bench": build.config["bench"], "workers": build.workers, "stages": stages,
                "liberty_notes": [f"three_state_disable: the delay runs from the enable pin's 50% point until "
-                                 f"{convention.describe()}; pull-resistor bench, study {convention.name}",
+                                 f"{convention.describe()}; pull-resistor bench, convention {convention.name}, "
+                                 f"chosen over the corners {', '.join(chosen_record['corners'])}",
                                  ENERGY_NOTE],
                "disable": {"convention": {**convention.__dict__, "describe": convention.describe()},
-                           "candidates": candidate_rows, "current_margin": build.config["disable"]["current_margin"],
+                           "candidates": own_study["candidates"], "study_run": own_study["run"],
+                           "study_pct": next(row["median_pct"] for row in own_study["candidates"]
+                                             if row["name"] == convention.name),
+                           "convention_run": chosen_record["run"], "chosen_over": chosen_record["corners"],
+                           "current_margin": build.config["disable"]["current_margin"],
                            "minimum_current_ratio": build.config["disable"]["minimum_current_ratio"],
-                           "least_pre_edge_ratio": disable_info["least_pre_edge_ratio"],
-                           "resistances_ohm": disable_info["resistances"],
-                           "kit_flatness": measure.load_flatness(kit)}}
+                           "least_pre_edge_ratio": own_study["least_stack_ratio"],
+                           "resistances_ohm": own_study["resistances_ohm"],
+                           "kit_flatness": own_study["kit_flatness"]}}
     build.write_json("summary.json", summary)
 
     # our disable checks judge the library as written; a cell that misses is left out and the library rewritten
@@ -151,29 +155,6 @@ def energy_check(build, records):
     rows, passed = power.energy(tables, build.corner.vdd, bound) if tables else ([], True)
     return {"bound": bound, "passed": passed,
             "rows": [{**row.__dict__, "share": row.share, "passed": row.passed} for row in rows]}
-
-
-def choose_convention(study_tables, candidates, kit):
-    rows = []
-    for convention in candidates:
-        per_cell, _ = disable_checks.kit_median(study_tables[convention.name], kit)
-        pooled = disable_checks.library_median(study_tables[convention.name], kit)
-        rows.append({"name": convention.name, "describe": convention.describe(), "median_pct": pooled.median_pct,
-                     "entries": pooled.entries, "per_cell": {r.cell: r.median_pct for r in per_cell}})
-    best = min(rows, key=lambda row: (row["median_pct"], row["name"]))
-    return next(c for c in candidates if c.name == best["name"]), rows
-
-
-def kept_convention(build, corner, candidates):
-    """The convention that the build at `corner` chose, from its summary, which must exist."""
-    path = build.folder / "timing" / corner / "summary.json"
-    if not path.is_file():
-        raise LibraryError(f"{path}: missing; the disable convention is chosen at {corner}, so build {corner} first")
-    name = read_json(path).get("disable", {}).get("convention", {}).get("name")
-    found = [c for c in candidates if c.name == name]
-    if len(found) != 1:
-        raise LibraryError(f"{path}: convention {name!r} is not one of the candidates")
-    return found[0]
 
 
 def disable_checks_of(build, names, direct, library_path):

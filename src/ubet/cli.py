@@ -12,6 +12,7 @@ from ubet import kit as kit_module
 from ubet import ngspice
 from ubet.devices import acm, measure, vth
 from ubet.timing import cells as cells_module
+from ubet.timing import convention as conventions
 from ubet.timing import header, library
 from ubet.views import device_page, device_table, timing_report
 
@@ -46,6 +47,17 @@ def main(argv=None):
                                      "and write its record, n_stack.json")
     library_parser.add_argument("--docs", help="also write the timing report and the disable convention study "
                                                "into this folder (doc)")
+
+    study = commands.add_parser("study", help="the time-step study and the disable convention study at one timing "
+                                              "corner")
+    study.add_argument("--corner", required=True)
+    study.add_argument("--build", default="build")
+    study.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+
+    choice = commands.add_parser("convention", help="the disable convention for every timing corner, from the study "
+                                                    "of each")
+    choice.add_argument("--build", default="build")
+    choice.add_argument("--docs", help="also write disable_convention.md into this folder (doc)")
 
     sheet = commands.add_parser("datasheet", help="the datasheet of the last library build, with the second "
                                                   "view of disable time")
@@ -94,6 +106,10 @@ def main(argv=None):
             return run_report(arguments)
         if arguments.command == "datasheet":
             return run_datasheet(arguments)
+        if arguments.command == "study":
+            return run_study(arguments)
+        if arguments.command == "convention":
+            return run_convention(arguments)
         if arguments.command == "library":
             return run_library(arguments)
         if arguments.command == "check":
@@ -195,6 +211,43 @@ def left_out(folder, name):
     return None if reason is None else corner_verdict(name, reason)
 
 
+def run_study(arguments):
+    """The time-step study and the disable convention study of one corner, before its library build."""
+    kit = kit_module.Kit()
+    corner, settings = timing_corner(arguments.corner)
+    build = library.Build(kit, corner, settings, arguments.build, arguments.workers)
+    names = library_cells(kit)
+    tristate = [name for name in names if kit.is_tristate(name)]
+    build.write_inputs(sorted(set(names) | set(settings["study"]["cells"])))
+    run = run_name([corner])
+    step, _ = library.study(build)
+    record = conventions.study(build, tristate, step, run)
+    path = build.write_json(conventions.STUDY, record)
+    for row in record["candidates"]:
+        print(f"ubet: {corner.name} {row['name']}: {row['median_pct']:.1f}% over {row['entries']} kit entries")
+    print(f"ubet: least stack ratio {record['least_stack_ratio']:.1f}; wrote {path}")
+    return 0
+
+
+def run_convention(arguments):
+    """The one disable convention of every timing corner, chosen from the study of each."""
+    from ubet.views import convention_report
+
+    settings = library.load_config()
+    corners = [library.corner_of(entry["name"], settings) for entry in settings["corner"]]
+    record, path = conventions.decide(arguments.build, [c.name for c in corners],
+                                      settings["checks"]["disable_kit_median_bound_pct"],
+                                      settings["disable"]["minimum_current_ratio"], run_name(corners))
+    for row in record["rows"]:
+        print(f"ubet: {row['name']}: " + ", ".join(f"{corner} {value:.1f}%" for corner, value in row["figures"].items())
+              + f"; meets {record['bound_pct']:g}% at {len(row['met'])} of {len(record['corners'])}")
+    print(f"ubet: disable convention {record['chosen']}; wrote {path}")
+    folders = [Path(arguments.build) / "timing"] + ([Path(arguments.docs)] if arguments.docs else [])
+    for folder in folders:
+        print(f"ubet: wrote {convention_report.write(folder / 'disable_convention.md', record)}")
+    return 0
+
+
 def refused_corner(folder, name, what):
     """1 for a user who asks for views of a corner that its library build left out, with one line that names its
     row on signoff/pending, or None for a corner that it kept. The build itself asks only for corners it wrote."""
@@ -242,12 +295,9 @@ def run_library(arguments):
     models = sorted(library_build.verilog_folder(build).glob("*.v"))
     print(f"ubet: wrote {len(models)} Verilog models under {library_build.verilog_folder(build)}")
     data = timing_report.load(build.results)
-    reports = [timing_report.write(build.results / "report.md", data, build.header),
-               timing_report.write_convention(build.results / "disable_convention.md", data, build.header)]
+    reports = [timing_report.write(build.results / "report.md", data, build.header)]
     if arguments.docs:
         reports.append(timing_report.write(Path(arguments.docs) / "timing_report.md", data, build.header))
-        reports.append(timing_report.write_convention(Path(arguments.docs) / "disable_convention.md", data,
-                                                      build.header))
     for report in reports:
         print(f"ubet: wrote {report}")
 
@@ -386,8 +436,8 @@ def run_datasheet(arguments):
 
 def run_report(arguments):
     """The timing report from the results of the last build, with the figures of signoff's run on its library and
-    of our path check."""
-    from ubet.views import path_report, signoff_figures
+    of our path check, and the disable convention study."""
+    from ubet.views import convention_report, path_report, signoff_figures
 
     kit = kit_module.Kit()
     corner, settings = timing_corner(arguments.corner)
@@ -400,10 +450,11 @@ def run_report(arguments):
     timed = path_report.render(path_report.load(arguments.paths))
     corners = corner_section(kit, settings, arguments, figures) if arguments.corners_signoff else None
     folders = [build.results] + ([Path(arguments.docs)] if arguments.docs else [])
+    record = conventions.read_record(arguments.build)
     for folder in folders:
         for path in (timing_report.write(folder / "timing_report.md" if folder != build.results
                                          else folder / "report.md", data, build.header, section, timed, corners),
-                     timing_report.write_convention(folder / "disable_convention.md", data, build.header)):
+                     convention_report.write(folder / "disable_convention.md", record)):
             print(f"ubet: wrote {path}")
     return 0
 

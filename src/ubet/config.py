@@ -121,8 +121,6 @@ TIMING = Table({
     "disable": Table({key: POSITIVE for key in (
         "current_margin", "minimum_current_ratio", "start_ns", "settle_ns", "move_time_constants")}),
     "disable_study": Table({
-        "chosen_at": TEXT,
-        "loads": ListOf(INDEX),
         "fixed_load_pf_per_drive": POSITIVE,
         "candidate": Tables(Table({"name": TEXT, "kind": choice("output", "current"), "fraction": POSITIVE,
                                    "load": choice("table", "fixed")},

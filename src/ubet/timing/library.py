@@ -167,6 +167,19 @@ def study(build):
     return next(c for c in candidates if c.name == chosen), data
 
 
+def read_study(build):
+    """The step chosen by the corner's step study, from its study.json, which `ubet study` writes."""
+    path = build.results / "study.json"
+    if not path.is_file():
+        raise LibraryError(f"{path}: missing; run `ubet study --corner {build.corner.name}` first")
+    data = read_json(path)
+    _, candidates = step_study.steps(build.config)
+    found = [c for c in candidates if c.name == data.get("chosen")]
+    if len(found) != 1:
+        raise LibraryError(f"{path}: the chosen step {data.get('chosen')!r} is not one of the study's candidates")
+    return found[0], data
+
+
 # arc tables
 
 def groups_of(cell):
@@ -366,44 +379,6 @@ def fixed_load(build, convention, cell):
     if convention.load != "fixed":
         return None
     return build.config["disable_study"]["fixed_load_pf_per_drive"] * cell.drive
-
-
-def disable_study(build, names, step):
-    """Every candidate convention on every tri-state cell at the study points; tables in the reader's form."""
-    bench, candidates = disable_setup(build)
-    study = build.config["disable_study"]
-    slews = list(build.template.index_1)
-    jobs, groups = {}, {}
-    for name in names:
-        group = groups[name] = disable_group(build, name, bench)
-        drive = group.cell.drive
-        loads = [build.template.index_2[k] * drive for k in study["loads"]]
-        table_points = [arcs.Point(e, s, l) for e in arcs.EDGES for s in slews for l in loads]
-        fixed = study["fixed_load_pf_per_drive"] * drive
-        on_table = [c for c in candidates if c.load == "table"]
-        on_fixed = [c for c in candidates if c.load == "fixed"]
-        jobs[(name, "table")] = bind(disable_job, build, group, table_points, step, on_table, "study-table")
-        jobs[(name, "fixed")] = bind(disable_job, build, group, table_points, step, on_fixed, "study-fixed", fixed)
-    stage = Stage("disable study")
-    results = run_stage(stage, jobs, build.workers, lambda r: (1, len(r)))
-
-    tables = {c.name: {} for c in candidates}
-    for name in names:
-        drive = groups[name].cell.drive
-        loads = [build.template.index_2[k] * drive for k in study["loads"]]
-        for convention in candidates:
-            found = results[(name, convention.load)]
-            entry = {"related_pin": groups[name].related_pin, "timing_sense": groups[name].timing_sense}
-            for edge in arcs.EDGES:
-                rows = {(r["slew_ns"], r["load_pf"]): r["conventions"][convention.name] for r in found
-                        if r["edge"] == edge}
-                entry[edge] = {"slews_ns": slews, "loads_pf": loads,
-                               "delay_ns": [[rows[(s, l)]["delay_ns"] for l in loads] for s in slews],
-                               "transition_ns": [[rows[(s, l)]["transition_ns"] for l in loads] for s in slews]}
-            tables[convention.name][name] = entry
-    ratios = [ratio for found in results.values() for r in found for ratio in r["pre_edge_ratio"]]
-    resistances = {name: group.resistance for name, group in groups.items()}
-    return tables, candidates, {"stage": stage, "least_pre_edge_ratio": min(ratios), "resistances": resistances}
 
 
 def disable_tables(build, names, step, convention):

@@ -1,0 +1,182 @@
+"""The disable convention study at every timing corner, and the one convention chosen for all of them."""
+
+import json
+import math
+import numbers
+from pathlib import Path
+
+from ubet.checks import disable as disable_checks
+from ubet.timing import arcs, disable
+from ubet.timing.library import LibraryError, Stage, bind, disable_group, disable_job, disable_setup, kit_disable, \
+    load_flatness, read_json, run_stage
+
+STUDY = "disable_study.json"
+RECORD = "convention.json"
+
+
+class ConventionError(LibraryError):
+    pass
+
+
+# the study at one corner
+
+def study(build, names, step, run):
+    """Every candidate on every tri-state cell at its table's initial grid, and each candidate's figure against
+    the kit's disable tables of the corner, with the kit-median check's own entries and rule."""
+    bench, candidates = disable_setup(build)
+    fixed_per_drive = build.config["disable_study"]["fixed_load_pf_per_drive"]
+    jobs, groups = {}, {}
+    for name in names:
+        group = groups[name] = disable_group(build, name, bench)
+        slews, loads = build.grid(group.cell)
+        points = [arcs.Point(edge, slew, load) for edge in arcs.EDGES for slew in slews for load in loads]
+        for load in ("table", "fixed"):
+            chosen = [c for c in candidates if c.load == load]
+            if chosen:
+                fixed = fixed_per_drive * group.cell.drive if load == "fixed" else None
+                jobs[(name, load)] = bind(disable_job, build, group, points, step, chosen, f"study-{load}", fixed)
+    stage = Stage("disable study")
+    results = run_stage(stage, jobs, build.workers, lambda r: (1, len(r)))
+
+    kit = kit_disable(build, names)
+    rows = []
+    for convention in candidates:
+        tables = {name: study_table(groups[name], build.grid(groups[name].cell), results[(name, convention.load)],
+                                    convention) for name in names}
+        per_cell, _ = disable_checks.kit_median(tables, kit)
+        pooled = disable_checks.library_median(tables, kit)
+        rows.append({**convention.__dict__, "describe": convention.describe(), "median_pct": pooled.median_pct,
+                     "entries": pooled.entries, "clamped": pooled.clamped,
+                     "per_cell": {row.cell: row.median_pct for row in per_cell}})
+    ratios = [ratio for found in results.values() for result in found for ratio in result["pre_edge_ratio"]]
+    return {"run": run, "corner": build.corner.name, "step": step.__dict__, "cells": list(names),
+            "current_margin": bench.current_margin, "minimum_current_ratio": bench.minimum_current_ratio,
+            "least_stack_ratio": min(ratios), "resistances_ohm": {n: g.resistance for n, g in groups.items()},
+            "fixed_load_pf_per_drive": fixed_per_drive, "kit_flatness": load_flatness(kit), "candidates": rows,
+            "stage": {"name": stage.name, "runs": stage.runs, "points": stage.points, "seconds": stage.seconds}}
+
+
+def study_table(group, grid, found, convention):
+    """One cell's disable group in the reader's form, from the study runs of one candidate."""
+    slews, loads = grid
+    entry = {"related_pin": group.related_pin, "timing_sense": group.timing_sense}
+    for edge in arcs.EDGES:
+        rows = {(r["slew_ns"], r["load_pf"]): r["conventions"][convention.name] for r in found if r["edge"] == edge}
+        entry[edge] = {"slews_ns": list(slews), "loads_pf": list(loads),
+                       "delay_ns": [[rows[(s, l)]["delay_ns"] for l in loads] for s in slews],
+                       "transition_ns": [[rows[(s, l)]["transition_ns"] for l in loads] for s in slews]}
+    return entry
+
+
+# the choice over every corner
+
+def choose(studies, bound_pct, minimum_ratio):
+    """The candidate that meets bound_pct at the most corners, then the one whose largest per-corner figure is
+    least, then the first by name; with every candidate's row.
+
+    studies maps corner to its study record. Every corner must hold the same candidates, each with a finite
+    figure, and a least stack ratio of at least minimum_ratio; otherwise ConventionError.
+    """
+    bound_pct = positive(bound_pct, "bound_pct")
+    minimum_ratio = positive(minimum_ratio, "minimum_ratio")
+    if not isinstance(studies, dict) or not studies:
+        raise ConventionError(f"convention: studies {studies!r} are not a non-empty dict of corner to study")
+
+    figures, names = {}, None
+    for corner, record in studies.items():
+        where = f"convention: corner {corner}"
+        if not isinstance(record, dict):
+            raise ConventionError(f"{where}: {record!r} is not a study")
+        ratio = number(record.get("least_stack_ratio"), f"{where} least_stack_ratio")
+        if ratio < minimum_ratio:
+            raise ConventionError(f"{where}: a disable point carries {ratio:.2f} times its threshold current before "
+                                  f"the edge, under the least stack ratio of {minimum_ratio:g}")
+        rows = record.get("candidates")
+        if not isinstance(rows, list) or not rows:
+            raise ConventionError(f"{where}: no candidates")
+        found = {}
+        for row in rows:
+            name = row.get("name") if isinstance(row, dict) else None
+            if not isinstance(name, str) or name in found:
+                raise ConventionError(f"{where}: candidate {name!r} is unnamed or repeated")
+            found[name] = number(row.get("median_pct"), f"{where} {name} median_pct")
+        if names is None:
+            names = sorted(found)
+        elif sorted(found) != names:
+            raise ConventionError(f"{where}: candidates {sorted(found)} differ from {names}")
+        figures[corner] = found
+
+    rows = []
+    for name in names:
+        met = [corner for corner in studies if figures[corner][name] <= bound_pct]
+        largest = max(figures[corner][name] for corner in studies)
+        rows.append({"name": name, "met": met, "largest_pct": largest,
+                     "figures": {corner: figures[corner][name] for corner in studies}})
+    best = min(rows, key=lambda row: (-len(row["met"]), row["largest_pct"], row["name"]))
+    return best["name"], rows
+
+
+def positive(value, name):
+    value = number(value, name)
+    if value <= 0.0:
+        raise ConventionError(f"convention: {name} {value!r} is not positive")
+    return value
+
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ConventionError(f"{where}: {value!r} is not a finite number")
+    return float(value)
+
+
+# records
+
+def study_path(folder, corner):
+    return Path(folder) / "timing" / corner / STUDY
+
+
+def record_path(folder):
+    return Path(folder) / "timing" / RECORD
+
+
+def decide(folder, corners, bound_pct, minimum_ratio, run):
+    """The choice over the study records of the corners, written as the convention record."""
+    studies = {}
+    for corner in corners:
+        path = study_path(folder, corner)
+        if not path.is_file():
+            raise ConventionError(f"{path}: missing; run `ubet study --corner {corner}` first")
+        studies[corner] = read_json(path)
+        if studies[corner].get("corner") != corner:
+            raise ConventionError(f"{path}: the study of corner {studies[corner].get('corner')!r}")
+    chosen, rows = choose(studies, bound_pct, minimum_ratio)
+    candidate = next(row for row in studies[corners[0]]["candidates"] if row["name"] == chosen)
+    record = {"run": run, "corners": list(corners), "bound_pct": bound_pct, "minimum_ratio": minimum_ratio,
+              "chosen": chosen, "convention": {key: candidate[key] for key in ("name", "kind", "fraction", "load")},
+              "describe": candidate["describe"], "rows": rows, "studies": studies}
+    path = record_path(folder)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    return record, path
+
+
+def read_record(folder):
+    path = record_path(folder)
+    if not path.is_file():
+        raise ConventionError(f"{path}: missing; run `ubet convention` after `ubet study` at every corner")
+    return read_json(path)
+
+
+def chosen(folder, corner):
+    """The convention of the record and this corner's study, for a library build; both must exist and agree."""
+    path = record_path(folder)
+    record = read_record(folder)
+    if corner not in record.get("corners", []):
+        raise ConventionError(f"{path}: the convention was chosen at {record.get('corners')}, not at {corner}")
+    if not study_path(folder, corner).is_file():
+        raise ConventionError(f"{study_path(folder, corner)}: missing; run `ubet study --corner {corner}` first")
+    own = read_json(study_path(folder, corner))
+    if own != record["studies"][corner]:
+        raise ConventionError(f"{study_path(folder, corner)}: differs from the study that {path} chose from; "
+                              "run `ubet convention` again")
+    return disable.Convention(**record["convention"]), record, own
