@@ -29,7 +29,7 @@ library: $(VENV)/installed
 	for corner in $(CORNERS); do \
 	  $(UBET) study --corner $$corner --workers $(WORKERS) || exit 1; \
 	done
-	$(UBET) convention
+	$(UBET) convention --workers $(WORKERS)
 	for corner in $(CORNERS); do \
 	  $(UBET) library --corner $$corner --workers $(WORKERS) || exit 1; \
 	  if test -f build/lib/$$corner/ubet_$$corner.lib; then \

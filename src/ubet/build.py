@@ -10,7 +10,7 @@ from ubet import kit as kit_module
 from ubet import ngspice
 from ubet.checks import disable as disable_checks
 from ubet.checks import mapping, power, z_capacitance
-from ubet.timing import convention as conventions
+from ubet import convention as conventions
 from ubet.timing import leakage, liberty_tables, n_stack
 from ubet.timing import library as measure
 from ubet.timing.library import LibraryError, Stage, read_json
@@ -40,6 +40,7 @@ def characterise(build, names, run):
     if own_study["step"] != step.__dict__ or own_study["cells"] != tristate:
         raise LibraryError(f"the disable study of {build.corner.name} ran with step {own_study['step']['name']} on "
                            f"{own_study['cells']}, the build with {step.name} on {tristate}; run `ubet study` again")
+    studied = next(row for row in own_study["candidates"] if row["name"] == convention.name)
     print(f"ubet: disable convention: {convention.name}, chosen over {', '.join(chosen_record['corners'])}",
           file=sys.stderr, flush=True)
     pins, z, capacitance_stage = measure.capacitances(build, names, tristate)
@@ -90,13 +91,12 @@ def characterise(build, names, run):
                                  ENERGY_NOTE],
                "disable": {"convention": {**convention.__dict__, "describe": convention.describe()},
                            "candidates": own_study["candidates"], "study_run": own_study["run"],
-                           "study_pct": next(row["median_pct"] for row in own_study["candidates"]
-                                             if row["name"] == convention.name),
+                           "study_pct": studied["median_pct"],
                            "convention_run": chosen_record["run"], "chosen_over": chosen_record["corners"],
-                           "current_margin": build.config["disable"]["current_margin"],
+                           "current_margin": measure.disable_setup(build, convention)[0].current_margin,
                            "minimum_current_ratio": build.config["disable"]["minimum_current_ratio"],
-                           "least_pre_edge_ratio": own_study["least_stack_ratio"],
-                           "resistances_ohm": own_study["resistances_ohm"],
+                           "least_pre_edge_ratio": studied["least_stack_ratio"],
+                           "resistances_ohm": studied["resistances_ohm"],
                            "kit_flatness": own_study["kit_flatness"]}}
     build.write_json("summary.json", summary)
 

@@ -12,8 +12,8 @@ from ubet import kit as kit_module
 from ubet import ngspice
 from ubet.devices import acm, measure, vth
 from ubet.timing import cells as cells_module
-from ubet.timing import convention as conventions
-from ubet.timing import header, library
+from ubet import convention as conventions
+from ubet.timing import arcs, header, library
 from ubet.views import device_page, device_table, timing_report
 
 CELLS = Path("config/cells.toml")
@@ -57,6 +57,7 @@ def main(argv=None):
     choice = commands.add_parser("convention", help="the disable convention for every timing corner, from the study "
                                                     "of each")
     choice.add_argument("--build", default="build")
+    choice.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     choice.add_argument("--docs", help="also write disable_convention.md into this folder (doc)")
 
     sheet = commands.add_parser("datasheet", help="the datasheet of the last library build, with the second "
@@ -233,14 +234,32 @@ def run_convention(arguments):
     """The one disable convention of every timing corner, chosen from the study of each."""
     from ubet.views import convention_report
 
+    kit = kit_module.Kit()
     settings = library.load_config()
-    corners = [library.corner_of(entry["name"], settings) for entry in settings["corner"]]
-    record, path = conventions.decide(arguments.build, [c.name for c in corners],
+    corners = {entry["name"]: library.corner_of(entry["name"], settings) for entry in settings["corner"]}
+    tristate = [name for name in library_cells(kit) if kit.is_tristate(name)]
+    builds = {}
+
+    def tables(convention, name):
+        if name not in builds:
+            build = library.Build(kit, corners[name], settings, Path(arguments.build) / "convention", arguments.workers)
+            build.write_inputs(tristate)
+            study = library.read_json(conventions.study_path(arguments.build, name))
+            builds[name] = build, arcs.Step(**study["step"])
+        build, step = builds[name]
+        print(f"ubet: {convention.name}: the disable tables at {name}", file=sys.stderr, flush=True)
+        found, _ = library.disable_tables(build, tristate, step, convention)
+        missed = [f"{cell}: {found[cell]['missed']}" for cell in tristate if "missed" in found[cell]]
+        return "; ".join(missed) if missed else None
+
+    record, path = conventions.decide(arguments.build, list(corners),
                                       settings["checks"]["disable_kit_median_bound_pct"],
-                                      settings["disable"]["minimum_current_ratio"], run_name(corners))
+                                      settings["disable"]["minimum_current_ratio"], run_name(corners.values()),
+                                      tables)
     for row in record["rows"]:
         print(f"ubet: {row['name']}: " + ", ".join(f"{corner} {value:.1f}%" for corner, value in row["figures"].items())
-              + f"; meets {record['bound_pct']:g}% at {len(row['met'])} of {len(record['corners'])}")
+              + f"; meets {record['bound_pct']:g}% at {len(row['met'])} of {len(record['corners'])}"
+              + (f"; its tables do not build at {row['not_tabulated']['corner']}" if "not_tabulated" in row else ""))
     print(f"ubet: disable convention {record['chosen']}; wrote {path}")
     folders = [Path(arguments.build) / "timing"] + ([Path(arguments.docs)] if arguments.docs else [])
     for folder in folders:

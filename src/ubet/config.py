@@ -122,6 +122,7 @@ TIMING = Table({
         "current_margin", "minimum_current_ratio", "start_ns", "settle_ns", "move_time_constants")}),
     "disable_study": Table({
         "fixed_load_pf_per_drive": POSITIVE,
+        "current_margins": ListOf(POSITIVE),
         "candidate": Tables(Table({"name": TEXT, "kind": choice("output", "current"), "fraction": POSITIVE,
                                    "load": choice("table", "fixed")},
                                   optional=("load",), needs={("kind", "output"): ("load",)})),

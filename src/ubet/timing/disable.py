@@ -256,11 +256,13 @@ def current_fall(waves, stimulus, fraction, index=0):
 @dataclass(frozen=True)
 class Convention:
     """A disable convention: the output moving `fraction` of VDD towards the pulled rail, at the table load or
-    at a fixed load, or the output transistor's current falling to `fraction` of its pre-edge value."""
+    at a fixed load, or the output transistor's current falling to `fraction` of its pre-edge value, on the bench
+    whose pull resistor has the current margin `current_margin` (None: the bench's own)."""
     name: str
     kind: str
     fraction: float
     load: str = "table"
+    current_margin: float = None
 
     def __post_init__(self):
         if self.kind not in ("output", "current") or self.load not in ("table", "fixed"):
@@ -274,15 +276,27 @@ class Convention:
                                "transition's second level past the rail")
         if self.kind == "current" and self.load != "table":
             raise DisableError(f"convention {self.name}: a current convention is read at the table load")
+        margin = self.current_margin
+        if margin is not None and (isinstance(margin, bool) or not isinstance(margin, (int, float))
+                                   or not math.isfinite(margin) or margin <= 0):
+            raise DisableError(f"convention {self.name}: current margin {margin!r} is not a positive number")
+
+    def bench(self, bench):
+        """The bench with this convention's current margin."""
+        if self.current_margin is None:
+            return bench
+        return Bench(**{**bench.__dict__, "current_margin": float(self.current_margin)})
 
     def describe(self):
+        margin = "" if self.current_margin is None else f", pull resistor of current margin {self.current_margin:g}"
         if self.kind == "output":
             where = "the table load" if self.load == "table" else "a fixed load"
-            return (f"the output has moved {100 * self.fraction:g}% of VDD towards the pulled rail, with {where}; "
-                    f"the transition is the time to the next {100 * self.fraction:g}% of VDD, over the derate")
+            return (f"the output has moved {100 * self.fraction:g}% of VDD towards the pulled rail, with {where}"
+                    f"{margin}; the transition is the time to the next {100 * self.fraction:g}% of VDD, over the "
+                    "derate")
         return (f"the drain current of the output transistor has fallen to {100 * self.fraction:g}% of its value "
-                "before the edge; the transition is its fall from the upper to the lower slew threshold of that "
-                "value, over the derate")
+                f"before the edge{margin}; the transition is its fall from the upper to the lower slew threshold of "
+                "that value, over the derate")
 
     def measure(self, waves, stimulus, thresholds, vdd, cell):
         """Delay and transition in s, both from the enable pin's threshold crossing."""
@@ -299,8 +313,11 @@ class Convention:
 
 
 def conventions(config):
+    """Every candidate of [disable_study] at every current margin, named with the margin times the least ratio."""
     entries = config["disable_study"]["candidate"]
-    found = [Convention(**entry) for entry in entries]
+    ratio = config["disable"]["minimum_current_ratio"]
+    found = [Convention(**{**entry, "name": f"{entry['name']}-{margin * ratio:g}x", "current_margin": margin})
+             for margin in config["disable_study"]["current_margins"] for entry in entries]
     if not found:
         raise DisableError("the disable study names no candidate convention")
     names = [c.name for c in found]

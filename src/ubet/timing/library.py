@@ -350,8 +350,11 @@ def summary_convention(summary):
                                  if key != "describe"})
 
 
-def disable_setup(build):
+def disable_setup(build, convention=None):
+    """The disable bench, with the convention's current margin where it names one, and every candidate."""
     bench = disable.Bench(**build.config["disable"])
+    if convention is not None:
+        bench = convention.bench(bench)
     return bench, disable.conventions(build.config)
 
 
@@ -382,7 +385,7 @@ def fixed_load(build, convention, cell):
 
 
 def disable_tables(build, names, step, convention):
-    bench, _ = disable_setup(build)
+    bench, _ = disable_setup(build, convention)
     jobs = {}
     for name in names:
         group = disable_group(build, name, bench)
@@ -420,7 +423,7 @@ def unseen_points(build, cell):
 
 
 def disable_direct(build, names, step, convention, stage_name="disable unseen points"):
-    bench, _ = disable_setup(build)
+    bench, _ = disable_setup(build, convention)
     jobs = {}
     for name in names:
         group = disable_group(build, name, bench)

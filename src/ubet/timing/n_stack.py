@@ -71,7 +71,7 @@ def study(build, names, step, convention, liberty_path, run):
         written = liberty_tables.read(liberty_path, names, "three_state_disable")
     except liberty_tables.LibertyTablesError as error:
         raise LibraryError(f"n-stack study: {error}") from None
-    bench, _ = library.disable_setup(build)
+    bench, _ = library.disable_setup(build, convention)
     vdd = build.corner.vdd
     jobs, plan = {}, {}
     for name in names:

@@ -277,7 +277,7 @@ def measure(build, logic, environment, bus, paths, step, convention, timing, fol
 
     disabled = [path for path in paths if path.kind in ("disable", "turn-disable")]
     benched = {}
-    bench = library.disable_setup(build)[0]
+    bench = library.disable_setup(build, convention)[0]
     for cell in sorted({path.driver.cell for path in disabled}):
         own = [path for path in disabled if path.driver.cell == cell]
         group = library.disable_group(build, cell, bench)

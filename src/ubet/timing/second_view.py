@@ -197,7 +197,7 @@ def measure(build, names, step, library_path, workers):
     limits = settings(build.config)
     check_step = dense_step(step, limits["check_max_step_divisor"])
     tables = liberty_tables.read(library_path, list(names), TIMING_TYPE)
-    disable_bench, _ = library.disable_setup(build)
+    disable_bench, _ = library.disable_setup(build, library.summary_convention(summary))
     bench = bench_of(disable_bench, limits["settle_ns"])
 
     jobs, checked = {}, {}

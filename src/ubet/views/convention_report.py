@@ -63,12 +63,13 @@ def render(record):
     lines += ["## Bench", "",
               "Z carries its load and one resistor to the rail opposite its driven level, of VDD / (margin x ratio "
               "x I), where I is the larger threshold current (W/L x 1e-7 A) over the transistors of the two output "
-              "stacks. Every disable point must carry at least the least stack ratio times its threshold current "
-              "in each stack transistor before the edge; the table gives the least over every point of the study.",
-              ""]
-    lines += table(("corner", "current margin", "least stack ratio required", "least found", "step",
+              "stacks and ratio the least stack ratio that every disable point must carry in each stack transistor "
+              "before the edge. The current margin is the third dimension of a candidate: the suffix of its name is "
+              "margin x ratio. The table gives the least stack ratio found over every point of the study.", ""]
+    lines += table(("corner", "current margins", "least stack ratio required", "least found", "step",
                     "ngspice runs", "points"),
-                   [(corner, f"{number(studies[corner]['current_margin'], 'margin'):g}",
+                   [(corner, ", ".join(f"{number(m, 'margin'):g}" for m in need(studies[corner], "current_margins",
+                                                                                corner)),
                      f"{number(studies[corner]['minimum_current_ratio'], 'ratio'):g}",
                      f"{number(studies[corner]['least_stack_ratio'], 'ratio'):.1f}",
                      need(need(studies[corner], "step", corner), "name", corner),

@@ -12,6 +12,7 @@ from ubet.timing.library import LibraryError, Stage, bind, disable_group, disabl
 
 STUDY = "disable_study.json"
 RECORD = "convention.json"
+CONVENTION_KEYS = ("name", "kind", "fraction", "load", "current_margin")
 
 
 class ConventionError(LibraryError):
@@ -23,35 +24,40 @@ class ConventionError(LibraryError):
 def study(build, names, step, run):
     """Every candidate on every tri-state cell at its table's initial grid, and each candidate's figure against
     the kit's disable tables of the corner, with the kit-median check's own entries and rule."""
-    bench, candidates = disable_setup(build)
+    _, candidates = disable_setup(build)
     fixed_per_drive = build.config["disable_study"]["fixed_load_pf_per_drive"]
+    benches = sorted({(c.current_margin, c.load) for c in candidates}, key=str)
     jobs, groups = {}, {}
     for name in names:
-        group = groups[name] = disable_group(build, name, bench)
-        slews, loads = build.grid(group.cell)
-        points = [arcs.Point(edge, slew, load) for edge in arcs.EDGES for slew in slews for load in loads]
-        for load in ("table", "fixed"):
-            chosen = [c for c in candidates if c.load == load]
-            if chosen:
-                fixed = fixed_per_drive * group.cell.drive if load == "fixed" else None
-                jobs[(name, load)] = bind(disable_job, build, group, points, step, chosen, f"study-{load}", fixed)
+        for margin, load in benches:
+            chosen = [c for c in candidates if (c.current_margin, c.load) == (margin, load)]
+            group = groups[(name, margin)] = disable_group(build, name, disable_setup(build, chosen[0])[0])
+            slews, loads = build.grid(group.cell)
+            points = [arcs.Point(edge, slew, load) for edge in arcs.EDGES for slew in slews for load in loads]
+            fixed = fixed_per_drive * group.cell.drive if load == "fixed" else None
+            jobs[(name, margin, load)] = bind(disable_job, build, group, points, step, chosen,
+                                              f"study-{margin:g}-{load}", fixed)
     stage = Stage("disable study")
     results = run_stage(stage, jobs, build.workers, lambda r: (1, len(r)))
 
     kit = kit_disable(build, names)
     rows = []
     for convention in candidates:
-        tables = {name: study_table(groups[name], build.grid(groups[name].cell), results[(name, convention.load)],
-                                    convention) for name in names}
+        key = (convention.current_margin, convention.load)
+        tables = {name: study_table(groups[(name, key[0])], build.grid(groups[(name, key[0])].cell),
+                                    results[(name, *key)], convention) for name in names}
         per_cell, _ = disable_checks.kit_median(tables, kit)
         pooled = disable_checks.library_median(tables, kit)
+        ratios = [ratio for name in names for result in results[(name, *key)] for ratio in result["pre_edge_ratio"]]
         rows.append({**convention.__dict__, "describe": convention.describe(), "median_pct": pooled.median_pct,
-                     "entries": pooled.entries, "clamped": pooled.clamped,
+                     "entries": pooled.entries, "clamped": pooled.clamped, "least_stack_ratio": min(ratios),
+                     "resistances_ohm": {name: groups[(name, key[0])].resistance for name in names},
                      "per_cell": {row.cell: row.median_pct for row in per_cell}})
     ratios = [ratio for found in results.values() for result in found for ratio in result["pre_edge_ratio"]]
+    bench = disable_setup(build)[0]
     return {"run": run, "corner": build.corner.name, "step": step.__dict__, "cells": list(names),
-            "current_margin": bench.current_margin, "minimum_current_ratio": bench.minimum_current_ratio,
-            "least_stack_ratio": min(ratios), "resistances_ohm": {n: g.resistance for n, g in groups.items()},
+            "current_margins": sorted({c.current_margin for c in candidates}),
+            "minimum_current_ratio": bench.minimum_current_ratio, "least_stack_ratio": min(ratios),
             "fixed_load_pf_per_drive": fixed_per_drive, "kit_flatness": load_flatness(kit), "candidates": rows,
             "stage": {"name": stage.name, "runs": stage.runs, "points": stage.points, "seconds": stage.seconds}}
 
@@ -71,8 +77,8 @@ def study_table(group, grid, found, convention):
 # the choice over every corner
 
 def choose(studies, bound_pct, minimum_ratio):
-    """The candidate that meets bound_pct at the most corners, then the one whose largest per-corner figure is
-    least, then the first by name; with every candidate's row.
+    """Every candidate's row in the order of choice: the most corners that meet bound_pct, then the least largest
+    per-corner figure, then the name; the first row is the choice where every candidate can be tabulated.
 
     studies maps corner to its study record. Every corner must hold the same candidates, each with a finite
     figure, and a least stack ratio of at least minimum_ratio; otherwise ConventionError.
@@ -112,8 +118,21 @@ def choose(studies, bound_pct, minimum_ratio):
         largest = max(figures[corner][name] for corner in studies)
         rows.append({"name": name, "met": met, "largest_pct": largest,
                      "figures": {corner: figures[corner][name] for corner in studies}})
-    best = min(rows, key=lambda row: (-len(row["met"]), row["largest_pct"], row["name"]))
-    return best["name"], rows
+    return sorted(rows, key=lambda row: (-len(row["met"]), row["largest_pct"], row["name"]))
+
+
+def tabulated(rows, conventions, corners, tables):
+    """The first row, in the order of choice, whose disable tables build at every corner; tables(convention,
+    corner) builds them and gives None, or the reason they cannot be built, which goes into the row."""
+    for row in rows:
+        for corner in corners:
+            reason = tables(conventions[row["name"]], corner)
+            if reason is not None:
+                row["not_tabulated"] = {"corner": corner, "reason": reason}
+                break
+        else:
+            return row["name"]
+    raise ConventionError("convention: no candidate's disable tables build at every corner")
 
 
 def positive(value, name):
@@ -139,8 +158,9 @@ def record_path(folder):
     return Path(folder) / "timing" / RECORD
 
 
-def decide(folder, corners, bound_pct, minimum_ratio, run):
-    """The choice over the study records of the corners, written as the convention record."""
+def decide(folder, corners, bound_pct, minimum_ratio, run, tables):
+    """The choice over the study records of the corners, written as the convention record; tables(convention,
+    corner) builds a candidate's disable tables at a corner, as for `tabulated`."""
     studies = {}
     for corner in corners:
         path = study_path(folder, corner)
@@ -149,11 +169,13 @@ def decide(folder, corners, bound_pct, minimum_ratio, run):
         studies[corner] = read_json(path)
         if studies[corner].get("corner") != corner:
             raise ConventionError(f"{path}: the study of corner {studies[corner].get('corner')!r}")
-    chosen, rows = choose(studies, bound_pct, minimum_ratio)
-    candidate = next(row for row in studies[corners[0]]["candidates"] if row["name"] == chosen)
+    rows = choose(studies, bound_pct, minimum_ratio)
+    found = {row["name"]: row for row in studies[corners[0]]["candidates"]}
+    candidates = {name: disable.Convention(**{key: found[name][key] for key in CONVENTION_KEYS}) for name in found}
+    chosen = tabulated(rows, candidates, corners, tables)
     record = {"run": run, "corners": list(corners), "bound_pct": bound_pct, "minimum_ratio": minimum_ratio,
-              "chosen": chosen, "convention": {key: candidate[key] for key in ("name", "kind", "fraction", "load")},
-              "describe": candidate["describe"], "rows": rows, "studies": studies}
+              "chosen": chosen, "convention": {key: found[chosen][key] for key in CONVENTION_KEYS},
+              "describe": found[chosen]["describe"], "rows": rows, "studies": studies}
     path = record_path(folder)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
