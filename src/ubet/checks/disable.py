@@ -186,15 +186,15 @@ def position_in(axis, value, name, where):
 def kit_median(ours, kit, bound_pct=25.0):
     """The median |error| per cell of our disable delays against the kit's, and whether every cell passed.
 
-    ours and kit map cell to the reader's disable group, ours from the written library and kit from the
-    shipped one. Every entry of our delay tables is compared with the kit's delay read by bilinear
-    interpolation at our slew and load, and the error is (ours - kit) / |kit|. The shipped disable tables
-    do not move with load, so a load outside the kit's load index is read at the nearest end of that index
-    and counted as clamped; a slew outside the kit's slew index raises. Note that the kit's load index
-    includes the cell's own Z capacitance and ours does not; the difference is left uncorrected for the same
-    reason. An edge that the kit does not ship (its sg13g2_einvn cells carry three_state_disable_rise only)
-    is not compared, and each result names the edges compared. A cell missing from either side, a cell
-    whose kit group holds no edge, different related pins and a kit delay of 0 raise CheckError.
+    ours and kit map cell to the reader's disable group, ours from the written library (or a study table) and
+    kit from the shipped one. The entries are the kit's own: at every (slew, load) of the kit's index our
+    delay is read by bilinear interpolation, and the error is (ours - kit) / |kit|. The shipped disable tables
+    do not move with load, so a kit load outside our load index is read at the nearest end of ours and counted
+    as clamped; a kit slew outside our slew index raises. Note that the kit's load index includes the cell's
+    own Z capacitance and ours does not; the difference is left uncorrected for the same reason. An edge that
+    the kit does not ship (its sg13g2_einvn cells carry three_state_disable_rise only) is not compared, and
+    each result names the edges compared. A cell missing from either side, a cell whose kit group holds no
+    edge, different related pins and a kit delay of 0 raise CheckError.
     """
     bound_pct = bound(bound_pct, "bound_pct")
     results = []
@@ -249,16 +249,17 @@ def kit_errors(ours, kit):
             if edge not in edges:
                 continue
             kit_slews, kit_loads, kit_delay, _ = edge_tables(kit, cell, edge, "kit median: kit")
-            for i, slew in enumerate(slews):
-                for j, load in enumerate(loads):
-                    where = f"kit median: {cell} {edge} at {slew!r} ns, {load!r} pF"
-                    read_load = min(max(load, kit_loads[0]), kit_loads[-1])
-                    if read_load != load:
-                        clamped += 1
-                    reference = lookup(kit_slews, kit_loads, kit_delay, slew, read_load, where)
+            for i, slew in enumerate(kit_slews):
+                for j, load in enumerate(kit_loads):
+                    where = f"kit median: {cell} {edge} at the kit's {slew!r} ns, {load!r} pF"
+                    reference = kit_delay[i][j]
                     if reference == 0.0:
                         raise CheckError(f"{where}: the kit's delay is 0")
-                    errors.append(100.0 * (delay[i][j] - reference) / abs(reference))
+                    read_load = min(max(load, loads[0]), loads[-1])
+                    if read_load != load:
+                        clamped += 1
+                    ours_value = lookup(slews, loads, delay, slew, read_load, where)
+                    errors.append(100.0 * (ours_value - reference) / abs(reference))
 
         found.append((str(cell), edges, errors, clamped))
     return found
