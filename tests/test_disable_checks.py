@@ -296,46 +296,75 @@ def test_garbled_bound_fails(name, value):
 
 # kit median: tables
 
-KIT_SLEWS = [0.1, 0.5, 0.9]
-KIT_LOADS = [0.01, 0.1, 0.3]
-KIT_RISE = [[0.040, 0.044, 0.050], [0.060, 0.066, 0.075], [0.090, 0.098, 0.110]]
-KIT_FALL = [[0.030, 0.035, 0.041], [0.052, 0.057, 0.066], [0.081, 0.087, 0.100]]
-OUR_LOADS = [0.005, 0.2, 0.4]
+# Our tables: the delay is bilinear in slew and load, so bilinear interpolation reads it exactly and every
+# value below can be checked by hand. Every corner of every interval differs.
+#   rise R(s, l) = 0.02 + 0.1 s + 0.4 l + 0.5 s l on slews 0.1 0.3 0.7 ns and loads 0.01 0.05 0.2 pF
+#   fall F(s, l) = 0.01 + 0.2 s + 0.3 l + 0.4 s l on slews 0.1 0.3 0.7 ns and loads 0.02 0.06 0.25 pF
+OUR_SLEWS = [0.1, 0.3, 0.7]
+OUR_RISE_LOADS = [0.01, 0.05, 0.2]
+OUR_FALL_LOADS = [0.02, 0.06, 0.25]
+OUR_RISE = [[0.0345, 0.0525, 0.12], [0.0555, 0.0775, 0.16], [0.0975, 0.1275, 0.24]]
+OUR_FALL = [[0.0368, 0.0504, 0.115], [0.0784, 0.0952, 0.175], [0.1616, 0.1848, 0.295]]
 
-# The kit's delay in ns at our (slew, load), by hand; 0.005 pF is read at 0.01 and 0.4 pF at 0.3.
-KIT_HAND = {
-    "rise": {(0.3, 0.005): 0.05, (0.3, 0.2): 0.05875, (0.3, 0.4): 0.0625,
-             (0.7, 0.005): 0.075, (0.7, 0.2): 0.08725, (0.7, 0.4): 0.0925,
-             (0.8, 0.005): 0.0825, (0.8, 0.2): 0.095625, (0.8, 0.4): 0.10125},
-    "fall": {(0.3, 0.005): 0.041, (0.3, 0.2): 0.04975, (0.3, 0.4): 0.0535,
-             (0.7, 0.005): 0.0665, (0.7, 0.2): 0.0775, (0.7, 0.4): 0.083,
-             (0.8, 0.005): 0.07375, (0.8, 0.2): 0.0855, (0.8, 0.4): 0.0915},
+# The kit's own index: every entry is a (slew, load) of it, for each edge it ships. The kit's rise load 0.005
+# pF lies below our first rise load and its fall load 0.3 pF above our last fall load; both are clamped.
+KIT_RISE_SLEWS = [0.2, 0.6]
+KIT_RISE_LOADS = [0.005, 0.03, 0.14]
+KIT_FALL_SLEWS = {6: [0.2, 0.6], 9: [0.2, 0.4, 0.6]}
+KIT_FALL_LOADS = [0.04, 0.1, 0.3]
+
+# Our delay in ns at the kit's (slew, load), by hand.
+# rise, kit load 0.005 read at our 0.01:  R(0.2, 0.01) = 0.045, R(0.6, 0.01) = 0.087
+# rise (0.2, 0.03), off our grid in both axes, first interval of both: weights 0.25 on each of
+#   0.0345, 0.0525, 0.0555, 0.0775 -> 0.055
+# rise (0.6, 0.14), last interval of both axes, ds = 0.75, dl = 0.6: weights 0.1, 0.3, 0.45, 0.15 on
+#   (1,1) 0.0775, (2,1) 0.1275, (2,2) 0.24, (1,2) 0.16 -> 0.178
+# fall (0.2, 0.04), first interval of both, weights 0.25 each on 0.0368 0.0504 0.0784 0.0952 -> 0.0652
+# fall (0.6, 0.1), last interval of both axes, ds = 0.75, dl = 0.04 / 0.19: F is exact,
+#   0.01 + 0.12 + 0.03 + 0.024 -> 0.184
+# fall, kit load 0.3 read at our 0.25: F(0.2, 0.25) = 0.145, F(0.4, 0.25) = 0.205, F(0.6, 0.25) = 0.265
+OURS_AT_KIT = {
+    "rise": {(0.2, 0.005): 0.045, (0.2, 0.03): 0.055, (0.2, 0.14): 0.110,
+             (0.6, 0.005): 0.087, (0.6, 0.03): 0.101, (0.6, 0.14): 0.178},
+    "fall": {(0.2, 0.04): 0.0652, (0.2, 0.1): 0.088, (0.2, 0.3): 0.145,
+             (0.4, 0.04): 0.1084, (0.4, 0.1): 0.136, (0.4, 0.3): 0.205,
+             (0.6, 0.04): 0.1516, (0.6, 0.1): 0.184, (0.6, 0.3): 0.265},
 }
 
+# Errors in percent, entry by entry in the kit's order: rise then fall, kit slews outer, kit loads inner.
 EVEN_ERRORS = {"rise": [10.0, -30.0, 5.0, -20.0, 15.0, 40.0], "fall": [-8.0, 12.0, -25.0, 3.0, 50.0, -1.0]}
 ODD_ERRORS = {"rise": [10.0, -30.0, 5.0, -20.0, 15.0, 40.0],
               "fall": [-8.0, 12.0, -25.0, 3.0, 50.0, -1.0, 7.0, -60.0, 2.0]}
 
 
-def kit_group(edges=("rise", "fall"), related_pin="TE_B"):
+def our_group(related_pin="TE_B"):
+    return {"related_pin": related_pin, "timing_sense": "positive_unate",
+            "rise": {"slews_ns": list(OUR_SLEWS), "loads_pf": list(OUR_RISE_LOADS), "delay_ns": copy.deepcopy(OUR_RISE),
+                     "transition_ns": copy.deepcopy(OUR_RISE)},
+            "fall": {"slews_ns": list(OUR_SLEWS), "loads_pf": list(OUR_FALL_LOADS), "delay_ns": copy.deepcopy(OUR_FALL),
+                     "transition_ns": copy.deepcopy(OUR_FALL)}}
+
+
+def kit_table(slews, loads, delay):
+    return {"slews_ns": list(slews), "loads_pf": list(loads), "delay_ns": copy.deepcopy(delay),
+            "transition_ns": copy.deepcopy(delay)}
+
+
+def kit_group(errors=None, edges=("rise", "fall"), related_pin="TE_B"):
+    """The kit's delay is our hand value divided by (1 + error / 100), so that (ours - kit) / kit is the error.
+
+    Without errors every error is 0; 6 fall errors give the kit two fall slews, 9 give three.
+    """
+    errors = errors or {"rise": [0.0] * 6, "fall": [0.0] * 6}
     group = {"related_pin": related_pin, "timing_sense": "positive_unate"}
     for edge in edges:
-        values = KIT_RISE if edge == "rise" else KIT_FALL
-        group[edge] = {"slews_ns": list(KIT_SLEWS), "loads_pf": list(KIT_LOADS), "delay_ns": copy.deepcopy(values),
-                       "transition_ns": copy.deepcopy(values)}
-    return group
-
-
-def our_group(errors, related_pin="TE_B"):
-    """Our delays are the kit's hand values times (1 + error / 100), row by row, loads innermost."""
-    group = {"related_pin": related_pin, "timing_sense": "positive_unate"}
-    for edge, values in errors.items():
-        slews = [0.3, 0.8] if len(values) == 6 else [0.3, 0.7, 0.8]
+        values = errors[edge]
+        slews = KIT_RISE_SLEWS if edge == "rise" else KIT_FALL_SLEWS[len(values)]
+        loads = KIT_RISE_LOADS if edge == "rise" else KIT_FALL_LOADS
         remaining = iter(values)
-        delay = [[KIT_HAND[edge][(slew, load)] * (1.0 + next(remaining) / 100.0) for load in OUR_LOADS]
+        delay = [[OURS_AT_KIT[edge][(slew, load)] / (1.0 + next(remaining) / 100.0) for load in loads]
                  for slew in slews]
-        group[edge] = {"slews_ns": slews, "loads_pf": list(OUR_LOADS), "delay_ns": delay,
-                       "transition_ns": copy.deepcopy(delay)}
+        group[edge] = kit_table(slews, loads, delay)
     return group
 
 
@@ -349,122 +378,206 @@ def with_median(count, median):
     return {"rise": values[:6], "fall": values[6:]}
 
 
+def median_of(ours, kit, bound_pct=MEDIAN_BOUND_PCT):
+    return disable.kit_median({"case_a": ours}, {"case_a": kit}, bound_pct)
+
+
+# kit median: our delay at the kit's points
+
+def test_errors_are_read_at_the_kit_points_at_hand_values():
+    # a kit delay of 0.1 ns everywhere: the error is 1000 * ours - 100, ours from OURS_AT_KIT
+    kit = {"related_pin": "TE_B",
+           "rise": kit_table(KIT_RISE_SLEWS, KIT_RISE_LOADS, [[0.1] * 3] * 2),
+           "fall": kit_table(KIT_FALL_SLEWS[9], KIT_FALL_LOADS, [[0.1] * 3] * 3)}
+    [(cell, edges, errors, clamped)] = disable.kit_errors({"case_a": our_group()}, {"case_a": kit})
+    assert (cell, edges, clamped) == ("case_a", ("rise", "fall"), 2 + 3)
+    assert errors == pytest.approx([-55.0, -45.0, 10.0, -13.0, 1.0, 78.0,
+                                    -34.8, -12.0, 45.0, 8.4, 36.0, 105.0, 51.6, 84.0, 165.0], abs=1e-9)
+
+
+def test_a_kit_equal_to_our_values_at_its_points_has_no_error():
+    [(_, _, errors, clamped)] = disable.kit_errors({"case_a": our_group()}, {"case_a": kit_group()})
+    assert clamped == 4 and len(errors) == 12
+    assert errors == pytest.approx([0.0] * 12, abs=1e-9)
+
+
+def test_kit_points_are_read_in_their_own_interval_of_a_table_that_is_not_bilinear():
+    # written(): rise (0.15, 0.02) 0.0578125 and (0.6, 0.14) 0.133 from HAND;
+    # (0.15, 0.14): ds 0.25, dl 0.6, weights 0.3, 0.1, 0.15, 0.45 on 0.060 0.085 0.110 0.080 -> 0.079;
+    # (0.6, 0.02): ds 0.75, dl 0.25, weights 0.1875, 0.5625, 0.1875, 0.0625 on 0.070 0.100 0.120 0.085 -> 0.0971875
+    kit = {"related_pin": "TE_B", "rise": kit_table([0.15, 0.6], [0.02, 0.14], [[0.1, 0.1], [0.1, 0.1]])}
+    [(_, edges, errors, clamped)] = disable.kit_errors({"case_a": written()}, {"case_a": kit})
+    assert (edges, clamped) == (("rise",), 0)
+    assert errors == pytest.approx([-42.1875, -21.0, -2.8125, 33.0], abs=1e-9)
+
+
+def test_kit_slews_at_our_ends_are_read_there():
+    # R(0.1, 0.02) = 0.039 against 0.03 (30%), R(0.1, 0.03) = 0.0435, R(0.7, 0.02) = 0.105 against 0.0875 (20%),
+    # R(0.7, 0.03) = 0.1125
+    kit = {"related_pin": "TE_B", "rise": kit_table([0.1, 0.7], [0.02, 0.03], [[0.03, 0.0435], [0.0875, 0.1125]])}
+    [(_, _, errors, clamped)] = disable.kit_errors({"case_a": our_group()}, {"case_a": kit})
+    assert clamped == 0
+    assert errors == pytest.approx([30.0, 0.0, 20.0, 0.0], abs=1e-9)
+
+
 # kit median: hand medians
 
 @pytest.mark.parametrize("errors, entries, clamped, median", [
-    (EVEN_ERRORS, 12, 8, 13.5),  # sorted |error| 1 3 5 8 10 12 | 15 20 25 30 40 50
-    (ODD_ERRORS, 15, 10, 12.0),  # sorted |error| 1 2 3 5 7 8 10 | 12 | 15 20 25 30 40 50 60
+    # 2 rise slews x 3 loads + 2 fall slews x 3 loads; sorted |error| 1 3 5 8 10 12 | 15 20 25 30 40 50
+    (EVEN_ERRORS, 12, 2 + 2, 13.5),
+    # 2 x 3 + 3 fall slews x 3 loads; sorted |error| 1 2 3 5 7 8 10 | 12 | 15 20 25 30 40 50 60
+    (ODD_ERRORS, 15, 2 + 3, 12.0),
 ], ids=["even", "odd"])
 def test_median_of_hand_errors(errors, entries, clamped, median):
-    results, passed = disable.kit_median({"case_a": our_group(errors)}, {"case_a": kit_group()}, MEDIAN_BOUND_PCT)
+    results, passed = median_of(our_group(), kit_group(errors))
     assert passed
     assert results == [Median("case_a", ("rise", "fall"), entries, clamped, pytest.approx(median, abs=1e-9),
                               MEDIAN_BOUND_PCT, True)]
 
 
 @pytest.mark.parametrize("count", [12, 15], ids=["even", "odd"])
-@pytest.mark.parametrize("median, passes", [(24.99, True), (25.01, False)], ids=["under", "over"])
+@pytest.mark.parametrize("median, passes", [(MEDIAN_BOUND_PCT - 1e-6, True), (MEDIAN_BOUND_PCT + 1e-6, False)],
+                         ids=["under", "past"])
 def test_median_bound(count, median, passes):
-    results, passed = disable.kit_median({"case_a": our_group(with_median(count, median))},
-                                         {"case_a": kit_group()}, MEDIAN_BOUND_PCT)
+    results, passed = median_of(our_group(), kit_group(with_median(count, median)))
     assert passed is passes
     assert results[0].median_pct == pytest.approx(median, abs=1e-9)
     assert results[0].entries == count and results[0].passed is passes
 
 
-def test_loads_inside_the_kit_index_are_not_clamped():
-    # the end loads read the same kit entries as 0.005 and 0.4 pF, so the hand errors still hold
-    ours = our_group(EVEN_ERRORS)
-    for edge in ("rise", "fall"):
-        ours[edge]["loads_pf"] = [0.01, 0.2, 0.3]
-    results, _ = disable.kit_median({"case_a": ours}, {"case_a": kit_group()}, MEDIAN_BOUND_PCT)
-    assert (results[0].clamped, results[0].median_pct) == (0, pytest.approx(13.5, abs=1e-9))
+def test_the_bound_comes_from_the_argument():
+    results, passed = median_of(our_group(), kit_group(EVEN_ERRORS), 13.0)
+    assert not passed and results[0].bound_pct == 13.0
 
 
-@pytest.mark.parametrize("load, clamped", [(0.0099, 2), (0.3001, 2), (0.01, 0), (0.3, 0)],
-                         ids=["below", "above", "first", "last"])
-def test_a_load_just_past_the_kit_index_is_clamped_and_counted(load, clamped):
-    """One rise load past the kit's index is read at both rise slews, so 2 entries are clamped."""
-    ours = our_group(EVEN_ERRORS)
-    for edge in ("rise", "fall"):
-        ours[edge]["loads_pf"] = [0.02, 0.2, 0.25]
-    ours["rise"]["loads_pf"][0 if load < 0.1 else 2] = load
-    results, _ = disable.kit_median({"case_a": ours}, {"case_a": kit_group()}, MEDIAN_BOUND_PCT)
-    assert results[0].clamped == clamped
+# kit median: clamping at our load index
 
+@pytest.mark.parametrize("first, last, clamped", [
+    (0.0099, 0.14, 2), (0.01, 0.2001, 2), (0.0099, 0.2001, 4), (0.01, 0.2, 0),
+    (math.nextafter(0.01, 0.0), 0.14, 2), (0.01, math.nextafter(0.2, 1.0), 2),
+], ids=["below", "above", "both", "at-the-ends", "one-ulp-below", "one-ulp-above"])
+def test_a_kit_load_past_our_load_index_is_clamped_and_counted(first, last, clamped):
+    """The kit's first and last rise loads are read at both kit rise slews, so each one past our index clamps 2."""
+    # ours at the two kit rise slews: R(s, 0.01) = 0.045 and 0.087, R(s, 0.14) = 0.110 and 0.178,
+    # R(s, 0.2) = 0.14 and 0.22; a clamped load reads these end values, so the kit holds them and every error is 0
+    top = (0.110, 0.178) if last == 0.14 else (0.14, 0.22)
+    kit = {"related_pin": "TE_B",
+           "rise": kit_table(KIT_RISE_SLEWS, [first, 0.03, last], [[0.045, 0.055, top[0]], [0.087, 0.101, top[1]]])}
+    results, passed = median_of(our_group(), kit)
+    assert passed
+    assert results == [Median("case_a", ("rise",), 6, clamped, pytest.approx(0.0, abs=1e-9), MEDIAN_BOUND_PCT,
+                              True)]
+
+
+def test_a_clamped_load_is_read_at_our_end_value():
+    # kit rise (0.2, 0.005) against ours at 0.01 (0.045), so a kit delay of 0.05 gives -10% there;
+    # fall (0.6, 0.3) against ours at 0.25 (0.265), a kit delay of 0.2 gives 32.5%
+    kit = kit_group()
+    kit["rise"]["delay_ns"][0][0] = 0.05
+    kit["fall"]["delay_ns"][1][2] = 0.2
+    [(_, _, errors, clamped)] = disable.kit_errors({"case_a": our_group()}, {"case_a": kit})
+    assert clamped == 4
+    assert errors == pytest.approx([-10.0] + [0.0] * 10 + [32.5], abs=1e-9)
+
+
+# kit median: cells and edges
 
 @pytest.mark.parametrize("order", ["a-misses", "b-misses"])
 def test_every_cell_must_pass_whichever_misses(order):
-    ours = {"case_a": our_group(with_median(12, 30.0)), "case_b": our_group(EVEN_ERRORS)}
+    kit = {"case_a": kit_group(with_median(12, 30.0)), "case_b": kit_group(EVEN_ERRORS)}
     if order == "b-misses":
-        ours = {"case_a": ours["case_b"], "case_b": ours["case_a"]}
-    results, passed = disable.kit_median(ours, {"case_a": kit_group(), "case_b": kit_group()}, MEDIAN_BOUND_PCT)
+        kit = {"case_a": kit["case_b"], "case_b": kit["case_a"]}
+    ours = {"case_a": our_group(), "case_b": our_group()}
+    results, passed = disable.kit_median(ours, kit, MEDIAN_BOUND_PCT)
     assert not passed
-    missed = "case_a" if order == "a-misses" else "case_b"
+    missed, kept = ("case_a", "case_b") if order == "a-misses" else ("case_b", "case_a")
     assert [(r.cell, r.passed) for r in results] == [("case_a", missed != "case_a"), ("case_b", missed != "case_b")]
-    assert {r.cell: r.median_pct for r in results}[missed] == pytest.approx(30.0, abs=1e-9)
+    medians = {r.cell: r.median_pct for r in results}
+    assert medians == {missed: pytest.approx(30.0, abs=1e-9), kept: pytest.approx(13.5, abs=1e-9)}
 
 
-def test_an_edge_the_kit_does_not_ship_is_not_compared():
-    results, passed = disable.kit_median({"case_a": our_group(EVEN_ERRORS)}, {"case_a": kit_group(("rise",))},
-                                         MEDIAN_BOUND_PCT)
-    # rise |error| 5 10 15 | 20 30 40
+@pytest.mark.parametrize("edge, clamped, median", [
+    ("rise", 2, 17.5),  # rise |error| 5 10 15 | 20 30 40
+    ("fall", 2, 10.0),  # fall |error| 1 3 8 | 12 25 50
+])
+def test_an_edge_the_kit_does_not_ship_is_not_compared(edge, clamped, median):
+    results, passed = median_of(our_group(), kit_group(EVEN_ERRORS, edges=(edge,)))
     assert passed
-    assert results == [Median("case_a", ("rise",), 6, 4, pytest.approx(17.5, abs=1e-9), MEDIAN_BOUND_PCT, True)]
-
-
-def test_the_bound_comes_from_the_argument():
-    results, passed = disable.kit_median({"case_a": our_group(EVEN_ERRORS)}, {"case_a": kit_group()}, 13.0)
-    assert not passed and results[0].bound_pct == 13.0
+    assert results == [Median("case_a", (edge,), 6, clamped, pytest.approx(median, abs=1e-9), MEDIAN_BOUND_PCT,
+                              True)]
 
 
 # kit median: missing and garbled input
 
-@pytest.mark.parametrize("slew", [0.09, 0.95], ids=["below", "above"])
-def test_a_slew_outside_the_kit_index_fails(slew):
-    ours = our_group(EVEN_ERRORS)
-    ours["fall"]["slews_ns"][0 if slew < 0.5 else 1] = slew
-    with pytest.raises(CheckError, match=r"case_a fall at .*slew .* lies outside the grid"):
-        disable.kit_median({"case_a": ours}, {"case_a": kit_group()}, MEDIAN_BOUND_PCT)
+@pytest.mark.parametrize("edge, slew", [("rise", 0.09), ("rise", 0.71), ("fall", 0.09), ("fall", 0.71)],
+                         ids=["rise-below", "rise-above", "fall-below", "fall-above"])
+def test_a_kit_slew_outside_our_slew_index_fails(edge, slew):
+    kit = kit_group()
+    kit[edge]["slews_ns"][0 if slew < 0.4 else -1] = slew
+    with pytest.raises(CheckError, match=rf"case_a {edge} at the kit's {slew!r} ns, .*: slew {slew!r} lies outside "
+                                         r"the grid \[0.1, 0.7\]"):
+        median_of(our_group(), kit)
+
+
+def without_fall(group):
+    group.pop("fall")
+    return group
 
 
 @pytest.mark.parametrize("ours, kit, message", [
-    ({"case_a": our_group(EVEN_ERRORS)}, {"case_a": kit_group(), "case_b": kit_group()},
+    ({"case_a": our_group()}, {"case_a": kit_group(), "case_b": kit_group()},
      r"cells missing from ours: \['case_b'\]"),
-    ({"case_a": our_group(EVEN_ERRORS), "nokit": our_group(EVEN_ERRORS)}, {"case_a": kit_group()},
+    ({"case_a": our_group(), "nokit": our_group()}, {"case_a": kit_group()},
      r"cells missing from the kit: \['nokit'\]"),
     ({}, {"case_a": kit_group()}, "ours {} is not a non-empty dict"),
-    ({"case_a": our_group(EVEN_ERRORS)}, None, "kit None is not a non-empty dict"),
+    ({"case_a": our_group()}, {}, "kit {} is not a non-empty dict"),
+    (None, {"case_a": kit_group()}, "ours None is not a non-empty dict"),
+    ({"case_a": our_group()}, None, "kit None is not a non-empty dict"),
     ({"case_a": None}, {"case_a": kit_group()}, "ours case_a: None is not a disable group"),
-    ({"case_a": our_group(EVEN_ERRORS)}, {"case_a": kit_group(related_pin="A")},
+    ({"case_a": our_group()}, {"case_a": None}, "kit case_a: None is not a disable group"),
+    ({"case_a": our_group()}, {"case_a": kit_group(related_pin="A")},
      "case_a related pin is 'TE_B' in ours, 'A' in the kit"),
-    ({"case_a": our_group(EVEN_ERRORS)}, {"case_a": kit_group(())}, "the kit's case_a group has no rise or fall"),
-    ({"case_a": our_group({"rise": EVEN_ERRORS["rise"]})}, {"case_a": kit_group()}, "case_a has no fall tables"),
-], ids=["missing-ours", "missing-kit", "empty-ours", "no-kit", "none-group", "related-pin", "no-kit-edge",
-        "no-fall-of-ours"])
+    ({"case_a": our_group(related_pin=None)}, {"case_a": kit_group()},
+     "case_a related pin is None in ours, 'TE_B' in the kit"),
+    ({"case_a": our_group()}, {"case_a": kit_group(edges=())}, "the kit's case_a group has no rise or fall"),
+    ({"case_a": without_fall(our_group())}, {"case_a": kit_group()}, "ours: case_a has no fall tables"),
+], ids=["missing-ours", "missing-kit", "empty-ours", "empty-kit", "no-ours", "no-kit", "none-ours-group",
+        "none-kit-group", "related-pin", "no-related-pin", "no-kit-edge", "no-fall-of-ours"])
 def test_missing_cells_and_groups_fail(ours, kit, message):
     with pytest.raises(CheckError, match=message):
         disable.kit_median(ours, kit, MEDIAN_BOUND_PCT)
-
-
-@pytest.mark.parametrize("side, change, message", [
-    ("ours", lambda g: g["rise"]["delay_ns"][0].__setitem__(1, math.nan), "ours: case_a rise delay_ns"),
-    ("ours", lambda g: g["fall"]["delay_ns"][1].pop(), "ours: case_a fall delay_ns"),
-    ("kit", lambda g: g["rise"]["delay_ns"][2].__setitem__(0, "0.09"), "kit: case_a rise delay_ns"),
-    ("kit", lambda g: g["fall"].pop("slews_ns"), "kit: case_a fall delay_ns: slew index"),
-    ("kit", lambda g: g["rise"].__setitem__("delay_ns", [[0.0] * 3] * 3), "the kit's delay is 0"),
-], ids=["nan", "short-row", "text", "no-slews", "zero"])
-def test_garbled_tables_fail_the_median(side, change, message):
-    ours, kit = our_group(EVEN_ERRORS), kit_group()
-    change(ours if side == "ours" else kit)
     with pytest.raises(CheckError, match=message):
-        disable.kit_median({"case_a": ours}, {"case_a": kit}, MEDIAN_BOUND_PCT)
+        disable.library_median(ours, kit, MEDIAN_BOUND_PCT)
 
 
+@pytest.mark.parametrize("side", ["ours", "kit"])
+@pytest.mark.parametrize("change, message", [
+    (lambda g: g["rise"]["delay_ns"][0].__setitem__(1, math.nan), "case_a rise delay_ns: .*nan is not a finite"),
+    (lambda g: g["fall"]["delay_ns"][1].pop(), "case_a fall delay_ns: delay_ns row 1 has 2 values"),
+    (lambda g: g["rise"]["delay_ns"][1].__setitem__(0, "0.09"), "case_a rise delay_ns: .*'0.09' is not a number"),
+    (lambda g: g["fall"].pop("slews_ns"), "case_a fall delay_ns: slew index"),
+    (lambda g: g["rise"].pop("loads_pf"), "case_a rise delay_ns: load index"),
+    (lambda g: g["rise"]["transition_ns"][0].__setitem__(0, math.inf), "case_a rise transition_ns"),
+], ids=["nan", "short-row", "text", "no-slews", "no-loads", "inf-transition"])
+def test_garbled_tables_fail_the_median(side, change, message):
+    ours, kit = our_group(), kit_group()
+    change(ours if side == "ours" else kit)
+    with pytest.raises(CheckError, match=f"kit median: {side}: {message}"):
+        median_of(ours, kit)
+
+
+def test_a_kit_delay_of_0_fails():
+    kit = kit_group()
+    kit["rise"]["delay_ns"][1][2] = 0.0
+    with pytest.raises(CheckError, match=r"case_a rise at the kit's 0.6 ns, 0.14 pF: the kit's delay is 0"):
+        median_of(our_group(), kit)
+
+
+@pytest.mark.parametrize("function", [disable.kit_median, disable.library_median], ids=["kit", "library"])
 @pytest.mark.parametrize("value", [0.0, -25.0, math.nan, math.inf, "25", None, True])
-def test_garbled_median_bound_fails(value):
+def test_garbled_median_bound_fails(function, value):
     with pytest.raises(CheckError, match="bound_pct"):
-        disable.kit_median({"case_a": our_group(EVEN_ERRORS)}, {"case_a": kit_group()}, value)
+        function({"case_a": our_group()}, {"case_a": kit_group(EVEN_ERRORS)}, value)
 
 
 # kit median on the shipped tables
@@ -486,27 +599,44 @@ def test_the_shipped_tables_against_themselves_have_no_error(shipped_buffers):
 # library median: the gate, over every entry of every cell
 
 def test_library_median_pools_every_entry_of_every_cell():
-    # case_a |error| 10 30 5 20 15 40 | 8 12 25 3 50 1, case_b the same: 24 values, middle two 12 and 15
-    ours = {"case_a": our_group(EVEN_ERRORS), "case_b": our_group(EVEN_ERRORS)}
-    kit = {"case_a": kit_group(), "case_b": kit_group()}
+    # case_a both edges, |error| 1 3 5 8 10 12 15 20 25 30 40 50 (median 13.5, 4 clamped);
+    # case_b rise only, |error| 5 10 15 20 30 40 (median 17.5, 2 clamped);
+    # pooled 18: 1 3 5 5 8 10 10 12 15 | 15 20 20 25 30 30 40 40 50, median 15
+    ours = {"case_a": our_group(), "case_b": our_group()}
+    kit = {"case_a": kit_group(EVEN_ERRORS), "case_b": kit_group(EVEN_ERRORS, edges=("rise",))}
     found = disable.library_median(ours, kit, MEDIAN_BOUND_PCT)
-    assert (found.cell, found.entries) == ("library", 24)
-    assert found.median_pct == pytest.approx(13.5, abs=1e-9) and found.passed
+    assert found == Median("library", ("rise", "fall"), 18, 6, pytest.approx(15.0, abs=1e-9), MEDIAN_BOUND_PCT, True)
 
 
-@pytest.mark.parametrize("median, passes", [(24.99, True), (25.01, False)])
-def test_library_median_just_inside_and_just_past_the_bound(median, passes):
-    ours = {"case_a": our_group(with_median(12, median))}
-    found = disable.library_median(ours, {"case_a": kit_group()}, MEDIAN_BOUND_PCT)
+def test_library_median_of_an_odd_count():
+    # case_a 12 entries and case_b 15 (ODD_ERRORS): 27 |error|, the 14th of
+    # 1 1 2 3 3 5 5 7 8 8 10 10 12 | 12 | 15 15 20 20 25 25 30 30 40 40 50 50 60
+    ours = {"case_a": our_group(), "case_b": our_group()}
+    kit = {"case_a": kit_group(EVEN_ERRORS), "case_b": kit_group(ODD_ERRORS)}
+    found = disable.library_median(ours, kit, MEDIAN_BOUND_PCT)
+    assert (found.entries, found.clamped) == (27, 4 + 5)
+    assert found.median_pct == pytest.approx(12.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("count", [12, 15], ids=["even", "odd"])
+@pytest.mark.parametrize("median, passes", [(MEDIAN_BOUND_PCT - 1e-6, True), (MEDIAN_BOUND_PCT + 1e-6, False)],
+                         ids=["under", "past"])
+def test_library_median_just_inside_and_just_past_the_bound(count, median, passes):
+    found = disable.library_median({"case_a": our_group()}, {"case_a": kit_group(with_median(count, median))},
+                                   MEDIAN_BOUND_PCT)
+    assert found.entries == count
     assert found.median_pct == pytest.approx(median, abs=1e-9)
     assert found.passed is passes
 
 
 def test_library_median_passes_where_one_cell_misses_and_names_it_per_cell():
-    ours = {"case_a": our_group(with_median(12, 30.0)), "case_b": our_group(EVEN_ERRORS),
-            "case_c": our_group(EVEN_ERRORS)}
-    kit = {name: kit_group() for name in ours}
+    # case_a |error| 1 2 3 5 7 29 31 40 50 60 70 80 (median 30), case_b and case_c 1 3 5 8 10 12 15 20 25 30 40 50
+    # each; pooled 36, the 18th and 19th of 1 1 1 2 3 3 3 5 5 5 7 8 8 10 10 12 12 15 | 15 20 ... are 15 and 15
+    ours = {name: our_group() for name in ("case_a", "case_b", "case_c")}
+    kit = {"case_a": kit_group(with_median(12, 30.0)), "case_b": kit_group(EVEN_ERRORS),
+           "case_c": kit_group(EVEN_ERRORS)}
     per_cell, every_cell = disable.kit_median(ours, kit, MEDIAN_BOUND_PCT)
     pooled = disable.library_median(ours, kit, MEDIAN_BOUND_PCT)
     assert not every_cell and [r.cell for r in per_cell if not r.passed] == ["case_a"]
     assert pooled.passed and pooled.entries == 36
+    assert pooled.median_pct == pytest.approx(15.0, abs=1e-9)
