@@ -1,4 +1,4 @@
-"""The ss and ff timing corners: each corner's header and models, its pull resistor and its convention."""
+"""The ss and ff timing corners: each corner's header and models, its pull resistor, and a corner left out."""
 
 import json
 import re
@@ -8,8 +8,7 @@ from pathlib import Path
 import pytest
 
 from ubet import cli, kit
-from ubet.build import LibraryError, kept_convention
-from ubet.timing import disable, library
+from ubet.timing import library
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADERS = {"tt": ("sg13g2_stdcell_typ_1p20V_25C", 1.2, 25.0),
@@ -75,22 +74,6 @@ def test_the_pull_resistor_of_each_corner_by_hand(real_kit, tmp_path, name, resi
     assert library.disable_group(build, "sg13g2_ebufn_2", bench).resistance == pytest.approx(resistance, rel=1e-10)
     assert {"ss": 31339.2857142857, "ff": 38303.5714285714, "tt": 34821.4285714286}[name] == \
         pytest.approx(resistance, rel=1e-12)
-
-
-# the convention kept from tt
-
-def test_the_convention_chosen_at_tt_is_kept(tmp_path):
-    candidates = disable.conventions(library.load_config(ROOT / "config" / "timing.toml"))
-    build = type("Build", (), {"folder": tmp_path})()
-    with pytest.raises(LibraryError, match="missing; the disable convention is chosen at tt, so build tt first"):
-        kept_convention(build, "tt", candidates)
-    summary = tmp_path / "timing" / "tt" / "summary.json"
-    summary.parent.mkdir(parents=True)
-    summary.write_text(json.dumps({"disable": {"convention": {"name": "output-10pct-fixed-load"}}}))
-    assert kept_convention(build, "tt", candidates).name == "output-10pct-fixed-load"
-    summary.write_text(json.dumps({"disable": {"convention": {"name": "nokit"}}}))
-    with pytest.raises(LibraryError, match="convention 'nokit' is not one of the candidates"):
-        kept_convention(build, "tt", candidates)
 
 
 # a corner left out of the release

@@ -1,6 +1,5 @@
 """Disable bench by hand: output stacks, pull resistor, pre-edge currents, conventions; runs with ngspice."""
 
-import itertools
 import math
 import os
 import re
@@ -11,7 +10,6 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ubet import build as library_build
 from ubet import kit
 from ubet.kit import KitError
 from ubet.timing import cells, disable, header, library, liberty_tables, step_study, waveform
@@ -460,9 +458,13 @@ def test_a_missing_crossing_raises(convention, waves, message):
 # conventions
 
 def test_conventions_read_the_candidates_of_the_configuration():
-    assert disable.conventions(CONFIG) == [Convention("output-10pct-table-load", "output", 0.1, "table"),
+    assert disable.conventions(CONFIG) == [Convention("output-5pct-fixed-load", "output", 0.05, "fixed"),
                                            Convention("output-10pct-fixed-load", "output", 0.1, "fixed"),
+                                           Convention("output-20pct-fixed-load", "output", 0.2, "fixed"),
+                                           Convention("output-10pct-table-load", "output", 0.1, "table"),
+                                           Convention("current-70pct", "current", 0.7),
                                            Convention("current-50pct", "current", 0.5),
+                                           Convention("current-30pct", "current", 0.3),
                                            Convention("current-10pct", "current", 0.1)]
 
 
@@ -481,69 +483,6 @@ def test_a_repeated_convention_name_fails():
 def test_a_garbled_candidate_fails(entry, error):
     with pytest.raises(error):
         disable.conventions({"disable_study": {"candidate": [entry]}})
-
-
-# choose_convention
-
-KIT_SLEWS = [0.1, 0.5]
-KIT_LOADS = [0.01, 0.1]
-KIT_DELAY = {"rise": [[0.040, 0.050], [0.060, 0.080]], "fall": [[0.030, 0.036], [0.052, 0.070]]}
-
-
-def reader_group(edges, error_pct=0.0):
-    """Reader's form on the kit's index; delays are the kit's times 1 + error / 100, the sign alternating."""
-    group = {"related_pin": "TE_B", "timing_sense": "positive_unate"}
-    for edge in edges:
-        delay = [[value * (1.0 + (-1) ** (i + j) * error_pct / 100.0) for j, value in enumerate(row)]
-                 for i, row in enumerate(KIT_DELAY[edge])]
-        group[edge] = {"slews_ns": list(KIT_SLEWS), "loads_pf": list(KIT_LOADS), "delay_ns": delay,
-                       "transition_ns": [list(row) for row in delay]}
-    return group
-
-
-# case_a ships rise only (4 entries), case_b both edges (8 entries)
-STUDY_KIT = {"case_a": reader_group(["rise"]), "case_b": reader_group(["rise", "fall"])}
-
-# Errors per cell (case_a, case_b) in percent. Pooled over 12 entries: 5 (4 x 40, 8 x 5), 12 and 15 (4 x 20,
-# 8 x 15); the worst cell and the mean of the cells would pick "current-50pct" instead.
-STUDY_ERRORS = {"output-10pct-table-load": (40.0, 5.0), "current-50pct": (12.0, 12.0), "current-10pct": (20.0, 15.0)}
-STUDY_POOLED = {"output-10pct-table-load": 5.0, "current-50pct": 12.0, "current-10pct": 15.0}
-STUDY_CONVENTIONS = {"output-10pct-table-load": Convention("output-10pct-table-load", "output", 0.1),
-                     "current-50pct": Convention("current-50pct", "current", 0.5),
-                     "current-10pct": Convention("current-10pct", "current", 0.1)}
-
-
-def study_tables(errors):
-    return {name: {"case_a": reader_group(["rise", "fall"], a), "case_b": reader_group(["rise", "fall"], b)}
-            for name, (a, b) in errors.items()}
-
-
-@pytest.mark.parametrize("order", list(itertools.permutations(STUDY_ERRORS)), ids=lambda order: "-".join(
-    name.split("-")[0][0] + name.split("-")[1] for name in order))
-def test_choose_convention_takes_the_least_pooled_median_in_any_order(order):
-    candidates = [STUDY_CONVENTIONS[name] for name in order]
-    chosen, rows = library_build.choose_convention(study_tables(STUDY_ERRORS), candidates, STUDY_KIT)
-    assert chosen.name == "output-10pct-table-load"
-    assert [row["name"] for row in rows] == list(order)
-    for row in rows:
-        a, b = STUDY_ERRORS[row["name"]]
-        assert row["median_pct"] == pytest.approx(STUDY_POOLED[row["name"]], abs=1e-9)
-        assert row["entries"] == 12
-        assert row["per_cell"] == {"case_a": pytest.approx(a, abs=1e-9), "case_b": pytest.approx(b, abs=1e-9)}
-
-
-@pytest.mark.parametrize("order", [("current-50pct", "current-10pct"), ("current-10pct", "current-50pct")])
-def test_choose_convention_breaks_a_tie_by_name(order):
-    errors = {"current-50pct": (12.0, 12.0), "current-10pct": (12.0, 12.0)}
-    chosen, _ = library_build.choose_convention(study_tables(errors), [STUDY_CONVENTIONS[n] for n in order], STUDY_KIT)
-    assert chosen.name == "current-10pct"
-
-
-def test_choose_convention_without_study_tables_of_a_candidate_fails():
-    tables = study_tables({"current-50pct": (12.0, 12.0)})
-    with pytest.raises(KeyError, match="current-10pct"):
-        library_build.choose_convention(tables, [STUDY_CONVENTIONS["current-50pct"], STUDY_CONVENTIONS["current-10pct"]],
-                                  STUDY_KIT)
 
 
 # kit_disable and load_flatness
