@@ -4,8 +4,11 @@ Design review
 The plan of Ubet was reviewed twice before release 0.1. The first review simulated each finding
 (R1 to R11); the second read the plan and the SG13G2 Process Specification and simulated nothing
 (cases S1 to S3). A third review read the release 0.3 plan after release 0.2 had landed and ran each
-case on the written library (T1 to T6); four corrections followed release 0.3 (T7 to T10). Each row gives the failing case, its severity, the fix or the reason for none,
-and the test or run that covers it. A row for a later release names that release and stands on
+case on the written library (T1 to T6); four corrections followed release 0.3 (T7 to T10). A fourth
+review read the plan's later releases after release 0.3 and the ss corner had landed (U1 to U5); U2,
+the disable convention at every timing corner, stands below, and the other rows belong to the pad
+drivers, which are not built yet. Each row gives the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it. A row for a later release names that release and stands on
 ``signoff/pending`` until it is built.
 
 First review
@@ -330,6 +333,44 @@ Corrections after release 0.3
        ``test_a_user_who_asks_for_a_corner_left_out_gets_a_failure_naming_its_pending_row``,
        ``test_the_build_asks_for_the_buses_of_a_corner_only_where_its_library_was_written``;
        ``tests/test_paths.py::test_contention_on_a_bus_is_named_and_not_timed``
+
+Fourth review: corners
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U2
+     - No candidate disable convention met 25% at every corner. In the studies that the review
+       read, a 10% move at the fixed load gave tt 15.2%, ss 17.1% and ff 28.5%, and the current
+       falling to 50% gave 21.6%, 29.2% and 13.8%; the plan quoted the second at tt and ff only.
+       The study's median at ff (28.5%) and the written ff library's (37.0%, ``ubet library
+       --corner ff`` of 2026-12-23 07:24 UTC) also differed, because they covered different
+       entries. The runs of the study figures: TBD(lead).
+     - high
+     - One figure: a candidate's figure at a corner is the median error over exactly the entries
+       that the kit-median check compares, at the kit's own disable index points of that corner.
+       ``ubet study`` runs every candidate of both families (the output moving a fraction of VDD,
+       at the table load and at a fixed load, and the output stage's current falling to a fraction
+       of its on value) at tt, ss and ff; ``ubet convention`` then chooses one convention for
+       every corner, the candidate that meets 25% at the most corners, then the one whose largest
+       per-corner figure is least, and each corner's library build reads that choice. A corner
+       whose library misses the 25% kit median with it stays out of the release and is listed on
+       ``signoff/pending`` with its figure; no bound is widened. The convention study of
+       TBD(lead) chose TBD(lead): TBD(lead) at tt, TBD(lead) at ss and TBD(lead) at ff in the
+       study, and TBD(lead), TBD(lead) and TBD(lead) in the written libraries (TBD(lead)).
+     - The convention study at tt, ss and ff: ``ubet study`` at each corner, then ``ubet
+       convention``, whose Disable convention study gives every candidate's figure at each corner
+       and the choice (sections "Candidates" and "Per cell"); ``tests/test_convention.py`` (the
+       choice with unequal figures in both orders); the kit-median check of each corner's library
+       build (``ubet library``, and ``ubet check disable`` on fresh runs), which the timing report's
+       "Corners" table sets beside the study's figure of the chosen convention at that corner
 
 Found while building
 --------------------

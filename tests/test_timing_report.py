@@ -39,7 +39,8 @@ def disable_summary():
                   {"name": "current-half", "describe": "the current has fallen", "median_pct": 21.6, "entries": 42,
                    "per_cell": {CELL: 25.0}}]
     return {"convention": {"name": "output-fixed", "describe": "the output has moved 10% of VDD"},
-            "candidates": candidates, "current_margin": 2.0, "minimum_current_ratio": 10.0, "least_pre_edge_ratio": 19.03,
+            "candidates": candidates, "study_pct": 15.25, "study_run": "run of the study at tt",
+            "convention_run": "run of the choice", "chosen_over": ["tt", "ss", "ff"], "current_margin": 2.0, "minimum_current_ratio": 10.0, "least_pre_edge_ratio": 19.03,
             "resistances_ohm": {CELL: 34821.43},
             "kit_flatness": {CELL: 0.5422},
             "unseen": {"passed": True, "points": 18, "bound_pct": 5.0, "bound_ps": 2.0, "slews_ns": [0.05, 2.2],
@@ -175,6 +176,30 @@ def test_disable_section_gives_the_worst_unseen_point_and_both_medians(folder, h
     text = timing_report.render(timing_report.load(folder), header)
     assert "| nokit_ebufn_2 | +1.50 ps (+1.50%) | 5.00 ps | rise delay at 2.2 ns, 500 fF | 55.9% | 36.1% |" in text
     assert "Kit median: 20.5% over 608 delay entries (76 read at the end of the kit's load index)" in text
+    assert "The study gave 15.2% for this convention at corner tt (the run of the study at tt)." in text
+
+
+def test_the_convention_is_said_to_be_chosen_over_every_corner(folder, header):
+    part = section(timing_report.render(timing_report.load(folder), header), "## Disable arcs")
+    assert ("Convention `output-fixed`: the delay runs from the enable pin's 50% point until the output has moved 10% "
+            "of VDD.") in part
+    assert ("`ubet study` runs the convention study at every corner, and `ubet convention` chose this one convention "
+            "over tt, ss and ff (the run of the choice)") in part
+    assert "chosen at" not in part and "doc/disable_convention.md" not in part
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_the_study_median_is_that_of_the_chosen_convention_in_either_order(tmp_path, header, order):
+    # the second candidate chosen: its 25.0% for the cell, not the first one's 36.1%
+    data = copy.deepcopy(results())
+    found = data["summary"]["disable"]
+    found.update(convention={"name": "current-half", "describe": "the current has fallen to half"}, study_pct=21.6)
+    if order == "reversed":
+        found["candidates"].reverse()
+    write_folder(tmp_path, data)
+    text = timing_report.render(timing_report.load(tmp_path), header)
+    assert "| nokit_ebufn_2 | +1.50 ps (+1.50%) | 5.00 ps | rise delay at 2.2 ns, 500 fF | 55.9% | 25.0% |" in text
+    assert "The study gave 21.6% for this convention at corner tt" in text
 
 
 RULE = ("Every disable point of a cell runs on the pull-resistor bench: Z carries its load and one resistor to the "
@@ -195,14 +220,9 @@ def section(text, heading):
     return text[start:] if end < 0 else text[start:end]
 
 
-@pytest.mark.parametrize("writer", ["report", "convention"])
-def test_the_pull_resistor_rule_and_each_cells_resistor_are_stated(folder, header, writer):
+def test_the_pull_resistor_rule_and_each_cells_resistor_are_stated(folder, header):
     # 34821.43 ohm is 34.821 kohm; the least rise (n stack) ratio is 29.43 and the least fall (p stack) 19.03
-    data = timing_report.load(folder)
-    if writer == "report":
-        part = section(timing_report.render(data, header), "## Disable arcs")
-    else:
-        part = section(timing_report.convention_report(data, header), "## Pull resistor")
+    part = section(timing_report.render(timing_report.load(folder), header), "## Disable arcs")
     assert RULE in part
     assert ("| cell | pull resistor kohm | n stack ratio | p stack ratio |\n|---|---|---|---|\n"
             "| nokit_ebufn_2 | 34.821 | 29.4 | 19.0 |\n") in part
@@ -236,14 +256,6 @@ def test_the_rule_takes_its_factors_from_the_summary(folder):
         timing_report.pull_resistor_factors(summary)
 
 
-def test_convention_study_lists_every_candidate_and_the_choice(folder, header):
-    text = timing_report.convention_report(timing_report.load(folder), header)
-    assert "| output-fixed | the output has moved | 15.2% | 36% |" in text
-    assert "| current-half | the current has fallen | 21.6% | 25% |" in text
-    assert "Chosen: `output-fixed`." in text
-    assert "changes by at most 0.5422% of its value" in text
-
-
 @pytest.mark.parametrize("change, message", [
     (lambda d: d["summary"]["disable"].pop("resistances_ohm"), "summary disable: no resistances_ohm"),
     (lambda d: d["summary"]["disable"]["resistances_ohm"].clear(), "summary disable resistances_ohm: no nokit_ebufn_2"),
@@ -257,27 +269,29 @@ def test_convention_study_lists_every_candidate_and_the_choice(folder, header):
     (lambda d: d["summary"]["disable"].pop("unseen"), "summary disable: no unseen"),
     (lambda d: d["summary"]["disable"]["convention"].__setitem__("name", "nokit"), "is not a candidate"),
     (lambda d: d["summary"]["disable"]["kit_median"]["per_cell"].clear(), "no nokit_ebufn_2"),
+    (lambda d: d["summary"]["disable"]["candidates"][0]["per_cell"].clear(),
+     "summary disable candidate: no nokit_ebufn_2"),
+    (lambda d: d["summary"]["disable"].pop("chosen_over"), "summary disable: no chosen_over"),
+    (lambda d: d["summary"]["disable"].__setitem__("chosen_over", ["ss", "ff"]),
+     r"chosen over \['ss', 'ff'\], not over tt"),
+    (lambda d: d["summary"]["disable"].__setitem__("chosen_over", "tt"), "chosen over 'tt', not over tt"),
+    (lambda d: d["summary"]["disable"].pop("study_pct"), "summary disable: no study_pct"),
+    (lambda d: d["summary"]["disable"].__setitem__("study_pct", "15.25"), "'15.25' is not a number"),
+    (lambda d: d["summary"]["disable"].__setitem__("study_pct", 21.6),
+     "study_pct 21.6 is not the study's 15.25 of output-fixed"),
+    (lambda d: d["summary"]["disable"].pop("study_run"), "summary disable: no study_run"),
+    (lambda d: d["summary"]["disable"].pop("convention_run"), "summary disable: no convention_run"),
 ], ids=["no resistances", "no resistance of the cell", "zero resistance", "no current margin",
         "no direct runs of the cell", "no fall point", "no ratio", "text ratio", "no unseen points",
-        "chosen not a candidate", "no kit median of the cell"])
+        "chosen not a candidate", "no kit median of the cell", "no study median of the cell", "no chosen_over",
+        "not chosen over the corner", "chosen_over not a list", "no study figure", "text study figure",
+        "study figure of another candidate", "no study run", "no convention run"])
 def test_incomplete_disable_results_fail(tmp_path, header, change, message):
     data = copy.deepcopy(results())
     change(data)
     write_folder(tmp_path, data)
     with pytest.raises(ReportError, match=message):
         timing_report.render(timing_report.load(tmp_path), header)
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda d: d["summary"]["disable"].pop("resistances_ohm"), "summary disable: no resistances_ohm"),
-    (rise_only, "disable_direct.json nokit_ebufn_2: no fall point"),
-], ids=["no resistances", "no fall point"])
-def test_a_convention_study_without_the_resistors_fails(tmp_path, header, change, message):
-    data = copy.deepcopy(results())
-    change(data)
-    write_folder(tmp_path, data)
-    with pytest.raises(ReportError, match=message):
-        timing_report.convention_report(timing_report.load(tmp_path), header)
 
 
 # the n-stack study's record

@@ -413,10 +413,6 @@ def write(path, data, header, signoff=None, paths=None, corners=None):
     return put(path, render(data, header, signoff, paths, corners))
 
 
-def write_convention(path, data, header):
-    return put(path, convention_report(data, header))
-
-
 def put(path, text):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -498,14 +494,23 @@ def pull_resistor_lines(summary, direct, study):
 
 
 def disable_section(summary, direct, study):
+    """Our disable checks on the written library beside the corner's own study of the chosen convention."""
     found = need(summary, "disable", "summary")
+    corner = need(summary, "corner", "summary")
     convention = need(found, "convention", "summary disable")
     kit = need(found, "kit_median", "summary disable")
     unseen = need(found, "unseen", "summary disable")
+    chosen_over = need(found, "chosen_over", "summary disable")
+    if not isinstance(chosen_over, list) or corner not in chosen_over:
+        raise ReportError(f"summary disable: the convention was chosen over {chosen_over!r}, not over {corner}")
     candidates = {c["name"]: c for c in need(found, "candidates", "summary disable")}
     chosen = candidates.get(convention["name"])
     if chosen is None:
         raise ReportError(f"summary disable: the chosen convention {convention['name']} is not a candidate")
+    study_pct = number(need(found, "study_pct", "summary disable"), "summary disable study_pct")
+    if study_pct != number(need(chosen, "median_pct", "summary disable candidate"), "candidate median_pct"):
+        raise ReportError(f"summary disable: study_pct {study_pct!r} is not the study's {chosen['median_pct']!r} of "
+                          f"{convention['name']}")
     rows = []
     for cell in [name for name in need(summary, "tristate", "summary") if name in summary["written"]]:
         worst = need(unseen["per_cell"], cell, "summary disable unseen")
@@ -514,10 +519,17 @@ def disable_section(summary, direct, study):
                      f"{worst['edge']} {worst['figure']} at {worst['slew_ns']:g} ns, {1e3 * worst['load_pf']:g} fF",
                      f"{number(need(kit['per_cell'], cell, 'summary disable kit_median'), cell):.1f}%",
                      f"{number(need(chosen['per_cell'], cell, 'summary disable candidate'), cell):.1f}%"))
+    over = ", ".join(chosen_over[:-1]) + f" and {chosen_over[-1]}" if len(chosen_over) > 1 else chosen_over[0]
     lines = ["## Disable arcs", "",
-             f"Convention (from the study in `doc/disable_convention.md`): the delay runs from the enable pin's 50% "
-             f"point until {convention['describe']}. It is written into the Liberty as a comment.", ""]
+             f"Convention `{convention['name']}`: the delay runs from the enable pin's 50% point until "
+             f"{convention['describe']}. It is written into the Liberty as a comment. `ubet study` runs the "
+             f"convention study at every corner, and `ubet convention` chose this one convention over {over} (the "
+             f"{need(found, 'convention_run', 'summary disable')}); the candidates and their figures at each corner "
+             "are in the disable convention study.", ""]
     lines += pull_resistor_lines(summary, direct, study)
+    lines += ["The kit median of each cell is our check's, of the written disable delays against the kit's tables "
+              f"of corner {corner}; the study median is that of the same convention in the study of corner {corner}, "
+              "over the same kit entries on the study's own runs at the initial grid.", ""]
     lines += table(("cell", "worst unseen-point error", "allowed", "at", "kit median", "study median"), rows)
     lines += ["", f"Unseen points: {unseen['points']} direct runs at fixed off-grid points "
                   f"({', '.join(f'{s:g}' for s in unseen['slews_ns'])} ns by "
@@ -526,41 +538,6 @@ def disable_section(summary, direct, study):
                   f"point, result: {'every point passes' if unseen['passed'] else 'a point MISSES'}. Kit median: "
                   f"{number(kit['overall_pct'], 'kit median'):.1f}% over {kit['entries']} delay entries "
                   f"({kit['clamped']} read at the end of the kit's load index), bound {kit['bound_pct']:g}%, result: "
-                  f"{'passes' if kit['passed'] else 'MISSES'}.", ""]
+                  f"{'passes' if kit['passed'] else 'MISSES'}. The study gave {study_pct:.1f}% for this convention "
+                  f"at corner {corner} (the {need(found, 'study_run', 'summary disable')}).", ""]
     return lines
-
-
-def convention_report(data, header):
-    """doc/disable_convention.md: the study of candidate disable conventions."""
-    summary = data["summary"]
-    found = need(summary, "disable", "summary")
-    candidates = need(found, "candidates", "summary disable")
-    cells = need(summary, "tristate", "summary")
-    rows = [(c["name"], c["describe"], f"{number(c['median_pct'], c['name']):.1f}%")
-            + tuple(f"{number(c['per_cell'][cell], c['name']):.0f}%" for cell in cells) for c in candidates]
-    flat = need(found, "kit_flatness", "summary disable")
-    spread = max(number(value, "kit flatness") for value in flat.values())
-    lines = [f"# Disable convention study, corner {need(summary, 'corner', 'summary')}", "",
-             f"Generated by `ubet library` (module ubet.views.timing_report) from the {summary['run']}.", "",
-             "## Design", "",
-             "A three-state output floats once its driver is off, so a disable delay needs a convention. The "
-             f"header of `{Path(header.source).name}` states none. Each candidate was measured on the "
-             "pull-resistor bench of every tri-state cell at the template's seven slews and at the first, fourth "
-             "and last template loads times the drive number, both edges, and compared with the shipped "
-             "three_state_disable tables at the same slew and load (bilinear; a load outside the shipped index is "
-             "read at its nearest end). The candidate with the least median error over all entries is used for "
-             "every disable table.", "",
-             "## Pull resistor", ""]
-    lines += pull_resistor_lines(summary, data["disable_direct"], data["n_stack"])
-    lines += ["## Candidates", ""]
-    lines += table(("candidate", "measured until", "median error") + tuple(cells), rows)
-    chosen = need(found, "convention", "summary disable")["name"]
-    lines += ["", f"Chosen: `{chosen}`.", "",
-              "## Why the shipped tables do not move with load", "",
-              f"Across its load index each shipped disable table changes by at most {spread:.4f}% of its value, "
-              "so it was made at one load or on a quantity that the load does not reach. A move of the output with "
-              "the table load grows with the pull resistor times the load, which the first candidate's error "
-              "shows; the same move with a fixed load, or the output stage's current falling, is set by the enable "
-              "path turning the stage off and does not see the load. The einvn cells ship only the rising disable "
-              "table (three_state_disable_rise); their comparison uses that table alone.", ""]
-    return "\n".join(lines) + "\n"

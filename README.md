@@ -17,13 +17,16 @@ sensitising state), three_state_enable and three_state_disable; every cell has p
 `leakage_power` per input state and `internal_power` per arc, and the tri-state outputs carry their Z
 capacitance with the driver off: for each edge, the charge from the starting rail to the header's delay threshold
 over that part of the swing, the larger over the data levels, since a delay is read at that crossing (design review
-T9); the full swing's figure stays beside it in the timing report. Disable delays follow the convention chosen by the study in
-`doc/disable_convention.md`. The header follows the conventions of the kit's `sg13g2_stdcell_typ_1p20V_25C`
-Liberty; every table comes from our own runs on grids refined until the interpolation between points holds.
+T9); the full swing's figure stays beside it in the timing report. Disable delays follow one convention at every
+timing corner, chosen by the disable convention study (`doc/disable_convention.md`). The header follows the
+conventions of the kit's `sg13g2_stdcell_typ_1p20V_25C` Liberty; every table comes from our own runs on grids
+refined until the interpolation between points holds.
 The same cells are characterised at the slow and fast timing corners, ss (`mos_ss`, 1.08 V, 125 C) and ff
 (`mos_ff`, 1.32 V, -40 C), after the headers of the kit's `sg13g2_stdcell_slow_1p08V_125C` and
-`sg13g2_stdcell_fast_1p32V_m40C`: each corner runs its own time-step study and sizes its pull resistor at its own
-supply, keeps the disable convention chosen at tt, and has every view and check of tt under `build/lib/<corner>/`.
+`sg13g2_stdcell_fast_1p32V_m40C`: each corner runs its own time-step study and disable convention study, sizes its
+pull resistor at its own supply, and has every view and check of tt under `build/lib/<corner>/`. One disable
+convention serves tt, ss and ff: the candidate that meets our kit median bound at the most corners, then the one whose
+largest figure over the corners is least (design review U2).
 A corner whose disable delays miss our kit median bound with that convention is left out of the release: its views
 are taken away, the commands that would judge them say so, and it must stand in `signoff/pending`, as ff does.
 A cell that misses one of our checks is left out of the library and must stand in `signoff/pending` with its
@@ -64,9 +67,11 @@ On a fresh machine, from the repository root:
 
 `make` creates `.venv`, installs the package, prints the device table at all five corners with
 progress lines, and writes the device page, its PDF and one plot per method and corner under
-`build/device/`. It then builds the tt library: `build/lib/tt/ubet_tt.lib`, with the measured records,
-the time-step study and the timing report under `build/timing/tt/`, and the ss and ff libraries after it. Each stage
-prints its run count and time. `make` maps the three buses and writes their SDF and OpenSTA mode files at each corner
+`build/device/`. It then builds the libraries (`make library`) in three steps: `ubet study` at tt, ss and ff (the
+time-step study and the disable convention study of each corner), `ubet convention`, which chooses the one disable
+convention from the three studies, and then `ubet library` at each corner, tt first: `build/lib/tt/ubet_tt.lib`,
+with the measured records and the timing report under `build/timing/tt/`, and the ss and ff libraries after it. Each
+stage prints its run count and time. `make` maps the three buses and writes their SDF and OpenSTA mode files at each corner
 (`build/lib/<corner>/<bus>/`), runs our checks on what each corner wrote (`make check`: Z
 capacitance, disable arcs and power on fresh runs, Yosys mapping, the Verilog models (their text, and each model played in
 Icarus), the OpenSTA view, the SDF of each bus read back by OpenSTA, the Icarus playback of the bus, and the timed
@@ -163,8 +168,13 @@ the file with `COND`.
 | `bench/` | the benchmark of the library build against the ngspice solve time |
 
 `ubet device` writes its run folders under `build/runs/`, and one JSON table per corner, the page,
-its PDF and the plots under `build/device/`. `ubet library` writes its run folders under
-`build/runs/<corner>/<cell>/`, its results under `build/timing/<corner>/` and the views under
+its PDF and the plots under `build/device/`. `ubet study --corner tt` runs the time-step study and the disable
+convention study of one corner, every candidate on every tri-state cell, into `build/timing/<corner>/study.json` and
+`disable_study.json`. `ubet convention` reads the study of every corner of `config/timing.toml`, fails if one is
+missing, and writes the choice to `build/timing/convention.json` and the study's report to
+`build/timing/disable_convention.md` (with `--docs doc`, also to `doc/`). `ubet library` reads the corner's study and
+that choice and fails without them, or when the corner's study is not the one that the choice was made from; it writes
+its run folders under `build/runs/<corner>/<cell>/`, its results under `build/timing/<corner>/` and the views under
 `build/lib/<corner>/` (the Liberty, the OpenSTA view, the sample and `verilog/<cell>.v`); `ubet library --write-only`
 rewrites the views from those results without new runs. Its last stage, the n-stack study, reruns the first, middle
 and last slew of each written rising disable table with the rule's pull resistor, which must repeat the written
