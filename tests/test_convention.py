@@ -8,8 +8,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from ubet.timing import convention, disable
-from ubet.timing.convention import ConventionError
+from ubet import convention
+from ubet.timing import disable
+from ubet.convention import ConventionError
 from ubet.timing.disable import Convention
 
 CORNERS = ("tt", "ss", "ff")

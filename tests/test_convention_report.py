@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from ubet.timing import convention
+from ubet import convention
 from ubet.views import convention_report
 from ubet.views.convention_report import ReportError
 

@@ -4,7 +4,8 @@ import pytest
 
 from ubet import kit
 from ubet.checks import disable as disable_checks
-from ubet.timing import convention, library, step_study
+from ubet import convention
+from ubet.timing import library, step_study
 
 CELL = "sg13g2_ebufn_2"
 

@@ -248,9 +248,15 @@ def run_convention(arguments):
             builds[name] = build, arcs.Step(**study["step"])
         build, step = builds[name]
         print(f"ubet: {convention.name}: the disable tables at {name}", file=sys.stderr, flush=True)
-        found, _ = library.disable_tables(build, tristate, step, convention)
-        missed = [f"{cell}: {found[cell]['missed']}" for cell in tristate if "missed" in found[cell]]
-        return "; ".join(missed) if missed else None
+
+        # cells go in groups of one per worker, and the first group with a miss ends the candidate
+        for start in range(0, len(tristate), arguments.workers):
+            group = tristate[start:start + arguments.workers]
+            found, _ = library.disable_tables(build, group, step, convention)
+            missed = [f"{cell}: {found[cell]['missed']}" for cell in group if "missed" in found[cell]]
+            if missed:
+                return "; ".join(missed)
+        return None
 
     record, path = conventions.decide(arguments.build, list(corners),
                                       settings["checks"]["disable_kit_median_bound_pct"],

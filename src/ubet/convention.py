@@ -77,8 +77,9 @@ def study_table(group, grid, found, convention):
 # the choice over every corner
 
 def choose(studies, bound_pct, minimum_ratio):
-    """Every candidate's row in the order of choice: the most corners that meet bound_pct, then the least largest
-    per-corner figure, then the name; the first row is the choice where every candidate can be tabulated.
+    """The first candidate and every candidate's row in the order of choice: the most corners that meet bound_pct,
+    then the least largest per-corner figure, then the name. The first is chosen where its tables build (see
+    `tabulated`).
 
     studies maps corner to its study record. Every corner must hold the same candidates, each with a finite
     figure, and a least stack ratio of at least minimum_ratio; otherwise ConventionError.
@@ -95,7 +96,7 @@ def choose(studies, bound_pct, minimum_ratio):
             raise ConventionError(f"{where}: {record!r} is not a study")
         ratio = number(record.get("least_stack_ratio"), f"{where} least_stack_ratio")
         if ratio < minimum_ratio:
-            raise ConventionError(f"{where}: a disable point carries {ratio:.2f} times its threshold current before "
+            raise ConventionError(f"{where}: a disable point carries {ratio:.4g} times its threshold current before "
                                   f"the edge, under the least stack ratio of {minimum_ratio:g}")
         rows = record.get("candidates")
         if not isinstance(rows, list) or not rows:
@@ -106,6 +107,8 @@ def choose(studies, bound_pct, minimum_ratio):
             if not isinstance(name, str) or name in found:
                 raise ConventionError(f"{where}: candidate {name!r} is unnamed or repeated")
             found[name] = number(row.get("median_pct"), f"{where} {name} median_pct")
+            if found[name] < 0.0:
+                raise ConventionError(f"{where} {name} median_pct: {found[name]!r} is below 0")
         if names is None:
             names = sorted(found)
         elif sorted(found) != names:
@@ -118,7 +121,8 @@ def choose(studies, bound_pct, minimum_ratio):
         largest = max(figures[corner][name] for corner in studies)
         rows.append({"name": name, "met": met, "largest_pct": largest,
                      "figures": {corner: figures[corner][name] for corner in studies}})
-    return sorted(rows, key=lambda row: (-len(row["met"]), row["largest_pct"], row["name"]))
+    rows.sort(key=lambda row: (-len(row["met"]), row["largest_pct"], row["name"]))
+    return rows[0]["name"], rows
 
 
 def tabulated(rows, conventions, corners, tables):
@@ -169,8 +173,14 @@ def decide(folder, corners, bound_pct, minimum_ratio, run, tables):
         studies[corner] = read_json(path)
         if studies[corner].get("corner") != corner:
             raise ConventionError(f"{path}: the study of corner {studies[corner].get('corner')!r}")
-    rows = choose(studies, bound_pct, minimum_ratio)
+    _, rows = choose(studies, bound_pct, minimum_ratio)
     found = {row["name"]: row for row in studies[corners[0]]["candidates"]}
+    for corner in corners[1:]:
+        for row in studies[corner]["candidates"]:
+            if {key: row.get(key) for key in CONVENTION_KEYS} != {key: found[row["name"]].get(key)
+                                                                  for key in CONVENTION_KEYS}:
+                raise ConventionError(f"convention: candidate {row['name']} is defined otherwise at {corner} than "
+                                      f"at {corners[0]}")
     candidates = {name: disable.Convention(**{key: found[name][key] for key in CONVENTION_KEYS}) for name in found}
     chosen = tabulated(rows, candidates, corners, tables)
     record = {"run": run, "corners": list(corners), "bound_pct": bound_pct, "minimum_ratio": minimum_ratio,
