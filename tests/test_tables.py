@@ -136,3 +136,68 @@ def test_table_that_splits_past_the_point_limit_fails():
     with pytest.raises(RefinementError, match=f"more than the limit of {grid.MAXIMUM_POINTS}; worst centre miss"):
         tables.characterise("wave", SLEWS, LOADS, runs)
     assert len(runs.calls) <= 2 * tables.MAXIMUM_PASSES + 1
+
+
+# probes at the slew quarters
+
+def kinked_off_centre(edge, slew, load):
+    """Flat at 20 ps until 0.035 ns, then rising 0.11 ns per ns; on (0.02, 0.1), where the tolerance is 1 ps, the
+    centre 0.06 lies 0.825 ps under the chord and the quarter 0.04 lies 1.2375 ps under it. Split once at 0.06, the
+    kink lies within 0.825 ps of the chord everywhere."""
+    return 0.02 + 0.11 * max(0.0, slew - 0.035) + 0.001 * load
+
+
+@pytest.mark.parametrize("fraction, where", [(0.25, 0.04), (0.75, 0.08), (0.5, 0.06)])
+def test_centres_at_a_slew_fraction(fraction, where):
+    found = grid.centres((0.02, 0.1, 0.5), (0.002, 0.02), fraction)
+    assert [(i, j) for i, j, _, _ in found] == [(0, 0), (1, 0)]
+    assert found[0][2] == pytest.approx(where)
+    assert found[1][2] == pytest.approx(0.1 + fraction * 0.4)
+    assert all(load == pytest.approx(0.011) for _, _, _, load in found)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0, -0.25, math.nan, "0.25", None])
+def test_a_slew_fraction_outside_the_interval_fails(fraction):
+    with pytest.raises(grid.GridError, match="slew fraction"):
+        grid.centres(SLEWS, LOADS, fraction)
+
+
+def test_misses_read_the_probes_at_their_slew_fraction():
+    # delay 0.1 + 0.5 slew on (0.02, 0.1): a probe 0.004 ns over the line at the quarter misses there only
+    slews, loads = (0.02, 0.1), (0.002, 0.02)
+    values = {"delay": [[0.11, 0.11], [0.15, 0.15]]}
+    line = {(0, 0): {"delay": 0.1 + 0.5 * 0.04}}
+    assert grid.misses(slews, loads, values, line, 0.25) == []
+    over = {(0, 0): {"delay": 0.1 + 0.5 * 0.04 + 0.004}}
+    found = grid.misses(slews, loads, values, over, 0.25)
+    assert [(m.i, m.j, m.name) for m in found] == [(0, 0, "delay")]
+    assert found[0].interpolated == pytest.approx(0.12) and found[0].error == pytest.approx(0.004)
+    assert grid.misses(slews, loads, values, over, 0.75)[0].interpolated == pytest.approx(0.14)
+
+
+def test_a_bend_off_the_centre_is_split_only_with_the_quarter_probes():
+    centred, _ = tables.characterise("off centre", SLEWS, LOADS, Runs(kinked_off_centre))
+    assert centred["rise"]["slews_ns"] == list(SLEWS)
+
+    runs = Runs(kinked_off_centre)
+    quartered, refinement = tables.characterise("off centre", SLEWS, LOADS, runs, slew_quarters=True)
+    for edge in ("rise", "fall"):
+        assert quartered[edge]["slews_ns"] == pytest.approx([0.02, 0.06, 0.1, 0.5])
+        assert quartered[edge]["loads_pf"] == list(LOADS)
+        assert refinement.splits[edge] == {"slew": 1, "load": 0}
+    assert refinement.passes == 2
+    check_no_point_twice(runs, refinement)
+    for edge in ("rise", "fall"):
+        table = quartered[edge]
+        slews, loads = table["slews_ns"], table["loads_pf"]
+        for fraction in (0.25, 0.5, 0.75):
+            probes = {(i, j): {"delay": kinked_off_centre(edge, s, l)}
+                      for i, j, s, l in grid.centres(slews, loads, fraction)}
+            assert grid.misses(slews, loads, {"delay": table["delay_ns"]}, probes, fraction) == []
+
+
+def test_quarter_probes_add_points_but_no_split_on_a_bilinear_table():
+    runs = Runs(bilinear)
+    result, refinement = tables.characterise("bilinear", SLEWS, LOADS, runs, slew_quarters=True)
+    assert result["rise"]["slews_ns"] == list(SLEWS) and refinement.passes == 1
+    assert refinement.points == 2 * (9 + 4 + 2 * 4)

@@ -175,7 +175,7 @@ def test_incomplete_or_garbled_results_fail(tmp_path, header, change, message):
 def test_disable_section_gives_the_worst_unseen_point_and_both_medians(folder, header):
     text = timing_report.render(timing_report.load(folder), header)
     assert "| nokit_ebufn_2 | +1.50 ps (+1.50%) | 5.00 ps | rise delay at 2.2 ns, 500 fF | 55.9% | 36.1% |" in text
-    assert "Kit median: 20.5% over 608 delay entries (76 read at the end of the kit's load index)" in text
+    assert "Kit median: 20.5% over 608 delay entries (76 read at the end of our load index)" in text
     assert "The study gave 15.2% for this convention at corner tt (the run of the study at tt)." in text
 
 

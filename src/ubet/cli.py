@@ -8,12 +8,13 @@ import sys
 from pathlib import Path
 
 from ubet import build as library_build
+from ubet import convention as conventions
 from ubet import kit as kit_module
 from ubet import ngspice
+from ubet.checks import disable as disable_checks
 from ubet.devices import acm, measure, vth
-from ubet.timing import cells as cells_module
-from ubet import convention as conventions
 from ubet.timing import arcs, header, library
+from ubet.timing import cells as cells_module
 from ubet.views import device_page, device_table, timing_report
 
 CELLS = Path("config/cells.toml")
@@ -45,8 +46,7 @@ def main(argv=None):
     library_parser.add_argument("--n-stack-only", action="store_true",
                                 help="run only the n-stack study stage on the library of the last characterisation "
                                      "and write its record, n_stack.json")
-    library_parser.add_argument("--docs", help="also write the timing report and the disable convention study "
-                                               "into this folder (doc)")
+    library_parser.add_argument("--docs", help="also write the timing report into this folder (doc)")
 
     study = commands.add_parser("study", help="the time-step study and the disable convention study at one timing "
                                               "corner")
@@ -238,6 +238,7 @@ def run_convention(arguments):
     settings = library.load_config()
     corners = {entry["name"]: library.corner_of(entry["name"], settings) for entry in settings["corner"]}
     tristate = [name for name in library_cells(kit) if kit.is_tristate(name)]
+    checks = settings["checks"]
     builds = {}
 
     def tables(convention, name):
@@ -256,6 +257,15 @@ def run_convention(arguments):
             missed = [f"{cell}: {found[cell]['missed']}" for cell in group if "missed" in found[cell]]
             if missed:
                 return "; ".join(missed)
+            direct, _ = library.disable_direct(build, group, step, convention)
+            ours = {cell: {key: found[cell][key] for key in ("related_pin", "timing_sense", "rise", "fall")}
+                    for cell in group}
+            rows, _, passed = disable_checks.unseen(ours, direct, checks["disable_unseen_bound_pct"],
+                                                    checks["disable_unseen_bound_ps"])
+            if not passed:
+                return "; ".join(f"{row.cell} unseen point {row.edge} {row.figure} at {row.slew_ns:g} ns, "
+                                 f"{row.load_pf:g} pF: {row.error_ps:+.2f} ps ({row.error_pct:+.1f}%, allowed "
+                                 f"{row.allowed_ps:.2f} ps)" for row in rows if not row.passed)
         return None
 
     record, path = conventions.decide(arguments.build, list(corners),
@@ -265,7 +275,8 @@ def run_convention(arguments):
     for row in record["rows"]:
         print(f"ubet: {row['name']}: " + ", ".join(f"{corner} {value:.1f}%" for corner, value in row["figures"].items())
               + f"; meets {record['bound_pct']:g}% at {len(row['met'])} of {len(record['corners'])}"
-              + (f"; its tables do not build at {row['not_tabulated']['corner']}" if "not_tabulated" in row else ""))
+              + (f"; its tables do not build or miss an unseen point at {row['not_tabulated']['corner']}"
+                 if "not_tabulated" in row else ""))
     print(f"ubet: disable convention {record['chosen']}; wrote {path}")
     folders = [Path(arguments.build) / "timing"] + ([Path(arguments.docs)] if arguments.docs else [])
     for folder in folders:
@@ -502,9 +513,11 @@ def corner_section(kit, settings, arguments, figures):
             continue
         paths = path_report.load(Path(arguments.build) / "check" / "paths" / name / "paths.json")
         enables = sorted({cells_module.tristate_cell(kit, cell).enable for cell in summary["tristate"]})
+        report = arguments.signoff if name == arguments.corner else arguments.corners_signoff
+        library_file = Path(arguments.build) / "lib" / name / f"ubet_{name}.lib"
         rows.append(corner_report.corner_row(name, summary, figures if name == arguments.corner else others, paths,
-                                             enables))
-    return corner_report.render(rows)
+                                             enables, corner_report.signoff_run(report, name, library_file)))
+    return corner_report.render(rows, conventions.read_record(arguments.build))
 
 
 def run_check(arguments):

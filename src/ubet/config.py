@@ -26,8 +26,6 @@ def is_number(value):
 
 NUMBER = Value("a number", is_number)
 POSITIVE = Value("a positive number", lambda value: is_number(value) and value > 0)
-INDEX = Value("a whole number of 0 or more", lambda value: isinstance(value, int) and not isinstance(value, bool)
-              and value >= 0)
 TEXT = Value("a non-empty string", lambda value: isinstance(value, str) and value != "")
 BOOLEAN = Value("true or false", lambda value: isinstance(value, bool))
 

@@ -126,8 +126,9 @@ def choose(studies, bound_pct, minimum_ratio):
 
 
 def tabulated(rows, conventions, corners, tables):
-    """The first row, in the order of choice, whose disable tables build at every corner; tables(convention,
-    corner) builds them and gives None, or the reason they cannot be built, which goes into the row."""
+    """The first row, in the order of choice, whose disable tables build and hold at their unseen points at every
+    corner; tables(convention, corner) builds and checks them and gives None, or the reason they cannot be used,
+    which goes into the row."""
     for row in rows:
         for corner in corners:
             reason = tables(conventions[row["name"]], corner)

@@ -106,11 +106,15 @@ def bilinear(slews, loads, values, slew, load):
             + (1.0 - ds) * dl * values[i][j + 1])
 
 
-def centres(slews, loads):
-    """(i, j, slew, load) at the centre of every grid cell, i and j its lower indices."""
+def centres(slews, loads, slew_fraction=0.5):
+    """(i, j, slew, load) at the centre of every grid cell, i and j its lower indices; with slew_fraction, the
+    slew lies that share of the way along the cell's slew interval instead."""
     slews = checked_axis(slews, "slew")
     loads = checked_axis(loads, "load")
-    return [(i, j, 0.5 * (slews[i] + slews[i + 1]), 0.5 * (loads[j] + loads[j + 1]))
+    fraction = real(slew_fraction, "slew fraction")
+    if not 0.0 < fraction < 1.0:
+        raise GridError(f"slew fraction {fraction!r} is not inside (0, 1)")
+    return [(i, j, slews[i] + fraction * (slews[i + 1] - slews[i]), 0.5 * (loads[j] + loads[j + 1]))
             for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
 
 
@@ -124,8 +128,9 @@ def refinement_tolerance(value):
     return 0.5 * bound(value)
 
 
-def misses(slews, loads, tables, probes):
-    """Every cell and table whose centre probe differs from the interpolation by more than the tolerance.
+def misses(slews, loads, tables, probes, slew_fraction=0.5):
+    """Every cell and table whose centre probe differs from the interpolation by more than the tolerance; with
+    slew_fraction, the probes lie that share of the way along each slew interval (see centres).
 
     The error is direct minus interpolated, and the tolerance is taken from the direct value.
     """
@@ -137,7 +142,7 @@ def misses(slews, loads, tables, probes):
     if not isinstance(probes, dict):
         raise GridError(f"probes: {probes!r} is not a dict of cell to values")
 
-    cells = {(i, j): (slew, load) for i, j, slew, load in centres(slews, loads)}
+    cells = {(i, j): (slew, load) for i, j, slew, load in centres(slews, loads, slew_fraction)}
     strangers = sorted(set(probes) - set(cells), key=repr)
     if strangers:
         raise GridError(f"probes for cells that the grid does not hold: {strangers}")

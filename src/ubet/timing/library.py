@@ -407,8 +407,10 @@ def disable_table_job(build, group, step, convention):
                             fixed_load(build, convention, cell))
         return [{**r, **r["conventions"][convention.name]} for r in found]
 
+    # The disable delay bends sharply in slew where the output stage turns off before the enable's 50% point,
+    # and a centre probe alone can miss a bend off the centre, so these tables are probed at the slew quarters too.
     try:
-        result, refinement = tables.characterise(group.name, slews, loads, run_points)
+        result, refinement = tables.characterise(group.name, slews, loads, run_points, slew_quarters=True)
     except tables.RefinementError as error:
         return {"cell": cell.name, "timing_type": group.timing_type, "missed": str(error)}
     return {"cell": cell.name, "related_pin": group.related_pin, "pin": cell.output,

@@ -9,6 +9,8 @@ NAMES = ("delay", "transition")
 # figures measured at every point beside the timing, carried on the same axes but not refined for
 FIGURES = ("charge_pc", "window_ns")
 MAXIMUM_PASSES = 8
+# slew positions of the off-centre probes, as shares of a cell's slew interval
+QUARTERS = (0.25, 0.75)
 
 
 class RefinementError(ArcError):
@@ -65,13 +67,16 @@ class Runner:
         return self.measured[key(Point(edge, slew, load))][f"{name}_ns"]
 
 
-def characterise(name, slews, loads, run_points):
+def characterise(name, slews, loads, run_points, slew_quarters=False):
     """Tables per output edge on a grid refined until every centre probe holds.
 
     run_points(run_index, points) runs one ngspice run over the points and returns their results in order.
-    A missed cell's edge midpoints are run next, and grid.axes_to_split picks the axis to split. A table still
-    missing after MAXIMUM_PASSES, or whose axes would pass grid.MAXIMUM_POINTS, fails.
+    A missed cell's edge midpoints are run next, and grid.axes_to_split picks the axis to split. With
+    slew_quarters, each cell is also probed a quarter and three quarters along its slew interval at its load
+    centre, and a miss there splits that slew interval. A table still missing after MAXIMUM_PASSES, or whose axes
+    would pass grid.MAXIMUM_POINTS, fails.
     """
+    fractions = QUARTERS if slew_quarters else ()
     axes = {edge: (tuple(slews), tuple(loads)) for edge in EDGES}
     refinement = Refinement()
     run = Runner(name, run_points, refinement)
@@ -82,6 +87,8 @@ def characterise(name, slews, loads, run_points):
             edge_slews, edge_loads = axes[edge]
             points += [Point(edge, s, l) for s in edge_slews for l in edge_loads]
             points += [Point(edge, s, l) for _, _, s, l in grid.centres(edge_slews, edge_loads)]
+            points += [Point(edge, s, l) for fraction in fractions
+                       for _, _, s, l in grid.centres(edge_slews, edge_loads, fraction)]
         run(points)
 
         found = {}
@@ -92,21 +99,28 @@ def characterise(name, slews, loads, run_points):
                       for i, j, s, l in grid.centres(edge_slews, edge_loads)}
             refinement.worst[edge] = worst_probe(edge_slews, edge_loads, tables, probes)
             misses = grid.misses(edge_slews, edge_loads, tables, probes)
-            if misses:
-                found[edge] = misses
-                refinement.misses.setdefault(edge, []).extend(misses)
+            off_centre = []
+            for fraction in fractions:
+                probes = {(i, j): {n: run.value(edge, s, l, n) for n in NAMES}
+                          for i, j, s, l in grid.centres(edge_slews, edge_loads, fraction)}
+                off_centre += grid.misses(edge_slews, edge_loads, tables, probes, fraction)
+            if misses or off_centre:
+                found[edge] = (misses, off_centre)
+                refinement.misses.setdefault(edge, []).extend(misses + off_centre)
         refinement.passes = passes + 1
         if not found:
             break
         if passes == MAXIMUM_PASSES:
-            worst = max((m for misses in found.values() for m in misses), key=lambda m: abs(m.error) / m.tolerance)
+            worst = max((m for pair in found.values() for misses in pair for m in misses),
+                        key=lambda m: abs(m.error) / m.tolerance)
             raise RefinementError(f"{name}: centre probes still miss after {MAXIMUM_PASSES} refinement passes, "
                                   f"worst {describe(worst)}")
 
-        run([Point(edge, s, l) for edge, misses in found.items() for miss in misses
+        run([Point(edge, s, l) for edge, (misses, _) in found.items() for miss in misses
              for s, l in grid.edge_midpoints(*axes[edge], miss.i, miss.j).values()])
-        for edge, misses in found.items():
-            axes[edge] = split(run, edge, axes[edge], misses, f"{name} {edge}", refinement)
+        for edge, (misses, off_centre) in found.items():
+            axes[edge] = split(run, edge, axes[edge], misses, f"{name} {edge}", refinement,
+                               {miss.i for miss in off_centre})
 
     result = {}
     for edge in EDGES:
@@ -121,10 +135,11 @@ def characterise(name, slews, loads, run_points):
     return result, refinement
 
 
-def split(run, edge, axes, misses, where, refinement):
-    """The axes with each missed cell split along the axis that its edge midpoints show to bend."""
+def split(run, edge, axes, misses, where, refinement, slew_intervals=()):
+    """The axes with each missed cell split along the axis that its edge midpoints show to bend, and the slew
+    intervals named split as well."""
     slews, loads = axes
-    slew_intervals, load_intervals = set(), set()
+    slew_intervals, load_intervals = set(slew_intervals), set()
     for miss in misses:
         corners = {(a, b): run.value(edge, slews[miss.i + a], loads[miss.j + b], miss.name)
                    for a in (0, 1) for b in (0, 1)}
@@ -142,6 +157,8 @@ def split(run, edge, axes, misses, where, refinement):
         return (grid.split(slews, slew_intervals, axis_name="slew", table=where),
                 grid.split(loads, load_intervals, axis_name="load", table=where))
     except grid.GridError as error:
+        if not misses:
+            raise RefinementError(f"{error}; the off-centre slew probes miss") from None
         worst = max(misses, key=lambda miss: abs(miss.error) / miss.tolerance)
         raise RefinementError(f"{error}; worst centre miss {describe(worst)}") from None
 

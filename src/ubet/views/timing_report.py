@@ -537,7 +537,7 @@ def disable_section(summary, direct, study):
                   f"against the written tables; bound {unseen['bound_pct']:g}% or {unseen['bound_ps']:g} ps per "
                   f"point, result: {'every point passes' if unseen['passed'] else 'a point MISSES'}. Kit median: "
                   f"{number(kit['overall_pct'], 'kit median'):.1f}% over {kit['entries']} delay entries "
-                  f"({kit['clamped']} read at the end of the kit's load index), bound {kit['bound_pct']:g}%, result: "
+                  f"({kit['clamped']} read at the end of our load index), bound {kit['bound_pct']:g}%, result: "
                   f"{'passes' if kit['passed'] else 'MISSES'}. The study gave {study_pct:.1f}% for this convention "
                   f"at corner {corner} (the {need(found, 'study_run', 'summary disable')}).", ""]
     return lines
