@@ -2,10 +2,9 @@
 
 import pytest
 
-from ubet import kit
+from ubet import convention, kit
 from ubet.checks import disable as disable_checks
-from ubet import convention
-from ubet.timing import library, step_study
+from ubet.timing import grid, library, step_study
 
 CELL = "sg13g2_ebufn_2"
 
@@ -21,17 +20,41 @@ def tt_build(tmp_path_factory):
     return build, step
 
 
-@pytest.mark.parametrize("name", ["output-10pct-fixed-load", "current-30pct"])
-def test_the_study_and_the_check_give_the_same_median(tt_build, name):
+@pytest.fixture(scope="module")
+def tt_study(tt_build):
     build, step = tt_build
-    record = convention.study(build, [CELL], step, "run of the test")
-    studied = next(row for row in record["candidates"] if row["name"] == name)
-    in_use = next(c for c in library.disable_setup(build)[1] if c.name == name)
+    return convention.study(build, [CELL], step, "run of the test")
 
-    tables, _ = library.disable_tables(build, [CELL], step, in_use)
+
+def in_use(build, name):
+    return next(c for c in library.disable_setup(build)[1] if c.name == name)
+
+
+def test_the_study_and_the_check_give_the_same_median(tt_build, tt_study):
+    build, step = tt_build
+    name = "output-10pct-fixed-load-25x"
+    studied = next(row for row in tt_study["candidates"] if row["name"] == name)
+
+    tables, _ = library.disable_tables(build, [CELL], step, in_use(build, name))
+    assert tables[CELL]["convention"] == name
     written = {CELL: {key: tables[CELL][key] for key in ("related_pin", "timing_sense", "rise", "fall")}}
     checked = disable_checks.library_median(written, library.kit_disable(build, [CELL]))
 
+    assert studied["current_margin"] == 2.5
     assert checked.entries == studied["entries"] == 98
     assert checked.clamped == studied["clamped"]
     assert checked.median_pct == pytest.approx(studied["median_pct"], abs=1e-6)
+
+
+def test_the_tables_of_a_current_candidate_that_does_not_build_report_the_miss(tt_build, tt_study):
+    # at tt the refinement of this candidate's tables passes its limit of points, as in the convention run
+    build, step = tt_build
+    name = "current-30pct-20x"
+    studied = next(row for row in tt_study["candidates"] if row["name"] == name)
+    assert studied["current_margin"] == 2.0 and studied["entries"] == 98
+
+    tables, _ = library.disable_tables(build, [CELL], step, in_use(build, name))
+    found = tables[CELL]
+    assert "related_pin" not in found and "rise" not in found and "fall" not in found
+    assert found["missed"].startswith(f"{CELL} TE_B-Z three_state_disable ")
+    assert f"more than the limit of {grid.MAXIMUM_POINTS}" in found["missed"]

@@ -360,9 +360,61 @@ def test_fractions_just_inside_the_limits_pass(kind, fraction, load):
 
 def test_describe_names_the_fraction_and_the_load():
     assert Convention("case", "output", 0.1, "fixed").describe().startswith(
-        "the output has moved 10% of VDD towards the pulled rail, with a fixed load")
+        "the output has moved 10% of VDD towards the pulled rail, with a fixed load;")
     assert Convention("case", "current", 0.5).describe().startswith(
-        "the drain current of the output transistor has fallen to 50% of its value before the edge")
+        "the drain current of the output transistor has fallen to 50% of its value before the edge;")
+
+
+def test_describe_names_the_current_margin():
+    assert Convention("case", "output", 0.1, "fixed", 2.5).describe().startswith(
+        "the output has moved 10% of VDD towards the pulled rail, with a fixed load, pull resistor of current margin "
+        "2.5; the transition is the time to the next 10% of VDD")
+    assert Convention("case", "current", 0.5, current_margin=4).describe().startswith(
+        "the drain current of the output transistor has fallen to 50% of its value before the edge, pull resistor "
+        "of current margin 4; the transition is its fall")
+
+
+# Convention: current margin
+
+@pytest.mark.parametrize("margin", [None, 2.5, 4, 1e-9], ids=["none", "float", "int", "just-over-zero"])
+def test_a_positive_or_no_current_margin_is_kept(margin):
+    assert Convention("case", "output", 0.1, "fixed", margin).current_margin == margin
+
+
+@pytest.mark.parametrize("margin", [0, 0.0, -1e-9, -2.0, math.nan, math.inf, -math.inf, "2.5", [2.5], True, False],
+                         ids=["zero", "zero-float", "just-negative", "negative", "nan", "inf", "minus-inf", "text",
+                              "list", "true", "false"])
+def test_a_garbled_current_margin_is_refused(margin):
+    with pytest.raises(DisableError, match=re.escape(f"convention case: current margin {margin!r} is not a positive "
+                                                     "number")):
+        Convention("case", "current", 0.3, "table", margin)
+
+
+# a bench whose every field differs
+OWN_BENCH = disable.Bench(current_margin=2.0, minimum_current_ratio=10.0, start_ns=0.1031, settle_ns=0.5,
+                          move_time_constants=0.3)
+
+
+def test_bench_without_a_margin_keeps_the_bench():
+    assert Convention("case", "current", 0.3).bench(OWN_BENCH) is OWN_BENCH
+
+
+@pytest.mark.parametrize("margin", [2.5, 4, 1.5])
+def test_bench_with_a_margin_replaces_only_the_current_margin(margin):
+    found = Convention("case", "output", 0.1, "fixed", margin).bench(OWN_BENCH)
+    assert found == disable.Bench(current_margin=float(margin), minimum_current_ratio=10.0, start_ns=0.1031,
+                                  settle_ns=0.5, move_time_constants=0.3)
+    assert type(found.current_margin) is float
+    assert OWN_BENCH.current_margin == 2.0
+
+
+def test_the_pull_resistor_of_a_convention_bench_follows_its_margin(real_kit):
+    # 34821.428571429 ohm at the configured margin 2, so 2 / 2.5 of it at 2.5
+    bench = Convention("case", "output", 0.1, "fixed", 2.5).bench(BENCH)
+    group = DisableGroup(cells.tristate_cell(real_kit, "sg13g2_ebufn_2"), real_kit.subcircuits["sg13g2_ebufn_2"],
+                         bench, VDD)
+    assert BENCH.current_margin == 2.0
+    assert group.resistance == pytest.approx(34821.428571429 * 2 / 2.5, rel=1e-10)
 
 
 # Convention.measure on hand-made waves
@@ -457,32 +509,105 @@ def test_a_missing_crossing_raises(convention, waves, message):
 
 # conventions
 
-def test_conventions_read_the_candidates_of_the_configuration():
-    assert disable.conventions(CONFIG) == [Convention("output-5pct-fixed-load", "output", 0.05, "fixed"),
-                                           Convention("output-10pct-fixed-load", "output", 0.1, "fixed"),
-                                           Convention("output-20pct-fixed-load", "output", 0.2, "fixed"),
-                                           Convention("output-10pct-table-load", "output", 0.1, "table"),
-                                           Convention("current-70pct", "current", 0.7),
-                                           Convention("current-50pct", "current", 0.5),
-                                           Convention("current-30pct", "current", 0.3),
-                                           Convention("current-10pct", "current", 0.1)]
+CONFIGURED = [("output-5pct-fixed-load", "output", 0.05, "fixed"), ("output-10pct-fixed-load", "output", 0.1, "fixed"),
+              ("output-20pct-fixed-load", "output", 0.2, "fixed"), ("output-10pct-table-load", "output", 0.1, "table"),
+              ("current-70pct", "current", 0.7, "table"), ("current-50pct", "current", 0.5, "table"),
+              ("current-30pct", "current", 0.3, "table"), ("current-10pct", "current", 0.1, "table")]
+
+
+def test_conventions_read_every_candidate_of_the_configuration_at_every_margin():
+    found = disable.conventions(CONFIG)
+    assert len(found) == 32
+    assert found == [Convention(f"{name}-{suffix}", kind, fraction, load, margin)
+                     for margin, suffix in ((2.0, "20x"), (2.5, "25x"), (3.0, "30x"), (4.0, "40x"))
+                     for name, kind, fraction, load in CONFIGURED]
+    assert {c.current_margin for c in found} == {2.0, 2.5, 3.0, 4.0}
+    chosen = next(c for c in found if c.name == "output-10pct-fixed-load-25x")
+    assert (chosen.kind, chosen.fraction, chosen.load, chosen.current_margin) == ("output", 0.1, "fixed", 2.5)
+    assert next(c for c in found if c.name == "current-30pct-20x").current_margin == 2.0
+
+
+def study_config(candidates, margins, ratio=10.0):
+    return {"disable": {**CONFIG["disable"], "minimum_current_ratio": ratio},
+            "disable_study": {"current_margins": margins, "candidate": candidates}}
+
+
+@pytest.mark.parametrize("margin, ratio, suffix", [(2.5, 8.0, "20x"), (2.0, 12.5, "25x"), (1.5, 10.0, "15x"),
+                                                   (3.0, 7.0, "21x")])
+def test_the_name_suffix_is_the_margin_times_the_least_ratio(margin, ratio, suffix):
+    found = disable.conventions(study_config([{"name": "case", "kind": "current", "fraction": 0.3}], [margin], ratio))
+    assert found == [Convention(f"case-{suffix}", "current", 0.3, "table", margin)]
+
+
+def test_conventions_follow_the_order_of_the_margins_then_of_the_candidates():
+    candidates = [{"name": "case-b", "kind": "current", "fraction": 0.3},
+                  {"name": "case-a", "kind": "output", "fraction": 0.1, "load": "fixed"}]
+    found = disable.conventions(study_config(candidates, [4.0, 2.0]))
+    assert [(c.name, c.current_margin) for c in found] == [("case-b-40x", 4.0), ("case-a-40x", 4.0),
+                                                           ("case-b-20x", 2.0), ("case-a-20x", 2.0)]
 
 
 def test_a_repeated_convention_name_fails():
     candidates = CONFIG["disable_study"]["candidate"]
-    repeated = {"disable_study": {"candidate": candidates + [{**candidates[2], "fraction": 0.3}]}}
+    repeated = {**CONFIG, "disable_study": {**CONFIG["disable_study"],
+                                            "candidate": candidates + [{**candidates[2], "fraction": 0.3}]}}
     with pytest.raises(DisableError, match="disable conventions repeat a name"):
         disable.conventions(repeated)
+
+
+@pytest.mark.parametrize("margins, name", [([2.0, 2.0], "case-20x"), ([2.5, 2.5000001], "case-25x")],
+                         ids=["repeated", "same-suffix"])
+def test_margins_that_give_one_name_fail(margins, name):
+    # the suffix is written to six figures, so 25.000001 is named 25x
+    with pytest.raises(DisableError, match=re.escape(f"disable conventions repeat a name: ['{name}', '{name}']")):
+        disable.conventions(study_config([{"name": "case", "kind": "current", "fraction": 0.3}], margins))
+
+
+@pytest.mark.parametrize("candidates, margins", [([], [2.0, 2.5]), (CONFIG["disable_study"]["candidate"], [])],
+                         ids=["no-candidates", "no-margins"])
+def test_no_candidate_or_no_margin_fails(candidates, margins):
+    with pytest.raises(DisableError, match="the disable study names no candidate convention"):
+        disable.conventions(study_config(candidates, margins))
+
+
+@pytest.mark.parametrize("margin, error", [(0.0, DisableError), (-2.0, DisableError), (math.nan, DisableError),
+                                           (True, DisableError), ("2.5", TypeError), (None, TypeError)],
+                         ids=["zero", "negative", "nan", "bool", "text", "none"])
+def test_a_garbled_margin_fails(margin, error):
+    with pytest.raises(error):
+        disable.conventions(study_config([{"name": "case", "kind": "current", "fraction": 0.3}], [2.0, margin]))
 
 
 @pytest.mark.parametrize("entry, error", [
     ({"name": "case", "kind": "nokit", "fraction": 0.1}, DisableError),
     ({"name": "case", "kind": "output"}, TypeError),
     ({"name": "case", "kind": "output", "fraction": 0.1, "threshold": 0.5}, TypeError),
-], ids=["kind", "no-fraction", "unknown-key"])
+    ({"kind": "output", "fraction": 0.1}, KeyError),
+], ids=["kind", "no-fraction", "unknown-key", "no-name"])
 def test_a_garbled_candidate_fails(entry, error):
     with pytest.raises(error):
-        disable.conventions({"disable_study": {"candidate": [entry]}})
+        disable.conventions(study_config([entry], [2.0]))
+
+
+# disable_setup
+
+def test_disable_setup_without_a_convention_gives_the_configured_bench():
+    bench, candidates = library.disable_setup(SimpleNamespace(config=CONFIG))
+    assert bench == BENCH and bench.current_margin == 2.0
+    assert candidates == disable.conventions(CONFIG)
+
+
+@pytest.mark.parametrize("name, margin", [("output-10pct-fixed-load-25x", 2.5), ("current-30pct-40x", 4.0)])
+def test_disable_setup_with_a_convention_gives_the_bench_of_its_margin(name, margin):
+    chosen = next(c for c in disable.conventions(CONFIG) if c.name == name)
+    bench, candidates = library.disable_setup(SimpleNamespace(config=CONFIG), chosen)
+    assert bench == disable.Bench(**{**CONFIG["disable"], "current_margin": margin})
+    assert candidates == disable.conventions(CONFIG)
+
+
+def test_disable_setup_with_a_convention_without_a_margin_gives_the_configured_bench():
+    bench, _ = library.disable_setup(SimpleNamespace(config=CONFIG), Convention("case", "current", 0.3))
+    assert bench == BENCH
 
 
 # kit_disable and load_flatness

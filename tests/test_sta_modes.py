@@ -423,8 +423,10 @@ def test_the_checks_keep_their_listed_verdict_for_a_corner_left_out(project, cap
                                        "(corners:liberty:ff/present): the disable delays miss the kit median: 49.1%\n")
 
 
-def test_the_build_asks_for_the_buses_of_a_corner_only_where_its_library_was_written(tmp_path):
-    """The library recipe of the Makefile, with a stand-in for ubet that writes the ss library and leaves ff out."""
+@pytest.mark.parametrize("written", [("tt", "ss"), ("ss", "ff")], ids=["ff-left-out", "tt-left-out"])
+def test_the_build_asks_for_the_buses_of_a_corner_only_where_its_library_was_written(tmp_path, written):
+    """The library recipe of the Makefile, with a stand-in for ubet that writes the libraries of two corners and
+    leaves the third out."""
     if shutil.which("make") is None:
         pytest.fail("make is not on PATH")
     (tmp_path / "pyproject.toml").write_text("")
@@ -433,11 +435,18 @@ def test_the_build_asks_for_the_buses_of_a_corner_only_where_its_library_was_wri
     os.utime(tmp_path / "pyproject.toml", (0, 0))
     stand_in = tmp_path / "ubet.sh"
     stand_in.write_text('echo "$@" >> calls\n'
-                        'if [ "$1 $3" = "library ss" ]; then mkdir -p build/lib/ss && touch build/lib/ss/ubet_ss.lib; fi\n')
+                        + "".join(f'if [ "$1 $3" = "library {corner}" ]; then mkdir -p build/lib/{corner} && '
+                                  f'touch build/lib/{corner}/ubet_{corner}.lib; fi\n' for corner in written))
     done = subprocess.run(["make", "-f", str(ROOT / "Makefile"), "library", "VENV=venv", f"UBET=sh {stand_in}",
                            "WORKERS=1"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
+
+    # the studies of every corner and the one convention come before any library
+    buses = {corner: [f"sdf --corner {corner}", f"sta-modes --corner {corner}"] if corner in written else []
+             for corner in ("tt", "ss", "ff")}
     assert (tmp_path / "calls").read_text().splitlines() == [
-        "library --corner tt --workers 1", "sdf --corner tt", "sta-modes --corner tt",
-        "library --corner ss --workers 1", "sdf --corner ss", "sta-modes --corner ss",
-        "library --corner ff --workers 1"]
+        "study --corner tt --workers 1", "study --corner ss --workers 1", "study --corner ff --workers 1",
+        "convention --workers 1",
+        "library --corner tt --workers 1", *buses["tt"],
+        "library --corner ss --workers 1", *buses["ss"],
+        "library --corner ff --workers 1", *buses["ff"]]
