@@ -310,8 +310,6 @@ def test_tabulated_with_a_row_that_names_no_candidate_fails():
         convention.tabulated(rows, TABULATED, list(CORNERS), Tables())
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: tabulated over no corner asks for no table and gives the first "
-                                       "row as built; decide cannot reach it, as choose refuses no studies")
 def test_tabulated_over_no_corner_fails():
     with pytest.raises(ConventionError):
         convention.tabulated(ordered_rows(), TABULATED, [], Tables())

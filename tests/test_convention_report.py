@@ -156,10 +156,6 @@ def test_a_missing_or_garbled_record_fails(edit, message):
         convention_report.render(broken(edit))
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError,
-                   reason="listed miss: the renderer indexes a row's met and largest_pct and a study's least and "
-                          "required stack ratios and its stage's points directly, so one missing raises KeyError, "
-                          "not ReportError")
 @pytest.mark.parametrize("edit", [
     lambda r: r["rows"][0].pop("met"),
     lambda r: r["rows"][1].pop("largest_pct"),
@@ -172,9 +168,6 @@ def test_a_missing_bench_or_row_field_fails_with_a_report_error(edit):
         convention_report.render(broken(edit))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the report names neither the candidates ahead of the chosen one "
-                                       "whose disable tables do not build nor their corner and reason, and its design "
-                                       "section chooses by the corners met and the largest figure alone")
 def test_a_candidate_whose_tables_do_not_build_is_named_with_its_corner_and_reason():
     found = record()
     reason = "nokit_ebufn_2 TE_B-Z three_state_disable rise: splitting the slew axis gives 35 points"

@@ -227,3 +227,19 @@ def test_verilog_misses_must_be_listed():
     assert library_build.unlisted_verilog(misses, {"ubet:paths:timed"}) == ["ubet:verilog:case_ebufn_2"]
     assert library_build.unlisted_verilog(misses, {"ubet:verilog:case_ebufn_2"}) == []
     assert library_build.unlisted_verilog([], set()) == []
+
+
+@pytest.mark.parametrize("summary", [{}, {"disable": {}}, {"disable": {"convention": None}},
+                                     {"disable": {"convention": {"describe": "case"}}},
+                                     {"disable": {"convention": {"name": "case", "kind": "output", "fraction": 0.1,
+                                                                 "colour": "red"}}}],
+                         ids=["no-disable", "no-convention", "none", "describe-only", "unknown-key"])
+def test_a_summary_without_a_whole_convention_fails_in_one_line(summary):
+    with pytest.raises(library.LibraryError, match="no disable convention that names its kind and fraction"):
+        library.summary_convention(summary)
+
+
+def test_the_summary_convention_keeps_its_margin():
+    found = library.summary_convention({"disable": {"convention": {
+        "name": "case", "kind": "output", "fraction": 0.1, "load": "fixed", "current_margin": 2.5, "describe": "x"}}})
+    assert (found.name, found.fraction, found.load, found.current_margin) == ("case", 0.1, "fixed", 2.5)

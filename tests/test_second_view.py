@@ -520,7 +520,9 @@ def test_a_swap_within_the_stack_moves_the_moment_several_bounds(checked, name):
 
 def write_summary(build, **entries):
     build.results.mkdir(parents=True, exist_ok=True)
-    summary = {"run": "case run", "disable": {"convention": {"describe": "case convention"}}}
+    summary = {"run": "case run", "disable": {"convention": {"name": "case", "kind": "output", "fraction": 0.1,
+                                                          "load": "fixed", "current_margin": 2.5,
+                                                          "describe": "case convention"}}}
     summary.update(entries)
     (build.results / "summary.json").write_text(json.dumps(summary))
 

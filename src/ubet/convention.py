@@ -129,6 +129,8 @@ def tabulated(rows, conventions, corners, tables):
     """The first row, in the order of choice, whose disable tables build and hold at their unseen points at every
     corner; tables(convention, corner) builds and checks them and gives None, or the reason they cannot be used,
     which goes into the row."""
+    if not corners:
+        raise ConventionError("convention: no corner to build the disable tables at")
     for row in rows:
         for corner in corners:
             reason = tables(conventions[row["name"]], corner)

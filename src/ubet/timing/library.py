@@ -346,8 +346,11 @@ def read_json(path):
 
 def summary_convention(summary):
     """The disable convention that a build's summary records."""
-    return disable.Convention(**{key: value for key, value in summary["disable"]["convention"].items()
-                                 if key != "describe"})
+    try:
+        found = {key: value for key, value in summary["disable"]["convention"].items() if key != "describe"}
+        return disable.Convention(**found)
+    except (KeyError, TypeError, AttributeError) as error:
+        raise LibraryError(f"summary: no disable convention that names its kind and fraction ({error})") from None
 
 
 def disable_setup(build, convention=None):

@@ -45,16 +45,27 @@ def render(record):
              "figure at a corner is the median error over exactly the entries that our kit-median check compares: "
              "the kit's own disable index points, where our delay is read by bilinear interpolation and a kit load "
              "past our load index is read at the nearest end of ours. The chosen convention is the candidate that "
-             f"meets {bound:g}% at the most corners, then the one whose largest per-corner figure is least. Every "
+             f"meets {bound:g}% at the most corners, then the one whose largest per-corner figure is least, taken "
+             "in that order as long as its disable tables build at every corner within the refinement limits and "
+             "hold at their unseen points (5% or 2 ps); a convention whose tables cannot be written or interpolated "
+             "cannot serve a library. Every "
              f"corner must then meet the {bound:g}% kit median with it in its own library build, or that corner is "
              "left out of the release and listed with its figure; no bound is widened.", "",
              "## Candidates", ""]
     lines += table(("candidate", "measured until") + tuple(corners) + ("corners within bound", "largest"),
                    [(f"**{name}**" if name == chosen else name, describe[name])
                     + tuple(f"{finite(by_name[name]['figures'][corner], name):.1f}%" for corner in corners)
-                    + (f"{len(by_name[name]['met'])} of {len(corners)}",
-                       f"{finite(by_name[name]['largest_pct'], name):.1f}%") for name in describe])
+                    + (f"{len(need(by_name[name], 'met', name))} of {len(corners)}",
+                       f"{finite(need(by_name[name], 'largest_pct', name), name):.1f}%") for name in describe])
     lines += ["", f"Chosen: `{chosen}`, {describe[chosen]}.", ""]
+    passed = [row for row in rows if "not_tabulated" in row]
+    if passed:
+        lines += ["Candidates ahead of it in the order of choice whose disable tables do not build, or miss an "
+                  "unseen point, at a corner:", ""]
+        lines += table(("candidate", "corner", "reason"),
+                       [(row["name"], need(row["not_tabulated"], "corner", row["name"]),
+                         need(row["not_tabulated"], "reason", row["name"])) for row in passed])
+        lines += [""]
 
     lines += ["## Per cell", "",
               "The median error of each cell alone, over the same kit entries, at each corner. The figure that "
@@ -78,10 +89,11 @@ def render(record):
                     "ngspice runs", "points"),
                    [(corner, ", ".join(f"{finite(m, 'margin'):g}" for m in need(studies[corner], "current_margins",
                                                                                 corner)),
-                     f"{finite(studies[corner]['minimum_current_ratio'], 'ratio'):g}",
-                     f"{finite(studies[corner]['least_stack_ratio'], 'ratio'):.1f}",
+                     f"{finite(need(studies[corner], 'minimum_current_ratio', corner), 'ratio'):g}",
+                     f"{finite(need(studies[corner], 'least_stack_ratio', corner), 'ratio'):.1f}",
                      need(need(studies[corner], "step", corner), "name", corner),
-                     need(studies[corner], "stage", corner)["runs"], studies[corner]["stage"]["points"])
+                     need(need(studies[corner], "stage", corner), "runs", corner),
+                     need(studies[corner]["stage"], "points", corner))
                     for corner in corners])
     spread = max(finite(value, "kit flatness") for corner in corners
                  for value in need(studies[corner], "kit_flatness", corner).values())
