@@ -347,30 +347,39 @@ Fourth review: corners
      - Fix
      - Covered by
    * - U2
-     - No candidate disable convention met 25% at every corner. In the studies that the review
-       read, a 10% move at the fixed load gave tt 15.2%, ss 17.1% and ff 28.5%, and the current
-       falling to 50% gave 21.6%, 29.2% and 13.8%; the plan quoted the second at tt and ff only.
-       The study's median at ff (28.5%) and the written ff library's (37.0%, ``ubet library
-       --corner ff`` of 2026-12-23 07:24 UTC) also differed, because they covered different
-       entries. The runs of the study figures: TBD(lead).
+     - No candidate disable convention met 25% at every corner. In the studies that the design
+       review quotes, a 10% move at the fixed load gave tt 15.2%, ss 17.1% and ff 28.5%, and the
+       current falling to 50% gave 21.6%, 29.2% and 13.8%; the plan quoted the second at tt and
+       ff only. The study's median at ff (28.5%) and the written ff library's (37.0%, ``ubet
+       library --corner ff`` of 2026-12-23 07:24 UTC) also differed, because they covered
+       different entries.
      - high
      - One figure: a candidate's figure at a corner is the median error over exactly the entries
-       that the kit-median check compares, at the kit's own disable index points of that corner.
-       ``ubet study`` runs every candidate of both families (the output moving a fraction of VDD,
-       at the table load and at a fixed load, and the output stage's current falling to a fraction
-       of its on value) at tt, ss and ff; ``ubet convention`` then chooses one convention for
-       every corner, the candidate that meets 25% at the most corners, then the one whose largest
-       per-corner figure is least, and each corner's library build reads that choice. A corner
-       whose library misses the 25% kit median with it stays out of the release and is listed on
-       ``signoff/pending`` with its figure; no bound is widened. The convention study of
-       TBD(lead) chose TBD(lead): TBD(lead) at tt, TBD(lead) at ss and TBD(lead) at ff in the
-       study, and TBD(lead), TBD(lead) and TBD(lead) in the written libraries (TBD(lead)).
-     - The convention study at tt, ss and ff: ``ubet study`` at each corner, then ``ubet
-       convention``, whose Disable convention study gives every candidate's figure at each corner
-       and the choice (sections "Candidates" and "Per cell"); ``tests/test_convention.py`` (the
-       choice with unequal figures in both orders); the kit-median check of each corner's library
-       build (``ubet library``, and ``ubet check disable`` on fresh runs), which the timing report's
-       "Corners" table sets beside the study's figure of the chosen convention at that corner
+       that the kit-median check compares, the kit's own disable index points of that corner,
+       where our delay is read by bilinear interpolation and a kit load past our load index at
+       the nearest end of ours. ``ubet study`` runs every candidate at tt, ss and ff: the output
+       moving 5%, 10% and 20% of VDD at a fixed load (and 10% at the table load), and the output
+       stage's current falling to 70%, 50%, 30% and 10%, each at the current margins 2, 2.5, 3
+       and 4 of the pull resistor (20, 25, 30 and 40 times the threshold current), 32 candidates.
+       ``ubet convention`` takes the candidate that meets 25% at the most corners, then the one
+       whose largest per-corner figure is least, as long as its disable tables build and hold at
+       their unseen points at every corner. In the local study of commit 23f5c37 the two
+       candidates ahead, ``current-10pct-40x`` (largest 18.7%) and ``current-30pct-20x`` (19.8%),
+       did not build at tt: the current's fall time bends in slew past the refinement limit of 32
+       slews. ``output-10pct-fixed-load-25x`` was chosen, 11.5% at tt, 21.9% at ss and 21.1% at
+       ff in the study. Its ss tables first missed unseen points at 0.05 ns (-6.3% delay, +9.2%
+       transition, ``sg13g2_ebufn_2`` fall), where the delay bends off the centre of the first
+       slew interval; the disable tables are now probed at the slew quarters as well, which was
+       changed after that miss was seen. No bound is widened, and a corner that misses 25% with
+       the chosen convention stays out of the release, listed with its figure.
+     - The Disable convention study (sections "Candidates", "Per cell" and "Bench"), written by
+       ``ubet convention`` from ``ubet study`` at each corner; ``tests/test_convention.py`` (the
+       choice with unequal figures in both orders, more corners against a smaller largest figure,
+       a tie, a candidate missing at one corner, a stack ratio just under 10, and the candidates
+       passed over for their tables); ``tests/test_convention_runs.py`` (at tt the study and the
+       kit-median check give one median for ``output-10pct-fixed-load-25x``); the kit-median check
+       of each corner's library build, which the timing report's "Corners" table sets beside the
+       study's figure
 
 Found while building
 --------------------
