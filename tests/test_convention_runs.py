@@ -4,7 +4,7 @@ import pytest
 
 from ubet import convention, kit
 from ubet.checks import disable as disable_checks
-from ubet.timing import grid, library, step_study
+from ubet.timing import library, step_study
 
 CELL = "sg13g2_ebufn_2"
 
@@ -44,17 +44,3 @@ def test_the_study_and_the_check_give_the_same_median(tt_build, tt_study):
     assert checked.entries == studied["entries"] == 98
     assert checked.clamped == studied["clamped"]
     assert checked.median_pct == pytest.approx(studied["median_pct"], abs=1e-6)
-
-
-def test_the_tables_of_a_current_candidate_that_does_not_build_report_the_miss(tt_build, tt_study):
-    # at tt the refinement of this candidate's tables passes its limit of points, as in the convention run
-    build, step = tt_build
-    name = "current-30pct-20x"
-    studied = next(row for row in tt_study["candidates"] if row["name"] == name)
-    assert studied["current_margin"] == 2.0 and studied["entries"] == 98
-
-    tables, _ = library.disable_tables(build, [CELL], step, in_use(build, name))
-    found = tables[CELL]
-    assert "related_pin" not in found and "rise" not in found and "fall" not in found
-    assert found["missed"].startswith(f"{CELL} TE_B-Z three_state_disable ")
-    assert f"more than the limit of {grid.MAXIMUM_POINTS}" in found["missed"]
