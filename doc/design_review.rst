@@ -363,15 +363,16 @@ Fourth review: corners
        and 4 of the pull resistor (20, 25, 30 and 40 times the threshold current), 32 candidates.
        ``ubet convention`` takes the candidate that meets 25% at the most corners, then the one
        whose largest per-corner figure is least, as long as its disable tables build and hold at
-       their unseen points at every corner. In the local study of commit 23f5c37 the two
+       their unseen points at every corner. In the clean-clone CI run of commit 4d3f5df the two
        candidates ahead, ``current-10pct-40x`` (largest 18.7%) and ``current-30pct-20x`` (19.8%),
        did not build at tt: the current's fall time bends in slew past the refinement limit of 32
        slews. ``output-10pct-fixed-load-25x`` was chosen, 11.5% at tt, 21.9% at ss and 21.1% at
-       ff in the study. Its ss tables first missed unseen points at 0.05 ns (-6.3% delay, +9.2%
-       transition, ``sg13g2_ebufn_2`` fall), where the delay bends off the centre of the first
-       slew interval; the disable tables are now probed at the slew quarters as well, which was
-       changed after that miss was seen. No bound is widened, and a corner that misses 25% with
-       the chosen convention stays out of the release, listed with its figure.
+       ff in the study, and the written libraries gave the same figures to 0.001%. In the local
+       build of commit 0ed83be its ss tables had missed unseen points at 0.05 ns (-6.3% delay,
+       +9.2% transition, ``sg13g2_ebufn_2`` fall), where the delay bends off the centre of the
+       first slew interval; the disable tables are now probed at the slew quarters as well, which
+       was changed after that miss was seen. No bound is widened, and a corner that misses 25%
+       with the chosen convention stays out of the release, listed with its figure.
      - The Disable convention study (sections "Candidates", "Per cell" and "Bench"), written by
        ``ubet convention`` from ``ubet study`` at each corner; ``tests/test_convention.py`` (the
        choice with unequal figures in both orders, more corners against a smaller largest figure,

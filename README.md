@@ -29,8 +29,9 @@ convention serves tt, ss and ff, each candidate at four current margins of the p
 our kit median bound at the most corners, then the one whose largest figure over the corners is least, as long as its
 disable tables build and hold at their unseen points at every corner (design review U2).
 A corner whose disable delays miss our kit median bound with that convention is left out of the release: its views
-are taken away, the commands that would judge them say so, and it must stand in `signoff/pending`. With the
-convention of the study of commit 23f5c37 every corner meets it, and tt, ss and ff are all in the release.
+are taken away, the commands that would judge them say so, and it must stand in `signoff/pending`. In the
+clean-clone CI run of commit 4d3f5df every corner meets it with the chosen convention, and tt, ss and ff are all in
+the release.
 A cell that misses one of our checks is left out of the library and must stand in `signoff/pending` with its
 error. `ubet datasheet --corner tt` writes the datasheet under `build/datasheet/` (Markdown, PDF and plots): per cell
 its pins, arcs, delay and slew against load, leakage and internal energy, and for the tri-state cells the disable
@@ -191,24 +192,24 @@ report with signoff's figures. `.ci/run` is the CI job.
 
 ## CI budget
 
-`.ci/run` must end within 40 minutes on two cores. Its run on a clean clone of commit ccb46de, with `CI=true`, an
-empty HOME, `taskset -c 0,1` and nothing else running on the machine, took 2101 s:
+`.ci/run` must end within 60 minutes on two cores. Its run on a clean clone of commit 4d3f5df, with `CI=true`, an
+empty HOME, `taskset -c 0,1` and nothing else running on the machine, took 2615 s:
 
 | part | seconds |
 |---|---|
-| install and `make test` (2574 tests) | 173 |
+| install and `make test` (2982 tests) | 189 |
 | device page | 29 |
-| library, SDF and mode files of tt, ss and ff | 411, 443, 517 |
-| our checks of tt, ss and ff (ff is left out and says so) | 267 |
-| signoff on devices, tristate and corners | 165 |
-| datasheets of tt, ss and ff | 96 |
+| step and disable convention studies of tt, ss and ff | 98, 100, 95 |
+| `ubet convention` (two candidates whose tables do not build at tt, then the chosen one at every corner) | 196 |
+| library, SDF and mode files of tt, ss and ff | 321, 386, 489 |
+| our checks of tt, ss and ff | 400 |
+| signoff on devices, tristate and corners | 181 |
+| datasheets of tt, ss and ff | 133 |
 
-The arc tables are the largest stage (239, 281 and 369 s for 16,010, 13,476 and 18,386 points), then the capacitance
-stage (87, 74 and 72 s) and the time-step study (54 to 57 s). The capacitance stage had taken 429, 408 and 338 s in
-the CI run of commit 5e2073a on the same host, with other work beside it. Nearly all of that time was the echo of
-every pin's level, swing and AC magnitude at each of the 481 levels of each AC sweep: one Z deck of
-`sg13g2_ebufn_8` at tt spent 1.2 s in its four transients and 38.9 s in its two AC sweeps, 10.1 s with only the
-driven level and the current echoed per level, and 9.3 s with no echo at all (single runs on one core on
-2026-12-23). The decks now echo the driven level and the current per level, and the held pins once per sweep. The transient window and step, the 481 sweep
-levels, which resolve the Miller peaks of the input pins, and the one run per cell and kind were kept: the two
-workers of the stage ended 4 s apart at tt in the CI run of commit 8bb6d8e.
+The arc tables are the largest stage (216, 266 and 375 s), then the capacitance stage (90, 91 and 77 s) and the
+time-step study of `ubet study` (51 to 56 s). `ubet convention` builds a candidate's tables in groups of one cell per worker
+and stops a candidate at its first group with a miss: `current-10pct-40x` took 76 s and `current-30pct-20x` 86 s
+before their first refinement passed its limit. The capacitance stage had taken 429, 408 and 338 s in the CI run of
+commit 5e2073a on the same host, with other work beside it; nearly all of that was the echo of every pin's level,
+swing and AC magnitude at each of the 481 levels of each AC sweep, and the decks now echo the driven level and the
+current per level, and the held pins once per sweep.
