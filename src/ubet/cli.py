@@ -11,9 +11,8 @@ from ubet import build as library_build
 from ubet import convention as conventions
 from ubet import kit as kit_module
 from ubet import ngspice
-from ubet.checks import disable as disable_checks
 from ubet.devices import acm, measure, vth
-from ubet.timing import arcs, header, library
+from ubet.timing import header, library
 from ubet.timing import cells as cells_module
 from ubet.views import device_page, device_table, timing_report
 
@@ -238,35 +237,7 @@ def run_convention(arguments):
     settings = library.load_config()
     corners = {entry["name"]: library.corner_of(entry["name"], settings) for entry in settings["corner"]}
     tristate = [name for name in library_cells(kit) if kit.is_tristate(name)]
-    checks = settings["checks"]
-    builds = {}
-
-    def tables(convention, name):
-        if name not in builds:
-            build = library.Build(kit, corners[name], settings, Path(arguments.build) / "convention", arguments.workers)
-            build.write_inputs(tristate)
-            study = library.read_json(conventions.study_path(arguments.build, name))
-            builds[name] = build, arcs.Step(**study["step"])
-        build, step = builds[name]
-        print(f"ubet: {convention.name}: the disable tables at {name}", file=sys.stderr, flush=True)
-
-        # cells go in groups of one per worker, and the first group with a miss ends the candidate
-        for start in range(0, len(tristate), arguments.workers):
-            group = tristate[start:start + arguments.workers]
-            found, _ = library.disable_tables(build, group, step, convention)
-            missed = [f"{cell}: {found[cell]['missed']}" for cell in group if "missed" in found[cell]]
-            if missed:
-                return "; ".join(missed)
-            direct, _ = library.disable_direct(build, group, step, convention)
-            ours = {cell: {key: found[cell][key] for key in ("related_pin", "timing_sense", "rise", "fall")}
-                    for cell in group}
-            rows, _, passed = disable_checks.unseen(ours, direct, checks["disable_unseen_bound_pct"],
-                                                    checks["disable_unseen_bound_ps"])
-            if not passed:
-                return "; ".join(f"{row.cell} unseen point {row.edge} {row.figure} at {row.slew_ns:g} ns, "
-                                 f"{row.load_pf:g} pF: {row.error_ps:+.2f} ps ({row.error_pct:+.1f}%, allowed "
-                                 f"{row.allowed_ps:.2f} ps)" for row in rows if not row.passed)
-        return None
+    tables = conventions.TableCheck(kit, settings, corners, tristate, arguments.build, arguments.workers)
 
     record, path = conventions.decide(arguments.build, list(corners),
                                       settings["checks"]["disable_kit_median_bound_pct"],

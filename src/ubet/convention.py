@@ -3,10 +3,11 @@
 import json
 import math
 import numbers
+import sys
 from pathlib import Path
 
 from ubet.checks import disable as disable_checks
-from ubet.timing import arcs, disable
+from ubet.timing import arcs, disable, library
 from ubet.timing.library import LibraryError, Stage, bind, disable_group, disable_job, disable_setup, kit_disable, \
     load_flatness, read_json, run_stage
 
@@ -153,6 +154,57 @@ def number(value, where):
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
         raise ConventionError(f"{where}: {value!r} is not a finite number")
     return float(value)
+
+
+# the tables of a candidate
+
+class TableCheck:
+    """tables(convention, corner) for `tabulated`: the candidate's disable tables at the corner, built in groups of
+    one cell per worker under <folder>/convention with the step of the corner's study, then our unseen-point check
+    on them; None where every group builds and holds, else the reason of the first group that does not."""
+
+    def __init__(self, kit, settings, corners, cells, folder, workers):
+        self.kit = kit
+        self.settings = settings
+        self.corners = corners
+        self.cells = list(cells)
+        self.folder = Path(folder)
+        self.workers = workers
+        self.builds = {}
+
+    def build(self, corner):
+        if corner not in self.builds:
+            build = library.Build(self.kit, self.corners[corner], self.settings, self.folder / "convention",
+                                  self.workers)
+            build.write_inputs(self.cells)
+            path = study_path(self.folder, corner)
+            if not path.is_file():
+                raise ConventionError(f"{path}: missing; run `ubet study --corner {corner}` first")
+            self.builds[corner] = build, arcs.Step(**read_json(path)["step"])
+        return self.builds[corner]
+
+    def __call__(self, convention, corner):
+        build, step = self.build(corner)
+        checks = self.settings["checks"]
+        print(f"ubet: {convention.name}: the disable tables at {corner}", file=sys.stderr, flush=True)
+
+        # the first group with a miss ends the candidate
+        for start in range(0, len(self.cells), self.workers):
+            group = self.cells[start:start + self.workers]
+            found, _ = library.disable_tables(build, group, step, convention)
+            missed = [f"{cell}: {found[cell]['missed']}" for cell in group if "missed" in found[cell]]
+            if missed:
+                return "; ".join(missed)
+            direct, _ = library.disable_direct(build, group, step, convention)
+            ours = {cell: {key: found[cell][key] for key in ("related_pin", "timing_sense", "rise", "fall")}
+                    for cell in group}
+            rows, _, passed = disable_checks.unseen(ours, direct, checks["disable_unseen_bound_pct"],
+                                                    checks["disable_unseen_bound_ps"])
+            if not passed:
+                return "; ".join(f"{row.cell} unseen point {row.edge} {row.figure} at {row.slew_ns:g} ns, "
+                                 f"{row.load_pf:g} pF: {row.error_ps:+.2f} ps ({row.error_pct:+.1f}%, allowed "
+                                 f"{row.allowed_ps:.2f} ps)" for row in rows if not row.passed)
+        return None
 
 
 # records
