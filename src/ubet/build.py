@@ -6,11 +6,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from ubet import convention as conventions
 from ubet import kit as kit_module
 from ubet import ngspice
 from ubet.checks import disable as disable_checks
 from ubet.checks import mapping, power, z_capacitance
-from ubet import convention as conventions
 from ubet.timing import leakage, liberty_tables, n_stack
 from ubet.timing import library as measure
 from ubet.timing.library import LibraryError, Stage, read_json

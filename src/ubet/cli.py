@@ -12,8 +12,8 @@ from ubet import convention as conventions
 from ubet import kit as kit_module
 from ubet import ngspice
 from ubet.devices import acm, measure, vth
-from ubet.timing import header, library
 from ubet.timing import cells as cells_module
+from ubet.timing import header, library
 from ubet.views import device_page, device_table, timing_report
 
 CELLS = Path("config/cells.toml")
@@ -485,7 +485,8 @@ def corner_section(kit, settings, arguments, figures):
         paths = path_report.load(Path(arguments.build) / "check" / "paths" / name / "paths.json")
         enables = sorted({cells_module.tristate_cell(kit, cell).enable for cell in summary["tristate"]})
         report = arguments.signoff if name == arguments.corner else arguments.corners_signoff
-        library_file = Path(arguments.build) / "lib" / name / f"ubet_{name}.lib"
+        library_file = library_build.liberty_path(library.Build(kit, library.corner_of(name, settings), settings,
+                                                                arguments.build, 1))
         rows.append(corner_report.corner_row(name, summary, figures if name == arguments.corner else others, paths,
                                              enables, corner_report.signoff_run(report, name, library_file)))
     return corner_report.render(rows, conventions.read_record(arguments.build))
