@@ -635,11 +635,13 @@ def design(data, header):
                   f"times divided by the derate {header.slew_derate:g}, as the header of "
                   f"`{Path(header.source).name}` states them.")
     return ["## Design", "",
-            "Each cell's pins, arcs, plots, leakage and internal energy are read from the records from which "
-            f"`ubet_{data.corner}.lib` was written, at grid points of its tables and without interpolation, so "
-            "every such figure equals the library's own entry. The load is the external capacitor on the output, "
-            "as the library's tables are indexed; note that OpenSTA adds a tri-state driver's own Z capacitance "
-            f"to the load of its net before it reads these tables. {timing} A disable delay follows "
+            "The subcircuits are the kit's schematic netlists, which carry no layout parasitics, so every figure "
+            "is that of the pre-layout cell. Each cell's pins, arcs, plots, leakage and internal energy are read "
+            f"from the records from which `ubet_{data.corner}.lib` was written, at grid points of its tables and "
+            "without interpolation, so every such figure equals the library's own entry. The load is the external "
+            "capacitor on the output, as the library's tables are indexed; note that OpenSTA adds a tri-state "
+            "driver's own Z capacitance to the load of its net before it reads these tables. "
+            f"{timing} A disable delay follows "
             f"the convention chosen by our study: the delay runs until {data.convention}. The second view of "
             "disable time adds, for each disable point, the moment at which the last conducting transistor of the "
             "output stage falls below its own constant-current threshold current; it is never written to Liberty. "

@@ -3,7 +3,8 @@
 Ubet characterises the IHP SG13G2 kit for designers of I/O and memory macros that drive shared buses
 through the kit's tri-state cells. It reads the cell list, subcircuits and Verilog models from the kit,
 picks the cells in `config/cells.toml`, runs ngspice against the kit's models, and turns the runs into
-views. Every number comes from our own runs; the kit's shipped Liberty is never a source of values.
+views. The subcircuits are the kit's schematic netlists, which carry no layout parasitics, so every figure is that of
+the pre-layout cell. Every number comes from our own runs; the kit's shipped Liberty is never a source of values.
 
 Release 0.1 is the device page: the threshold voltage of the chosen cells' low-voltage PSP transistors by
 six methods (SD, CC, LE, SRE, SDLM and gm/Id), at the five `cornerMOSlv` corners at 27 C, with the
@@ -57,7 +58,8 @@ enable, so that both can be off while the weak one drives; the bus carries 25 fF
 Verilog models, each with an `ifnone` path wherever its paths are conditional.
 `ubet check paths` times every path of the three buses, to the bus and on through the receiver, with OpenSTA on the
 OpenSTA view and with ngspice on the whole bus at transistor level, each bus mode with one driver on the net; the
-worst error must be within 10% on every path (see "For integrators" below).
+worst error against the slowest ngspice run over the levels of the other inputs, the off drivers' data included, must
+be within 10% on every path (see "For integrators" below).
 `ubet sta-modes` writes that OpenSTA set-up for a user's netlist. What is not built yet is listed in
 `signoff/pending`.
 
@@ -123,10 +125,12 @@ under "SDF of your own netlist" below) and source each file in `sta`:
     sta -exit DIR/bus_z_drive_chosen.tcl
 
 One file is written per bus mode, named after the bus net and the driver that is on. Each file reads the OpenSTA
-view, the netlist and the environment, holds the mode's pins by case analysis, takes every other driver off the bus
-(`disconnect_pin`) and puts its Z capacitance with the driver off on the net as load, because that is the load it
-presents; OpenSTA 3.1.0 otherwise gives the bus the greatest slew of all its drivers, an off one included (design
-review T8). OpenSTA takes no rise or fall load on a net, so the procedure `ubet_path` in each file sets the bus load
+view, the netlist and the environment, and holds the mode's pins by case analysis. It takes every other driver off
+the bus (`disconnect_pin`), since OpenSTA 3.1.0 otherwise gives the bus the greatest slew of all its drivers, an off
+one included (design review T8), and puts its Z capacitance with the driver off on the net as load, the larger of the
+loads that it presents over its data levels, so each timed path is a late (setup) figure, held to the slowest ngspice
+run over those levels; at another data level the path can be faster, and the set-up is not meant for early (hold)
+analysis. OpenSTA takes no rise or fall load on a net, so the procedure `ubet_path` in each file sets the bus load
 for each path's edge; it also holds every other input by case analysis and disables the side arcs of the path's own
 gates, since OpenSTA gives a pin the greatest slew over every arc into it. Each timed path of the mode is one call of
 `ubet_path`, which prints `report_checks` for it; call it for further paths. This is the set-up that `ubet check paths`

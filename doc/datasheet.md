@@ -6,7 +6,7 @@ This copy leaves the plots out: they are in `build/datasheet/tt/datasheet.pdf` a
 
 ## Design
 
-Each cell's pins, arcs, plots, leakage and internal energy are read from the records from which `ubet_tt.lib` was written, at grid points of its tables and without interpolation, so every such figure equals the library's own entry. The load is the external capacitor on the output, as the library's tables are indexed; note that OpenSTA adds a tri-state driver's own Z capacitance to the load of its net before it reads these tables. Delays run from the input's 50% point to the output's 50% point, and slews are the 20-80% times divided by the derate 1, as the header of `sg13g2_stdcell_typ_1p20V_25C.lib` states them. A disable delay follows the convention chosen by our study: the delay runs until the output has moved 10% of VDD towards the pulled rail, with a fixed load, pull resistor of current margin 2.5; the transition is the time to the next 10% of VDD, over the derate. The second view of disable time adds, for each disable point, the moment at which the last conducting transistor of the output stage falls below its own constant-current threshold current; it is never written to Liberty. The errors of our own checks close the datasheet. Capacitances are in fF, times in ps, energies in fJ and leakage in pW.
+The subcircuits are the kit's schematic netlists, which carry no layout parasitics, so every figure is that of the pre-layout cell. Each cell's pins, arcs, plots, leakage and internal energy are read from the records from which `ubet_tt.lib` was written, at grid points of its tables and without interpolation, so every such figure equals the library's own entry. The load is the external capacitor on the output, as the library's tables are indexed; note that OpenSTA adds a tri-state driver's own Z capacitance to the load of its net before it reads these tables. Delays run from the input's 50% point to the output's 50% point, and slews are the 20-80% times divided by the derate 1, as the header of `sg13g2_stdcell_typ_1p20V_25C.lib` states them. A disable delay follows the convention chosen by our study: the delay runs until the output has moved 10% of VDD towards the pulled rail, with a fixed load, pull resistor of current margin 2.5; the transition is the time to the next 10% of VDD, over the derate. The second view of disable time adds, for each disable point, the moment at which the last conducting transistor of the output stage falls below its own constant-current threshold current; it is never written to Liberty. The errors of our own checks close the datasheet. Capacitances are in fF, times in ps, energies in fJ and leakage in pW.
 
 ## Cells
 
